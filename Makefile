@@ -1,0 +1,34 @@
+# apace-quad build
+
+IVERILOG ?= iverilog
+PYTHON ?= python3
+RTL_SOURCES = rtl/calibration_logic.sv rtl/calibration_logic_cosim.sv
+CONFIG = signoff/apace_quad.toml
+
+.PHONY: all rtl top test pytest signoff clean
+
+all: rtl
+
+rtl: build/rtl/calibration_logic.vvp
+
+# Compile the d_cosim image with the wrapper as the only top module
+build/rtl/calibration_logic.vvp: $(RTL_SOURCES)
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s calibration_logic_cosim -o $@ $(RTL_SOURCES)
+
+# Run the whole circuit at tt and plot the trim and the product
+top: rtl
+	signoff sim $(CONFIG) top --corner tt
+	$(PYTHON) benches/plot_top.py build/signoff/apace_quad.sim.top/spec/top/tt/top_wave.txt doc/top_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# Build from source, run the unit tests, then sign off
+test: rtl pytest signoff
+
+clean:
+	rm -rf build

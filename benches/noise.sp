@@ -1,0 +1,41 @@
+Input-referred noise at full gain
+.include blocks/apace_quad.spice
+.param ycm={vdd-1.2} xcm={vdd-1.6} fs=0.2
+
+* supplies and reference
+Vcc vcc 0 {vdd}
+Vlogic vlogic 0 {vlogic}
+Iref vcc iref 50u
+
+* Y drive, 50 ohm per side
+Vycm ysn 0 {ycm}
+Vyd ysp ysn dc 0 ac 1
+Ryp ysp yp 50
+Ryn ysn yn 50
+
+* X at +FS
+Vxp xsp 0 {xcm+fs/2}
+Vxn xsn 0 {xcm-fs/2}
+Rxp xsp xp 50
+Rxn xsn xn 50
+
+* code 64, no calibration
+Vhigh hi 0 {vlogic}
+Rhigh hi code6 100
+Rlow code_lo 0 100
+Rcal cal 0 100
+Rstrobe strobe 0 100
+
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
+Cloadp outp 0 100f
+Cloadn outn 0 100f
+
+.control
+noise v(outp,outn) vyd lin 1 1e8 1e8
+setplot noise1
+let input_nv = inoise_spectrum * 1e9
+let output_nv = onoise_spectrum * 1e9
+echo "output_nv = $&output_nv"
+echo "input_nv = $&input_nv"
+.endc
+.end

@@ -1,0 +1,25 @@
+* Level shifter, vlogic to vcc
+
+.subckt level_up vcc vlogic vss in out outb
+
+* Complement on vlogic
+* Use thin-oxide devices here, because a thick-oxide PMOS hardly turns on at 1.08 V and -40 C.
+Xinvp inb in vlogic vlogic sg13_lv_pmos w=2u l=0.13u ng=1
+Xinvn inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Pull-downs, at least 20 times the cross-coupled PMOS at slow, -40 C, 3.6 V, 1.08 V
+Xpulla nodea in vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+Xpullb nodeb inb vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+
+* Cross-coupled loads
+Xloada nodea nodeb vcc vcc sg13_hv_pmos w=0.5u l=3u ng=1
+Xloadb nodeb nodea vcc vcc sg13_hv_pmos w=0.5u l=3u ng=1
+
+* Output inverters
+* nodea falls when in is high, so out is its complement.
+Xoutp out nodea vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
+Xoutn out nodea vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+Xoutbp outb nodeb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
+Xoutbn outb nodeb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+.ends level_up

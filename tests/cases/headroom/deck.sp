@@ -1,0 +1,3 @@
+headroom case deck
+Xdut vcc 0 outnode stack
+.end
