@@ -4,10 +4,19 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 RTL_SOURCES = rtl/calibration_logic.sv rtl/calibration_logic_cosim.sv
 CONFIG = signoff/apace_quad.toml
+TOP_WAVE = build/signoff/apace_quad.sim.top/spec/top/tt/top_wave.txt
 
-.PHONY: all rtl top test pytest signoff clean
+.PHONY: all deps rtl top test pytest signoff clean
 
 all: rtl
+
+# Install the Python packages the scripts import
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 rtl: build/rtl/calibration_logic.vvp
 
@@ -17,14 +26,14 @@ build/rtl/calibration_logic.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -s calibration_logic_cosim -o $@ $(RTL_SOURCES)
 
 # Run the whole circuit at tt and plot the trim and the product
-top: rtl
+top: deps rtl
 	signoff sim $(CONFIG) top --corner tt
-	$(PYTHON) benches/plot_top.py build/signoff/apace_quad.sim.top/spec/top/tt/top_wave.txt doc/top_tt.png
+	$(PYTHON) benches/plot_top.py $(TOP_WAVE) doc/top_tt.png
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: deps rtl
 	signoff run $(CONFIG)
 
 # Build from source, run the unit tests, then sign off

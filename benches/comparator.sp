@@ -1,5 +1,5 @@
 Comparator offset at the follower output common mode
-.param incm={vdd-1.2} span=0.01
+.param incm={vdd-1.2} span=0.006
 
 * supplies and reference
 Vcc vcc 0 {vdd}
@@ -7,11 +7,11 @@ Vlogic vlogic 0 {vlogic}
 Iref vcc iref 50u
 Xbias vcc 0 iref nbias bias
 
-* differential ramp from -span to +span over 100 strobes, 50 ohm per side like the followers
+* differential ramp from -span to +span over 60 strobes, 50 ohm per side like the followers
 Vcm cm 0 {incm}
 Bp inp_src 0 v = v(cm) + v(ramp)/2
 Bn inn_src 0 v = v(cm) - v(ramp)/2
-Vramp ramp 0 pwl(0 {-span} 40n {-span} 2040n {span})
+Vramp ramp 0 pwl(0 {-span} 40n {-span} 1240n {span})
 Rinp inp_src inp 50
 Rinn inn_src inn 50
 Cinp inp 0 100f
@@ -27,10 +27,12 @@ Cload comp 0 5f
 
 .control
 option method=gear
-tran 100p 2060n 0 200p
+tran 100p 1260n 0 200p
 meas tran supply avg v(vcc) from=0 to=20n
 let half = supply / 2
-meas tran trip when v(comp)=$&half rise=1
+* Look for the trip only after the first strobe, because the SR latch has
+* no defined state at the operating point.
+meas tran trip when v(comp)=$&half rise=1 td=35n
 meas tran offset find v(ramp) at=trip
 let offset_mv = offset * 1000
 echo "offset_mv = $&offset_mv"

@@ -14,29 +14,31 @@ Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
 Rrst rst_src rst_n 50
 
-* X at +FS while trimming, then 5 levels of 100 ns within 80% of FS
+* Staircases written by benches/grid_pwl.py (40 ns a point, so the devices'
+* self-heating settles before each sample)
+* X at +FS while trimming, then five levels within 80% of FS
 Vxd xd 0 pwl(
-+ 0 0.2 1120n 0.2 1121n -0.16 1140n -0.16 1141n -0.16 1160n -0.16
-+ 1161n -0.16 1180n -0.16 1181n -0.16 1200n -0.16 1201n -0.16 1220n -0.16
-+ 1221n -0.08 1240n -0.08 1241n -0.08 1260n -0.08 1261n -0.08 1280n -0.08
-+ 1281n -0.08 1300n -0.08 1301n -0.08 1320n -0.08 1321n 0.0 1340n 0.0
-+ 1341n 0.0 1360n 0.0 1361n 0.0 1380n 0.0 1381n 0.0 1400n 0.0
-+ 1401n 0.0 1420n 0.0 1421n 0.08 1440n 0.08 1441n 0.08 1460n 0.08
-+ 1461n 0.08 1480n 0.08 1481n 0.08 1500n 0.08 1501n 0.08 1520n 0.08
-+ 1521n 0.16 1540n 0.16 1541n 0.16 1560n 0.16 1561n 0.16 1580n 0.16
-+ 1581n 0.16 1600n 0.16 1601n 0.16 1620n 0.16
++ 0n 0.2 1120n 0.2 1121n -0.16 1160n -0.16 1161n -0.16 1200n -0.16
++ 1201n -0.16 1240n -0.16 1241n -0.16 1280n -0.16 1281n -0.16 1320n -0.16
++ 1321n -0.08 1360n -0.08 1361n -0.08 1400n -0.08 1401n -0.08 1440n -0.08
++ 1441n -0.08 1480n -0.08 1481n -0.08 1520n -0.08 1521n 0 1560n 0
++ 1561n 0 1600n 0 1601n 0 1640n 0 1641n 0 1680n 0
++ 1681n 0 1720n 0 1721n 0.08 1760n 0.08 1761n 0.08 1800n 0.08
++ 1801n 0.08 1840n 0.08 1841n 0.08 1880n 0.08 1881n 0.08 1920n 0.08
++ 1921n 0.16 1960n 0.16 1961n 0.16 2000n 0.16 2001n 0.16 2040n 0.16
++ 2041n 0.16 2080n 0.16 2081n 0.16 2120n 0.16
 + )
-* Y quiet while trimming, then 5 levels of 20 ns at each X level
+* Y quiet while trimming, then five levels at each X level
 Vyd yd 0 pwl(
-+ 0 0 1120n 0 1121n -0.16 1140n -0.16 1141n -0.08 1160n -0.08
-+ 1161n 0.0 1180n 0.0 1181n 0.08 1200n 0.08 1201n 0.16 1220n 0.16
-+ 1221n -0.16 1240n -0.16 1241n -0.08 1260n -0.08 1261n 0.0 1280n 0.0
-+ 1281n 0.08 1300n 0.08 1301n 0.16 1320n 0.16 1321n -0.16 1340n -0.16
-+ 1341n -0.08 1360n -0.08 1361n 0.0 1380n 0.0 1381n 0.08 1400n 0.08
-+ 1401n 0.16 1420n 0.16 1421n -0.16 1440n -0.16 1441n -0.08 1460n -0.08
-+ 1461n 0.0 1480n 0.0 1481n 0.08 1500n 0.08 1501n 0.16 1520n 0.16
-+ 1521n -0.16 1540n -0.16 1541n -0.08 1560n -0.08 1561n 0.0 1580n 0.0
-+ 1581n 0.08 1600n 0.08 1601n 0.16 1620n 0.16
++ 0n 0 1120n 0 1121n -0.16 1160n -0.16 1161n -0.08 1200n -0.08
++ 1201n 0 1240n 0 1241n 0.08 1280n 0.08 1281n 0.16 1320n 0.16
++ 1321n -0.16 1360n -0.16 1361n -0.08 1400n -0.08 1401n 0 1440n 0
++ 1441n 0.08 1480n 0.08 1481n 0.16 1520n 0.16 1521n -0.16 1560n -0.16
++ 1561n -0.08 1600n -0.08 1601n 0 1640n 0 1641n 0.08 1680n 0.08
++ 1681n 0.16 1720n 0.16 1721n -0.16 1760n -0.16 1761n -0.08 1800n -0.08
++ 1801n 0 1840n 0 1841n 0.08 1880n 0.08 1881n 0.16 1920n 0.16
++ 1921n -0.16 1960n -0.16 1961n -0.08 2000n -0.08 2001n 0 2040n 0
++ 2041n 0.08 2080n 0.08 2081n 0.16 2120n 0.16
 + )
 
 * balanced drives, 50 ohm per side
@@ -59,7 +61,7 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 100p 1620n 0 100p
+tran 100p 2120n 0 100p
 wrdata grid_wave.txt v(outp) v(outn) v(xp) v(xn) v(yp) v(yn)
 .endc
 .end

@@ -11,10 +11,19 @@ Xison inn gn vss rppd w=2u l=7.5u b=0
 Cwire_p gp vss 10f
 Cwire_n gn vss 10f
 
+* Tail bias of its own
+* Copy one bias unit through a PMOS mirror into a local diode, so that the
+* charge the switched tail pumps at every strobe lands on ncomp and not on the
+* shared nbias, which takes over 100 ns to recover.
+Xcopy pmir nbias vss vss sg13_hv_nmos w=20u l=2u ng=4
+Xpdiode pmir pmir vcc vcc sg13_hv_pmos w=20u l=2u ng=4
+Xpmirror ncomp pmir vcc vcc sg13_hv_pmos w=20u l=2u ng=4
+Xndiode ncomp ncomp vss vss sg13_hv_nmos w=20u l=2u ng=4
+
 * Tail, six bias units switched by strobe, 300 uA
 * The current sets the regeneration speed, because the latch pairs are large for offset.
 Xtailsw tailsw strobe vss vss sg13_hv_nmos w=30u l=0.45u ng=6
-Xtail tail nbias tailsw vss sg13_hv_nmos w=120u l=2u ng=24
+Xtail tail ncomp tailsw vss sg13_hv_nmos w=120u l=2u ng=24
 
 * Input pair, 200 um2 each for offset
 Xinp dip gp tail vss sg13_hv_nmos w=40u l=5u ng=8

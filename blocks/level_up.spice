@@ -16,10 +16,11 @@ Xloada nodea nodeb vcc vcc sg13_hv_pmos w=0.5u l=3u ng=1
 Xloadb nodeb nodea vcc vcc sg13_hv_pmos w=0.5u l=3u ng=1
 
 * Output inverters
-* nodea falls when in is high, so out is its complement.
-Xoutp out nodea vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
-Xoutn out nodea vss vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xoutbp outb nodeb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
-Xoutbn outb nodeb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+* nodea falls when in is high, so out is its complement. The weak loads pull
+* nodea up slowly, so the inverters trip low, near a third of vcc.
+Xoutp out nodea vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+Xoutn out nodea vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+Xoutbp outb nodeb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+Xoutbn outb nodeb vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 
 .ends level_up

@@ -47,7 +47,8 @@ First review
      - The SAR ends on the highest code with the output at or below zero, so the residual
        can reach a full LSB.
      - low
-     - One fixed unit sink on base_n shifts the scale by half a step.
+     - One unit sink on base_n, switched by cal, shifts the scale by half a step during
+       the search only.
      - Logic testbench (final code within half an LSB) and the ``cal`` bench.
    * - R5
      - Quad Vce reached 1.63 V at ff/bcs, -40 °C, 3.6 V with Y at twice full scale.
@@ -103,12 +104,14 @@ Second review
      - high
      - Matched series gates in yp and yn. During cal the yp gate opens and a shunt gate
        ties the Y pair's bases together, so both follow yn.
-     - cal_switch block runs with a live Y drive. A calibration run with Y driven at full
-       scale is still to come.
+     - ``cal_live`` bench (rows offset_live_y at every corner and
+       offset_live_y_high_supply): the trim runs with 400 mVppd four-level drive on Y.
    * - S3
      - level_up is weakest with slow devices at -40 °C, vlogic = 1.08 V and vcc = 3.6 V, a
        crossing that none of the three corners reaches.
      - medium
-     - level_up sized at that crossing.
-     - level_up switching run at that crossing during design. A project row for it is
-       still to come.
+     - level_up sized at that crossing, with pull-downs at least 20 times the
+       cross-coupled PMOS.
+     - ``level_up`` bench at 3.0 V and 3.6 V at every corner (rows level_up_delay and
+       level_up_swing), and the ``cal_live`` trim at slow, -40 °C, 3.6 V and 1.08 V
+       (row offset_live_y_high_supply).

@@ -1,0 +1,24 @@
+"""Tests of the bench generators."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_grid_deck_holds_the_generated_staircases():
+    print("comparing benches/grid.sp with benches/grid_pwl.py")
+    generated = subprocess.run([sys.executable, str(ROOT / "benches" / "grid_pwl.py")],
+                               capture_output=True, text=True, check=True).stdout
+    assert generated.count("pwl(") == 2
+    assert generated in (ROOT / "benches" / "grid.sp").read_text()
+
+
+def test_grid_staircase_has_25_points_per_input():
+    generated = subprocess.run([sys.executable, str(ROOT / "benches" / "grid_pwl.py"), "--dwell", "40e-9"],
+                               capture_output=True, text=True, check=True).stdout
+    x_source = generated.split("Vyd")[0]
+    # two corners per level plus the two of the trim hold
+    assert len(re.findall(r"[\d.]+n -?[\d.]+", x_source)) == 2 * 25 + 2
+    assert "2120n 0.16" in x_source
