@@ -39,7 +39,8 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 50p 1290n 0 50p
+* Cap the step at 200 ps, 50 points per period of the 100 MHz tone.
+tran 100p 1290n 0 200p
 wrdata cal_wave.txt v(outp) v(outn)
 let vout = v(outp) - v(outn)
 let vx = v(xp) - v(xn)

@@ -42,7 +42,8 @@ Cdone done 0 5f
 
 .control
 option method=gear
-tran 100p 1160n 0 100p
+* Let the step grow to 500 ps between edges, because only the settled offset is read.
+tran 100p 1160n 0 500p
 let vout = v(outp) - v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n
 let half = logic_level / 2

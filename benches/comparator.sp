@@ -27,7 +27,7 @@ Cload comp 0 5f
 
 .control
 option method=gear
-tran 100p 1260n 0 200p
+tran 100p 1260n 0 500p
 meas tran supply avg v(vcc) from=0 to=20n
 let half = supply / 2
 * Look for the trip only after the first strobe, because the SR latch has

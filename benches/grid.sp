@@ -61,7 +61,8 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 100p 2120n 0 100p
+* Let the step grow to 500 ps between edges, because the grid points are flat levels.
+tran 100p 2120n 0 500p
 wrdata grid_wave.txt v(outp) v(outn) v(xp) v(xn) v(yp) v(yn)
 .endc
 .end

@@ -40,7 +40,9 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 100p 1320n 0 100p
+* Let the step grow to 500 ps between edges, because the step count sets the
+* CPU time and the quadrant points are flat levels.
+tran 100p 1320n 0 500p
 wrdata top_wave.txt v(outp) v(outn) v(done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.cal) v(xdut.strobe) v(xdut.comp)
 let vout = v(outp) - v(outn)
 let vx = v(xp) - v(xn)
