@@ -33,7 +33,10 @@ top: deps rtl
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# Print the open items, then sign off
 signoff: deps rtl
+	@echo "open items in signoff/pending:"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # Build from source, run the unit tests, then sign off

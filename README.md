@@ -14,11 +14,34 @@ iref ──[bias]── nbias to every sink
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no layout is drawn yet) in the CI run `signoff run signoff/apace_quad.toml` of RESULTS_RUN. Full scale (FS) is 400 mVppd on each input.
+Every figure below comes from the transistor-level schematic (no layout is drawn yet) in the CI run (`.ci/run` on a clean clone, which calls `signoff run signoff/apace_quad.toml`) of 2026-12-23. Full scale (FS) is 400 mVppd on each input.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| four-quadrant error, whole circuit with trim (% of 200 mV) | ≤ 10 | 1.21 | 1.56 | 2.95 |
+| THD at 100 MHz, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −51.8 | −56.3 | −48.6 |
+| −3 dB bandwidth from Y (GHz) | ≥ 2 | 3.14 | 2.87 | 3.26 |
+| peaking (dB) | ≤ 1 | 0.14 | 0.17 | 0.13 |
+| 5 × 5 grid nonlinearity after trim (% of FS) | ≤ 1 | 0.44 | 0.36 | 0.55 |
+| power at 3.3 V (mW) | ≤ 30 | 21.9 | | |
+| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C (V) | ≤ 1.6 | 1.49 | 1.53 | 1.44 |
+| largest forward Vbc at 3.0 V, −40 °C (V) | ≤ 0.3 | 0.19 | 0.21 | 0.18 |
+| trim time from reset release (ns) | ≤ 1000 | 365 | 365 | 365 |
+| offset after trim at +FS X (mV) | ≤ 6 | 0.33 | 0.43 | 0.26 |
+| offset after trim, worst of 20 mismatch samples (mV) | ≤ 6 | 2.09 | | |
+| offset before trim, 20 mismatch samples, rms (mV) | reported | 11.8 | | |
+| Y feedthrough at X = 0 (dB below full-scale gain) | ≥ 34 | 89.7 | 98.8 | 85.5 |
+| Y feedthrough, worst of 20 mismatch samples (dB) | ≥ 34 | 40.3 | | |
+| trim range (mV) | ≥ 30 | 41.9 | 54.3 | 32.2 |
+| comparator offset sigma, 40 samples (mV) | ≤ 2 | 0.76 | | |
+| input-referred noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 14.2 | 15.9 | 13.0 |
+| offset after trim with 400 mVppd on Y during the search (mV) | ≤ 6 | 0.34 | 0.44 | 0.26 |
+| slowest level-shifter edge, 3.0 and 3.6 V (ns) | ≤ 5 | 4.09 | 3.85 | 4.26 |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
 
-The verdict of that run is SIGNOFF OPEN: function_typical and every other transistor row are met, and what is not built yet stands in signoff/pending. The whole-circuit transient (top bench, 1.32 µs) took TOP_CPU of CPU time, and the whole CI run took CI_TIME on 8 cores.
+The live-Y and level-shifter rows belong to the project's own configuration, and the noise row is a stretch goal that the slow corner misses. The model agreement and the controller's flow rows are not measured yet. The live-Y trim also passes at slow with vcc = 3.6 V (0.44 mV).
+
+The verdict of that run is SIGNOFF OPEN: function_typical and every other binding transistor row are met at every corner, and what is not built yet stands in signoff/pending. In that run the whole-circuit transient (top bench, 1.32 µs) took 144 s of CPU time at tt and 199 s at fast, with eight simulations sharing the machine, and the whole CI run took 22 minutes on 8 cores.
 
 ![Trim search and four-quadrant product at tt](doc/top_tt.png)
 
@@ -28,8 +51,8 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 
 | command | what it does | time |
 |---|---|---|
-| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | about 3 minutes |
-| `make test` | installs the Python packages, builds the controller from source, runs pytest, then `signoff run signoff/apace_quad.toml` | CI_TIME on 8 cores |
+| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | about 2 minutes |
+| `make test` | installs the Python packages, builds the controller from source, runs pytest, then `signoff run signoff/apace_quad.toml` | about 22 minutes on 8 cores |
 
 `.ci/run` installs the apt and pip packages and then calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
