@@ -20,12 +20,16 @@ def staircase(name, start, dwell, edge, values, hold):
     return lines
 
 
+def parser():
+    options = argparse.ArgumentParser(description=__doc__)
+    options.add_argument("--start", type=float, default=1120e-9)
+    options.add_argument("--dwell", type=float, default=40e-9)
+    options.add_argument("--edge", type=float, default=1e-9)
+    return options
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--start", type=float, default=1120e-9)
-    parser.add_argument("--dwell", type=float, default=40e-9)
-    parser.add_argument("--edge", type=float, default=1e-9)
-    arguments = parser.parse_args()
+    arguments = parser().parse_args()
 
     # hold each X level while Y walks through all five
     x_values = [x for x in LEVELS for _ in LEVELS]

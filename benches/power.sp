@@ -39,8 +39,8 @@ meas tran outp_level avg v(outp) from=60n to=80n
 meas tran outn_level avg v(outn) from=60n to=80n
 let power_mw = -icc * vsupply * 1000
 let logic_mw = -ilogic * vlogic_level * 1000
-echo "power_mw = $&power_mw"
 let output_cm_below_vcc_v = vsupply - (outp_level + outn_level) / 2
+echo "power_mw = $&power_mw"
 echo "logic_mw = $&logic_mw"
 echo "output_cm_below_vcc_v = $&output_cm_below_vcc_v"
 .endc

@@ -2,6 +2,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,3 +23,14 @@ def test_grid_staircase_has_25_points_per_input():
     # two corners per level plus the two of the trim hold
     assert len(re.findall(r"[\d.]+n -?[\d.]+", x_source)) == 2 * 25 + 2
     assert "2120n 0.16" in x_source
+
+
+def test_grid_post_step_reads_the_generated_timing():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import grid_pwl
+    config = tomllib.loads((ROOT / "signoff" / "apace_quad.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "grid").split()
+    defaults = grid_pwl.parser().parse_args([])
+    assert float(post[post.index("--start") + 1]) == defaults.start
+    assert float(post[post.index("--dwell") + 1]) == defaults.dwell
+    assert int(post[post.index("--points") + 1]) == len(grid_pwl.LEVELS) ** 2

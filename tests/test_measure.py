@@ -24,6 +24,37 @@ def write_columns(path, names, rows):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
 
+# Node voltages of the headroom case, one row per sweep point:
+# v-sweep, yctl, vcc, outnode, xdut.xa.mid, xdut.inner
+HEADROOM_NAMES = ["v-sweep", "yctl", "vcc", "outnode", "xdut.xa.mid", "xdut.inner"]
+HEADROOM_POINTS = {
+    "headroom_xpos.raw": [[-0.4, -0.4, 3.6, 2.0, 3.0, 0.5],
+                          [0.0, 0.0, 3.6, 2.2, 2.5, 0.9],
+                          [0.2, 0.2, 3.6, 2.4, 3.7, 0.8]],
+    "headroom_xneg.raw": [[-0.4, -0.4, 3.6, 1.5, 3.0, 0.2],
+                          [0.0, 0.0, 3.6, 2.05, 3.0, 0.6],
+                          [0.2, 0.2, 3.6, 2.05, 3.0, 0.6]],
+}
+
+
+def write_raw(path, names, rows):
+    """Write an ascii raw file of one DC plot, as ngspice does."""
+    lines = ["Title: headroom case", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]}")
+        lines += [f"\t{value}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def headroom_case(folder):
+    for name, rows in HEADROOM_POINTS.items():
+        write_raw(folder / name, HEADROOM_NAMES, rows)
+    return folder
+
+
 # harmonic reader
 def test_thd_of_known_third_harmonic():
     time, value = tone([0.2, 0.0, 0.002])
@@ -92,8 +123,14 @@ def test_garbled_columns_file_fails(tmp_path):
         measure.read_columns(tmp_path / "wave.txt")
 
 
+def test_raw_file_reads_back(tmp_path):
+    vectors = measure.read_raw(headroom_case(tmp_path) / "headroom_xpos.raw")
+    assert list(vectors["xdut.xa.mid"]) == [3.0, 2.5, 3.7]
+    assert list(measure.node(vectors, "0")) == [0.0, 0.0, 0.0]
+
+
 def test_cut_raw_file_fails(tmp_path):
-    text = (CASES / "headroom" / "headroom_xpos.raw").read_text()
+    text = (headroom_case(tmp_path) / "headroom_xpos.raw").read_text()
     (tmp_path / "cut.raw").write_text(text[: len(text) // 2])
     with pytest.raises(measure.MeasureError):
         measure.read_raw(tmp_path / "cut.raw")
@@ -112,9 +149,10 @@ def post(*arguments):
                           capture_output=True, text=True)
 
 
-def test_headroom_picks_worst_device_and_full_scale_window():
+def test_headroom_picks_worst_device_and_full_scale_window(tmp_path):
     case = CASES / "headroom"
-    done = post("headroom", "--dir", str(case), "--deck", str(case / "deck.sp"), "--blocks", str(case / "blocks"))
+    done = post("headroom", "--dir", str(headroom_case(tmp_path)), "--deck", str(case / "deck.sp"),
+                "--blocks", str(case / "blocks"))
     assert done.returncode == 0, done.stderr
     assert "vce_max_v = 2.1000" in done.stdout
     assert "vbc_max_v = 1.5500" in done.stdout

@@ -54,7 +54,7 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 | `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | about 2 minutes |
 | `make test` | installs the Python packages, builds the controller from source, runs pytest, then `signoff run signoff/apace_quad.toml` | about 22 minutes on 8 cores |
 
-`.ci/run` installs the apt and pip packages and then calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`.ci/run` installs the apt packages and calls `make test`, which installs the pip packages. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Using the block
 
