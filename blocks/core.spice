@@ -17,6 +17,11 @@ XQyn4 emit_n ycn ydeg_n vss npn13G2 Nx=1
 Xryp ydeg_p ydeg_mid vss rppd w=10u l=5.1u b=0
 Xryn ydeg_mid ydeg_n vss rppd w=10u l=5.1u b=0
 
+* zero across Ry
+* A MIM capacitor sets the converter's high-frequency zero, so the response
+* does not rest on the tails' drain capacitance.
+Xcry ydeg_p ydeg_n cap_cmim w=10u l=10u
+
 * Y tails, 1.25 mA each (25 units)
 Xtyp ydeg_p nbias vss vss sg13_hv_nmos w=500u l=2u ng=100
 Xtyn ydeg_n nbias vss vss sg13_hv_nmos w=500u l=2u ng=100
@@ -57,8 +62,9 @@ XQdn16 vcc base_n emit_n vss npn13G2 Nx=1
 
 * Rb from vcc to each diode base
 * Rb sets the trim gain, 2.5 mV at the base for every 0.1 mA of DAC current.
-Xrbp vcc base_p vss rppd w=20u l=1.65u b=0
-Xrbn vcc base_n vss rppd w=20u l=1.65u b=0
+* rsil (+3100 ppm/K) makes Rb*Idac follow VT, so a trim holds over temperature.
+Xrbp vcc base_p vss rsil w=4u l=14.3u
+Xrbn vcc base_n vss rsil w=4u l=14.3u
 
 * quad A, emitters at tail_w
 * The quad device on the busier diode conducts less, so quad A's emit_p side
