@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Runs outside CI, written up from signoff sim's tables."""
+import argparse
+import csv
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_values(path):
+    """Read spec/values.csv into {row: [(where, value, unit, netlist)]}, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ReportError(f"{path}: unexpected columns {reader.fieldnames}")
+        rows = OrderedDict()
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}: unreadable value {record['value']!r} in row {record['row']}") from None
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
+    if not rows:
+        raise ReportError(f"{path} holds no values")
+    return rows
+
+
+def read_table(path):
+    """Return the lines of spec/table.md, which must hold a header and at least one row."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise ReportError(f"{path} is not a row table")
+    return lines
+
+
+def per_place(values):
+    """Lines of 'where: value unit' for each row, with the largest and smallest value of each."""
+    lines = []
+    for row, entries in values.items():
+        unit = entries[0][2]
+        numbers = [value for _, value, _, _ in entries]
+        places = ", ".join(f"{where} {value:.4g}" for where, value, _, _ in entries)
+        lines.append(f"| {row} | {min(numbers):.4g} | {max(numbers):.4g} | {unit} | {entries[0][3]} | {places} |")
+    return ["| row | least | greatest | unit | netlist | each run |", "|---|---|---|---|---|---|"] + lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", help="the --out folder of the signoff sim run")
+    parser.add_argument("--title", required=True)
+    parser.add_argument("--command", required=True, help="the command that made the run")
+    parser.add_argument("--date", required=True)
+    arguments = parser.parse_args()
+
+    print(f"reading {arguments.out}/spec", file=sys.stderr)
+    try:
+        spec = Path(arguments.out) / "spec"
+        table = read_table(spec / "table.md")
+        values = read_values(spec / "values.csv")
+    except ReportError as error:
+        print(f"extra_report failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# {arguments.title}\n")
+    print(f"Written by benches/extra_report.py from the run `{arguments.command}` of {arguments.date}. "
+          "Rows that are not met are printed as such.\n")
+    print("\n".join(table))
+    print()
+    print("\n".join(per_place(values)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+"""Tests of the write-up of runs outside CI."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import extra_report  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def test_values_keep_each_place_and_pick_the_extremes_in_either_order(tmp_path):
+    print("reading two rows, each with its values in rising and falling order")
+    path = write(tmp_path, "values.csv", HEADER + "bandwidth,res_bcs,3.5,GHz,schematic\n"
+                 "bandwidth,slow_cold_low,2.25,GHz,schematic\n"
+                 "trim_range,res_bcs,38.2,mV,schematic\ntrim_range,res_wcs,52.9,mV,schematic\n")
+    values = extra_report.read_values(path)
+    assert values["bandwidth"] == [("res_bcs", 3.5, "GHz", "schematic"), ("slow_cold_low", 2.25, "GHz", "schematic")]
+    lines = extra_report.per_place(values)
+    assert "| bandwidth | 2.25 | 3.5 | GHz |" in lines[2]
+    assert "| trim_range | 38.2 | 52.9 | mV |" in lines[3]
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    print("feeding a missing file, wrong columns, a bad number and an empty table")
+    with pytest.raises(extra_report.ReportError):
+        extra_report.read_values(tmp_path / "absent.csv")
+    with pytest.raises(extra_report.ReportError):
+        extra_report.read_values(write(tmp_path, "a.csv", "row,value\nbandwidth,3\n"))
+    with pytest.raises(extra_report.ReportError):
+        extra_report.read_values(write(tmp_path, "b.csv", HEADER + "bandwidth,tt,fast,GHz,schematic\n"))
+    with pytest.raises(extra_report.ReportError):
+        extra_report.read_values(write(tmp_path, "c.csv", HEADER))
+
+
+def test_table_needs_its_header_and_a_row(tmp_path):
+    with pytest.raises(extra_report.ReportError):
+        extra_report.read_table(write(tmp_path, "t.md", "no table here\n"))
+    good = "| Row | Limit |\n|---|---|\n| bandwidth | at least 2 |\n"
+    assert len(extra_report.read_table(write(tmp_path, "u.md", good))) == 3
