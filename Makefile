@@ -6,7 +6,7 @@ RTL_SOURCES = rtl/calibration_logic.sv rtl/calibration_logic_cosim.sv
 CONFIG = signoff/apace_quad.toml
 TOP_WAVE = build/signoff/apace_quad.sim.top/spec/top/tt/top_wave.txt
 
-.PHONY: all deps rtl top test pytest signoff clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png clean
 
 all: rtl
 
@@ -24,6 +24,16 @@ rtl: build/rtl/calibration_logic.vvp
 build/rtl/calibration_logic.vvp: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s calibration_logic_cosim -o $@ $(RTL_SOURCES)
+
+# Draw the core with the kit's PCells and fixed npn13G2 cell
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+
+layout-png: gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 
 # Run the whole circuit at tt and plot the trim and the product
 top: deps rtl

@@ -136,10 +136,4 @@ XQbn14 coll_p emit_n tail_z vss npn13G2 Nx=1
 XQbn15 coll_p emit_n tail_z vss npn13G2 Nx=1
 XQbn16 coll_p emit_n tail_z vss npn13G2 Nx=1
 
-* estimated wiring across the interleaved arrays
-Cemit_p emit_p vss 30f
-Cemit_n emit_n vss 30f
-Ccoll_p coll_p vss 30f
-Ccoll_n coll_n vss 30f
-
 .ends core
