@@ -6,7 +6,7 @@ RTL_SOURCES = rtl/calibration_logic.sv rtl/calibration_logic_cosim.sv
 CONFIG = signoff/apace_quad.toml
 TOP_WAVE = build/signoff/apace_quad.sim.top/spec/top/tt/top_wave.txt
 
-.PHONY: all deps rtl top test pytest signoff gds layout-png clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires clean
 
 all: rtl
 
@@ -34,6 +34,11 @@ gds:
 
 layout-png: gds
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+
+# Extract the core and add the emitter wire resistance that the script counted
+core-wires: gds
+	signoff extract signoff/apace_core.toml
+	$(PYTHON) layout/wires.py build/gds/core_wires.txt build/extracted/core.spice build/extracted/core_wired.spice
 
 # Run the whole circuit at tt and plot the trim and the product
 top: deps rtl

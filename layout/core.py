@@ -4,7 +4,11 @@ import os
 import sys
 
 import numpy
-import pya
+
+try:
+    import pya
+except ImportError:
+    import klayout.db as pya
 
 # device sizes, as in blocks/core.spice
 SIZES = {
@@ -24,12 +28,12 @@ IMBALANCE_LIMIT = 1.0
 
 # floorplan in um
 PITCH_X = 7.2
-PITCH_Y = 14.6
+PITCH_Y = 16.0
 TRACK = (1.2, 3.4)
 STUB_HALF = 0.5
 STUB_END = 3.2
-BUS_TOP = [(4.2, 5.2), (5.7, 6.7)]
-BUS_BOTTOM = [(-5.0, -4.0), (-6.5, -5.5)]
+BUS_TOP = [(4.2, 5.0), (6.5, 7.3)]
+BUS_BOTTOM = [(-5.0, -4.2), (-7.3, -6.5)]
 STRAP_HALF = 2.7
 STRAP_OFFSET = 3.2
 
@@ -70,7 +74,7 @@ BOTTOM_BUSES = {'base_p': 0, 'base_n': 1, 'emit_p': 0, 'emit_n': 1, 'ycp': 0, 'y
 # side trunks on Metal3, from the array outwards: (net, width)
 LEFT_TRUNKS = [('tail_w', 3.0), ('coll_p', 1.6), ('emit_p', 1.6), ('base_p', 1.6), ('vcc', 1.6)]
 RIGHT_TRUNKS = [('tail_z', 3.0), ('coll_n', 1.6), ('emit_n', 1.6), ('base_n', 1.6), ('vcc', 1.6)]
-TRUNK_GAP = 1.0
+TRUNK_GAP = 2.0
 
 
 class Drawing:
@@ -520,11 +524,11 @@ def emitter_resistances(networks, straps, trunks, trunk_vias, reach, stub_vias, 
                 riser[2].append((f'riser{row}', y + side * (TRACK[0] + TRACK[1]) / 2))
             ladder(network, sheet, *riser)
 
-            # a diode array alone, a quad as half the drop between its halves
+            # a diode array alone, a quad half as half the drop between its halves
             if diode:
                 (group, names), = devices.items()
                 volts = network.solve(reference, {name: 1.0 / len(names) for name in names})
-                values[(net, group)] = numpy.mean([volts[name] for name in names])
+                values[net] = numpy.mean([volts[name] for name in names])
             else:
                 plus, minus = sorted(devices, key=lambda group: not group.endswith('p'))
                 currents = {name: 1.0 / len(devices[plus]) for name in devices[plus]}
@@ -532,7 +536,7 @@ def emitter_resistances(networks, straps, trunks, trunk_vias, reach, stub_vias, 
                 volts = network.solve(reference, currents)
                 difference = (numpy.mean([volts[name] for name in devices[plus]])
                               - numpy.mean([volts[name] for name in devices[minus]]))
-                values[(net, plus)] = values[(net, minus)] = difference / 2
+                values[net] = difference / 2
         results[sheet] = values
     return results
 
@@ -541,16 +545,14 @@ def report(resistances):
     """Print the emitter resistances and write them for the extracted netlist."""
     worst = 0.0
     for sheet, values in resistances.items():
-        diodes = [ohms for (net, group), ohms in values.items() if group.startswith('Qd')]
-        quads = [ohms for (net, group), ohms in values.items() if not group.startswith('Qd')]
-        for (net, group), ohms in sorted(values.items()):
-            print(f'core: {sheet} emitter {net}.X{group} = {ohms:.3f} ohm')
-        imbalance = max(abs(d - q) for d in diodes for q in quads)
+        for net, ohms in sorted(values.items()):
+            print(f'core: {sheet} emitter {net} = {ohms:.3f} ohm')
+        imbalance = max(abs(values[d] - values[q]) for d in ('emit_p', 'emit_n') for q in ('tail_w', 'tail_z'))
         print(f'core: {sheet} diode minus quad imbalance = {imbalance:.3f} ohm')
         worst = max(worst, imbalance)
     with open(os.path.join(OUT, 'core_wires.txt'), 'w') as handle:
-        for (net, group), ohms in sorted(resistances['typical'].items()):
-            handle.write(f'{net}.X{group} = {ohms:.4f}\n')
+        for net, ohms in sorted(resistances['typical'].items()):
+            handle.write(f'{net} = {ohms:.4f}\n')
     return worst
 
 
@@ -566,4 +568,5 @@ def main():
         sys.exit(f'core: emitter imbalance {worst:.3f} ohm exceeds {IMBALANCE_LIMIT} ohm')
 
 
-main()
+if __name__ == '__main__':
+    main()
