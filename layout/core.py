@@ -342,12 +342,13 @@ def build():
             drawing.box('Metal2', y_left + PITCH_X - 0.4, y + low, y_right - PITCH_X + 0.4, y + high)
             if net in ('ycp', 'ycn'):
                 drawing.label('Metal2', net, y_left + PITCH_X, y + (low + high) / 2)
-    top_y, tap_y = draw_y_loads(drawing, x_center, y_left, y_right, y_row)
+    top_y, tap_y, tail_span = draw_y_loads(drawing, x_center, y_left, y_right, y_row)
 
     # substrate rails on Metal1 join every tap to the labelled one
     for rail, row_tap in ((x_left - 4.2, y_left - 4.2), (x_right + 4.2, y_right + 4.2)):
         drawing.box('Metal1', rail - 0.3, 0.0, rail + 0.3, tap_y + 0.13)
         drawing.box('Metal1', min(rail, row_tap) - 0.3, y_row - 0.3, max(rail, row_tap) + 0.3, y_row + 0.3)
+    drawing.box('Metal1', min(x_left - 4.5, tail_span[0]), tap_y - 0.13, max(x_right + 4.5, tail_span[1]), tap_y + 0.13)
 
     # trunks
     ports = {'tail_w', 'tail_z', 'coll_p', 'coll_n', 'base_p', 'base_n', 'vcc'}
@@ -444,9 +445,11 @@ def draw_y_loads(drawing, x_center, y_left, y_right, y_row):
         gates.append(bar)
         y_tail = bar[1] + 4.0
 
-    # nbias joins both gate bars
-    x1, x2 = x_tail + 2.0, x_tail + 6.0
+    # nbias joins both gate bars left of the tails and the ydeg_p riser
+    x2 = min(x_tail - 2.0, left[0] - 2.0)
+    x1 = x2 - 4.0
     for bar in gates:
+        drawing.box('Metal2', x1, bar[0] + 0.07, x_tail + 8.0, bar[1] - 0.07)
         drawing.vias('Via2', x1, bar[0] + 0.07, x2, bar[1] - 0.07)
     drawing.box('Metal3', x1, gates[0][0] + 0.07, x2, gates[1][1] - 0.07)
     drawing.label('Metal3', 'nbias', (x1 + x2) / 2, gates[0][1])
@@ -457,7 +460,7 @@ def draw_y_loads(drawing, x_center, y_left, y_right, y_row):
     drawing.box('Metal1', x_tail - 1.5, strips[0] - 0.13, x_tail - 0.9, strips[1] + 0.13)
     for strip_y in strips:
         drawing.box('Metal1', x_tail - 1.5, strip_y - 0.13, x_tail + 0.5, strip_y + 0.13)
-    return y_tail, tap_label
+    return y_tail, tap_label, (x_tail, x_tail + active)
 
 
 def ptap_strip(drawing, length):
