@@ -34,8 +34,8 @@ STUB_HALF = 0.5
 STUB_END = 3.2
 BUS_TOP = [(4.2, 5.0), (6.5, 7.3)]
 BUS_BOTTOM = [(-5.0, -4.2), (-7.3, -6.5)]
-STRAP_HALF = 2.7
-STRAP_OFFSET = 3.2
+STRAP_HALF = 5.0
+STRAP_OFFSET = 5.5
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, 'build', 'gds')
@@ -418,16 +418,18 @@ def draw_y_loads(drawing, x_center, y_left, y_right, y_row):
     for riser in (left, right):
         drawing.place(tail, x_tail, y_tail)
         drawing.place(strip, x_tail, y_tail - 1.6)
+        # keep the drain bus narrow, because its overlap of the gates loads ydeg
+        drain = (y_tail + finger_width / 2 - 0.5, y_tail + finger_width / 2 + 0.5)
         for index in range(fingers + 1):
             x = x_tail + 0.15 + index * pitch
             if index % 2 == 0:
                 drawing.box('Metal1', x - 0.08, y_tail - 1.45, x + 0.08, y_tail)
             else:
-                drawing.box('Metal1', x - 0.15, y_tail + 0.3, x + 0.15, y_tail + finger_width - 0.3)
-                drawing.vias('Via1', x - 0.15, y_tail + 0.3, x + 0.15, y_tail + finger_width - 0.3)
-        drawing.box('Metal2', min(x_tail, riser[0]), y_tail + 0.3, max(x_tail + active, riser[1]), y_tail + finger_width - 0.3)
-        drawing.vias('Via2', riser[0], y_tail + 0.3, riser[1], y_tail + finger_width - 0.3)
-        riser_top = y_tail + finger_width - 0.3
+                drawing.box('Metal1', x - 0.15, drain[0], x + 0.15, drain[1])
+                drawing.vias('Via1', x - 0.15, drain[0], x + 0.15, drain[1])
+        drawing.box('Metal2', min(x_tail, riser[0]), drain[0], max(x_tail + active, riser[1]), drain[1])
+        drawing.vias('Via2', riser[0], drain[0], riser[1], drain[1])
+        riser_top = drain[1]
         drawing.box('Metal3', riser[0], y_row + (TRACK[0] if riser is left else -TRACK[1]), riser[1], riser_top)
         drawing.vias('Via3', riser[0], y_row + (TRACK[0] if riser is left else -TRACK[1]),
                      riser[1], y_row + (TRACK[1] if riser is left else -TRACK[0]))
