@@ -18,7 +18,7 @@ SIZES = {
     'tail': {'w': '500u', 'l': '2u', 'ng': '100'},
 }
 
-# sheet and via resistance in ohm, typical and high corner
+# sheet resistance in ohm per square and ohm per via, typical and high corner
 # SG13G2 Magic extraction technology, section extract, styles () and (hrhc)
 SHEET = {
     'typical': {'Metal3': 0.088, 'Metal4': 0.088, 'Metal5': 0.088, 'via': 9.0},
@@ -50,7 +50,8 @@ TEXT = {'Metal1': (8, 25), 'Metal2': (10, 25), 'Metal3': (30, 25)}
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
 VIAS = ['Via1', 'Via2', 'Via3', 'Via4', 'TopVia1']
 
-# row contents: (group, collector net, base net, emitter net, emitter side)
+# instance groups of blocks/core.spice: collector, base and emitter nets, and
+# the emitter track (+1 above the emitters, -1 below)
 GROUPS = {
     'Qdp': ('vcc', 'base_p', 'emit_p', +1),
     'Qdn': ('vcc', 'base_n', 'emit_n', -1),
@@ -93,9 +94,8 @@ class Drawing:
     def label(self, metal, name, x, y):
         self.top.shapes(self.text[metal]).insert(pya.DText(name, pya.DTrans(x, y)))
 
-    def place(self, cell, x, y, mirror=False):
-        trans = pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
     def vias(self, via, x1, y1, x2, y2):
         """Fill a box with a via array and return the via count."""
@@ -105,7 +105,13 @@ class Drawing:
         counts = []
         for low, high in ((x1, x2), (y1, y2)):
             span = high - low - 2 * inset
-            counts.append(max(1, int((span - size) // (size + space)) + 1))
+            counts.append(int((span - size) // (size + space)) + 1 if span >= size else 0)
+
+        # a narrow strip keeps only the side enclosure, with endcaps along it
+        if counts.count(0) == 1 and via != 'TopVia1' and min(x2 - x1, y2 - y1) >= size + 0.02:
+            counts[counts.index(0)] = 1
+        if 0 in counts:
+            raise ValueError(f'no room for {via} in ({x1}, {y1}; {x2}, {y2})')
         width = counts[0] * size + (counts[0] - 1) * space
         height = counts[1] * size + (counts[1] - 1) * space
         x0 = round((x1 + x2 - width) / 2, 3)
@@ -222,13 +228,9 @@ def draw_row(drawing, npn, ptap, groups, x_left, y, sides, wiring):
     slots = len(groups) + 2
     draw_dummy(drawing, npn, ptap, x_left, y, -1)
     draw_dummy(drawing, npn, ptap, x_left + (slots - 1) * PITCH_X, y, +1)
-    positions = {}
-    counts = None
     for index, group in enumerate(groups):
-        x = x_left + (index + 1) * PITCH_X
-        counts = draw_npn(drawing, npn, x, y, group, sides, wiring)
-        positions.setdefault(group, []).append(x)
-    return positions, counts
+        counts = draw_npn(drawing, npn, x_left + (index + 1) * PITCH_X, y, group, sides, wiring)
+    return counts
 
 
 def build():
@@ -245,16 +247,12 @@ def build():
     # npn arrays
     sides = {}
     wiring = {}
-    rows = []
     for index, groups in enumerate(ARRAY_ROWS):
-        y = index * PITCH_Y
-        positions, counts = draw_row(drawing, npn, ptap, groups, x_left, y, sides, wiring)
-        rows.append((y, groups, positions))
-    stub_vias = counts
+        stub_vias = draw_row(drawing, npn, ptap, groups, x_left, index * PITCH_Y, sides, wiring)
     y_row = len(ARRAY_ROWS) * PITCH_Y
-    y_left = x_center - (len(Y_ROW) + 1) / 2 * PITCH_X
-    draw_row(drawing, npn, ptap, Y_ROW, y_left, y_row, sides, wiring)
-    y_right = y_left + (len(Y_ROW) + 1) * PITCH_X
+    pair_left = x_center - (len(Y_ROW) + 1) / 2 * PITCH_X
+    draw_row(drawing, npn, ptap, Y_ROW, pair_left, y_row, sides, wiring)
+    pair_right = pair_left + (len(Y_ROW) + 1) * PITCH_X
 
     # trunk positions
     trunks = {}
@@ -299,7 +297,7 @@ def build():
             trunk_vias[(net, y)] = drawing.vias('Via3', x1, y + low, x2, y + high)
             reach[key].append(y + (low + high) / 2)
         elif net in ('ydeg_p', 'ydeg_n'):
-            xs.append(y_left - 5.5 if net == 'ydeg_p' else y_right + 5.5)
+            xs.append(pair_left - 5.5 if net == 'ydeg_p' else pair_right + 5.5)
         drawing.box('Metal4', min(xs) - STUB_HALF, y + low, max(xs) + STUB_HALF, y + high)
         networks.setdefault(net, []).append((y, side, devices))
 
@@ -339,13 +337,13 @@ def build():
             continue
         low, high = (BUS_TOP if top else BUS_BOTTOM)[order]
         for net in nets:
-            drawing.box('Metal2', y_left + PITCH_X - 0.4, y + low, y_right - PITCH_X + 0.4, y + high)
+            drawing.box('Metal2', pair_left + PITCH_X - 0.4, y + low, pair_right - PITCH_X + 0.4, y + high)
             if net in ('ycp', 'ycn'):
-                drawing.label('Metal2', net, y_left + PITCH_X, y + (low + high) / 2)
-    top_y, tap_y, tail_span = draw_y_loads(drawing, x_center, y_left, y_right, y_row)
+                drawing.label('Metal2', net, pair_left + PITCH_X, y + (low + high) / 2)
+    tap_y, tail_span = draw_y_loads(drawing, x_center, pair_left, pair_right, y_row)
 
     # substrate rails on Metal1 join every tap to the labelled one
-    for rail, row_tap in ((x_left - 4.2, y_left - 4.2), (x_right + 4.2, y_right + 4.2)):
+    for rail, row_tap in ((x_left - 4.2, pair_left - 4.2), (x_right + 4.2, pair_right + 4.2)):
         drawing.box('Metal1', rail - 0.3, 0.0, rail + 0.3, tap_y + 0.13)
         drawing.box('Metal1', min(rail, row_tap) - 0.3, y_row - 0.3, max(rail, row_tap) + 0.3, y_row + 0.3)
     drawing.box('Metal1', min(x_left - 4.5, tail_span[0]), tap_y - 0.13, max(x_right + 4.5, tail_span[1]), tap_y + 0.13)
@@ -366,13 +364,13 @@ def build():
     draw_rb(drawing, trunks, y_bottom)
 
     resistances = emitter_resistances(networks, straps, trunks, trunk_vias, reach, stub_vias, y_kelvin)
-    return drawing, resistances, (array_left - 20, y_bottom - 20, array_right + 20, top_y)
+    return drawing, resistances
 
 
-def draw_y_loads(drawing, x_center, y_left, y_right, y_row):
+def draw_y_loads(drawing, x_center, pair_left, pair_right, y_row):
     """Draw Ry, the zero capacitor and the Y tails above the Y row."""
-    left = (y_left - 6.0, y_left - 4.0)
-    right = (y_right + 4.0, y_right + 6.0)
+    left = (pair_left - 6.0, pair_left - 4.0)
+    right = (pair_right + 4.0, pair_right + 6.0)
 
     # Ry halves, mirrored about the centre
     ry = pcell(drawing, 'rppd', SIZES['ry'])
@@ -462,7 +460,7 @@ def draw_y_loads(drawing, x_center, y_left, y_right, y_row):
     drawing.box('Metal1', x_tail - 1.5, strips[0] - 0.13, x_tail - 0.9, strips[1] + 0.13)
     for strip_y in strips:
         drawing.box('Metal1', x_tail - 1.5, strip_y - 0.13, x_tail + 0.5, strip_y + 0.13)
-    return y_tail, tap_label, (x_tail, x_tail + active)
+    return tap_label, (x_tail, x_tail + active)
 
 
 def ptap_strip(drawing, length):
@@ -563,7 +561,7 @@ def report(resistances):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    drawing, resistances, _ = build()
+    drawing, resistances = build()
     path = os.path.join(OUT, 'core.gds')
     drawing.layout.write(path)
     box = drawing.top.dbbox()

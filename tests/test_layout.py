@@ -62,6 +62,11 @@ def test_via_array():
     assert drawing.vias('Via2', 0.0, 0.0, 1.0, 1.0) == 4
     assert drawing.vias('TopVia1', 0.0, 0.0, 2.0, 2.0) == 1
     assert drawing.top.shapes(drawing.layer['Via2']).size() == 4
+    assert drawing.vias('Via1', 0.0, 0.0, 4.0, 0.26) == 8
+    with pytest.raises(ValueError):
+        drawing.vias('Via2', 0.0, 0.0, 0.1, 1.0)
+    with pytest.raises(ValueError):
+        drawing.vias('TopVia1', 0.0, 0.0, 2.0, 1.0)
 
 
 def test_insert_both_orders():
