@@ -395,7 +395,7 @@ def draw_y_loads(drawing, x_center, pair_left, pair_right, y_row):
     drawing.place(cap, x_cap, y_cap)
     plate = cap_box.moved(pya.DVector(x_cap, y_cap))
     middle = (plate.bottom + plate.top) / 2
-    drawing.box('TopMetal1', left[0], middle - 1.0, plate.left + 1.0, middle + 1.0)
+    drawing.box('TopMetal1', left[0], middle - 1.0, (plate.left + plate.right) / 2, middle + 1.0)
     drawing.stack('Metal3', 'TopMetal1', left[0], middle - 1.0, left[1], middle + 1.0)
     drawing.box('Metal5', plate.right - 0.6, middle - 1.0, right[1], middle + 1.0)
     drawing.stack('Metal3', 'Metal5', right[0], middle - 1.0, right[1], middle + 1.0)
