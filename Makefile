@@ -9,7 +9,7 @@ EXTRA = benches/extra.toml
 CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_wcs
 TODAY = $(shell date -u +%F)
 
-.PHONY: all deps rtl top test pytest signoff crossings mismatch clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires crossings mismatch clean
 
 all: rtl
 
@@ -28,18 +28,34 @@ build/rtl/calibration_logic.vvp: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s calibration_logic_cosim -o $@ $(RTL_SOURCES)
 
+# Draw the core with the kit's PCells and fixed npn13G2 cell
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+
+layout-png: gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+
+# Extract the core and add the emitter wire resistance that the script counted
+core-wires: gds
+	signoff extract signoff/apace_core.toml
+	$(PYTHON) layout/wires.py build/gds/core_wires.txt build/extracted/core.spice build/extracted/core_wired.spice
+
 # Run the whole circuit at tt and plot the trim and the product
-top: deps rtl
+top: deps rtl core-wires
 	signoff sim $(CONFIG) top --corner tt
 	$(PYTHON) benches/plot_top.py $(TOP_WAVE) doc/top_tt.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Print the open items, then sign off
-signoff: deps rtl
+# Print the open items, then sign off the drawn core and the whole IP
+signoff: deps rtl core-wires
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
+	signoff run signoff/apace_core.toml
 	signoff run $(CONFIG)
 
 # Build from source, run the unit tests, then sign off
@@ -47,7 +63,7 @@ test: rtl pytest signoff
 
 # Run each block's shortest bench at the crossings outside CI and record the result
 # A missed row is recorded too: the report is written whatever the sim returns.
-crossings: deps rtl
+crossings: deps rtl core-wires
 	mkdir -p build/extra doc/runs
 	signoff sim $(EXTRA) ac_y dac comparator power level_up cal --corner $(CROSSINGS) --samples 0 --out build/extra/crossings; \
 	echo "The signoff sim run ended with exit status $$?." > build/extra/crossings.status
@@ -57,7 +73,7 @@ crossings: deps rtl
 	cat build/extra/crossings.status >> doc/runs/crossings.md
 
 # Run the offset and feedthrough samples at slow and fast, and THD after the trim over the samples at tt
-mismatch: deps rtl
+mismatch: deps rtl core-wires
 	mkdir -p build/extra doc/runs
 	signoff sim $(EXTRA) cal --corner slow,fast --out build/extra/mismatch_cal; \
 	echo "The signoff sim run ended with exit status $$?." > build/extra/mismatch_cal.status
