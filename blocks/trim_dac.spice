@@ -2,14 +2,16 @@
 
 .subckt trim_dac vcc vss nbias base_p base_n b0 b0n b1 b1n b2 b2n b3 b3n b4 b4n b5 b5n b6 b6n cal calb
 
-* Binary sinks, one 1.8 uA finger (w=2u l=5.6u) per LSB so every bit shares the unit's geometry
-Xsink0 tail0 nbias vss vss sg13_hv_nmos w=2u l=5.6u ng=1
-Xsink1 tail1 nbias vss vss sg13_hv_nmos w=4u l=5.6u ng=2
-Xsink2 tail2 nbias vss vss sg13_hv_nmos w=8u l=5.6u ng=4
-Xsink3 tail3 nbias vss vss sg13_hv_nmos w=16u l=5.6u ng=8
-Xsink4 tail4 nbias vss vss sg13_hv_nmos w=32u l=5.6u ng=16
-Xsink5 tail5 nbias vss vss sg13_hv_nmos w=64u l=5.6u ng=32
-Xsink6 tail6 nbias vss vss sg13_hv_nmos w=128u l=5.6u ng=64
+* Binary sinks, one 3.6 uA finger (w=2.8u l=4u) per LSB so every bit shares the unit's geometry
+* Twice the first cut's current at the same gate area lets Rb be halved, which
+* lowers Rb's share of the input noise, without adding charge time to nbias.
+Xsink0 tail0 nbias vss vss sg13_hv_nmos w=2.8u l=4u ng=1
+Xsink1 tail1 nbias vss vss sg13_hv_nmos w=5.6u l=4u ng=2
+Xsink2 tail2 nbias vss vss sg13_hv_nmos w=11.2u l=4u ng=4
+Xsink3 tail3 nbias vss vss sg13_hv_nmos w=22.4u l=4u ng=8
+Xsink4 tail4 nbias vss vss sg13_hv_nmos w=44.8u l=4u ng=16
+Xsink5 tail5 nbias vss vss sg13_hv_nmos w=89.6u l=4u ng=32
+Xsink6 tail6 nbias vss vss sg13_hv_nmos w=179.2u l=4u ng=64
 
 * Steering pairs
 * Scale the switches with the bit so every tail node sits at the same voltage.
@@ -31,7 +33,7 @@ Xsteern6 base_n b6n tail6 vss sg13_hv_nmos w=64u l=0.45u ng=64
 * Half-step unit on base_n during calibration
 * It lowers the output by half a step while the search compares and is dumped
 * to vcc afterwards, so the search's one-sided residual becomes +-1/2 LSB.
-Xsinkfix tailfix nbias vss vss sg13_hv_nmos w=2u l=5.6u ng=1
+Xsinkfix tailfix nbias vss vss sg13_hv_nmos w=2.8u l=4u ng=1
 Xsteerfix base_n cal tailfix vss sg13_hv_nmos w=1u l=0.45u ng=1
 Xdumpfix vcc calb tailfix vss sg13_hv_nmos w=1u l=0.45u ng=1
 
