@@ -12,6 +12,8 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 0.2
 TONE = 100e6
+# Below 1 nV a tone is taken as absent, because a flat window reads about 1e-17 V.
+TONE_FLOOR = 1e-9
 
 
 def run_folder(arguments):
@@ -87,6 +89,9 @@ def cal(arguments):
     out = differential(columns, "v(outp)", "v(outn)")
     full = measure.amplitude(time, out, TONE, arguments.full_start, 4)
     through = measure.amplitude(time, out, TONE, arguments.through_start, 6)
+    for window, value in (("+FS X", full), ("X = 0", through)):
+        if not np.isfinite(value) or value < TONE_FLOOR:
+            raise measure.MeasureError(f"no 100 MHz tone in the {window} window ({value:g} V)")
     print(f"output tone {1000 * full:.2f} mV at +FS X and {1000 * through:.4f} mV at X = 0", file=sys.stderr)
     print(f"full_gain_mv = {1000 * full:.3f}")
     print(f"feedthrough_db = {20 * np.log10(full / through):.3f}")

@@ -190,3 +190,56 @@ def test_grid_step_on_planted_error(tmp_path):
     assert done.returncode == 0, done.stderr
     figure = float(done.stdout.split("nonlinearity_pct = ")[1].split()[0])
     assert figure == pytest.approx(2.0, rel=0.05)
+
+
+def cal_case(folder, full_amplitude, through_amplitude, switch=65e-9):
+    """A 100 MHz output tone of one amplitude up to switch and another after it."""
+    time = np.linspace(0, 200e-9, 20001)
+    peak = np.where(time < switch, full_amplitude, through_amplitude)
+    out = peak * np.sin(2 * math.pi * 100e6 * time + 0.4)
+    write_columns(folder / "cal_wave.txt", ["time", "v(outp)", "v(outn)"],
+                  np.column_stack([time, 2.0 + out / 2, 2.0 - out / 2]))
+    return folder
+
+
+def cal_figures(folder, full_start="10e-9", through_start="70e-9"):
+    done = post("cal", "--dir", str(folder), "--full-start", full_start, "--through-start", through_start)
+    print(done.stderr.strip())
+    return done, dict(line.split(" = ") for line in done.stdout.splitlines())
+
+
+def test_cal_step_gives_known_feedthrough(tmp_path):
+    done, figures = cal_figures(cal_case(tmp_path, 0.2, 0.002))
+    assert done.returncode == 0, done.stderr
+    assert float(figures["feedthrough_db"]) == pytest.approx(40.0, abs=0.01)
+    assert float(figures["full_gain_mv"]) == pytest.approx(200.0, rel=1e-3)
+
+
+def test_cal_step_with_swapped_windows_is_negative(tmp_path):
+    done, figures = cal_figures(cal_case(tmp_path, 0.002, 0.2))
+    assert done.returncode == 0, done.stderr
+    assert float(figures["feedthrough_db"]) == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("full, through", [(0.2, 0.0), (0.0, 0.002), (0.2, math.nan), (math.inf, 0.002)])
+def test_cal_step_without_a_finite_tone_fails(tmp_path, full, through):
+    done, figures = cal_figures(cal_case(tmp_path, full, through))
+    assert done.returncode != 0
+    assert "feedthrough_db" not in figures
+
+
+def test_cal_step_without_wave_file_fails(tmp_path):
+    done, _ = cal_figures(tmp_path)
+    assert done.returncode != 0
+
+
+def test_headroom_worst_in_the_first_file(tmp_path):
+    print("swapping the two raw files so that both worsts sit in the first one read")
+    swapped = dict(zip(HEADROOM_POINTS, reversed(list(HEADROOM_POINTS.values()))))
+    for name, rows in swapped.items():
+        write_raw(tmp_path / name, HEADROOM_NAMES, rows)
+    case = CASES / "headroom"
+    done = post("headroom", "--dir", str(tmp_path), "--deck", str(case / "deck.sp"), "--blocks", str(case / "blocks"))
+    assert done.returncode == 0, done.stderr
+    assert "vce_max_v = 2.1000" in done.stdout
+    assert "vbc_max_v = 1.5500" in done.stdout
