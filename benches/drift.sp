@@ -51,6 +51,7 @@ let offset_before_mv = 0
 let offset_mv = 0
 let drift_cold_mv = 0
 let drift_hot_mv = 0
+let offset_return_mv = 0
 let bits = vector(7) * 0
 let k = 6
 
@@ -111,10 +112,17 @@ op
 let const.drift_hot_mv = abs(v(outp) - v(outn)) * 1000
 destroy all
 
+* back at 27 C, which must repeat offset_mv if the mismatch draw was kept
+option temp=27
+op
+let const.offset_return_mv = abs(v(outp) - v(outn)) * 1000
+destroy all
+
 echo "code = $&code"
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_mv = $&offset_mv"
 echo "drift_cold_mv = $&drift_cold_mv"
 echo "drift_hot_mv = $&drift_hot_mv"
+echo "offset_return_mv = $&offset_return_mv"
 .endc
 .end

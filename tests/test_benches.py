@@ -92,6 +92,7 @@ def test_drift_bench_search_and_temperatures(tmp_path):
     assert figures["offset_mv"] == pytest.approx(0.3, abs=1e-3)
     assert figures["drift_cold_mv"] == pytest.approx(66.7, abs=1e-3)
     assert figures["drift_hot_mv"] == pytest.approx(68.3, abs=1e-3)
+    assert figures["offset_return_mv"] == pytest.approx(0.3, abs=1e-3)
 
 
 COMPARATOR_DROP = ["iref", "icollp", "icolln"]
