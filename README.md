@@ -23,7 +23,7 @@ Every figure below comes from the transistor-level schematic (no layout is drawn
 | −3 dB bandwidth from Y (GHz) | ≥ 2 | 3.14 | 2.87 | 3.26 |
 | peaking (dB) | ≤ 1 | 0.14 | 0.17 | 0.13 |
 | 5 × 5 grid nonlinearity after trim (% of FS) | ≤ 1 | 0.44 | 0.36 | 0.55 |
-| power at 3.3 V (mW) | ≤ 30 | 21.9 | | |
+| power at 3.3 V after the trim, strobe low and code held (mW) | ≤ 30 | 21.9 | | |
 | largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C (V) | ≤ 1.6 | 1.49 | 1.53 | 1.44 |
 | largest forward Vbc at 3.0 V, −40 °C (V) | ≤ 0.3 | 0.19 | 0.21 | 0.18 |
 | trim time from reset release (ns) | ≤ 1000 | 365 | 365 | 365 |
@@ -77,7 +77,7 @@ The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y. The trim ru
 2. Set X to +FS. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
 3. The controller raises cal, holds code = 64 for 4 cycles, resolves bits 6 to 0 in 2 cycles each and raises done 18 cycles (365 ns at 50 MHz) after reset. The code and the comparator stay still after done.
 
-The trim nulls the offset at the X where it ran. When the offset lies beyond the trim range (about ±42 mV at the output at tt), the search ends at code 0 or 127 and still raises done, so done does not mean that the offset is within the offset limit.
+The trim nulls the offset at the X where it ran. When the offset lies beyond the trim range (about ±50 mV at the output at tt), the search ends at code 0 or 127 and still raises done, so done does not mean that the offset is within the offset limit.
 
 The level shifters are sg13_hv cross-coupled stages, but their input inverter on the vlogic side uses sg13_lv devices, because an sg13_hv PMOS threshold near 1 V at −40 °C leaves no drive from 1.08 V.
 

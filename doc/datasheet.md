@@ -2,7 +2,7 @@
 
 apace-quad multiplies two differential voltages on a 3.0 to 3.6 V supply. Y carries the signal and X sets the gain, and at full-scale X the gain from Y is 0 dB. A 7-bit trim, run once after reset by the on-chip controller, nulls the output offset at the X that is applied during the trim.
 
-Every figure here comes from the transistor-level schematic with estimated wire loads, in the CI run `signoff run signoff/apace_quad.toml` of 2026-12-23 (`.ci/run` on a clean clone), unless the row names another run. No figure is from an extracted layout yet, because the core is not drawn, and none is from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V).
+Every figure here comes from the transistor-level schematic with estimated wire loads, in the CI run `signoff run signoff/apace_quad.toml` of 2026-12-23 (`.ci/run` on a clean clone), unless the row names another run. Rows marked signoff sim come from `signoff sim signoff/apace_quad.toml BENCH --corner CORNER` runs after the DAC current was doubled and Rb lowered to 15 Ω, and the other rows predate that change. No figure is from an extracted layout yet, because the core is not drawn, and none is from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V).
 
 ## Operating conditions
 
@@ -54,25 +54,32 @@ The THD is set by the Y converter's cubic term at m = 0.5. The array resistances
 | offset after trim with 400 mVppd on Y during the search (mV) | ≤ 6 | 0.34 | 0.44 | 0.26 | schematic, cal_live bench |
 | Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | 89.7 | 98.8 | 85.5 | schematic, cal bench |
 | Y feedthrough, 20 mismatch samples, worst (dB) | ≥ 34 | 40.3 | | | schematic, cal bench |
-| trim range, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30 | 41.9 | 54.3 | 32.2 | schematic, dac bench |
-| comparator offset sigma, 40 samples (mV) | ≤ 2 | 0.76 | | | schematic, comparator bench |
+| trim range, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | 50.6 | 54.6 | 44.4 | schematic, dac bench in signoff sim |
+| half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | 0.40 | 0.44 | 0.35 | schematic, dac bench in signoff sim |
+| offset at −40 °C after a 27 °C trim, code held, 20 mismatch samples, worst (mV) | ≤ 6 of the project's own | 1.53 | | | schematic, drift bench in signoff sim |
+| offset at 95 °C after a 27 °C trim, code held, 20 mismatch samples, worst (mV) | ≤ 6 of the project's own | 2.05 | | | schematic, drift bench in signoff sim |
+| comparator offset sigma, 40 samples (mV) | ≤ 2 | 0.95 | | | schematic, comparator bench in signoff sim |
+| comparator wrong decisions, ±0.3 mV alternating for 40 strobes | 0, of the project's own | 0 | 0 | 0 | schematic, alternating bench in signoff sim |
 | trim time from reset release (ns) | ≤ 1000 | 365 | 365 | 365 | schematic, cal bench |
 
-The step is about 0.66 mV at the output at tt (41.9 mV over 64 codes in the dac bench), and the residual after the trim lies within half a step of the comparator's offset, because a unit sink on base_n shifts the scale by half a step during the search. The trim acts on the diode bases, where the mismatch of the diodes and quads acts, so by the gain law it also removes their offset at other X and the second harmonic that the same mismatch causes. Neither has been simulated yet. Offsets that are constant at the output (load resistors, followers, the two quads against each other) are removed only at the X where the trim ran. The offset after a +FS trim at X = 0 and at −FS has not been simulated yet.
+The step is about 0.80 mV at the output at tt, and the residual after the trim lies within half a step of the comparator's offset, because a unit sink on base_n shifts the scale by half a step during the search. The comparator bench reads its offset at the follower common mode (vcc − 1.26 V at tt, from a copy of the load), as the mean of the inputs at the deciding strobe and the strobe before it, on a 0.1 mV grid.
+
+Rb is rsil, whose +3100 ppm/K nearly follows VT, so Rb·Idac tracks the mismatch ΔVbe that it cancels. The drift bench trims at 27 °C with the sign of the output standing in for the comparator, holds the code and reads the offset at −40 °C and 95 °C. The drift left is not in proportion to the offset before trim (1.13 mV at −40 °C on a sample with 3.2 mV before trim), so part of it comes from offsets that do not scale as the trim does. Which blocks carry it has not been run apart. The trim acts on the diode bases, where the mismatch of the diodes and quads acts, so by the gain law it also removes their offset at other X and the second harmonic that the same mismatch causes. Neither has been simulated yet. Offsets that are constant at the output (load resistors, followers, the two quads against each other) are removed only at the X where the trim ran. The offset after a +FS trim at X = 0 and at −FS has not been simulated yet.
 
 ## Noise
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch) | 14.2 | 15.9 | 13.0 | schematic, noise bench |
+| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch) | 13.6 | 14.9 | 12.6 | schematic, noise bench in signoff sim |
 
-The figure is an estimate from .noise on the analog top with the code held at 64, because ngspice has no periodic noise analysis and the comparator and controller are idle after the trim. It misses the stretch goal at the slow corner.
+The figure is an estimate from .noise on the analog top with the code held at 64, because ngspice has no periodic noise analysis and the comparator and controller are idle after the trim. Rb is the largest single share, because its noise appears between the diode bases.
 
 ## Power and headroom
 
 | figure | limit | value | source |
 |---|---|---|---|
-| power from vcc at 3.3 V, tt, comparator and bias included (mW) | ≤ 30 | 21.9 | schematic, power bench |
+| power from vcc at 3.3 V, tt, after the trim (cal and strobe low, code held), comparator and bias included (mW) | ≤ 30 | 22.7 | schematic, power bench in signoff sim |
+| power from vcc at 3.3 V, tt, during the trim (cal high, strobe high in every other 20 ns cycle) (mW) | ≤ 30 of the project's own | 23.2 | schematic, power bench in signoff sim |
 | largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C, up to twice FS Y (V) | ≤ 1.6 | 1.53 (slow, −40 °C) | schematic, headroom bench |
 | largest forward npn13G2 Vbc at 3.0 V and −40 °C, FS X and Y (V) | ≤ 0.3 | 0.21 (slow) | schematic, headroom bench |
 
