@@ -44,7 +44,7 @@ let half = supply / 2
 let wrong_decisions = 0
 let counted = 0
 let k = 1
-while k <= 40
+while k le 40
   let sample_at = 30e-9 + k * 20e-9 + 19e-9
   meas tran decision find v(comp) at=$&sample_at
   let high = decision gt half

@@ -43,7 +43,7 @@ meas tran vheld avg vout from=240n to=250n
 let down = abs(vbottom - vmid) * 1000
 let up = abs(vtop - vmid) * 1000
 let range_mv = up
-if down < up
+if down lt up
   let range_mv = down
 end
 

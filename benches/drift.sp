@@ -66,7 +66,7 @@ destroy all
 * The sign of the output stands in for the comparator, so the search sees the
 * analog top alone and the figures hold no comparator offset.
 alter vcal dc = $&high
-while k >= 0
+while k ge 0
   let bits[k] = 1
   let level = bits[0] * high
   alter vcode0 dc = $&level

@@ -66,18 +66,23 @@ def stand_in(tmp_path, deck, drop, lines, must_run=True):
     return figures
 
 
-def test_dac_bench_reads_range_steps_and_residual(tmp_path):
-    # 0.8 mV steps, 0.3 mV more at the MSB carry, cal lowering the output by 0.3 mV
+# carry: extra output step at the MSB carry; range, low shift, mean step, residual
+DAC_CASES = [(0.3, 50.4, 51.5, 101.9 / 127, 0.8), (-1.0, 50.2, 50.2, 100.6 / 127, 100.6 / 127 - 0.3)]
+
+
+@pytest.mark.parametrize("carry, range_mv, low_shift_mv, lsb_mv, residual_mv", DAC_CASES)
+def test_dac_bench_reads_range_steps_and_residual(tmp_path, carry, range_mv, low_shift_mv, lsb_mv, residual_mv):
+    # 0.8 mV steps, the carry step added at the MSB, cal lowering the output by 0.3 mV
     code = "(63 * v(code_lo) + 64 * v(code6)) / 1.2"
     figures = stand_in(tmp_path, "dac.sp", [], [
-        f"Bout outp 0 v = 2 + 0.8m * ({code} - 64) + 0.3m * v(code6) / 1.2 - 0.3m * v(cal) / 1.2",
+        f"Bout outp 0 v = 2 + 0.8m * ({code} - 64) + {carry}m * v(code6) / 1.2 - 0.3m * v(cal) / 1.2",
         "Voutn outn 0 2"])
-    assert figures["range_mv"] == pytest.approx(50.4, abs=0.01)
-    assert figures["low_shift_mv"] == pytest.approx(51.5, abs=0.01)
-    assert figures["lsb_mv"] == pytest.approx(101.9 / 127, abs=1e-3)
-    assert figures["carry_step_mv"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["range_mv"] == pytest.approx(range_mv, abs=0.01)
+    assert figures["low_shift_mv"] == pytest.approx(low_shift_mv, abs=0.01)
+    assert figures["lsb_mv"] == pytest.approx(lsb_mv, abs=1e-3)
+    assert figures["carry_step_mv"] == pytest.approx(0.8 + carry, abs=1e-3)
     assert figures["half_step_mv"] == pytest.approx(0.3, abs=1e-3)
-    assert figures["residual_mv"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["residual_mv"] == pytest.approx(residual_mv, abs=1e-3)
 
 
 def test_drift_bench_search_and_temperatures(tmp_path):
