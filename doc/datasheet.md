@@ -48,12 +48,12 @@ The THD is set by the Y converter's cubic term at m = 0.5. The array resistances
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| offset after trim at +FS X (mV) | ≤ 6 | 0.33 | 0.43 | 0.26 | schematic, cal bench |
-| offset after trim, 20 mismatch samples, worst (mV) | ≤ 6 | 2.09 | | | schematic, cal bench |
-| offset before trim, 20 mismatch samples (mV) | reported | 0.87 to 25.7, 11.8 rms | | | schematic, cal bench |
+| offset after trim at +FS X (mV) | ≤ 6 | 0.40 (signoff sim) | 0.43 | 0.26 | schematic, cal bench |
+| offset after trim, 20 mismatch samples, worst (mV) | ≤ 6 | 1.87 | | | schematic, cal bench in signoff sim |
+| offset before trim, 20 mismatch samples (mV) | reported | 1.09 to 46.2, 17.2 rms | | | schematic, cal bench in signoff sim |
 | offset after trim with 400 mVppd on Y during the search (mV) | ≤ 6 | 0.34 | 0.44 | 0.26 | schematic, cal_live bench |
 | Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | 89.7 | 98.8 | 85.5 | schematic, cal bench |
-| Y feedthrough, 20 mismatch samples, worst (dB) | ≥ 34 | 40.3 | | | schematic, cal bench |
+| Y feedthrough, 20 mismatch samples, worst (dB) | ≥ 34 | 37.7 | | | schematic, cal bench in signoff sim |
 | trim range, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | 50.6 | 54.6 | 44.4 | schematic, dac bench in signoff sim |
 | half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | 0.40 | 0.44 | 0.35 | schematic, dac bench in signoff sim |
 | offset at −40 °C after a 27 °C trim, code held, 20 mismatch samples, worst (mV) | ≤ 6 of the project's own | 1.53 | | | schematic, drift bench in signoff sim |
