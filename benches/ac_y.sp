@@ -1,17 +1,19 @@
 Y to output response at +FS X
 .include blocks/apace_quad.spice
-.param ycm={vdd-1.2} xcm={vdd-1.6} fs=0.2
+.param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
 
 * supplies and reference
 Vcc vcc 0 {vdd}
 Vlogic vlogic 0 {vlogic}
 Iref vcc iref 50u
 
-* Y drive, 50 ohm per side
+* Y drive, 50 ohm per side, with meters for the base currents
 Vycm ysn 0 {ycm}
 Vyd ysp ysn dc 0 ac 1
-Ryp ysp yp 50
-Ryn ysn yn 50
+Ryp ysp ypm 50
+Ryn ysn ynm 50
+Vbasep ypm yp 0
+Vbasen ynm yn 0
 
 * X at +FS
 Vxp xsp 0 {xcm+fs/2}
@@ -31,6 +33,15 @@ Cloadp outp 0 100f
 Cloadn outn 0 100f
 
 .control
+* Take each cal gate's resistance from the DC drop of its Y base current.
+op
+let gate_p = (v(yp) - v(xdut.ycp)) / i(vbasep)
+let gate_n = (v(yn) - v(xdut.ycn)) / i(vbasen)
+let cal_switch_ohm = (gate_p + gate_n + abs(gate_p - gate_n)) / 2
+let base_ua = i(vbasep) * 1e6
+echo "base_current_ua = $&base_ua"
+echo "cal_switch_ohm = $&cal_switch_ohm"
+
 ac dec 40 1e6 30e9
 let gain_db = db(v(outp) - v(outn))
 meas ac low_db find gain_db at=1e6

@@ -14,16 +14,18 @@ Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
 Rrst rst_src rst_n 50
 
-* X at +FS through the trim and the first tone, then 0
-Vxd xd 0 pwl(0 {fs} 1200n {fs} 1201n 0)
-* Y quiet through the trim, then 400 mVppd at 100 MHz from 1130 ns
-Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1130n)
+* X at +FS through the trim, then 0 and -FS with Y quiet, then +FS and 0
+* again under the tone
+Vxd xd 0 pwl(0 {fs} 1110n {fs} 1111n 0 1135n 0 1136n {-fs} 1160n {-fs} 1161n {fs}
++ 1220n {fs} 1221n 0)
+* Y quiet through the trim, then 400 mVppd at 100 MHz from 1160 ns
+Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1160n)
 
 * balanced drives, 50 ohm per side
 Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
 Bxn xsn 0 v = v(vcc) - 1.6 - v(xd)/2
-Byp ysp 0 v = v(vcc) - 1.2 + v(yd)/2
-Byn ysn 0 v = v(vcc) - 1.2 - v(yd)/2
+Byp ysp 0 v = v(vcc) - 1.3 + v(yd)/2
+Byn ysn 0 v = v(vcc) - 1.3 - v(yd)/2
 Rxp xsp xp 50
 Rxn xsn xn 50
 Ryp ysp yp 50
@@ -40,21 +42,45 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * Cap the step at 200 ps, 50 points per period of the 100 MHz tone.
-tran 100p 1290n 0 200p
+tran 100p 1311n 0 200p
 wrdata cal_wave.txt v(outp) v(outn)
 let vout = v(outp) - v(outn)
-let vx = v(xp) - v(xn)
-let vy = v(yp) - v(yn)
 meas tran logic_level avg v(vlogic) from=650n to=700n
 let half = logic_level / 2
 meas tran done_at when v(done)=$&half rise=1
+meas tran exit_at when v(xdut.cal)=$&half fall=1
 let trim_ns = (done_at - 700.1e-9) * 1e9
+
+* offsets before and after the trim, and at X = 0 and -FS after it
 meas tran before avg vout from=670n to=698n
-meas tran after avg vout from=1100n to=1120n
+meas tran after avg vout from=1095n to=1110n
+meas tran at_x0 avg vout from=1125n to=1135n
+meas tran at_xneg avg vout from=1150n to=1160n
 let offset_before_mv = abs(before) * 1000
 let offset_mv = abs(after) * 1000
+let offset_x0_mv = abs(at_x0) * 1000
+let offset_xneg_mv = abs(at_xneg) * 1000
+
+* step at cal exit, against the trimmed output, and its settling from the
+* fall of cal
+* Each sample outside the 1 mV band carries its own time, and every other one
+* the exit time, so the largest is the last time outside the band.
+let deviation = abs(vout - after)
+let outside = (deviation gt 1e-3) * time + (deviation le 1e-3) * exit_at
+let glitch_from = exit_at - 2e-9
+meas tran glitch max deviation from=$&glitch_from to=1108n
+meas tran last_outside max outside from=$&glitch_from to=1108n
+let glitch_mv = glitch * 1000
+let settle_ns = (last_outside - exit_at) * 1e9
+let exit_lead_ns = (done_at - exit_at) * 1e9
+
 echo "trim_ns = $&trim_ns"
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_mv = $&offset_mv"
+echo "offset_x0_mv = $&offset_x0_mv"
+echo "offset_xneg_mv = $&offset_xneg_mv"
+echo "exit_lead_ns = $&exit_lead_ns"
+echo "glitch_mv = $&glitch_mv"
+echo "settle_ns = $&settle_ns"
 .endc
 .end

@@ -28,8 +28,8 @@ Byd yd 0 v = v(gate) * {fs} * ((4 * v(msb) + 2 * v(lsb)) / 3 - 1)
 * balanced drives, 50 ohm per side
 Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
 Bxn xsn 0 v = v(vcc) - 1.6 - v(xd)/2
-Byp ysp 0 v = v(vcc) - 1.2 + v(yd)/2
-Byn ysn 0 v = v(vcc) - 1.2 - v(yd)/2
+Byp ysp 0 v = v(vcc) - 1.3 + v(yd)/2
+Byn ysn 0 v = v(vcc) - 1.3 - v(yd)/2
 Rxp xsp xp 50
 Rxn xsn xn 50
 Ryp ysp yp 50

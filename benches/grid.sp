@@ -44,8 +44,8 @@ Vyd yd 0 pwl(
 * balanced drives, 50 ohm per side
 Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
 Bxn xsn 0 v = v(vcc) - 1.6 - v(xd)/2
-Byp ysp 0 v = v(vcc) - 1.2 + v(yd)/2
-Byn ysn 0 v = v(vcc) - 1.2 - v(yd)/2
+Byp ysp 0 v = v(vcc) - 1.3 + v(yd)/2
+Byn ysn 0 v = v(vcc) - 1.3 - v(yd)/2
 Rxp xsp xp 50
 Rxn xsn xn 50
 Ryp ysp yp 50

@@ -1,6 +1,6 @@
 Supply power at rest
 .include blocks/apace_quad.spice
-.param ycm={vdd-1.2} xcm={vdd-1.6} fs=0.2
+.param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
 
 * supplies and reference; iref is drawn from vcc so that it counts
 Vcc vcc 0 {vdd}

@@ -1,40 +1,57 @@
-THD at 100 MHz, 400 mVppd on Y, X at +FS
+THD at 100 MHz after the self-trim, 400 mVppd on Y, X at +FS
 .include blocks/apace_quad.spice
-.param ycm={vdd-1.2} xcm={vdd-1.6} fs=0.2 ftone=100e6
+.include blocks/apace_quad_system.spice
+.param fs=0.2 ftone=100e6
 
-* supplies and reference
-Vcc vcc 0 {vdd}
-Vlogic vlogic 0 {vlogic}
-Iref vcc iref 50u
+* supplies and reference ramp up from zero
+Vcc vcc 0 pwl(0 0 100n {vdd})
+Vlogic vlogic 0 pwl(0 0 100n {vlogic})
+Iref vcc iref pwl(0 0 100n 50u)
 
-* Y tone, balanced, 50 ohm per side
-Vyp ysp 0 dc {ycm} sin({ycm} {fs/2} {ftone})
-Vyn ysn 0 dc {ycm} sin({ycm} {-fs/2} {ftone})
+* 50 MHz clock and reset, 200 ps edges, 50 ohm source
+Vclk clk_src 0 pulse(0 {vlogic} 5n 200p 200p 9.8n 20n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
+Rrst rst_src rst_n 50
+
+* X at +FS throughout
+Vxd xd 0 dc {fs}
+* Y quiet through the trim, then 400 mVppd at 100 MHz from 1100 ns
+Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1100n)
+
+* balanced drives, 50 ohm per side
+Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
+Bxn xsn 0 v = v(vcc) - 1.6 - v(xd)/2
+Byp ysp 0 v = v(vcc) - 1.3 + v(yd)/2
+Byn ysn 0 v = v(vcc) - 1.3 - v(yd)/2
+Rxp xsp xp 50
+Rxn xsn xn 50
 Ryp ysp yp 50
 Ryn ysn yn 50
 
-* X at +FS
-Vxp xsp 0 {xcm+fs/2}
-Vxn xsn 0 {xcm-fs/2}
-Rxp xsp xp 50
-Rxn xsn xn 50
-
-* code 64, no calibration
-Vhigh hi 0 {vlogic}
-Rhigh hi code6 100
-Rlow code_lo 0 100
-Rcal cal 0 100
-Rstrobe strobe 0 100
-
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn clk rst_n done apace_quad_system
 Cloadp outp 0 100f
 Cloadn outn 0 100f
+Cdone done 0 5f
+
+* step clock under the tone
+* Its corners are breakpoints 50 ps apart, so the tone is sampled finely
+* enough for the harmonics while the trim before it runs with steps up to
+* 500 ps. It drives nothing.
+Vstep step 0 pulse(0 1 1100n 50p 50p 50p 200p)
+Rstep step 0 1k
 
 .control
+option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10p 70n 0 20p
+tran 100p 1171n 0 500p
 wrdata thd_wave.txt v(outp) v(outn)
+meas tran logic_level avg v(vlogic) from=650n to=700n
+let half = logic_level / 2
+meas tran done_at when v(done)=$&half rise=1
+let trim_ns = (done_at - 700.1e-9) * 1e9
+echo "trim_ns = $&trim_ns"
 .endc
 .end

@@ -23,8 +23,8 @@ Vyd yd 0 pwl(0 0 1120n 0 1121n {point} 1160n {point} 1161n {-point} 1200n {-poin
 * balanced drives, 50 ohm per side
 Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
 Bxn xsn 0 v = v(vcc) - 1.6 - v(xd)/2
-Byp ysp 0 v = v(vcc) - 1.2 + v(yd)/2
-Byn ysn 0 v = v(vcc) - 1.2 - v(yd)/2
+Byp ysp 0 v = v(vcc) - 1.3 + v(yd)/2
+Byn ysn 0 v = v(vcc) - 1.3 - v(yd)/2
 Rxp xsp xp 50
 Rxn xsn xn 50
 Ryp ysp yp 50

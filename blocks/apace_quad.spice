@@ -36,8 +36,10 @@ Ccoll_p coll_p vss 25f
 Ccoll_n coll_n vss 25f
 Cbase_p base_p vss 10f
 Cbase_n base_n vss 10f
-Cycp ycp vss 8f
-Cycn ycn vss 8f
+* The cal switch's four gates and its link to the Y pair, about 20 fF a base.
+* Each 10 fF more on both bases costs about 0.15 GHz at slow.
+Cycp ycp vss 20f
+Cycn ycn vss 20f
 Coutp outp vss 15f
 Coutn outn vss 15f
 .ends apace_quad

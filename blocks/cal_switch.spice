@@ -2,24 +2,32 @@
 
 .subckt cal_switch vcc vss yp yn ycp ycn cal calb
 
-* Series gate in yp, open while cal is high
-* The NMOS hardly conducts at vcc - 1.2 V, so the PMOS sets the resistance.
-Xseriesp_p yp cal ycp vcc sg13_hv_pmos w=24u l=0.45u ng=4
-Xseriesp_n yp calb ycp vss sg13_hv_nmos w=2u l=0.45u ng=1
+* Every gate is a 48u NMOS beside a 24u PMOS, all at the minimum length.
+* The Y common mode of vcc - 1.3 V gives the NMOS halves 1.3 V of gate drive,
+* so they carry most of the current and a gate is about 145 ohm at slow. The
+* PMOS alone gives 600 ohm at slow and keeps the gate low-ohmic at fast and hot.
+* The NMOS halves switch on the fast rising edge of each level shifter output,
+* so the gate that closes always does so before the other one opens.
 
-* Series gate in yn, always on
-Xseriesn_p yn vss ycn vcc sg13_hv_pmos w=24u l=0.45u ng=4
-Xseriesn_n yn vcc ycn vss sg13_hv_nmos w=2u l=0.45u ng=1
+* Series gate in yp, open while cal is high
+Xseriesp_p yp cal ycp vcc sg13_hv_pmos w=24u l=0.45u ng=4
+Xseriesp_n yp calb ycp vss sg13_hv_nmos w=48u l=0.45u ng=8
 
 * Shunt gate from yn to ycp, closed while cal is high
-* Feed ycp from yn through a copy of the yn series gate, so the base current
-* drop and the RC lag of a live yn are the same on both bases and cancel.
-Xshunt_p yn calb ycp vcc sg13_hv_pmos w=24u l=0.45u ng=4
-Xshunt_n yn cal ycp vss sg13_hv_nmos w=2u l=0.45u ng=1
+* Feed ycp from yn through a gate equal to the one that feeds ycn, so the base
+* current drop and the RC lag of a live yn are the same on both bases.
+Xshuntp_p yn calb ycp vcc sg13_hv_pmos w=24u l=0.45u ng=4
+Xshuntp_n yn cal ycp vss sg13_hv_nmos w=48u l=0.45u ng=8
 
-* Dummy shunt from yp to ycn, always open
-* Balance the shunt's load on ycn in both modes.
-Xdummy_p yp vcc ycn vcc sg13_hv_pmos w=24u l=0.45u ng=4
-Xdummy_n yp vss ycn vss sg13_hv_nmos w=2u l=0.45u ng=1
+* Series gate in yn, open while cal is high
+Xseriesn_p yn cal ycn vcc sg13_hv_pmos w=24u l=0.45u ng=4
+Xseriesn_n yn calb ycn vss sg13_hv_nmos w=48u l=0.45u ng=8
+
+* Shunt copy from yn to ycn, closed while cal is high
+* ycn stays on yn in both modes through one of two gates that switch with the
+* same edges as the gates on ycp, so the charge they inject into the two bases
+* is equal and the step at cal entry and exit is common mode.
+Xshuntn_p yn calb ycn vcc sg13_hv_pmos w=24u l=0.45u ng=4
+Xshuntn_n yn cal ycn vss sg13_hv_nmos w=48u l=0.45u ng=8
 
 .ends cal_switch

@@ -15,6 +15,7 @@ module calibration_logic (
   localparam logic [6:0] MIDSCALE = 7'd64;
   localparam logic [4:0] SETTLE_CYCLES = 5'd4;
   localparam logic [4:0] LAST_STEP = 5'd18;
+  localparam logic [4:0] DONE_STEP = LAST_STEP + 5'd1;
 
   // Cycle count and bit under test
   logic [4:0] step;
@@ -45,20 +46,20 @@ module calibration_logic (
       if (step == SETTLE_CYCLES) code <= code | trial;
 
       // Strobe in the second cycle of each bit
-      if (step > SETTLE_CYCLES && step[0]) strobe <= 1'b1;
+      if (step > SETTLE_CYCLES && step < LAST_STEP && step[0]) strobe <= 1'b1;
 
       // Resolve a bit and set the next one
-      if (step > SETTLE_CYCLES + 5'd1 && !step[0]) begin
+      if (step > SETTLE_CYCLES + 5'd1 && step <= LAST_STEP && !step[0]) begin
         strobe <= 1'b0;
         trial  <= next_trial;
         code   <= resolved | next_trial;
       end
 
-      // Finish after bit 0
-      if (step == LAST_STEP) begin
-        cal  <= 1'b0;
-        done <= 1'b1;
-      end
+      // Release the Y inputs after bit 0
+      // Lower cal one cycle ahead of done, so the step at the cal switch and
+      // the half-step sink has settled by the time done rises.
+      if (step == LAST_STEP) cal <= 1'b0;
+      if (step == DONE_STEP) done <= 1'b1;
     end
   end
 

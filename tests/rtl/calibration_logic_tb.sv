@@ -6,6 +6,7 @@ module calibration_logic_tb;
 
   localparam real CLOCK_PERIOD = 20.0;
   localparam int SEARCH_CYCLES = 18;
+  localparam int DONE_EDGE = SEARCH_CYCLES + 2;
   localparam int RANDOM_CASES = 300;
   localparam int SEED = 20241;
 
@@ -84,13 +85,14 @@ module calibration_logic_tb;
     #7 rst_n = 1'b1;
 
     // Check every cycle of the search against the schedule
+    // cal falls on edge 19 with the last decision, and done rises a cycle later.
     expected_code = 7'd64;
-    for (edges = 1; edges <= SEARCH_CYCLES + 1; edges++) begin
+    for (edges = 1; edges <= DONE_EDGE; edges++) begin
       @(posedge clk);
       #1;
 
       // Resolve the previous bit on edges 7, 9 ... 19
-      if (edges >= 7 && edges % 2 == 1) begin
+      if (edges >= 7 && edges <= SEARCH_CYCLES + 1 && edges % 2 == 1) begin
         int bit_index = (SEARCH_CYCLES + 1 - edges) / 2;
         if (output_lsb(expected_code) > 0.0) expected_code[bit_index] = 1'b0;
         if (bit_index > 0) expected_code[bit_index-1] = 1'b1;
@@ -103,10 +105,14 @@ module calibration_logic_tb;
         if (done !== 1'b0) fail($sformatf("edge %0d done early", edges));
         if (strobe !== (edges >= 6 && edges % 2 == 0))
           fail($sformatf("edge %0d strobe %b", edges, strobe));
+      end else if (edges < DONE_EDGE) begin
+        if (cal !== 1'b0) fail($sformatf("edge %0d cal still high after the search", edges));
+        if (done !== 1'b0) fail($sformatf("edge %0d done raised with cal", edges));
+        if (strobe !== 1'b0) fail($sformatf("edge %0d strobe still high after the search", edges));
       end else begin
-        if (done !== 1'b1) fail("done not raised after 18 cycles");
-        if (cal !== 1'b0) fail("cal still high after the search");
-        if (strobe !== 1'b0) fail("strobe still high after the search");
+        if (done !== 1'b1) fail("done not raised one cycle after cal fell");
+        if (cal !== 1'b0) fail("cal high again at done");
+        if (strobe !== 1'b0) fail("strobe high at done");
       end
     end
 

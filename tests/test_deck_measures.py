@@ -1,0 +1,130 @@
+"""Tests of the measurements written into the cal and ac_y decks."""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+0-9.eE]+"
+
+
+def control_lines(deck, first, last=None):
+    """The .control lines of a bench deck from the line starting with first up to last."""
+    text = (ROOT / "benches" / deck).read_text()
+    lines = text[text.index(".control"):text.index(".endc")].splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(first))
+    stop = len(lines)
+    if last is not None:
+        stop = next(index for index, line in enumerate(lines) if line.startswith(last))
+    return lines[start:stop]
+
+
+def run_deck(tmp_path, text):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    ran = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    figures = {}
+    for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", ran.stdout, re.MULTILINE):
+        figures[name] = float(value)
+    return figures
+
+
+# Cal bench: offsets, exit step and settling
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time}n {value}" for time, value in points) + ")"
+
+
+def cal_deck(step_mv, done_rises=True):
+    """Known waveforms on the cal bench's timeline.
+
+    The output sits 3 mV high before the trim and 0.5 mV high after it,
+    reads 2 mV at X = 0 and -4 mV at -FS. cal falls at 1065.1 ns, done rises
+    at 1085.1 ns, and the exit step peaks at step_mv at 1066.5 ns and falls
+    back linearly to the trimmed level at 1071 ns.
+    """
+    after = 0.5e-3
+    out = [(0, 3e-3), (699, 3e-3), (700, after), (1066, after), (1066.5, after + step_mv * 1e-3),
+           (1071, after), (1111, after), (1112, 2e-3), (1136, 2e-3), (1137, -4e-3), (1161, -4e-3),
+           (1311, -4e-3)]
+    done = [(0, 0), (1085, 0), (1085.2, 1.2)] if done_rises else [(0, 0), (1311, 0)]
+    cal = [(0, 0), (705, 0), (705.2, 1.2), (1065, 1.2), (1065.2, 0)]
+    lines = ["cal measurement test",
+             f"Voutp outp 0 {pwl(out)}",
+             "Voutn outn 0 0",
+             "Vlogic vlogic 0 1.2",
+             f"Vdone done 0 {pwl(done)}",
+             "Xdut vlogic logic",
+             ".subckt logic vlogic",
+             f"Vcal cal 0 {pwl(cal)}",
+             "Rcal cal 0 1k",
+             ".ends logic",
+             ".control",
+             "tran 1n 1311n 0 50p"]
+    lines += control_lines("cal.sp", "let vout")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("step_mv", [12.0, -12.0])
+def test_cal_exit_step_and_settling(tmp_path, step_mv):
+    print(f"running the cal measurements on a {step_mv} mV exit step")
+    figures = run_deck(tmp_path, cal_deck(step_mv))
+    assert figures["trim_ns"] == pytest.approx(385.0, abs=0.05)
+    assert figures["offset_before_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["offset_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["offset_x0_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["offset_xneg_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["exit_lead_ns"] == pytest.approx(20.0, abs=0.05)
+    assert figures["glitch_mv"] == pytest.approx(12.0, abs=0.05)
+    # 1 mV is left at 1071 - 4.5/12 ns, 5.525 ns after cal crosses half its swing
+    assert figures["settle_ns"] == pytest.approx(5.525, abs=0.06)
+
+
+def test_cal_step_inside_the_band_settles_at_once(tmp_path):
+    figures = run_deck(tmp_path, cal_deck(0.8))
+    assert figures["glitch_mv"] == pytest.approx(0.8, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_cal_without_done_prints_no_trim_time(tmp_path):
+    figures = run_deck(tmp_path, cal_deck(12.0, done_rises=False))
+    assert "trim_ns" not in figures
+    assert "exit_lead_ns" not in figures
+
+
+# ac_y bench: cal gate resistance
+
+def gate_deck(ohm_p, ohm_n, base_current="2u"):
+    lines = ["cal gate measurement test",
+             "Vsp ysp 0 2",
+             "Vsn ysn 0 2",
+             "Rsp ysp ypm 50",
+             "Rsn ysn ynm 50",
+             "Vbasep ypm yp 0",
+             "Vbasen ynm yn 0",
+             "Xdut yp yn gates",
+             ".subckt gates yp yn",
+             f"Rgp yp ycp {ohm_p}",
+             f"Rgn yn ycn {ohm_n}",
+             f"Ibp ycp 0 {base_current}",
+             f"Ibn ycn 0 {base_current}",
+             ".ends gates",
+             ".control"]
+    lines += control_lines("ac_y.sp", "op", "ac ")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("ohm_p, ohm_n", [(150, 300), (300, 150)])
+def test_gate_resistance_takes_the_larger_gate(tmp_path, ohm_p, ohm_n):
+    print(f"reading gates of {ohm_p} and {ohm_n} ohm")
+    figures = run_deck(tmp_path, gate_deck(ohm_p, ohm_n))
+    assert figures["cal_switch_ohm"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["base_current_ua"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_gate_resistance_without_base_current_is_not_a_number(tmp_path):
+    figures = run_deck(tmp_path, gate_deck(150, 150, base_current="0"))
+    assert "cal_switch_ohm" not in figures
