@@ -35,10 +35,10 @@ Cloadn outn 0 100f
 Cdone done 0 5f
 
 * step clock under the tone
-* Its corners are breakpoints 50 ps apart, so the tone is sampled finely
+* Its corners are breakpoints 100 ps apart, so the tone is sampled finely
 * enough for the harmonics while the trim before it runs with steps up to
 * 500 ps. It drives nothing.
-Vstep step 0 pulse(0 1 1100n 50p 50p 50p 200p)
+Vstep step 0 pulse(0 1 1100n 100p 100p 100p 400p)
 Rstep step 0 1k
 
 .control

@@ -2,12 +2,13 @@
 
 .subckt cal_switch vcc vss yp yn ycp ycn cal calb
 
-* Every gate is a 48u NMOS beside a 24u PMOS, all at the minimum length.
+* Every gate is a 48u NMOS beside a 24u PMOS, both at the minimum length.
 * The Y common mode of vcc - 1.3 V gives the NMOS halves 1.3 V of gate drive,
-* so they carry most of the current and a gate is about 145 ohm at slow. The
-* PMOS alone gives 600 ohm at slow and keeps the gate low-ohmic at fast and hot.
-* The NMOS halves switch on the fast rising edge of each level shifter output,
-* so the gate that closes always does so before the other one opens.
+* so they carry most of the current and a gate is about 145 ohm at slow, a
+* quarter of what the PMOS alone gives.
+* The NMOS halves close on the fast rising edge of each level shifter output
+* and open on the slow falling one, so the gate that closes does so before the
+* other one opens.
 
 * Series gate in yp, open while cal is high
 Xseriesp_p yp cal ycp vcc sg13_hv_pmos w=24u l=0.45u ng=4
@@ -25,8 +26,8 @@ Xseriesn_n yn calb ycn vss sg13_hv_nmos w=48u l=0.45u ng=8
 
 * Shunt copy from yn to ycn, closed while cal is high
 * ycn stays on yn in both modes through one of two gates that switch with the
-* same edges as the gates on ycp, so the charge they inject into the two bases
-* is equal and the step at cal entry and exit is common mode.
+* same edges as the gates on ycp. The charge they inject into the two bases is
+* then nearly equal, and most of the step at cal entry and exit is common mode.
 Xshuntn_p yn calb ycn vcc sg13_hv_pmos w=24u l=0.45u ng=4
 Xshuntn_n yn cal ycn vss sg13_hv_nmos w=48u l=0.45u ng=8
 

@@ -1,6 +1,7 @@
 """Tests of the measurements written into the cal and ac_y decks."""
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -128,3 +129,52 @@ def test_gate_resistance_takes_the_larger_gate(tmp_path, ohm_p, ohm_n):
 def test_gate_resistance_without_base_current_is_not_a_number(tmp_path):
     figures = run_deck(tmp_path, gate_deck(150, 150, base_current="0"))
     assert "cal_switch_ohm" not in figures
+
+
+# Post-step windows against the deck timelines
+
+def deck_text(deck):
+    """A deck with its continuation lines joined."""
+    return re.sub(r"\n\+", " ", (ROOT / "benches" / deck).read_text())
+
+
+def post_argument(bench, name):
+    config = tomllib.loads((ROOT / "signoff" / "apace_quad.toml").read_text())
+    post = next(item["post"] for item in config["bench"] if item["name"] == bench).split()
+    return float(post[post.index(name) + 1])
+
+
+SLACK = 1e-12
+
+
+def seconds(text):
+    return float(text.rstrip("n")) * 1e-9
+
+
+def tone_start_and_stop(text):
+    tone = re.search(r"^Vyd .*sin\(0 \{fs\} \{ftone\} (\S+)\)", text, re.MULTILINE)
+    stop = re.search(r"^tran \S+ (\S+)", text, re.MULTILINE)
+    assert tone and stop, "tone source or tran line not found"
+    return seconds(tone.group(1)), seconds(stop.group(1))
+
+
+def test_thd_window_lies_under_the_settled_tone():
+    tone, stop = tone_start_and_stop(deck_text("thd.sp"))
+    start = post_argument("thd", "--start")
+    print(f"tone from {tone:g} s, read from {start:g} s, run to {stop:g} s")
+    assert start - tone >= 20e-9 - SLACK
+    assert start + 4 / 100e6 <= stop + SLACK
+
+
+def test_cal_windows_lie_under_the_tone_at_each_x():
+    text = deck_text("cal.sp")
+    tone, stop = tone_start_and_stop(text)
+    points = re.search(r"^Vxd xd 0 pwl\(([^)]*)\)", text, re.MULTILINE).group(1).split()
+    corners = [(seconds(time), level) for time, level in zip(points[0::2], points[1::2])]
+    full = post_argument("cal", "--full-start")
+    through = post_argument("cal", "--through-start")
+    last_plus = max(time for time, level in corners if level == "{fs}")
+    zero_from = min(time for time, level in corners if level == "0" and time > last_plus)
+    print(f"+FS until {last_plus:g} s, X = 0 from {zero_from:g} s")
+    assert full - tone >= 20e-9 - SLACK and full + 4 / 100e6 <= last_plus + SLACK
+    assert through - zero_from >= 20e-9 - SLACK and through + 6 / 100e6 <= stop + SLACK

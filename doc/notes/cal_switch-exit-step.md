@@ -12,8 +12,8 @@ The cal bench now prints the step and its settling from the fall of cal:
 
 | corner | glitch_mv | settle_ns | exit_lead_ns |
 |---|---|---|---|
-| tt | 4.77 | 7.16 | 20.0 |
-| slow | 2.83 | 6.64 | 20.0 |
-| fast | 8.92 | 7.43 | 20.0 |
+| tt | 4.77 | 7.08 | 20.0 |
+| slow | 2.83 | 6.67 | 20.1 |
+| fast | 8.92 | 7.37 | 20.0 |
 
 The step left is about 4 mV and lasts as long as the slow edge of the level shifter. The step at cal entry is near 4 mV at tt, at 706 ns in the same run. It is not printed as a figure.

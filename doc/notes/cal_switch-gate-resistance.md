@@ -13,4 +13,12 @@ The Y common mode is now vcc - 1.3 V and every NMOS half is 48u (ng = 8) beside 
 | vcc - 1.3 V | 48u | 24u | 144 | 7.41 |
 | vcc - 1.35 V | 48u | 24u | 122 | 7.90 |
 
-A lower common mode raises the Y pair's Vce by the same amount. With vcc - 1.3 V the headroom bench gives 1.54 V at 3.6 V and 95 C on XQyn1, against the 1.6 V limit of the specification, so vcc - 1.35 V would leave too little margin. The ac_y bench now prints the gate's resistance as cal_switch_ohm (144 ohm at slow).
+A lower common mode raises the Y pair's Vce by the same amount. With vcc - 1.3 V the headroom bench gives 1.54 V at 3.6 V and 95 C on XQyn1, against the 1.6 V limit of the specification, so vcc - 1.35 V would leave too little margin.
+
+The ac_y bench now prints the gate's resistance as cal_switch_ohm. With the final switch (both bases fed through mirrored gates, see cal_switch-exit-step.md), a 7u x 7u MIM zero and 20 fF of wiring on each Y base, it gives:
+
+| corner | cal_switch_ohm | bw_ghz | peaking_db |
+|---|---|---|---|
+| tt | 132.5 | 4.31 | 0.17 |
+| slow | 144.1 | 4.57 | 0.32 |
+| fast | 126.7 | 4.04 | 0.15 |

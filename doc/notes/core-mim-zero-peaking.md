@@ -12,4 +12,6 @@ The capacitor is now 7u x 7u. These probe runs used the 48u/24u gates at vcc - 1
 | 8u x 8u | 5.82, 0.41 | 5.31, 0.15 | 4.79, 0.14 |
 | 10u x 10u | 7.41, 1.15 | | |
 
+With the final switch and 20 fF of wiring on each Y base, 7u x 7u gives 4.31, 4.57 and 4.04 GHz with 0.17, 0.32 and 0.15 dB of peaking at tt, slow and fast (ac_y).
+
 About 0.17 dB of the peaking figure at slow is not a high-frequency peak. The gain at 1 MHz, where the bench takes its reference, is 0.17 dB below the gain at 100 MHz, which is the transistors' self-heating. The Y tails keep w = 500u and l = 2u, because they mirror 25 units of the bias cell's 20u/2u reference and must carry the same current as the X tails.
