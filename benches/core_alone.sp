@@ -1,6 +1,6 @@
 Core alone, Y to output response at +FS X
 .include blocks/load.spice
-.param ycm={vdd-1.2} iy=2.5m ix=2.5m mx=0.5 itrim=115u
+.param ycm={vdd-1.3} iy=2.5m ix=2.5m mx=0.5 itrim=230u
 
 * supply and bias unit
 Vcc vcc 0 {vdd}

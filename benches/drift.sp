@@ -1,6 +1,6 @@
 Trim drift over temperature with the 27 C code held
 .include blocks/apace_quad.spice
-.param ycm={vdd-1.2} xcm={vdd-1.6} fs=0.2
+.param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
 
 * supplies and reference
 Vcc vcc 0 {vdd}
