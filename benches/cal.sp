@@ -42,7 +42,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * Cap the step at 200 ps, 50 points per period of the 100 MHz tone.
-tran 100p 1311n 0 200p
+* Start from rest (uic): every supply is 0 V at t = 0, which is the true
+* operating point, and ngspice's own search for it fails on the extracted core.
+tran 100p 1311n 0 200p uic
 wrdata cal_wave.txt v(outp) v(outn)
 let vout = v(outp) - v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n

@@ -43,7 +43,9 @@ Cdone done 0 5f
 .control
 option method=gear
 * Let the step grow to 500 ps between edges, because only the settled offset is read.
-tran 100p 1160n 0 500p
+* Start from rest (uic): every supply is 0 V at t = 0, which is the true
+* operating point, and ngspice's own search for it fails on the extracted core.
+tran 100p 1160n 0 500p uic
 let vout = v(outp) - v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n
 let half = logic_level / 2

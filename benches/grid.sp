@@ -62,7 +62,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 * Let the step grow to 500 ps between edges, because the grid points are flat levels.
-tran 100p 2120n 0 500p
+* Start from rest (uic): every supply is 0 V at t = 0, which is the true
+* operating point, and ngspice's own search for it fails on the extracted core.
+tran 100p 2120n 0 500p uic
 wrdata grid_wave.txt v(outp) v(outn) v(xp) v(xn) v(yp) v(yn)
 .endc
 .end

@@ -46,7 +46,9 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 100p 1171n 0 500p
+* Start from rest (uic): every supply is 0 V at t = 0, which is the true
+* operating point, and ngspice's own search for it fails on the extracted core.
+tran 100p 1171n 0 500p uic
 wrdata thd_wave.txt v(outp) v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n
 let half = logic_level / 2

@@ -42,7 +42,9 @@ set wr_vecnames
 option numdgt=7
 * Let the step grow to 500 ps between edges, because the step count sets the
 * CPU time and the quadrant points are flat levels.
-tran 100p 1320n 0 500p
+* Start from rest (uic): every supply is 0 V at t = 0, which is the true
+* operating point, and ngspice's own search for it fails on the extracted core.
+tran 100p 1320n 0 500p uic
 wrdata top_wave.txt v(outp) v(outn) v(done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.cal) v(xdut.strobe) v(xdut.comp)
 let vout = v(outp) - v(outn)
 let vx = v(xp) - v(xn)

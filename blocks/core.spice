@@ -20,9 +20,9 @@ Xryn ydeg_mid ydeg_n vss rppd w=10u l=5.1u b=0
 * zero across Ry
 * The MIM capacitor and the tails' drain capacitance together set the
 * converter's zero, which holds up the response past the cal gates' pole.
-* 7u x 7u peaks by at most 0.35 dB over the corners, and 10u x 10u by 1.15 dB
-* at slow.
-Xcry ydeg_p ydeg_n cap_cmim w=7u l=7u
+* Size it on the extracted core: its 1.2 pF of wiring leaves 10u x 10u at
+* 0.25 dB of peaking, where the schematic alone peaks by 1.15 dB.
+Xcry ydeg_p ydeg_n cap_cmim w=10u l=10u
 
 * Y tails, 1.25 mA each (25 units)
 Xtyp ydeg_p nbias vss vss sg13_hv_nmos w=500u l=2u ng=100
