@@ -25,8 +25,9 @@ First review
      - high
      - The trim DAC sinks current from the diode bases through Rb (25 Ω), which moves the
        log-domain voltage itself.
-     - ``cal`` bench over 20 mismatch samples (offset). THD after trim over the same
-       samples and the model's trim yield over 500 seeds are still to come.
+     - ``cal`` bench over 20 mismatch samples (offset), and THD after the trim over the
+       same samples at tt (``make mismatch``, recorded in doc/runs/mismatch_thd.md). The
+       model's trim yield over 500 seeds is still to come.
    * - R2
      - The ohmic resistance of the 16-instance arrays (re/16 about 1.8 Ω) adds a cubic
        term of the converter's size and opposite sign, so model and transistors disagree
@@ -60,19 +61,22 @@ First review
        and 12.2% off at the (0.8, 0.8) point at ff/bcs and -40 °C.
      - high
      - About a third of RL is rsil (+3100 ppm/K).
-     - ``top`` bench (function row) at every corner. The crossings fast and cold, slow and
-       hot are still to be run.
+     - ``top`` bench (function row) at every corner, and the crossings fast and cold, slow
+       and hot (``make crossings``, recorded in doc/runs/crossings.md).
    * - R7
      - The trim is referred to the diode pair and scales with X, so after a +FS trim the
        offset is about 8 mV σ at X = 0 and 17 mV σ at -FS.
      - medium
      - None in this build. Offset rows are defined at +FS, where the trim runs.
-     - Offset against X from the model and one transistor run, still to come.
+     - ``cal`` bench over the 20 mismatch samples at tt (see T6). The model's offset
+       against X is still to come.
    * - R8
      - The cal gate's NMOS never conducts at the Y common mode, and a low-ohmic shunt would
        cost about 10% of the bandwidth.
      - low
-     - A PMOS-carried gate of about 150 Ω. See S2 for the live-input case.
+     - A PMOS-carried gate of about 150 Ω in the plan. The build showed 430 to 600 Ω (T1),
+       and the gate now conducts on both halves at a Y common mode of vcc − 1.3 V. See S2
+       for the live-input case.
      - ``ac_y`` bench and ``cal`` bench.
 
 Second review
@@ -93,10 +97,11 @@ Second review
        0.8% of third harmonic on top of the converter's 0.3%, about -39 dBc, while the
        extracted THD still reads near -50 dBc.
      - high
-     - Not built yet: the core is not drawn. The layout script must compute the wire
-       resistance of the diode and quad emitter nets and add it to the extracted core for
-       the THD row.
-     - Listed as pending with the core layout.
+     - The core is drawn with Kelvin emitter nets. layout/core.py computes the resistance
+       of each diode and quad emitter net from its squares, and the extracted netlist that
+       every row simulates carries it (see T2).
+     - ``thd`` bench after the trim on the extracted core with the emitter wires, at every
+       corner.
    * - S2
      - A 150 Ω shunt across yp and yn, with the preceding stage still driving 400 mVppd
        through 50 Ω per side, leaves 60% of the signal, and the search ends on an
@@ -115,3 +120,101 @@ Second review
      - ``level_up`` bench at 3.0 V and 3.6 V at every corner (rows level_up_delay and
        level_up_swing), and the ``cal_live`` trim at slow, -40 °C, 3.6 V and 1.08 V
        (row offset_live_y_high_supply).
+
+Review of the first build
+-------------------------
+
+The first build was read and simulated block by block, one corner at a time, with probe
+decks on a copy. Each finding is a measured case. Figures in the last column come from the
+CI run named in the README unless a make target is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The cal switch's gates were about 430 Ω at tt and 600 Ω at slow, because the NMOS
+       halves did not conduct at Vgs = 1.2 V. With the gate-drain capacitance on each Y
+       base they took 40% of the bandwidth (2.87 GHz at slow against 5.05 GHz shorted).
+     - high
+     - The Y common mode is vcc − 1.3 V, where 48 µm NMOS halves conduct beside 24 µm
+       PMOS halves, so a gate is about 130 to 145 Ω. A lower common mode would push the Y
+       pair's Vce past the headroom row.
+     - ``ac_y`` bench on the extracted core at every corner (rows bandwidth, peaking and
+       cal_switch_resistance, the gate's resistance from the DC drop of the Y base current),
+       and the ``headroom`` bench.
+   * - T2
+     - The extracted core's THD depends on emitter-wire resistance that capacitance-only
+       extraction does not see, about 2.7 dB per ohm of diode-minus-quad imbalance at fast.
+     - high
+     - The emitter nets are drawn Kelvin with the same emitter metal on every instance.
+       layout/core.py counts each emitter net's squares and vias, refuses an imbalance above
+       1 Ω (0.35 Ω typical, 0.46 Ω at the high-resistance corner), and the extracted netlist
+       that every row simulates carries those resistors.
+     - ``thd`` bench after the trim with the logic acting, on the extracted core with the
+       emitter wires, at every corner.
+   * - T3
+     - The bandwidth leaned on an unplanned zero from the Y tails' drain capacitance across
+       Ry. With the drains isolated in AC the slow bandwidth fell from 2.87 to 2.20 GHz.
+     - medium
+     - A cap_cmim of 10 × 10 µm (about 150 fF) across Ry, sized on the extracted core. The
+       tails keep their size because they mirror 25 units of the bias reference.
+     - ``ac_y`` bench (rows bandwidth and peaking) on the extracted core at every corner,
+       and the core_bandwidth row of the drawn core's own configuration.
+   * - T4
+     - Rb·Idac was fixed while the ΔVbe that it cancels scales with T. A die trimmed at
+       27 °C read −6.85 mV at −40 °C and +5.16 mV at 95 °C.
+     - high in use
+     - Rb is rsil (+3100 ppm/K, near 1/T at 300 K).
+     - ``drift`` bench over the 20 mismatch samples at tt (rows trim_drift_cold and
+       trim_drift_hot, at most 6 mV).
+   * - T5
+     - The trim range was 32.2 mV at fast against a pre-trim offset of 11.8 mV rms, 2.7σ.
+     - medium
+     - The DAC current is doubled and Rb is 15 Ω of rsil, for at least 42 mV at every
+       corner with a half step below 0.6 mV.
+     - ``dac`` bench (rows trim_range_margin and trim_residual) at every corner.
+   * - T6
+     - After a +FS trim the offset was about 8 mV σ at X = 0 and 16 mV σ at −FS.
+     - medium
+     - None yet. An output-referred trim at X = 0 before the base trim is the first mode
+       planned beyond the specification.
+     - ``cal`` bench over the 20 mismatch samples at tt (stretch rows offset_zero_x and
+       offset_negative_x, printed and unmet). The model's offset against X is still to come.
+   * - T7
+     - At cal exit the output jumped +345 mV, because each level shifter drives one output
+       fast and the other slowly, so ycp floated, and the ycn dummy's gates were static.
+     - medium
+     - Both Y bases have the same series and shunt gates switched by the same edges, the
+       NMOS halves close on the fast edge and open on the slow one, and cal falls one clock
+       before done.
+     - ``cal`` bench at every corner (rows cal_exit_step at most 20 mV and
+       cal_exit_settling at most 20 ns).
+   * - T8
+     - rst_n reaches the asynchronous resets directly and cal is raised only at step 0, so a
+       release near a clock edge can run the search without cal.
+     - medium
+     - Still to come: a two-flop reset synchroniser and cal held as the complement of done.
+     - Still to come: the logic bench with reset released at many phases of the clock.
+   * - T9
+     - The cal post step had no known-answer test and printed inf without a tone, the
+       headroom worst was tested in one order, and the comparator was read 9.6 ns after its
+       deciding strobe at a common mode that was not the followers'.
+     - medium
+     - Known-answer tests for the cal step, an error for a zero or non-finite tone, the
+       headroom worst in either file, the comparator read at its deciding strobe at the
+       followers' common mode, and the alternating-decision run as a bench.
+     - pytest, ``comparator`` bench (40 samples) and ``alternating`` bench (row
+       comparator_alternating).
+   * - T10
+     - The power row counted the comparator idle, and the draw during the trim was not
+       printed.
+     - low
+     - power_mw is the state after done (strobe low, code held). power_trim_mw is the draw
+       during the search.
+     - ``power`` bench (rows power and power_trim).
