@@ -65,7 +65,7 @@ test: rtl pytest signoff
 # A missed row is recorded too: the report is written whatever the sim returns.
 crossings: deps rtl core-wires
 	mkdir -p build/extra doc/runs
-	signoff sim $(EXTRA) ac_y dac comparator power level_up cal --corner $(CROSSINGS) --samples 0 --out build/extra/crossings; \
+	signoff sim $(EXTRA) ac_y dac alternating power level_up cal --corner $(CROSSINGS) --samples 0 --out build/extra/crossings; \
 	echo "The signoff sim run ended with exit status $$?." > build/extra/crossings.status
 	$(PYTHON) benches/extra_report.py build/extra/crossings --title "Crossings outside CI" \
 	  --command "make crossings" --date $(TODAY) > doc/runs/crossings.md

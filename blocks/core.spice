@@ -63,11 +63,11 @@ XQdn15 vcc base_n emit_n vss npn13G2 Nx=1
 XQdn16 vcc base_n emit_n vss npn13G2 Nx=1
 
 * Rb from vcc to each diode base
-* Rb (15 ohm) sets the trim gain, 1.5 mV at the base for every 0.1 mA of DAC current.
+* Rb (17.7 ohm) sets the trim gain, 1.8 mV at the base for every 0.1 mA of DAC current.
 * It is kept low because its noise reaches the input about eight times larger.
 * rsil (+3100 ppm/K) makes Rb*Idac follow VT, so a trim holds over temperature.
-Xrbp vcc base_p vss rsil w=8u l=16u
-Xrbn vcc base_n vss rsil w=8u l=16u
+Xrbp vcc base_p vss rsil w=8u l=19u
+Xrbn vcc base_n vss rsil w=8u l=19u
 
 * quad A, emitters at tail_w
 * The quad device on the busier diode conducts less, so quad A's emit_p side

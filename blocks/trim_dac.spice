@@ -3,7 +3,7 @@
 .subckt trim_dac vcc vss nbias base_p base_n b0 b0n b1 b1n b2 b2n b3 b3n b4 b4n b5 b5n b6 b6n cal calb
 
 * Binary sinks, one 3.6 uA finger (w=2.8u l=4u) per LSB so every bit shares the unit's geometry
-* Twice the first cut's current at the same gate area lets Rb fall to 15 ohm, which
+* Twice the first cut's current at the same gate area lets Rb fall to 17.7 ohm, which
 * lowers Rb's share of the input noise, without adding charge time to nbias.
 Xsink0 tail0 nbias vss vss sg13_hv_nmos w=2.8u l=4u ng=1
 Xsink1 tail1 nbias vss vss sg13_hv_nmos w=5.6u l=4u ng=2

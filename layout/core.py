@@ -13,7 +13,7 @@ except ImportError:
 # device sizes, as in blocks/core.spice
 SIZES = {
     'ry': {'w': '10u', 'l': '5.1u', 'b': '0'},
-    'rb': {'w': '8u', 'l': '16u'},
+    'rb': {'w': '8u', 'l': '19u'},
     'cry': {'w': '10u', 'l': '10u'},
     'tail': {'w': '500u', 'l': '2u', 'ng': '100'},
 }

@@ -12,3 +12,7 @@ The DAC unit is now w=2.8u l=4u. It carries about twice the current (about 3.6 u
 | half-step residual (mV) | 0.40 | 0.44 | 0.35 | 0.35 |
 
 The residual stays below 0.6 mV at the largest step (slow). The extra DAC current costs 0.8 mW at tt.
+
+## Typical transistors with bcs resistors
+
+The crossing run (`make crossings`) gave 41.8 mV of range with typical transistors and bcs resistors at 27 C, below the 42 mV row, where the fast corner gave 44.0 mV. The 20 mismatch samples at tt also spread wider than the first build's (offset before trim up to 46.2 mV, 17.2 mV rms, cal bench), so one draw already sat beyond the fast corner's range. Rb is now rsil w = 8u, l = 19u (17.7 ohm): the range is 58.7, 63.2 and 51.5 mV at tt, slow and fast, 48.9 and 68.5 mV with bcs and wcs resistors, and the largest half-step residual is 0.55 mV with wcs resistors (dac bench). The input noise rose to 13.1, 14.2 and 12.1 nV/rtHz (noise bench on the extracted core).
