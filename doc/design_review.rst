@@ -26,8 +26,8 @@ First review
      - The trim DAC sinks current from the diode bases through Rb (25 Ω), which moves the
        log-domain voltage itself.
      - ``cal`` bench over 20 mismatch samples (offset), and THD after the trim over the
-       same samples at tt (``make mismatch``, recorded in doc/runs/mismatch_thd.md). The
-       model's trim yield over 500 seeds is still to come.
+       same samples at tt (``make mismatch``, not run yet). The model's trim yield over 500
+       seeds is still to come.
    * - R2
      - The ohmic resistance of the 16-instance arrays (re/16 about 1.8 Ω) adds a cubic
        term of the converter's size and opposite sign, so model and transistors disagree

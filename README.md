@@ -14,34 +14,23 @@ iref ──[bias]── nbias to every sink
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no layout is drawn yet) in the CI run (`.ci/run` on a clean clone, which calls `signoff run signoff/apace_quad.toml`) of 2026-12-23. Full scale (FS) is 400 mVppd on each input.
+The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 40,471 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (6.76 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from `signoff sim signoff/apace_quad.toml BENCH --corner CORNER` runs of 2026-12-23 on that netlist, one bench at a time. Full scale (FS) is 400 mVppd on each input.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| four-quadrant error, whole circuit with trim (% of 200 mV) | ≤ 10 | 1.21 | 1.56 | 2.95 |
-| THD at 100 MHz, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −51.8 | −56.3 | −48.6 |
-| −3 dB bandwidth from Y (GHz) | ≥ 2 | 3.14 | 2.87 | 3.26 |
-| peaking (dB) | ≤ 1 | 0.14 | 0.17 | 0.13 |
-| 5 × 5 grid nonlinearity after trim (% of FS) | ≤ 1 | 0.44 | 0.36 | 0.55 |
-| power at 3.3 V after the trim, strobe low and code held (mW) | ≤ 30 | 21.9 | | |
-| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C (V) | ≤ 1.6 | 1.49 | 1.53 | 1.44 |
-| largest forward Vbc at 3.0 V, −40 °C (V) | ≤ 0.3 | 0.19 | 0.21 | 0.18 |
-| trim time from reset release (ns) | ≤ 1000 | 365 | 365 | 365 |
-| offset after trim at +FS X (mV) | ≤ 6 | 0.33 | 0.43 | 0.26 |
-| offset after trim, worst of 20 mismatch samples (mV) | ≤ 6 | 2.09 | | |
-| offset before trim, 20 mismatch samples, rms (mV) | reported | 11.8 | | |
-| Y feedthrough at X = 0 (dB below full-scale gain) | ≥ 34 | 89.7 | 98.8 | 85.5 |
-| Y feedthrough, worst of 20 mismatch samples (dB) | ≥ 34 | 40.3 | | |
-| trim range (mV) | ≥ 30 | 41.9 | 54.3 | 32.2 |
-| comparator offset sigma, 40 samples (mV) | ≤ 2 | 0.76 | | |
-| input-referred noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 14.2 | 15.9 | 13.0 |
-| offset after trim with 400 mVppd on Y during the search (mV) | ≤ 6 | 0.34 | 0.44 | 0.26 |
-| slowest level-shifter edge, 3.0 and 3.6 V (ns) | ≤ 5 | 4.09 | 3.85 | 4.26 |
-| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.5 | −52.3 | −47.1 | extracted core, thd bench, 7u MIM |
+| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.54 | 5.05 | 3.99 | extracted core, ac_y bench |
+| peaking (dB) | ≤ 1 | 0.14 | 0.25 | 0.14 | extracted core, ac_y bench |
+| cal gate resistance from the base-current drop (Ω) | ≤ 200 | 132 | 144 | 127 | ac_y bench |
+| four-quadrant error (% of 200 mV) | ≤ 10 | 2.42 | | 4.00 | extracted core, top bench |
+| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.48 | | | extracted core, grid bench |
+| trim range (mV) | ≥ 30, own row ≥ 42 | 58.7 | 63.2 | 51.5 | extracted core, dac bench |
+| half-step residual (mV) | ≤ 0.6 | 0.47 | 0.50 | 0.41 | extracted core, dac bench |
+| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.1 | 14.2 | 12.1 | extracted core, noise bench |
+| headroom: largest Vce at 3.6 V (V) | ≤ 1.6 | 1.54 | 1.53 | 1.54 | extracted core, headroom bench |
+| trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted core, cal bench |
 
-The live-Y and level-shifter rows belong to the project's own configuration, and the noise row is a stretch goal that the slow corner misses. The model agreement and the controller's flow rows are not measured yet. The live-Y trim also passes at slow with vcc = 3.6 V (0.44 mV).
-
-The verdict of that run is SIGNOFF OPEN: function_typical and every other binding transistor row are met at every corner, and what is not built yet stands in signoff/pending. In that run the whole-circuit transient (top bench, 1.32 µs) took 144 s of CPU time at tt and 199 s at fast, with eight simulations sharing the machine, and the whole CI run took 22 minutes on 8 cores.
+The THD row was run before the MIM zero went from 7u to 10u and Rb from 16u to 19u, and has not been rerun alone since. The mismatch rows (20 samples at tt) and every other row are run by CI; the CI run on a clean clone of the final commit was started but had not finished when this was written, so its figures and time are not given here. The crossings outside CI (doc/runs/crossings.md) held every row.
 
 ![Trim search and four-quadrant product at tt](doc/top_tt.png)
 
@@ -65,7 +54,7 @@ The ports of apace_quad_system are given below. apace_quad has the same analog p
 | vcc, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vlogic | supply | 1.08 to 1.32 V | controller and level-shifter supply |
 | iref | input | 50 µA into the pin | reference current |
-| yp, yn | input | common mode vcc − 1.2 V | signal, FS ±200 mV differential |
+| yp, yn | input | common mode vcc − 1.3 V | signal, FS ±200 mV differential |
 | xp, xn | input | common mode vcc − 1.6 V | gain control, FS ±200 mV differential, at +FS during the trim |
 | outp, outn | output | common mode vcc − 1.25 V | emitter followers, up to 100 fF each |
 | clk, rst_n | input | vlogic | 50 MHz clock, active-low reset |
@@ -75,9 +64,9 @@ The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y. The trim ru
 
 1. Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up. The bias net is charged by iref alone and needs that long to settle (see doc/notes/bias-start-up-slew.md).
 2. Set X to +FS. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
-3. The controller raises cal, holds code = 64 for 4 cycles, resolves bits 6 to 0 in 2 cycles each and raises done 18 cycles (365 ns at 50 MHz) after reset. The code and the comparator stay still after done.
+3. The controller raises cal, holds code = 64 for 4 cycles and resolves bits 6 to 0 in 2 cycles each. It lowers cal after the last bit and raises done one cycle later (385 ns after reset at 50 MHz), so the output has settled from the cal edge when done rises. The code and the comparator stay still after done.
 
-The trim nulls the offset at the X where it ran. When the offset lies beyond the trim range (about ±50 mV at the output at tt), the search ends at code 0 or 127 and still raises done, so done does not mean that the offset is within the offset limit.
+The trim nulls the offset at the X where it ran. When the offset lies beyond the trim range (about ±58 mV at the output at tt), the search ends at code 0 or 127 and still raises done, so done does not mean that the offset is within the offset limit.
 
 The level shifters are sg13_hv cross-coupled stages, but their input inverter on the vlogic side uses sg13_lv devices, because an sg13_hv PMOS threshold near 1 V at −40 °C leaves no drive from 1.08 V.
 
@@ -88,6 +77,7 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 | path | contents |
 |---|---|
 | blocks/ | one SPICE subcircuit for each block, and the tops apace_quad and apace_quad_system |
+| layout/ | the klayout.db script that draws the core, its plot script and the emitter wire insertion |
 | rtl/ | calibration controller and its d_cosim wrapper |
 | benches/ | ngspice decks, their post-processing scripts and the logic bench |
 | tests/ | pytest tests, testbenches of the controller, test inputs and planted faults |
@@ -96,4 +86,4 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 
 ## Open items
 
-signoff/pending lists what is not built or not met. The Python error model, the controller's OpenROAD flow, the core layout and its extraction, and two of the four planted faults are not built. The crossings outside CI have been run only for the level shifter, the headroom bench and the trim with live Y.
+signoff/pending lists what is not built or not met: the Python error model and its rows, the controller's OpenROAD flow, the circuit fault that must move a model figure, trim yield, and the offset against X. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most of the 20 samples (stretch rows, printed), because the trim acts in the log domain and output-side offsets stay. The reset synchroniser of the controller is not built yet. The make target `mismatch` (offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt) exists but has not been run. `make crossings` was run once and every row held at the six crossings (doc/runs/crossings.md).

@@ -12,7 +12,7 @@ Every figure here comes from the transistor-level schematic with estimated wire 
 | vlogic | 1.08 to 1.32 V |
 | temperature | −40 to 95 °C |
 | iref | 50 µA into the pin |
-| Y input common mode | vcc − 1.2 V |
+| Y input common mode | vcc − 1.3 V |
 | X input common mode | vcc − 1.6 V |
 | full scale (FS), each input | 400 mVppd (±200 mV differential) |
 | output common mode | vcc − 1.25 V (power bench, tt) |
