@@ -2,7 +2,7 @@
 
 apace-quad multiplies two differential voltages on a 3.0 to 3.6 V supply. Y carries the signal and X sets the gain, and at full-scale X the gain from Y is 0 dB. A 7-bit trim, run once after reset by the on-chip controller, nulls the output offset at the X that is applied during the trim.
 
-Every figure here comes from the transistor-level schematic with estimated wire loads, in the CI run `signoff run signoff/apace_quad.toml` of 2026-12-23 (`.ci/run` on a clean clone), unless the row names another run. Rows marked signoff sim come from `signoff sim signoff/apace_quad.toml BENCH --corner CORNER` runs after the DAC current was doubled and Rb lowered to 15 Ω, and the other rows predate that change. No figure is from an extracted layout yet, because the core is not drawn, and none is from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V).
+The figures in the tables below come from the transistor-level schematic with estimated wire loads, in the CI run of the first build on 2026-12-23, or, where a row says signoff sim, from single-bench runs during the trim work. They predate the drawn core, the Y common mode of vcc − 1.3 V and the new cal switch. The README's results table gives the figures on the extracted core. None is from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V).
 
 ## Operating conditions
 
