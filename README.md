@@ -30,7 +30,7 @@ The core (Y converter, diode pair and quads) is drawn by layout/core.py and sign
 | headroom: largest Vce at 3.6 V (V) | ≤ 1.6 | 1.54 | 1.53 | 1.54 | extracted core, headroom bench |
 | trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted core, cal bench |
 
-The THD row was run before the MIM zero went from 7u to 10u and Rb from 16u to 19u, and has not been rerun alone since. The mismatch rows (20 samples at tt) and every other row are run by CI; the CI run on a clean clone of the final commit was started but had not finished when this was written, so its figures and time are not given here. The crossings outside CI (doc/runs/crossings.md) held every row.
+The clean-clone CI run of the final design (`.ci/run`, `make test` took 2129 s on 8 cores by its own log, over the 30-minute aim) ended SIGNOFF PASS for apace_core and SIGNOFF OPEN for apace_quad, with only the model and flow rows open. In it THD was −47.0 dBc worst (fast) and the bandwidth 4.00 GHz worst, on the extracted core. Over the 20 mismatch samples at tt the offset after trim was 2.25 mV worst, the feedthrough 34.5 dB worst against 34, the drift 1.43 and 1.44 mV worst, and the offset at X = 0 and −FS after the +FS trim 19.2 and 37.2 mV worst (stretch rows, unmet). The crossings outside CI (doc/runs/crossings.md) held every row.
 
 ![Trim search and four-quadrant product at tt](doc/top_tt.png)
 
