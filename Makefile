@@ -8,6 +8,7 @@ TOP_WAVE = build/signoff/apace_quad.sim.top/spec/top/tt/top_wave.txt
 EXTRA = benches/extra.toml
 CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_wcs
 TODAY = $(shell date -u +%F)
+comma = ,
 
 .PHONY: all deps rtl top test pytest signoff gds layout-png core-wires crossings mismatch clean
 
@@ -61,32 +62,27 @@ signoff: deps rtl core-wires
 # Build from source, run the unit tests, then sign off
 test: rtl pytest signoff
 
-# Run each block's shortest bench at the crossings outside CI and record the result
-# A missed row is recorded too: the report is written whatever the sim returns.
-crossings: deps rtl core-wires
+# Runs outside CI, written up in doc/runs/ whether or not every row is met.
+# $(call extra_run,NAME,BENCHES AND OPTIONS,TITLE) runs signoff sim on benches/extra.toml
+# into build/extra/NAME and writes doc/runs/NAME.md with the sim's exit status.
+define extra_run
 	mkdir -p build/extra doc/runs
-	signoff sim $(EXTRA) ac_y dac alternating power level_up cal --corner $(CROSSINGS) --samples 0 --out build/extra/crossings; \
-	echo "The signoff sim run ended with exit status $$?." > build/extra/crossings.status
-	$(PYTHON) benches/extra_report.py build/extra/crossings --title "Crossings outside CI" \
-	  --command "make crossings" --date $(TODAY) > doc/runs/crossings.md
-	echo >> doc/runs/crossings.md
-	cat build/extra/crossings.status >> doc/runs/crossings.md
+	signoff sim $(EXTRA) $(2) --out build/extra/$(1); \
+	echo "The signoff sim run ended with exit status $$?." > build/extra/$(1).status
+	$(PYTHON) benches/extra_report.py build/extra/$(1) --title "$(3)" \
+	  --command "make $@" --date $(TODAY) > doc/runs/$(1).md
+	echo >> doc/runs/$(1).md
+	cat build/extra/$(1).status >> doc/runs/$(1).md
+endef
 
-# Run the offset and feedthrough samples at slow and fast, and THD after the trim over the samples at tt
+# Each block's shortest bench at the crossings of the ranges that no corner reaches
+crossings: deps rtl core-wires
+	$(call extra_run,crossings,ac_y dac alternating power level_up cal --corner $(CROSSINGS) --samples 0,Crossings outside CI)
+
+# Offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt
 mismatch: deps rtl core-wires
-	mkdir -p build/extra doc/runs
-	signoff sim $(EXTRA) cal --corner slow,fast --out build/extra/mismatch_cal; \
-	echo "The signoff sim run ended with exit status $$?." > build/extra/mismatch_cal.status
-	signoff sim $(EXTRA) thd --corner tt --out build/extra/mismatch_thd; \
-	echo "The signoff sim run ended with exit status $$?." > build/extra/mismatch_thd.status
-	$(PYTHON) benches/extra_report.py build/extra/mismatch_cal --title "Offset and feedthrough over 20 mismatch samples at slow and fast" \
-	  --command "make mismatch" --date $(TODAY) > doc/runs/mismatch_cal.md
-	echo >> doc/runs/mismatch_cal.md
-	cat build/extra/mismatch_cal.status >> doc/runs/mismatch_cal.md
-	$(PYTHON) benches/extra_report.py build/extra/mismatch_thd --title "THD after the trim over 20 mismatch samples at tt" \
-	  --command "make mismatch" --date $(TODAY) > doc/runs/mismatch_thd.md
-	echo >> doc/runs/mismatch_thd.md
-	cat build/extra/mismatch_thd.status >> doc/runs/mismatch_thd.md
+	$(call extra_run,mismatch_cal,cal --corner slow$(comma)fast,Offset and feedthrough over 20 mismatch samples at slow and fast)
+	$(call extra_run,mismatch_thd,thd --corner tt,THD after the trim over 20 mismatch samples at tt)
 
 clean:
 	rm -rf build

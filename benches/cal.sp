@@ -9,7 +9,10 @@ Vlogic vlogic 0 pwl(0 0 100n {vlogic})
 Iref vcc iref pwl(0 0 100n 50u)
 
 * 50 MHz clock and reset, 200 ps edges, 50 ohm source
-Vclk clk_src 0 pulse(0 {vlogic} 5n 200p 200p 9.8n 20n)
+* The clock starts 95 ns before reset release, in the phase it would have had
+* from 5 ns: the controller's reset is asynchronous and needs no edge while
+* held, and edges through the power-up would only lengthen the run.
+Vclk clk_src 0 pulse(0 {vlogic} 605n 200p 200p 9.8n 20n)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
 Rrst rst_src rst_n 50
@@ -41,10 +44,13 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* Cap the step at 200 ps, 50 points per period of the 100 MHz tone.
+* Cap the step at 500 ps, 20 points per period of the 100 MHz tone; the
+* truncation-error control adds points where the tone needs them. Against a
+* 200 ps cap at tt: full gain 199.84 -> 199.53 mV, feedthrough 86.61 -> 86.58 dB,
+* offset and glitch unchanged to 0.01 mV, 21% fewer points.
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
-tran 100p 1311n 0 200p uic
+tran 100p 1311n 0 500p uic
 wrdata cal_wave.txt v(outp) v(outn)
 let vout = v(outp) - v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n

@@ -9,7 +9,10 @@ Vlogic vlogic 0 pwl(0 0 100n {vlogic})
 Iref vcc iref pwl(0 0 100n 50u)
 
 * 50 MHz clock and reset, 200 ps edges, 50 ohm source
-Vclk clk_src 0 pulse(0 {vlogic} 5n 200p 200p 9.8n 20n)
+* The clock starts 95 ns before reset release, in the phase it would have had
+* from 5 ns: the controller's reset is asynchronous and needs no edge while
+* held, and edges through the power-up would only lengthen the run.
+Vclk clk_src 0 pulse(0 {vlogic} 605n 200p 200p 9.8n 20n)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
 Rrst rst_src rst_n 50
@@ -17,12 +20,14 @@ Rrst rst_src rst_n 50
 * X at +FS throughout
 Vxd xd 0 dc {fs}
 
-* Y: four levels over the full-scale range until after done, then quiet
+* Y: quiet through power-up, four levels over the full-scale range from
+* 100 ns before reset release until after done, then quiet
 * Two square waves of unrelated periods give the four levels at times that
-* bear no relation to the strobe.
-Vmsb msb 0 pulse(0 1 0 100p 100p 6.55n 13.3n)
-Vlsb lsb 0 pulse(0 1 0 100p 100p 2.25n 4.7n)
-Vgate gate 0 pwl(0 1 1100n 1 1101n 0)
+* bear no relation to the strobe. They start at 600 ns, so their edges do not
+* slow the power-up, which this row does not judge.
+Vmsb msb 0 pulse(0 1 600n 100p 100p 6.55n 13.3n)
+Vlsb lsb 0 pulse(0 1 600n 100p 100p 2.25n 4.7n)
+Vgate gate 0 pwl(0 0 600n 0 600.1n 1 1100n 1 1101n 0)
 Byd yd 0 v = v(gate) * {fs} * ((4 * v(msb) + 2 * v(lsb)) / 3 - 1)
 
 * balanced drives, 50 ohm per side

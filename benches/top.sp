@@ -9,7 +9,10 @@ Vlogic vlogic 0 pwl(0 0 100n {vlogic})
 Iref vcc iref pwl(0 0 100n 50u)
 
 * 50 MHz clock and reset, 200 ps edges, 50 ohm source
-Vclk clk_src 0 pulse(0 {vlogic} 5n 200p 200p 9.8n 20n)
+* The clock starts 95 ns before reset release, in the phase it would have had
+* from 5 ns: the controller's reset is asynchronous and needs no edge while
+* held, and edges through the power-up would only lengthen the run.
+Vclk clk_src 0 pulse(0 {vlogic} 605n 200p 200p 9.8n 20n)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
 Rrst rst_src rst_n 50
