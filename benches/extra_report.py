@@ -43,6 +43,22 @@ def read_table(path):
     return lines
 
 
+def netlist_sources(folder):
+    """Split the run's netlists into (schematic cells, cells from a layout)."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"{folder} is missing")
+    schematic, drawn = [], []
+    for path in sorted(folder.glob("*.spice")):
+        if path.name.endswith(".schematic.spice"):
+            schematic.append(path.name[: -len(".schematic.spice")])
+        else:
+            drawn.append(path.name[: -len(".spice")])
+    if not schematic and not drawn:
+        raise ReportError(f"{folder} holds no netlist")
+    return schematic, drawn
+
+
 def per_place(values):
     """Lines of 'where: value unit' for each row, with the largest and smallest value of each."""
     lines = []
@@ -67,13 +83,18 @@ def main():
         spec = Path(arguments.out) / "spec"
         table = read_table(spec / "table.md")
         values = read_values(spec / "values.csv")
+        schematic, drawn = netlist_sources(Path(arguments.out) / "netlists")
     except ReportError as error:
         print(f"extra_report failed: {error}", file=sys.stderr)
         return 1
 
     print(f"# {arguments.title}\n")
     print(f"Written by benches/extra_report.py from the run `{arguments.command}` of {arguments.date}. "
-          "Rows that are not met are printed as such.\n")
+          "Rows that are not met are printed as such.")
+    if drawn:
+        print(f"Simulated from the extracted layout: {', '.join(drawn)}. From the schematic: {', '.join(schematic)}. "
+              "The status column says 'on the schematic' whenever any block is a schematic.")
+    print()
     print("\n".join(table))
     print()
     print("\n".join(per_place(values)))

@@ -26,8 +26,8 @@ First review
      - The trim DAC sinks current from the diode bases through Rb (25 Ω), which moves the
        log-domain voltage itself.
      - ``cal`` bench over 20 mismatch samples (offset), and THD after the trim over the
-       same samples at tt (``make mismatch``, not run yet). The model's trim yield over 500
-       seeds is still to come.
+       same samples at tt (``make mismatch``, run once: -45.5 dBc worst, doc/runs/mismatch_thd.md).
+       The model's trim yield over 500 seeds is still to come.
    * - R2
      - The ohmic resistance of the 16-instance arrays (re/16 about 1.8 Ω) adds a cubic
        term of the converter's size and opposite sign, so model and transistors disagree
@@ -176,7 +176,7 @@ CI run named in the README unless a make target is named.
    * - T5
      - The trim range was 32.2 mV at fast against a pre-trim offset of 11.8 mV rms, 2.7σ.
      - medium
-     - The DAC current is doubled and Rb is 15 Ω of rsil, for at least 42 mV at every
+     - The DAC current is doubled and Rb is 17.7 Ω of rsil, for at least 42 mV at every
        corner with a half step below 0.6 mV.
      - ``dac`` bench (rows trim_range_margin and trim_residual) at every corner.
    * - T6
@@ -218,3 +218,24 @@ CI run named in the README unless a make target is named.
      - power_mw is the state after done (strobe low, code held). power_trim_mw is the draw
        during the search.
      - ``power`` bench (rows power and power_trim).
+
+Found in the runs outside CI
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Over the 20 mismatch samples at fast the Y feedthrough at X = 0 was 33.3 dB on one
+       sample against 34 dB (35.5 dB worst at slow, 34.5 dB at tt). A probe of such a draw
+       put the X offset in the X pair's ΔVbe (about 4.2 mV), with the tail sinks matched.
+     - medium
+     - Not mended yet. More X pair instances (32 or 64 a side) lower the term by 1/√2 or
+       1/2, at more simulation time in every run of the analog top.
+     - ``make mismatch`` (doc/runs/mismatch_cal.md); open in signoff/pending.

@@ -45,3 +45,18 @@ def test_table_needs_its_header_and_a_row(tmp_path):
         extra_report.read_table(write(tmp_path, "t.md", "no table here\n"))
     good = "| Row | Limit |\n|---|---|\n| bandwidth | at least 2 |\n"
     assert len(extra_report.read_table(write(tmp_path, "u.md", good))) == 3
+
+
+def test_netlists_are_split_into_schematic_and_layout(tmp_path):
+    print("reading a netlists folder with two schematics and one extracted cell")
+    for name in ("core.spice", "load.schematic.spice", "bias.schematic.spice"):
+        write(tmp_path, name, "* netlist\n")
+    assert extra_report.netlist_sources(tmp_path) == (["bias", "load"], ["core"])
+
+
+def test_missing_or_empty_netlists_fail(tmp_path):
+    print("reading a missing and an empty netlists folder")
+    with pytest.raises(extra_report.ReportError):
+        extra_report.netlist_sources(tmp_path / "absent")
+    with pytest.raises(extra_report.ReportError):
+        extra_report.netlist_sources(tmp_path)

@@ -14,23 +14,23 @@ iref ──[bias]── nbias to every sink
 
 ## Results
 
-The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 40,471 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (6.76 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from `signoff sim signoff/apace_quad.toml BENCH --corner CORNER` runs of 2026-12-23 on that netlist, one bench at a time. Full scale (FS) is 400 mVppd on each input.
+The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 41,939 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (9.0 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from the clean-clone CI run of commit e54838d on 2026-12-23 (`.ci/run`; `make test` took 1722 s on 8 cores by its own log). It ended SIGNOFF PASS for apace_core and SIGNOFF OPEN for apace_quad, with only the model and flow rows open. Full scale (FS) is 400 mVppd on each input.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.5 | −52.3 | −47.1 | extracted core, thd bench, 7u MIM |
-| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.54 | 5.05 | 3.99 | extracted core, ac_y bench |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.5 | −52.3 | −47.0 | extracted core, thd bench |
+| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.54 | 5.06 | 4.00 | extracted core, ac_y bench |
 | peaking (dB) | ≤ 1 | 0.14 | 0.25 | 0.14 | extracted core, ac_y bench |
-| cal gate resistance from the base-current drop (Ω) | ≤ 200 | 132 | 144 | 127 | ac_y bench |
-| four-quadrant error (% of 200 mV) | ≤ 10 | 2.42 | | 4.00 | extracted core, top bench |
-| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.48 | | | extracted core, grid bench |
-| trim range (mV) | ≥ 30, own row ≥ 42 | 58.7 | 63.2 | 51.5 | extracted core, dac bench |
-| half-step residual (mV) | ≤ 0.6 | 0.47 | 0.50 | 0.41 | extracted core, dac bench |
-| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.1 | 14.2 | 12.1 | extracted core, noise bench |
-| headroom: largest Vce at 3.6 V (V) | ≤ 1.6 | 1.54 | 1.53 | 1.54 | extracted core, headroom bench |
+| four-quadrant error (% of 200 mV) | ≤ 10 | 2.45 | 0.26 | 4.03 | extracted core, top bench |
+| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.51 | 0.43 | 0.60 | extracted core, grid bench |
+| offset after trim, worst of 20 samples at tt (mV) | ≤ 6 | 2.25 | | | extracted core, cal bench |
+| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | 34.5 | | | extracted core, cal bench |
+| trim range (mV) | ≥ 30, own row ≥ 42 | 58.6 | 63.2 | 51.5 | extracted core, dac bench |
 | trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted core, cal bench |
+| power at 3.3 V after the trim (mW) | ≤ 30 | 22.7 | | | extracted core, power bench |
+| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.1 | 14.2 | 12.1 | extracted core, noise bench |
 
-The clean-clone CI run of the final design (`.ci/run`, `make test` took 2129 s on 8 cores by its own log, over the 30-minute aim) ended SIGNOFF PASS for apace_core and SIGNOFF OPEN for apace_quad, with only the model and flow rows open. In it THD was −47.0 dBc worst (fast) and the bandwidth 4.00 GHz worst, on the extracted core. Over the 20 mismatch samples at tt the offset after trim was 2.25 mV worst, the feedthrough 34.5 dB worst against 34, the drift 1.43 and 1.44 mV worst, and the offset at X = 0 and −FS after the +FS trim 19.2 and 37.2 mV worst (stretch rows, unmet). The crossings outside CI (doc/runs/crossings.md) held every row.
+doc/datasheet.md gives every other figure with its source. Over the 20 samples the offset at X = 0 and at −FS after the +FS trim is 19.2 and 37.2 mV worst (stretch rows, unmet, see Open items). The crossings outside CI (doc/runs/crossings.md) held every row.
 
 ![Trim search and four-quadrant product at tt](doc/top_tt.png)
 
@@ -40,8 +40,8 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 
 | command | what it does | time |
 |---|---|---|
-| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | about 2 minutes |
-| `make test` | installs the Python packages, builds the controller from source, runs pytest, then `signoff run signoff/apace_quad.toml` | about 22 minutes on 8 cores |
+| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took 246 s in the CI run above, with eight runs sharing the cores |
+| `make test` | installs the Python packages, builds the controller and the core's layout from source, runs pytest, then `signoff run` on signoff/apace_core.toml and signoff/apace_quad.toml | 1722 s on 8 cores in the CI run above |
 
 `.ci/run` installs the apt packages and calls `make test`, which installs the pip packages. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -86,4 +86,6 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 
 ## Open items
 
-signoff/pending lists what is not built or not met: the Python error model and its rows, the controller's OpenROAD flow, the circuit fault that must move a model figure, trim yield, and the offset against X. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most of the 20 samples (stretch rows, printed), because the trim acts in the log domain and output-side offsets stay. The reset synchroniser of the controller is not built yet. The make target `mismatch` (offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt) exists but has not been run. `make crossings` was run once and every row held at the six crossings (doc/runs/crossings.md).
+signoff/pending lists what is not built or not met: the Python error model and its rows, the controller's OpenROAD flow, the circuit fault that must move a model figure, trim yield over 500 seeds, the offset against X, and the Y feedthrough over the mismatch samples at fast. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most of the 20 samples (stretch rows, printed), because the trim acts in the log domain and output-side offsets stay. The reset synchroniser of the controller is not built yet.
+
+`make mismatch` runs outside CI and was run once (doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md). Over the 20 samples the offset after trim was 2.77 mV worst at slow and 2.71 mV at fast, and THD after the trim at tt −45.5 dBc worst. The feedthrough was 35.5 dB worst at slow and 33.3 dB at fast, below the 34 dB of the specification, from the X pair's ΔVbe on one sample (doc/notes/xconv-feedthrough-mismatch-fast.md). `make crossings` was run once and every row held at the six crossings (doc/runs/crossings.md).

@@ -2,7 +2,7 @@
 
 apace-quad multiplies two differential voltages on a 3.0 to 3.6 V supply. Y carries the signal and X sets the gain, and at full-scale X the gain from Y is 0 dB. A 7-bit trim, run once after reset by the on-chip controller, nulls the output offset at the X that is applied during the trim.
 
-The figures in the tables below come from the transistor-level schematic with estimated wire loads, in the CI run of the first build on 2026-12-23, or, where a row says signoff sim, from single-bench runs during the trim work. They predate the drawn core, the Y common mode of vcc − 1.3 V and the new cal switch. The README's results table gives the figures on the extracted core. None is from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V).
+Unless a row says otherwise, the figures below were printed by the clean-clone CI run of commit e54838d on 2026-12-23 (`.ci/run`, which calls `make test`). In that run every bench of the analog top simulates the drawn core from its extracted netlist, with the emitter wire resistance that layout/core.py counts added, and every other block from its schematic. Such figures are marked "extracted core". Benches that contain no core (comparator, level shifter) are marked "schematic". No figure here comes from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures come from 20 fixed-seed samples at tt.
 
 ## Operating conditions
 
@@ -29,48 +29,67 @@ where Rx and Ry are the converters' emitter-to-emitter resistances including bot
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| K fitted on the 5 × 5 grid (V⁻¹) | 5.11 | 4.91 | 5.26 | schematic, grid bench |
-| output at +FS X, 400 mVppd Y at 100 MHz (mV peak) | 197.2 | 190.1 | 201.6 | schematic, cal bench |
-| worst error of the four points (±0.8 FS, ±0.8 FS) and (0, 0), share of 200 mV | 1.21 % | 1.56 % | 2.95 % | schematic, top bench |
+| K fitted on the 5 × 5 grid after the trim (V⁻¹) | 5.21 | 5.02 | 5.34 | extracted core, grid bench |
+| output at +FS X, 400 mVppd Y at 100 MHz after the trim (mV peak) | 199.5 | 193.1 | 203.3 | extracted core, cal bench |
+| gain from Y at +FS X, 1 MHz (dB) | −0.07 | −0.40 | +0.14 | extracted core, ac_y bench |
+| worst error of the four points (±0.8 FS, ±0.8 FS) and (0, 0), share of 200 mV (%) | 2.45 | 0.26 | 4.03 | extracted core, top bench |
+
+The gain moves with the resistor corner because the tails come from the fixed iref, and about a third of RL is rsil to hold it over temperature.
 
 ## Linearity and bandwidth
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −51.8 | −56.3 | −48.6 | schematic, thd bench |
-| grid nonlinearity within 80% FS after trim (% of FS output) | ≤ 1 | 0.44 | 0.36 | 0.55 | schematic, grid bench |
-| −3 dB bandwidth from Y at +FS X (GHz) | ≥ 2 | 3.14 | 2.87 | 3.26 | schematic, ac_y bench |
-| peaking of the Y response (dB) | ≤ 1 | 0.14 | 0.17 | 0.13 | schematic, ac_y bench |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.5 | −52.3 | −47.0 | extracted core, thd bench |
+| grid nonlinearity within 80% FS after the trim (% of FS output) | ≤ 1 | 0.51 | 0.43 | 0.60 | extracted core, grid bench |
+| −3 dB bandwidth from Y at +FS X (GHz) | ≥ 2 | 4.54 | 5.06 | 4.00 | extracted core, ac_y bench |
+| peaking of the Y response (dB) | ≤ 1 | 0.14 | 0.25 | 0.14 | extracted core, ac_y bench |
 
-The THD is set by the Y converter's cubic term at m = 0.5. The array resistances of the diodes and quads cancel to first order because Iy equals Ix. After every step of X or Y the output settles in two parts: most of it within a few nanoseconds, and a thermal tail of about 1% of the step with a time constant near 8 ns from the transistors' self-heating (grid bench, tt).
+The THD is set by the Y converter's cubic term at m = 0.5. The ohmic resistances of the diode and quad arrays cancel to first order because Iy equals Ix, and the emitter nets are drawn Kelvin, so the diode-minus-quad wire imbalance is 0.35 Ω (0.46 Ω with high sheet resistance), as counted by layout/core.py. A cap_cmim of 10 × 10 µm across Ry places a zero that holds the bandwidth at the extracted core's wiring. The thd bench trims with the logic acting before the tone starts.
+
+After every step of X or Y the output settles in two parts: most of it within a few nanoseconds, and a thermal tail of about 1% of the step with a time constant near 8 ns from the transistors' self-heating (grid bench, tt).
 
 ## Offset and trim
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| offset after trim at +FS X (mV) | ≤ 6 | 0.40 (signoff sim) | 0.43 | 0.26 | schematic, cal bench |
-| offset after trim, 20 mismatch samples, worst (mV) | ≤ 6 | 1.87 | | | schematic, cal bench in signoff sim |
-| offset before trim, 20 mismatch samples (mV) | reported | 1.09 to 46.2, 17.2 rms | | | schematic, cal bench in signoff sim |
-| offset after trim with 400 mVppd on Y during the search (mV) | ≤ 6 | 0.34 | 0.44 | 0.26 | schematic, cal_live bench |
-| Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | 89.7 | 98.8 | 85.5 | schematic, cal bench |
-| Y feedthrough, 20 mismatch samples, worst (dB) | ≥ 34 | 37.7 | | | schematic, cal bench in signoff sim |
-| trim range, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | 50.6 | 54.6 | 44.4 | schematic, dac bench in signoff sim |
-| half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | 0.40 | 0.44 | 0.35 | schematic, dac bench in signoff sim |
-| offset at −40 °C after a 27 °C trim, code held, 20 mismatch samples, worst (mV) | ≤ 6 of the project's own | 1.53 | | | schematic, drift bench in signoff sim |
-| offset at 95 °C after a 27 °C trim, code held, 20 mismatch samples, worst (mV) | ≤ 6 of the project's own | 2.05 | | | schematic, drift bench in signoff sim |
-| comparator offset sigma, 40 samples (mV) | ≤ 2 | 0.95 | | | schematic, comparator bench in signoff sim |
-| comparator wrong decisions, ±0.3 mV alternating for 40 strobes | 0, of the project's own | 0 | 0 | 0 | schematic, alternating bench in signoff sim |
-| trim time from reset release (ns) | ≤ 1000 | 365 | 365 | 365 | schematic, cal bench |
+| offset after trim at +FS X (mV) | ≤ 6 | 0.39 | 0.41 | 0.35 | extracted core, cal bench |
+| offset after trim, 20 samples, worst (mV) | ≤ 6 | 2.25 (0.86 rms) | | | extracted core, cal bench |
+| offset before trim, 20 samples (mV) | reported | 0.15 to 29.1, 10.9 rms | | | extracted core, cal bench |
+| offset after trim with 400 mVppd four-level drive on Y during the search (mV) | ≤ 6 | 0.40 | 0.42 (0.43 at 3.6 V) | 0.36 | extracted core, cal_live bench |
+| Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | 86.6 | 85.3 | 85.1 | extracted core, cal bench |
+| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 34.5 | | | extracted core, cal bench |
+| trim range, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | 58.6 | 63.2 | 51.5 | extracted core, dac bench |
+| half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | 0.47 | 0.50 | 0.41 | extracted core, dac bench |
+| offset at −40 °C after a 27 °C trim, code held, 20 samples, worst (mV) | ≤ 6 of the project's own | 1.43 | | | extracted core, drift bench |
+| offset at 95 °C after a 27 °C trim, code held, 20 samples, worst (mV) | ≤ 6 of the project's own | 1.44 | | | extracted core, drift bench |
+| offset at X = 0 after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 19.2 (9.0 rms) | | | extracted core, cal bench |
+| offset at −FS X after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 37.2 (17.7 rms) | | | extracted core, cal bench |
+| comparator offset sigma, 40 samples (mV) | ≤ 2 | 0.99 | | | schematic, comparator bench |
+| comparator wrong decisions, ±0.3 mV alternating for 40 strobes | 0, of the project's own | 0 | 0 | 0 | schematic, alternating bench |
+| trim time from reset release (ns) | ≤ 1000 | 385.3 | 385.3 | 385.3 | extracted core, cal bench |
 
-The step is about 0.80 mV at the output at tt, and the residual after the trim lies within half a step of the comparator's offset, because a unit sink on base_n shifts the scale by half a step during the search. The comparator bench reads its offset at the follower common mode (vcc − 1.26 V at tt, from a copy of the load), as the mean of the inputs at the deciding strobe and the strobe before it, on a 0.1 mV grid.
+The step is about 0.93 mV at the output at tt, and the residual after the trim lies within half a step of the comparator's offset, because a unit sink on base_n shifts the scale by half a step during the search. The comparator bench reads its offset at the follower common mode (vcc − 1.26 V at tt, from a copy of the load), as the mean of the inputs at the deciding strobe and the strobe before it, on a 0.1 mV grid.
 
-Rb is rsil, whose +3100 ppm/K nearly follows VT, so Rb·Idac tracks the mismatch ΔVbe that it cancels. The drift bench trims at 27 °C with the sign of the output standing in for the comparator, holds the code and reads the offset at −40 °C and 95 °C. The drift left is not in proportion to the offset before trim (1.13 mV at −40 °C on a sample with 3.2 mV before trim), so part of it comes from offsets that do not scale as the trim does. Which blocks carry it has not been run apart. The trim acts on the diode bases, where the mismatch of the diodes and quads acts, so by the gain law it also removes their offset at other X and the second harmonic that the same mismatch causes. Neither has been simulated yet. Offsets that are constant at the output (load resistors, followers, the two quads against each other) are removed only at the X where the trim ran. The offset after a +FS trim at X = 0 and at −FS has not been simulated yet.
+Rb is rsil, whose +3100 ppm/K nearly follows VT, so Rb·Idac tracks the mismatch ΔVbe that it cancels. The drift bench trims at 27 °C with the sign of the output standing in for the comparator, holds the code and reads the offset at −40 °C and 95 °C.
+
+The trim acts on the diode bases, where the mismatch of the diodes and quads acts, so it also removes their offset at other X and the second harmonic that the same mismatch causes. Offsets that are constant at the output (load resistors, followers, the two quads against each other) are removed only at the X where the trim ran. That is why the offset at X = 0 and at −FS after a +FS trim is larger. A second, output-referred trim at X = 0 would remove it and is not built.
+
+The same offset and feedthrough runs over the 20 samples at slow and fast, and THD after the trim over the 20 samples at tt, were run once outside CI (`make mismatch` on 2026-12-23, doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md, extracted core).
+
+| figure | limit | slow | fast | tt | source |
+|---|---|---|---|---|---|
+| offset after trim, 20 samples, worst (mV) | ≤ 6 | 2.77 | 2.71 | | extracted core, cal bench, make mismatch |
+| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 35.5 | 33.3, not met | | extracted core, cal bench, make mismatch |
+| THD at 100 MHz after the trim, 20 samples, worst (dBc) | ≤ −40 | | | −45.5 | extracted core, thd bench, make mismatch |
+
+The feedthrough at fast misses on one sample. On a probe of such a draw the X offset came from the X pair's ΔVbe, which falls only with more pair instances (doc/notes/xconv-feedthrough-mismatch-fast.md). It is not mended yet.
 
 ## Noise
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch) | 13.6 | 14.9 | 12.6 | schematic, noise bench in signoff sim |
+| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch) | 13.1 | 14.2 | 12.1 | extracted core, noise bench |
 
 The figure is an estimate from .noise on the analog top with the code held at 64, because ngspice has no periodic noise analysis and the comparator and controller are idle after the trim. Rb is the largest single share, because its noise appears between the diode bases.
 
@@ -78,18 +97,26 @@ The figure is an estimate from .noise on the analog top with the code held at 64
 
 | figure | limit | value | source |
 |---|---|---|---|
-| power from vcc at 3.3 V, tt, after the trim (cal and strobe low, code held), comparator and bias included (mW) | ≤ 30 | 22.7 | schematic, power bench in signoff sim |
-| power from vcc at 3.3 V, tt, during the trim (cal high, strobe high in every other 20 ns cycle) (mW) | ≤ 30 of the project's own | 23.2 | schematic, power bench in signoff sim |
-| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C, up to twice FS Y (V) | ≤ 1.6 | 1.53 (slow, −40 °C) | schematic, headroom bench |
-| largest forward npn13G2 Vbc at 3.0 V and −40 °C, FS X and Y (V) | ≤ 0.3 | 0.21 (slow) | schematic, headroom bench |
+| power from vcc at 3.3 V, tt, after the trim (cal and strobe low, code held), comparator and bias included (mW) | ≤ 30 | 22.7 | extracted core, power bench |
+| power from vcc at 3.3 V, tt, during the trim (cal high, strobe high in every other 20 ns cycle) (mW) | ≤ 30 of the project's own | 23.1 | extracted core, power bench |
+| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C, up to twice FS Y (V) | ≤ 1.6 | 1.541 (fast, 95 °C) | extracted core, headroom bench |
+| largest forward npn13G2 Vbc at 3.0 V and −40 °C, FS X and Y (V) | ≤ 0.3 | 0.21 (slow) | extracted core, headroom bench |
 
 ## Start-up and calibration
 
-Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up, because iref alone charges the bias net. After rst_n rises with X at +FS, the controller raises cal, holds code = 64 for 4 cycles, resolves bits 6 to 0 in 2 cycles each, lowers cal and raises done. The code and the comparator stay still after done. Y may carry signal during the trim: the yp series gate opens and both Y bases follow yn. The switching of the cal gates moves the output by up to about ±350 mV for a few nanoseconds at the start and at the end of the trim (top bench, tt).
+Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up, because iref alone charges the bias net. After rst_n rises with X at +FS, the controller raises cal, holds code = 64 for 4 cycles and resolves bits 6 to 0 in 2 cycles each. It lowers cal after the last bit and raises done one cycle later, so the output has settled from the cal edge when done rises. The code and the comparator stay still after done. Y may carry signal during the trim: the yp series gate opens and both Y bases follow yn.
 
 When the offset lies beyond the trim range, the search ends at code 0 or 127 and still raises done.
 
+| figure | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| cal gate resistance, from the DC drop of the Y base current (Ω) | ≤ 200 of the project's own | 132 | 144 | 127 | extracted core, ac_y bench |
+| peak output step at cal exit against the trimmed output (mV) | ≤ 20 of the project's own | 5.3 | 4.8 | 8.9 | extracted core, cal bench |
+| time from the fall of cal until the output stays within 1 mV (ns) | ≤ 20 of the project's own | 5.7 | 5.2 | 6.1 | extracted core, cal bench |
+
 | level shifter figure | limit | worst | where | source |
 |---|---|---|---|---|
-| slowest edge into the trim DAC's MSB pair (ns) | ≤ 5 | 4.26 | fast, 3.0 V | schematic, level_up bench at 3.0 and 3.6 V |
+| slowest edge into the trim DAC's MSB pair (ns) | ≤ 5 | 3.63 | slow, 95 °C, 3.0 V | schematic, level_up bench |
 | output swing (V) | ≥ 2.9 | 3.0 at 3.0 V | | schematic, level_up bench |
+
+The crossings of the supply, temperature and resistor ranges that no sign-off corner reaches are recorded in doc/runs/crossings.md (`make crossings`, run before the last changes to the benches' clock start and step cap).

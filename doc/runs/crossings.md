@@ -1,6 +1,7 @@
 # Crossings outside CI
 
 Written by benches/extra_report.py from the run `make crossings` of 2026-12-23. Rows that are not met are printed as such.
+Simulated from the extracted layout: core. From the schematic: bias, cal_switch, comparator, level_down, level_up, load, trim_dac, xconv. The status column says 'on the schematic' whenever any block is a schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
