@@ -236,6 +236,6 @@ Found in the runs outside CI
        sample against 34 dB (35.5 dB worst at slow, 34.5 dB at tt). A probe of such a draw
        put the X offset in the X pair's ΔVbe (about 4.2 mV), with the tail sinks matched.
      - medium
-     - Not mended yet. More X pair instances (32 or 64 a side) lower the term by 1/√2 or
-       1/2, at more simulation time in every run of the analog top.
-     - ``make mismatch`` (doc/runs/mismatch_cal.md); open in signoff/pending.
+     - The X pair has 32 instances a side in place of 16, which lowers that term by 1/√2.
+     - ``cal`` bench over the 20 samples at slow and fast by ``signoff sim
+       benches/extra.toml cal`` (41.5 and 38.6 dB worst), and at tt in CI.
