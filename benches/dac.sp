@@ -32,7 +32,9 @@ Cloadp outp 0 100f
 Cloadn outn 0 100f
 
 .control
-option method=gear
+* The default solver stopped on a timestep too small 0.93 ns into the run at
+* slow once the X pair had 32 instances a side; KLU runs it at every corner.
+option method=gear klu
 tran 50p 250n 0 100p
 let vout = v(outp) - v(outn)
 meas tran vmid avg vout from=40n to=50n

@@ -86,6 +86,6 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 
 ## Open items
 
-signoff/pending lists what is not built or not met: the Python error model and its rows, the controller's OpenROAD flow, the circuit fault that must move a model figure, trim yield over 500 seeds, the offset against X, and the Y feedthrough over the mismatch samples at fast. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most of the 20 samples (stretch rows, printed), because the trim acts in the log domain and output-side offsets stay. The reset synchroniser of the controller is not built yet.
+signoff/pending lists what is not built or not met: the Python error model and its rows, the controller's OpenROAD flow, the circuit fault that must move a model figure, trim yield over 500 seeds, and the offset against X. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most of the 20 samples (stretch rows, printed), because the trim acts in the log domain and output-side offsets stay. The reset synchroniser of the controller is not built yet.
 
-`make mismatch` runs outside CI and was run once (doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md). Over the 20 samples the offset after trim was 2.77 mV worst at slow and 2.71 mV at fast, and THD after the trim at tt −45.5 dBc worst. The feedthrough was 35.5 dB worst at slow and 33.3 dB at fast, below the 34 dB of the specification, from the X pair's ΔVbe on one sample (doc/notes/xconv-feedthrough-mismatch-fast.md). `make crossings` was run once and every row held at the six crossings (doc/runs/crossings.md).
+The offset and feedthrough over the 20 samples at slow and fast run outside CI. With the present X pair (32 instances a side) the offset after trim was 2.56 mV worst at slow and 3.06 mV at fast, and the feedthrough 41.5 and 38.6 dB worst (`signoff sim benches/extra.toml cal --corner slow`, and fast). `make mismatch` was run once before that change (doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md): THD after the trim over the 20 samples at tt was −45.5 dBc worst, and the feedthrough at fast 33.3 dB on one sample, which led to the larger X pair (doc/notes/xconv-feedthrough-mismatch-fast.md). `make crossings` was run once and every row held at the six crossings (doc/runs/crossings.md).

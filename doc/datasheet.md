@@ -75,15 +75,15 @@ Rb is rsil, whose +3100 ppm/K nearly follows VT, so Rb·Idac tracks the mismatch
 
 The trim acts on the diode bases, where the mismatch of the diodes and quads acts, so it also removes their offset at other X and the second harmonic that the same mismatch causes. Offsets that are constant at the output (load resistors, followers, the two quads against each other) are removed only at the X where the trim ran. That is why the offset at X = 0 and at −FS after a +FS trim is larger. A second, output-referred trim at X = 0 would remove it and is not built.
 
-The same offset and feedthrough runs over the 20 samples at slow and fast, and THD after the trim over the 20 samples at tt, were run once outside CI (`make mismatch` on 2026-12-23, doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md, extracted core).
+The offset and feedthrough over the 20 samples at slow and fast, and THD after the trim over the 20 samples at tt, run outside CI. With the present 32-instance X pair the cal bench was run over the samples at slow and fast by `signoff sim benches/extra.toml cal --corner slow` (and `--corner fast`) on 2026-12-23. THD over the samples was last run by `make mismatch` on 2026-12-23 with the earlier 16-instance X pair (doc/runs/mismatch_thd.md), which changes the feedthrough but hardly the THD at +FS X. That make target has not been rerun since.
 
 | figure | limit | slow | fast | tt | source |
 |---|---|---|---|---|---|
-| offset after trim, 20 samples, worst (mV) | ≤ 6 | 2.77 | 2.71 | | extracted core, cal bench, make mismatch |
-| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 35.5 | 33.3, not met | | extracted core, cal bench, make mismatch |
-| THD at 100 MHz after the trim, 20 samples, worst (dBc) | ≤ −40 | | | −45.5 | extracted core, thd bench, make mismatch |
+| offset after trim, 20 samples, worst (mV) | ≤ 6 | 2.56 | 3.06 | | extracted core, cal bench, signoff sim of benches/extra.toml |
+| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 41.5 | 38.6 | | extracted core, cal bench, signoff sim of benches/extra.toml |
+| THD at 100 MHz after the trim, 20 samples, worst (dBc) | ≤ −40 | | | −45.5 | extracted core with the 16-instance X pair, thd bench, make mismatch |
 
-The feedthrough at fast misses on one sample. On a probe of such a draw the X offset came from the X pair's ΔVbe, which falls only with more pair instances (doc/notes/xconv-feedthrough-mismatch-fast.md). It is not mended yet.
+With 16 X pair instances a side the feedthrough at fast was 33.3 dB on one sample (doc/runs/mismatch_cal.md). The X offset that sets it comes from the X pair's ΔVbe, which falls only with the number of instances (doc/notes/xconv-feedthrough-mismatch-fast.md).
 
 ## Noise
 
@@ -119,4 +119,4 @@ When the offset lies beyond the trim range, the search ends at code 0 or 127 and
 | slowest edge into the trim DAC's MSB pair (ns) | ≤ 5 | 3.63 | slow, 95 °C, 3.0 V | schematic, level_up bench |
 | output swing (V) | ≥ 2.9 | 3.0 at 3.0 V | | schematic, level_up bench |
 
-The crossings of the supply, temperature and resistor ranges that no sign-off corner reaches are recorded in doc/runs/crossings.md (`make crossings`, run before the last changes to the benches' clock start and step cap).
+The crossings of the supply, temperature and resistor ranges that no sign-off corner reaches are recorded in doc/runs/crossings.md (`make crossings`, run before the last changes to the benches' clock start, step cap and solver, and to the X pair).
