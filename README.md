@@ -14,23 +14,23 @@ iref ──[bias]── nbias to every sink
 
 ## Results
 
-The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 41,939 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (9.0 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from the clean-clone CI run of commit e54838d on 2026-12-23 (`.ci/run`; `make test` took 1722 s on 8 cores by its own log). It ended SIGNOFF PASS for apace_core and SIGNOFF OPEN for apace_quad, with only the model and flow rows open. Full scale (FS) is 400 mVppd on each input.
+The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 41,939 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (9.0 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from the clean-clone CI run of commit fb30f60 on 2026-12-23 (`.ci/run`; `make test` took 1508 s on 8 cores by its own log). It ended SIGNOFF PASS for apace_core and SIGNOFF OPEN for apace_quad, with only the model and flow rows open. Full scale (FS) is 400 mVppd on each input.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.5 | −52.3 | −47.0 | extracted core, thd bench |
-| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.54 | 5.06 | 4.00 | extracted core, ac_y bench |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.4 | −52.2 | −47.0 | extracted core, thd bench |
+| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.54 | 5.06 | 3.99 | extracted core, ac_y bench |
 | peaking (dB) | ≤ 1 | 0.14 | 0.25 | 0.14 | extracted core, ac_y bench |
-| four-quadrant error (% of 200 mV) | ≤ 10 | 2.45 | 0.26 | 4.03 | extracted core, top bench |
-| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.51 | 0.43 | 0.60 | extracted core, grid bench |
-| offset after trim, worst of 20 samples at tt (mV) | ≤ 6 | 2.25 | | | extracted core, cal bench |
-| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | 34.5 | | | extracted core, cal bench |
-| trim range (mV) | ≥ 30, own row ≥ 42 | 58.6 | 63.2 | 51.5 | extracted core, dac bench |
+| four-quadrant error (% of 200 mV) | ≤ 10 | 2.97 | 0.79 | 4.44 | extracted core, top bench |
+| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.52 | 0.43 | 0.62 | extracted core, grid bench |
+| offset after trim, worst of 20 samples at tt (mV) | ≤ 6 | 3.02 | | | extracted core, cal bench |
+| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | 39.9 | | | extracted core, cal bench |
+| trim range (mV) | ≥ 30, own row ≥ 42 | 59.1 | 63.8 | 51.8 | extracted core, dac bench |
 | trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted core, cal bench |
 | power at 3.3 V after the trim (mW) | ≤ 30 | 22.7 | | | extracted core, power bench |
-| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.1 | 14.2 | 12.1 | extracted core, noise bench |
+| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.0 | 14.2 | 12.1 | extracted core, noise bench |
 
-doc/datasheet.md gives every other figure with its source. Over the 20 samples the offset at X = 0 and at −FS after the +FS trim is 19.2 and 37.2 mV worst (stretch rows, unmet, see Open items). The crossings outside CI (doc/runs/crossings.md) held every row.
+doc/datasheet.md gives every other figure with its source. Over the 20 samples the offset at X = 0 and at −FS after the +FS trim is 18.5 and 37.8 mV worst (stretch rows, unmet, see Open items). The crossings outside CI (doc/runs/crossings.md) held every row.
 
 ![Trim search and four-quadrant product at tt](doc/top_tt.png)
 
@@ -40,8 +40,8 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 
 | command | what it does | time |
 |---|---|---|
-| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took 246 s in the CI run above, with eight runs sharing the cores |
-| `make test` | installs the Python packages, builds the controller and the core's layout from source, runs pytest, then `signoff run` on signoff/apace_core.toml and signoff/apace_quad.toml | 1722 s on 8 cores in the CI run above |
+| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took 208 s in the CI run above, with eight runs sharing the cores |
+| `make test` | installs the Python packages, builds the controller and the core's layout from source, runs pytest, then `signoff run` on signoff/apace_core.toml and signoff/apace_quad.toml | 1508 s on 8 cores in the CI run above |
 
 `.ci/run` installs the apt packages and calls `make test`, which installs the pip packages. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 

@@ -2,7 +2,7 @@
 
 apace-quad multiplies two differential voltages on a 3.0 to 3.6 V supply. Y carries the signal and X sets the gain, and at full-scale X the gain from Y is 0 dB. A 7-bit trim, run once after reset by the on-chip controller, nulls the output offset at the X that is applied during the trim.
 
-Unless a row says otherwise, the figures below were printed by the clean-clone CI run of commit e54838d on 2026-12-23 (`.ci/run`, which calls `make test`). In that run every bench of the analog top simulates the drawn core from its extracted netlist, with the emitter wire resistance that layout/core.py counts added, and every other block from its schematic. Such figures are marked "extracted core". Benches that contain no core (comparator, level shifter) are marked "schematic". No figure here comes from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures come from 20 fixed-seed samples at tt.
+Unless a row says otherwise, the figures below were printed by the clean-clone CI run of commit fb30f60 on 2026-12-23 (`.ci/run`, which calls `make test`). In that run every bench of the analog top simulates the drawn core from its extracted netlist, with the emitter wire resistance that layout/core.py counts added, and every other block from its schematic. Such figures are marked "extracted core". Benches that contain no core (comparator, level shifter) are marked "schematic". No figure here comes from the Python error model, which is not built yet. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures come from 20 fixed-seed samples at tt.
 
 ## Operating conditions
 
@@ -29,10 +29,10 @@ where Rx and Ry are the converters' emitter-to-emitter resistances including bot
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| K fitted on the 5 × 5 grid after the trim (V⁻¹) | 5.21 | 5.02 | 5.34 | extracted core, grid bench |
-| output at +FS X, 400 mVppd Y at 100 MHz after the trim (mV peak) | 199.5 | 193.1 | 203.3 | extracted core, cal bench |
-| gain from Y at +FS X, 1 MHz (dB) | −0.07 | −0.40 | +0.14 | extracted core, ac_y bench |
-| worst error of the four points (±0.8 FS, ±0.8 FS) and (0, 0), share of 200 mV (%) | 2.45 | 0.26 | 4.03 | extracted core, top bench |
+| K fitted on the 5 × 5 grid after the trim (V⁻¹) | 5.25 | 5.07 | 5.37 | extracted core, grid bench |
+| output at +FS X, 400 mVppd Y at 100 MHz after the trim (mV peak) | 201.1 | 195.0 | 204.6 | extracted core, cal bench |
+| gain from Y at +FS X, 1 MHz (dB) | −0.00 | −0.31 | +0.18 | extracted core, ac_y bench |
+| worst error of the four points (±0.8 FS, ±0.8 FS) and (0, 0), share of 200 mV (%) | 2.97 | 0.79 | 4.44 | extracted core, top bench |
 
 The gain moves with the resistor corner because the tails come from the fixed iref, and about a third of RL is rsil to hold it over temperature.
 
@@ -40,9 +40,9 @@ The gain moves with the resistor corner because the tails come from the fixed ir
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.5 | −52.3 | −47.0 | extracted core, thd bench |
-| grid nonlinearity within 80% FS after the trim (% of FS output) | ≤ 1 | 0.51 | 0.43 | 0.60 | extracted core, grid bench |
-| −3 dB bandwidth from Y at +FS X (GHz) | ≥ 2 | 4.54 | 5.06 | 4.00 | extracted core, ac_y bench |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.4 | −52.2 | −47.0 | extracted core, thd bench |
+| grid nonlinearity within 80% FS after the trim (% of FS output) | ≤ 1 | 0.52 | 0.43 | 0.62 | extracted core, grid bench |
+| −3 dB bandwidth from Y at +FS X (GHz) | ≥ 2 | 4.54 | 5.06 | 3.99 | extracted core, ac_y bench |
 | peaking of the Y response (dB) | ≤ 1 | 0.14 | 0.25 | 0.14 | extracted core, ac_y bench |
 
 The THD is set by the Y converter's cubic term at m = 0.5. The ohmic resistances of the diode and quad arrays cancel to first order because Iy equals Ix, and the emitter nets are drawn Kelvin, so the diode-minus-quad wire imbalance is 0.35 Ω (0.46 Ω with high sheet resistance), as counted by layout/core.py. A cap_cmim of 10 × 10 µm across Ry places a zero that holds the bandwidth at the extracted core's wiring. The thd bench trims with the logic acting before the tone starts.
@@ -53,23 +53,23 @@ After every step of X or Y the output settles in two parts: most of it within a 
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| offset after trim at +FS X (mV) | ≤ 6 | 0.39 | 0.41 | 0.35 | extracted core, cal bench |
-| offset after trim, 20 samples, worst (mV) | ≤ 6 | 2.25 (0.86 rms) | | | extracted core, cal bench |
-| offset before trim, 20 samples (mV) | reported | 0.15 to 29.1, 10.9 rms | | | extracted core, cal bench |
+| offset after trim at +FS X (mV) | ≤ 6 | 0.40 | 0.42 | 0.36 | extracted core, cal bench |
+| offset after trim, 20 samples, worst (mV) | ≤ 6 | 3.02 (1.27 rms) | | | extracted core, cal bench |
+| offset before trim, 20 samples (mV) | reported | 0.59 to 29.0, 11.9 rms | | | extracted core, cal bench |
 | offset after trim with 400 mVppd four-level drive on Y during the search (mV) | ≤ 6 | 0.40 | 0.42 (0.43 at 3.6 V) | 0.36 | extracted core, cal_live bench |
-| Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | 86.6 | 85.3 | 85.1 | extracted core, cal bench |
-| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 34.5 | | | extracted core, cal bench |
-| trim range, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | 58.6 | 63.2 | 51.5 | extracted core, dac bench |
-| half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | 0.47 | 0.50 | 0.41 | extracted core, dac bench |
-| offset at −40 °C after a 27 °C trim, code held, 20 samples, worst (mV) | ≤ 6 of the project's own | 1.43 | | | extracted core, drift bench |
-| offset at 95 °C after a 27 °C trim, code held, 20 samples, worst (mV) | ≤ 6 of the project's own | 1.44 | | | extracted core, drift bench |
-| offset at X = 0 after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 19.2 (9.0 rms) | | | extracted core, cal bench |
-| offset at −FS X after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 37.2 (17.7 rms) | | | extracted core, cal bench |
+| Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | 90.9 | 86.1 | 93.5 | extracted core, cal bench |
+| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 39.9 | | | extracted core, cal bench |
+| trim range, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | 59.1 | 63.8 | 51.8 | extracted core, dac bench |
+| half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | 0.47 | 0.51 | 0.41 | extracted core, dac bench |
+| offset at −40 °C after a 27 °C trim, code held, 20 samples, worst (mV) | ≤ 6 of the project's own | 1.99 | | | extracted core, drift bench |
+| offset at 95 °C after a 27 °C trim, code held, 20 samples, worst (mV) | ≤ 6 of the project's own | 1.81 | | | extracted core, drift bench |
+| offset at X = 0 after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 18.5 (10.6 rms) | | | extracted core, cal bench |
+| offset at −FS X after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 37.8 (21.7 rms) | | | extracted core, cal bench |
 | comparator offset sigma, 40 samples (mV) | ≤ 2 | 0.99 | | | schematic, comparator bench |
 | comparator wrong decisions, ±0.3 mV alternating for 40 strobes | 0, of the project's own | 0 | 0 | 0 | schematic, alternating bench |
 | trim time from reset release (ns) | ≤ 1000 | 385.3 | 385.3 | 385.3 | extracted core, cal bench |
 
-The step is about 0.93 mV at the output at tt, and the residual after the trim lies within half a step of the comparator's offset, because a unit sink on base_n shifts the scale by half a step during the search. The comparator bench reads its offset at the follower common mode (vcc − 1.26 V at tt, from a copy of the load), as the mean of the inputs at the deciding strobe and the strobe before it, on a 0.1 mV grid.
+The step is about 0.94 mV at the output at tt, and the residual after the trim lies within half a step of the comparator's offset, because a unit sink on base_n shifts the scale by half a step during the search. The comparator bench reads its offset at the follower common mode (vcc − 1.26 V at tt, from a copy of the load), as the mean of the inputs at the deciding strobe and the strobe before it, on a 0.1 mV grid.
 
 Rb is rsil, whose +3100 ppm/K nearly follows VT, so Rb·Idac tracks the mismatch ΔVbe that it cancels. The drift bench trims at 27 °C with the sign of the output standing in for the comparator, holds the code and reads the offset at −40 °C and 95 °C.
 
@@ -89,7 +89,7 @@ With 16 X pair instances a side the feedthrough at fast was 33.3 dB on one sampl
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch) | 13.1 | 14.2 | 12.1 | extracted core, noise bench |
+| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch) | 13.0 | 14.2 | 12.1 | extracted core, noise bench |
 
 The figure is an estimate from .noise on the analog top with the code held at 64, because ngspice has no periodic noise analysis and the comparator and controller are idle after the trim. Rb is the largest single share, because its noise appears between the diode bases.
 
@@ -111,8 +111,8 @@ When the offset lies beyond the trim range, the search ends at code 0 or 127 and
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | cal gate resistance, from the DC drop of the Y base current (Ω) | ≤ 200 of the project's own | 132 | 144 | 127 | extracted core, ac_y bench |
-| peak output step at cal exit against the trimmed output (mV) | ≤ 20 of the project's own | 5.3 | 4.8 | 8.9 | extracted core, cal bench |
-| time from the fall of cal until the output stays within 1 mV (ns) | ≤ 20 of the project's own | 5.7 | 5.2 | 6.1 | extracted core, cal bench |
+| peak output step at cal exit against the trimmed output (mV) | ≤ 20 of the project's own | 5.3 | 4.9 | 8.9 | extracted core, cal bench |
+| time from the fall of cal until the output stays within 1 mV (ns) | ≤ 20 of the project's own | 5.8 | 5.2 | 6.0 | extracted core, cal bench |
 
 | level shifter figure | limit | worst | where | source |
 |---|---|---|---|---|
