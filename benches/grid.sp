@@ -9,9 +9,7 @@ Vlogic vlogic 0 pwl(0 0 100n {vlogic})
 Iref vcc iref pwl(0 0 100n 50u)
 
 * 50 MHz clock and reset, 200 ps edges, 50 ohm source
-* The clock starts 95 ns before reset release, in the phase it would have had
-* from 5 ns: the controller's reset is asynchronous and needs no edge while
-* held, and edges through the power-up would only lengthen the run.
+* The clock starts 95 ns before reset release, as in the cal bench.
 Vclk clk_src 0 pulse(0 {vlogic} 605n 200p 200p 9.8n 20n)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
@@ -60,8 +58,7 @@ Cloadn outn 0 100f
 Cdone done 0 5f
 
 .control
-* KLU solved the cal bench at tt 6% faster than the default solver, with the
-* offset within 0.01 uV and the full-scale tone within 0.03 mV.
+* KLU, as in the cal bench
 option method=gear klu
 set wr_singlescale
 set wr_vecnames
