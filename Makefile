@@ -10,7 +10,7 @@ CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_w
 TODAY = $(shell date -u +%F)
 comma = ,
 
-.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires crossings mismatch clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires flow crossings mismatch clean
 
 all: rtl
 
@@ -43,6 +43,10 @@ layout-png: gds
 core-wires: gds
 	signoff extract signoff/apace_core.toml
 	$(PYTHON) layout/wires.py build/gds/core_wires.txt build/extracted/core.spice build/extracted/core_wired.spice
+
+# Take the controller through the kit's stock OpenROAD flow
+flow:
+	flow/run.sh build/flow
 
 # Run the whole circuit at tt and plot the trim and the product
 top: deps rtl core-wires

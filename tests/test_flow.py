@@ -1,0 +1,52 @@
+"""Readers of the controller's flow results."""
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import flow  # noqa: E402
+
+
+def write_metrics(tmp_path, metrics):
+    path = tmp_path / "5_2_route.json"
+    path.write_text(json.dumps(metrics))
+    return path
+
+
+def test_route_violations_reads_final_count(tmp_path):
+    path = write_metrics(tmp_path, {"detailedroute__route__drc_errors__iter:0": 55, "detailedroute__route__drc_errors": 3})
+    assert flow.route_violations(path) == 3
+
+
+@pytest.mark.parametrize("metrics", [{}, {"detailedroute__route__drc_errors": "0"}, {"detailedroute__route__drc_errors": -1}])
+def test_route_violations_rejects_missing_count(tmp_path, metrics):
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(write_metrics(tmp_path, metrics))
+
+
+def test_route_violations_rejects_missing_and_garbled_file(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{detailedroute")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(garbled)
+
+
+@pytest.mark.parametrize("setup, hold", [(15.1342, -0.25), (-0.25, 15.1342)])
+def test_corner_slack_takes_the_worse_in_either_order(setup, hold):
+    text = f"corner = slow\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n"
+    assert flow.corner_slack(text) == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("text", [
+    "setup_slack_ns = 1.0\n",
+    "setup_slack_ns = 1.0\nhold_slack_ns = INF?\n",
+    "setup_slack_ns = 1.0\nhold_slack_ns = nan\n",
+    "setup_slack_ns = 1.0\nsetup_slack_ns = 2.0\nhold_slack_ns = 0.5\n",
+])
+def test_corner_slack_rejects_garbled_logs(text):
+    with pytest.raises(flow.FlowError):
+        flow.corner_slack(text)
