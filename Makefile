@@ -10,7 +10,7 @@ CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_w
 TODAY = $(shell date -u +%F)
 comma = ,
 
-.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires crossings mismatch clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires crossings mismatch curves clean
 
 all: rtl
 
@@ -83,6 +83,11 @@ crossings: deps rtl core-wires
 mismatch: deps rtl core-wires
 	$(call extra_run,mismatch_cal,cal --corner slow$(comma)fast,Offset and feedthrough over 20 mismatch samples at slow and fast)
 	$(call extra_run,mismatch_thd,thd --corner tt,THD after the trim over 20 mismatch samples at tt)
+
+# Datasheet curves: gain against X, Y response at three corners, THD against the Y level
+curves: deps rtl core-wires
+	$(call extra_run,curves,gain_x ac_curve thd_level --samples 0 -j 2,Datasheet curves at tt$(comma) slow and fast)
+	$(PYTHON) benches/plot_curves.py build/extra/curves doc/plots
 
 clean:
 	rm -rf build
