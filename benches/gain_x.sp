@@ -1,6 +1,6 @@
 Gain from Y against X, DC, code held at 64
 .include blocks/apace_quad.spice
-.param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2 ystep=0.02
+.param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
 
 * supplies and reference
 Vcc vcc 0 {vdd}
@@ -9,7 +9,7 @@ Iref vcc iref 50u
 
 * Y at a small DC difference, 50 ohm per side
 Vycm ysn 0 {ycm}
-Vyd ysp ysn dc {ystep}
+Vyd ysp ysn dc 0.02
 Ryp ysp yp 50
 Ryn ysn yn 50
 
