@@ -6,6 +6,7 @@ module calibration_logic_tb;
 
   localparam real CLOCK_PERIOD = 20.0;
   localparam int SEARCH_CYCLES = 18;
+  localparam int SYNC_EDGES = 2;
   localparam int DONE_EDGE = SEARCH_CYCLES + 2;
   localparam int RANDOM_CASES = 300;
   localparam int SEED = 20241;
@@ -85,7 +86,9 @@ module calibration_logic_tb;
     #7 rst_n = 1'b1;
 
     // Check every cycle of the search against the schedule
-    // cal falls on edge 19 with the last decision, and done rises a cycle later.
+    // The first two edges pass the release through the synchroniser, cal rises
+    // on edge 3, falls on edge 19 with the last decision, and done rises a
+    // cycle later.
     expected_code = 7'd64;
     for (edges = 1; edges <= DONE_EDGE; edges++) begin
       @(posedge clk);
@@ -100,7 +103,11 @@ module calibration_logic_tb;
 
       if (code !== expected_code)
         fail($sformatf("edge %0d code %0d expected %0d", edges, code, expected_code));
-      if (edges <= SEARCH_CYCLES) begin
+      if (edges <= SYNC_EDGES) begin
+        if (cal !== 1'b0) fail($sformatf("edge %0d cal raised inside the reset synchroniser", edges));
+        if (done !== 1'b0) fail($sformatf("edge %0d done early", edges));
+        if (strobe !== 1'b0) fail($sformatf("edge %0d strobe inside the reset synchroniser", edges));
+      end else if (edges <= SEARCH_CYCLES) begin
         if (cal !== 1'b1) fail($sformatf("edge %0d cal low during the search", edges));
         if (done !== 1'b0) fail($sformatf("edge %0d done early", edges));
         if (strobe !== (edges >= 6 && edges % 2 == 0))
