@@ -1,0 +1,1 @@
+"""apace-quad error model."""
