@@ -1,0 +1,51 @@
+# Calibration logic: self-checking bench on the trim model
+
+The controller is checked in Icarus against comparator decisions that model/trim.py computes for 521 fixed cases: 512 drawn dies (seeds 0 to 511) and nine directed offsets (0, ±0.2, ±40, ±80 and ±150 mV) on the DAC of seed 0 with no comparator offset. `python3 benches/logic.py` runs it after the random-case bench, the reset test and the synchroniser check, and adds its failures to the `failures` figure.
+
+## Trim model
+
+A die is drawn from its seed with numpy's default generator. All values are at the output, in mV, with X at +FS.
+
+| quantity | draw | default |
+|---|---|---|
+| offset X, the output at code 64 during the search | normal | σ 11.8 mV, the pre-trim offset of the cal bench's 20 mismatch samples at tt |
+| step s_k of bit k | nominal step times (1 − gm/Id · ΔVt) | ΔVt σ = 7 mV/√(W·L) over the 2^k fingers of 2.8 × 4 µm |
+| half step u of the unit sink | nominal times (1 − gm/Id · ΔVt) | one finger |
+| comparator offset v_c, added to its input | normal | σ 0.99 mV, the comparator bench's 40 samples at tt |
+
+The nominal steps and gm/Id come from benches/dac_codes.sp at tt, which benches/dac_codes.py runs through `signoff sim` and writes to model/dac_codes_tt.csv. The deck holds each bit alone against code 0 with cal high, then code 64 with cal low for the half step, and reads gm/Id from two replicas of the LSB sink at nbias and nbias + 1 mV.
+
+| figure | tt |
+|---|---|
+| steps of bits 0 to 6 (mV) | 0.891, 1.819, 3.677, 7.399, 14.864, 29.865, 60.033 |
+| half step (mV) | 0.527 |
+| code 127 less code 0, against the sum of the bits (mV) | +0.63 |
+| LSB sink current (µA) | 3.62 |
+| gm/Id of a sink (1/V) | 5.75 |
+
+The model adds the steps linearly, so it leaves out the 0.63 mV by which the output at code 127 exceeds the sum of the single-bit steps.
+
+With b_k the bits of code c, the output after the trim (cal low) is
+
+out(c) = X + Σ b_k·s_k − s_6 + u
+
+and the comparator input during the search is d(c) = out(c) − u + v_c. comp is high when d(c) > 0, which clears the trial bit.
+
+The ideal code is the highest code whose output less the half step is not above zero, out(c) − u ≤ 0, or 0 when there is none. The search's own target adds v_c. The SAR of the controller ends on a code f with d(f) ≤ 0 < d(f + 1), where d(f) ≤ 0 is waived at f = 0 and d(f + 1) > 0 at f = 127. This holds for a non-monotonic DAC too, because f + 1 is the trial code that the lowest clear bit of f rejected. The trimmed output then lies between u − (out(f + 1) − out(f)) and u above −v_c, which is within half a step of the comparator's zero when the local step is 2u. None of the 521 tables is non-monotonic, and on each of them the model's search ends on the highest code with d(c) ≤ 0.
+
+## Bench
+
+The generator rounds every value to whole microvolts and runs the SAR on the rounded values, so Icarus and Python decide alike. It writes the cases to a temporary file that tests/rtl/calibration_logic_trim_tb.sv reads with $fscanf. A missing, short, garbled or overlong file stops the bench with $fatal, and benches/logic.py then exits with an error, as it does when the generator fails or the bench runs fewer cases than written.
+
+For each case the bench holds rst_n low for three cycles, releases it at the case's phase after a rising edge, and latches comp 2 ns after each rising strobe from d at the code of that moment. Every fourth case is released within 100 ps either side of a rising edge, and the others step through the 20 ns period. After done it toggles comp for ten cycles. A case fails when any of these does not hold:
+
+- the reset state is code 64 with cal, strobe and done low,
+- cal rises once, within three clock periods of the release, and falls once, not before the last strobe ends,
+- strobe rises exactly seven times, always with cal high, and code moves only while cal is high,
+- done rises exactly once, 20 ns after cal falls and at most 1 µs after the release, and never falls,
+- code, cal and strobe do not move after done,
+- the final code equals the model's search and satisfies the sign-change rule above.
+
+## Results
+
+`python3 benches/logic.py` printed `failures = 0` and `unknown_outputs = 0`. `signoff sim signoff/apace_quad.toml logic --corner tt` took 2.1 s. The inverted-decision fault (tests/faults/logic_inverted_decision.patch), applied to a copy of the tree, gave `failures = 6199`.
