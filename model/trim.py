@@ -175,12 +175,13 @@ def release_phase(index):
     """Reset release after a rising edge, in ps, spread over the clock period.
 
     Every fourth case lands within 100 ps either side of a rising edge, and
-    the rest step through the period by the golden ratio.
+    the rest step through the period between by the golden ratio.
     """
     if index % 4 == 0:
         offset = (index // 4 * 37) % (2 * EDGE_WINDOW_PS + 1) - EDGE_WINDOW_PS
         return offset % CLOCK_PERIOD_PS
-    return int(index * 0.6180339887 % 1.0 * CLOCK_PERIOD_PS)
+    span = CLOCK_PERIOD_PS - 2 * EDGE_WINDOW_PS - 1
+    return EDGE_WINDOW_PS + 1 + int(index * 0.6180339887 % 1.0 * span)
 
 
 def write_cases(path, cases):

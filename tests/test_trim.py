@@ -183,6 +183,8 @@ def test_release_phases_cover_the_period_and_the_edge():
     after = phases[phases <= 100]
     assert before.size >= 20 and after.size >= 20
     assert len(set(phases // 1000)) == 20
+    cases = trim.bench_cases()
+    assert len({case.phase_ps for case in cases}) == len(cases)
 
 
 @pytest.mark.parametrize("edit", [
