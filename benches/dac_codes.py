@@ -2,6 +2,7 @@
 """Trim DAC steps at tt, written for the trim model."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -36,6 +37,8 @@ def parse_figures(text):
             figures[name] = float(values[0])
         except ValueError:
             raise ValueError(f"'{name}' is not a number: {values[0]!r}") from None
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"'{name}' is not finite: {values[0]!r}")
     return figures
 
 

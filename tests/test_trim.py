@@ -205,3 +205,44 @@ def test_garbled_cases_fail(tmp_path, edit):
 def test_missing_cases_fail(tmp_path):
     with pytest.raises(OSError):
         trim.read_cases(tmp_path / "none.txt")
+
+
+# Step generator
+
+def load_generator():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dac_codes", ROOT / "benches" / "dac_codes.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_log(**changes):
+    figures = {name: 1.0 for name in load_generator().FIGURES}
+    figures["step_b6_mv"] = 64.0
+    figures.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def test_generator_reads_the_log_and_the_model_reads_its_csv(tmp_path):
+    generator = load_generator()
+    text = "v_b0 = -5.9e-02 from= 1.4e-07 to= 1.5e-07\n" + run_log(step_b3_mv=7.4)
+    figures = generator.parse_figures(text)
+    assert figures["step_b3_mv"] == 7.4
+    path = tmp_path / "steps.csv"
+    generator.write_csv(figures, path, command="test")
+    dac = trim.read_dac_steps(path)
+    assert dac.steps_mv[3] == 7.4 and dac.steps_mv[6] == 64.0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    run_log().replace("half_step_mv = 1.0\n", ""),
+    run_log(gm_over_id="nan5"),
+    run_log(gm_over_id="nan"),
+    run_log(step_b2_mv="inf"),
+    run_log() + "step_b0_mv = 1.0\n",
+])
+def test_generator_rejects_a_missing_or_garbled_log(text):
+    with pytest.raises(ValueError):
+        load_generator().parse_figures(text)
