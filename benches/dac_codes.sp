@@ -1,4 +1,4 @@
-Trim DAC step of each bit and the sinks' gm/Id
+Trim DAC output at every code and the sinks' gm/Id
 .include blocks/apace_quad.spice
 .param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
 
@@ -18,15 +18,18 @@ Vxn xsn 0 {xcm-fs/2}
 Rxp xsp xp 50
 Rxn xsn xn 50
 
-* codes 64, 0, 1, 2, 4 ... 64, 127 with cal high, then 64 with cal low, 50 ns each
-Vcode0 codesrc0 0 pwl(0 0 100n 0 101n {vlogic} 150n {vlogic} 151n 0 450n 0 451n {vlogic} 500n {vlogic} 501n 0)
-Vcode1 codesrc1 0 pwl(0 0 150n 0 151n {vlogic} 200n {vlogic} 201n 0 450n 0 451n {vlogic} 500n {vlogic} 501n 0)
-Vcode2 codesrc2 0 pwl(0 0 200n 0 201n {vlogic} 250n {vlogic} 251n 0 450n 0 451n {vlogic} 500n {vlogic} 501n 0)
-Vcode3 codesrc3 0 pwl(0 0 250n 0 251n {vlogic} 300n {vlogic} 301n 0 450n 0 451n {vlogic} 500n {vlogic} 501n 0)
-Vcode4 codesrc4 0 pwl(0 0 300n 0 301n {vlogic} 350n {vlogic} 351n 0 450n 0 451n {vlogic} 500n {vlogic} 501n 0)
-Vcode5 codesrc5 0 pwl(0 0 350n 0 351n {vlogic} 400n {vlogic} 401n 0 450n 0 451n {vlogic} 500n {vlogic} 501n 0)
-Vcode6 codesrc6 0 pwl(0 {vlogic} 50n {vlogic} 51n 0 400n 0 401n {vlogic})
-Vcal calsrc 0 pwl(0 {vlogic} 500n {vlogic} 501n 0)
+* code 64 with cal high, then low from 41 ns to 80 ns for the half step
+* Code 0 then settles for 120 ns, because the output was still 0.2 mV short
+* 20 ns after the 60 mV step from code 64. From 200 ns the bits count codes
+* 0 to 127 with cal high, 25 ns each.
+Vcode0 codesrc0 0 pulse(0 {vlogic} 225n 200p 200p 24.8n 50n)
+Vcode1 codesrc1 0 pulse(0 {vlogic} 250n 200p 200p 49.8n 100n)
+Vcode2 codesrc2 0 pulse(0 {vlogic} 300n 200p 200p 99.8n 200n)
+Vcode3 codesrc3 0 pulse(0 {vlogic} 400n 200p 200p 199.8n 400n)
+Vcode4 codesrc4 0 pulse(0 {vlogic} 600n 200p 200p 399.8n 800n)
+Vcode5 codesrc5 0 pulse(0 {vlogic} 1000n 200p 200p 799.8n 1600n)
+Vcode6 codesrc6 0 pulse({vlogic} 0 80n 200p 200p 1719.6n 10u)
+Vcal calsrc 0 pwl(0 {vlogic} 40n {vlogic} 41n 0 80n 0 81n {vlogic})
 Rcode0 codesrc0 code0 100
 Rcode1 codesrc1 code1 100
 Rcode2 codesrc2 code2 100
@@ -52,49 +55,34 @@ Xreplica_b drain_b gate_shift 0 0 sg13_hv_nmos w=2.8u l=4u ng=1
 
 .control
 option method=gear klu
-tran 50p 550n 0 100p
+tran 50p 3400n 0 100p
 let vout = v(outp) - v(outn)
-meas tran v_first avg vout from=40n to=50n
-meas tran v_zero avg vout from=90n to=100n
-meas tran v_b0 avg vout from=140n to=150n
-meas tran v_b1 avg vout from=190n to=200n
-meas tran v_b2 avg vout from=240n to=250n
-meas tran v_b3 avg vout from=290n to=300n
-meas tran v_b4 avg vout from=340n to=350n
-meas tran v_b5 avg vout from=390n to=400n
-meas tran v_b6 avg vout from=440n to=450n
-meas tran v_full avg vout from=490n to=500n
-meas tran v_held avg vout from=540n to=550n
-meas tran i_a avg i(vsense_a) from=490n to=500n
-meas tran i_b avg i(vsense_b) from=490n to=500n
-
-* each bit alone against code 0, with cal high
-let step_b0_mv = (v_b0 - v_zero) * 1000
-let step_b1_mv = (v_b1 - v_zero) * 1000
-let step_b2_mv = (v_b2 - v_zero) * 1000
-let step_b3_mv = (v_b3 - v_zero) * 1000
-let step_b4_mv = (v_b4 - v_zero) * 1000
-let step_b5_mv = (v_b5 - v_zero) * 1000
-let step_b6_mv = (v_b6 - v_zero) * 1000
-
-* how far code 127 is from the sum of the bits, and code 64 from its first visit
-let sum_error_mv = (v_full - v_zero) * 1000 - step_b0_mv - step_b1_mv - step_b2_mv - step_b3_mv - step_b4_mv - step_b5_mv - step_b6_mv
-let repeat_error_mv = (v_b6 - v_first) * 1000
-let half_step_mv = (v_held - v_b6) * 1000
+meas tran v_mid avg vout from=30n to=40n
+meas tran v_held avg vout from=70n to=80n
+meas tran i_a avg i(vsense_a) from=70n to=80n
+meas tran i_b avg i(vsense_b) from=70n to=80n
+let half_step_mv = (v_held - v_mid) * 1000
 let sink_current_ua = i_a * 1e6
 let gm_over_id = (i_b - i_a) / i_a / 1e-3
-
-echo "step_b0_mv = $&step_b0_mv"
-echo "step_b1_mv = $&step_b1_mv"
-echo "step_b2_mv = $&step_b2_mv"
-echo "step_b3_mv = $&step_b3_mv"
-echo "step_b4_mv = $&step_b4_mv"
-echo "step_b5_mv = $&step_b5_mv"
-echo "step_b6_mv = $&step_b6_mv"
 echo "half_step_mv = $&half_step_mv"
-echo "sum_error_mv = $&sum_error_mv"
-echo "repeat_error_mv = $&repeat_error_mv"
 echo "sink_current_ua = $&sink_current_ua"
 echo "gm_over_id = $&gm_over_id"
+
+* output over the last 6 ns of each code, against code 64 at the start
+* The sentinel catches a window that meas left unread.
+let code = 0
+while code < 128
+  let window_end = 200e-9 + (code + 1) * 25e-9
+  let window_start = window_end - 6e-9
+  let level = 1e3
+  meas tran level avg vout from=$&window_start to=$&window_end
+  if level ge 1e3
+    echo "error: no output read at code $&code"
+    quit 1
+  end
+  let output_mv = (level - v_mid) * 1000
+  echo "code_output_mv $&code $&output_mv"
+  let code = code + 1
+end
 .endc
 .end

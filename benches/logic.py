@@ -122,8 +122,8 @@ def check_reset_structure(rtl=RTL):
     """Read the RTL with Yosys and return the synchroniser findings."""
     with tempfile.TemporaryDirectory() as scratch:
         path = Path(scratch) / "calibration_logic.json"
-        script = " ".join(f"read_slang {source};" for source in rtl)
-        script += f" hierarchy -top calibration_logic; proc; opt_clean; write_json {path}"
+        script = "read_slang " + " ".join(str(source) for source in rtl)
+        script += f"; hierarchy -top calibration_logic; proc; opt_clean; write_json {path}"
         ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
         if ran.returncode != 0 or not path.exists():
             raise BenchError(f"yosys could not read the RTL:\n{ran.stdout}{ran.stderr}")
