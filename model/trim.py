@@ -132,7 +132,7 @@ def output_table(die):
 
 
 def decision_levels(outputs, half_step, comparator):
-    """Comparator input at every code during the search; comp is high above zero."""
+    """Comparator input at every code during the search, where comp is high above zero."""
     return np.asarray(outputs) - half_step + comparator
 
 
@@ -156,6 +156,13 @@ def run_sar(levels):
         trial = code | (1 << bit)
         code = trial if levels[trial] <= 0 else code
     return code
+
+
+def trim_die(die):
+    """Trim one die and return its code and its output after the trim, in mV."""
+    outputs = output_table(die)
+    code = run_sar(decision_levels(outputs, die.half_step_mv, die.comparator_mv))
+    return code, float(outputs[code])
 
 
 def brackets_zero(levels, code):
@@ -197,7 +204,7 @@ def release_phase(index):
     """Reset release after a rising edge, in ps, spread over the clock period.
 
     Every fourth case lands within 100 ps either side of a rising edge, and
-    the rest step through the period between by the golden ratio.
+    the rest step by the golden ratio through the period between those windows.
     """
     if index % 4 == 0:
         offset = (index // 4 * 37) % (2 * EDGE_WINDOW_PS + 1) - EDGE_WINDOW_PS
@@ -241,7 +248,7 @@ def read_cases(path):
     return cases
 
 
-# Seeds of the logic bench, and offsets beyond the trim range at both ends
+# Seeds of the logic bench, and directed offsets out to beyond the trim range
 BENCH_SEEDS = range(512)
 DIRECTED_OFFSETS_MV = (0.0, 0.2, -0.2, 40.0, -40.0, 80.0, -80.0, 150.0, -150.0)
 

@@ -51,6 +51,12 @@ def test_known_offset_gives_known_code():
     assert outputs[74] == pytest.approx(0.2)
 
 
+def test_trim_die_leaves_the_residual():
+    code, residual = trim.trim_die(ideal_die(-10.3))
+    assert code == 74
+    assert residual == pytest.approx(0.2)
+
+
 def test_positive_offset_lowers_the_code():
     assert searched_code(ideal_die(10.3)) == 53
 

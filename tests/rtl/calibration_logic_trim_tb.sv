@@ -40,7 +40,7 @@ module calibration_logic_trim_tb;
   task automatic fail(input string what);
     failures++;
     if (failures <= 30)
-      $display("FAIL seed %0d phase %0d ps at %0t: %s", seed, phase_ps, $time, what);
+      $display("FAIL case %0d seed %0d phase %0d ps at %0t: %s", cases, seed, phase_ps, $time, what);
   endtask
 
   // Comparator latched at the rising strobe from the code it sees then
