@@ -19,6 +19,17 @@ The synchroniser adds two clock cycles between the release and the first active 
 
 Code, strobe and done move on the same edges as before, so the trim takes 385 ns and no bench window moves. The output has 60 ns instead of 100 ns to settle from the cal entry step before the first strobe. That step was about 4 mV at tt and is as fast as the exit step, which settles within 1 mV in about 7 ns. In general cal rises on the third rising edge after the release, 40 to 60 ns after it depending on the phase.
 
+The benches that run the trim were rerun at tt with the synchronised controller (`signoff sim signoff/apace_quad.toml BENCH --corner tt`, with `--samples 0` except for the cal run over the 20 samples). Every figure equals the one printed by the CI run before the change.
+
+| bench | figure | tt |
+|---|---|---|
+| cal | trim_ns | 385.3 |
+| cal | offset_mv, nominal and worst of 20 samples | 0.40, 3.02 |
+| cal | feedthrough_db, worst of 20 samples | 39.9 |
+| cal | glitch_mv, settle_ns | 5.30, 5.73 |
+| cal_live | offset_mv at 3.3 V and 3.6 V | 0.40, 0.41 |
+| top | quadrant_error_pct | 2.97 |
+
 ## Checks
 
 Icarus has no recovery or removal timing, so releasing rst_n close to an edge in simulation cannot show the old fault, and the old controller passes the self-checking bench. The logic bench therefore also reads the RTL with Yosys and fails unless rst_n reaches exactly two flop bits, the first loading a constant 1 and the second the first, and every other flop takes its asynchronous reset from the second. The old controller gives one failure there (rst_n reaches 22 flop bits).
