@@ -1,0 +1,1 @@
+"""Error model of apace-quad"""
