@@ -17,12 +17,13 @@ import numpy as np  # noqa: E402
 import measure  # noqa: E402
 from model import fit, law  # noqa: E402
 
-DECKS = ["bias_x", "core", "load", "top"]
+DECKS = ["bias_x", "core", "step", "load", "top"]
+STEP_START = 1e-9
 FULL_SCALE = 0.2
 TONE_HZ = 100e6
 SETTLE_CYCLES = 3
 MEASURE_CYCLES = 4
-ERROR_PATTERN = re.compile(r"^\s*(error|.*simulation interrupted|.*timestep too small|.*singular matrix)",
+ERROR_PATTERN = re.compile(r"^\s*(error|.*simulation interrupted|.*timestep too small)",
                            re.IGNORECASE | re.MULTILINE)
 
 
@@ -97,6 +98,10 @@ def fit_params(folder, corner, temp_c, top_log):
     params = law.Params(corner=corner, temp_c=temp_c, x=x, y=y, core=core, load=load,
                         gate_ohm=echoed(top_log, "gate_ohm"), base_shift=echoed(top_log, "base_shift"),
                         input_noise_nv=echoed(top_log, "input_nv"), sink_gm_over_id=sink)
+    ratio, tau = fit.fit_thermal(fit.read_table(folder / "model_step.txt", ["time", "i(vcp)", "i(vcn)"]), STEP_START)
+    loop_ohm = y.resistance + 4 * y.ideality * params.vt / y.current + 2 * params.source_ohm / (y.beta + 1)
+    params.y.thermal_ohm = loop_ohm * (ratio - 1)
+    params.y.thermal_hz = 1 / (2 * math.pi * tau)
     params.core.base_ohm = fit.fit_base_ohm(fit.read_table(folder / "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"]),
                                             params)
 

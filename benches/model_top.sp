@@ -11,8 +11,11 @@ Iref vcc iref 50u
 * balanced Y drive, 50 ohm per side, with meters for the base currents
 * Drive both sides because a single-ended tone moves the Y tails' drains
 * and adds a second harmonic that the circuit does not have in use.
+* Keep every DC level a plain source: source stepping does not scale B
+* sources, and the operating point failed at fast with the common mode
+* taken from v(vcc).
 Vyd yd 0 dc 0 ac 1 sin(0 {fs} {ftone})
-Bycm ycm_node 0 v = v(vcc) - 1.3
+Vycm ycm_node 0 {ycm}
 Eyp ysp ycm_node yd 0 0.5
 Eyn ysn ycm_node yd 0 -0.5
 Ryp ysp ypm 50

@@ -166,6 +166,37 @@ def fit_conductance(table):
     return float(conductance)
 
 
+def fit_thermal(table, step_time, settle=0.5e-9):
+    """Self-heating from a Y step: final over initial output step, and the time constant (s).
+
+    The output after the electrical settling is fitted with a + b*exp(-(t - t0)/tau).
+    """
+    time = table["time"]
+    out = table["i(vcp)"] - table["i(vcn)"]
+    before = out[time < step_time]
+    after = time >= step_time + settle
+    if before.size < 2 or after.sum() < 10 or time[-1] < step_time + 20e-9:
+        raise FitError("the step record is too short")
+    level = before[-1]
+    t, y = (time[after] - step_time) * 1e9, out[after] - level
+    scale = abs(y[-1])
+    if scale <= 0:
+        raise FitError("the output does not step")
+
+    def curve(t, final, change, tau):
+        return final + change * np.exp(-t / tau)
+
+    try:
+        (final, change, tau), _ = optimize.curve_fit(curve, t, y / scale, p0=[y[-1] / scale, (y[0] - y[-1]) / scale, 5.0],
+                                                       bounds=([-2, -1, 0.1], [2, 1, 1e3]))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"no exponential fits the step: {error}") from None
+    initial = final + change
+    if initial == 0 or not (0.8 < final / initial < 1.2):
+        raise FitError(f"self-heating step out of range: {final / initial:g}")
+    return float(final / initial), float(tau) * 1e-9
+
+
 def fit_response(frequency, value, bottom_hz=200e6, top_hz=20e9, poles=3, zeros=1, passes=6):
     """Poles and zeros (Hz, complex) of a response between bottom_hz and top_hz.
 

@@ -48,16 +48,43 @@ class Converter:
     ideality: float
     alpha: float
     beta: float
+    thermal_ohm: float = 0.0
+    thermal_hz: float = float("inf")
 
-    def loop_current(self, v, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0):
+    def loop_current(self, v, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0, heating=None):
+        """Loop current at input v; heating is the low-passed loop current that sets the self-heating.
+
+        resistance holds the static value, with the self-heating that a DC
+        sweep sees. Without heating the loop is static.
+        """
         # Base current through the source adds 2*Rs/(beta + 1) to the loop.
         resistance = self.resistance + 2 * source_ohm / (self.beta + 1)
         current_p = self.current / 2 * (1 + tail_error[0])
         current_n = self.current / 2 * (1 + tail_error[1])
-        return solve_loop(np.asarray(v) - offset, resistance, self.ideality * vt, current_p, current_n), current_p, current_n
+        drive = np.asarray(v, dtype=float) - offset
+        if heating is not None:
+            resistance = resistance + self.thermal_ohm
+            drive = drive + self.thermal_ohm * heating
+        return solve_loop(drive, resistance, self.ideality * vt, current_p, current_n), current_p, current_n
 
     def collector_currents(self, v, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0):
         loop, current_p, current_n = self.loop_current(v, vt, offset, tail_error, source_ohm)
+        return self.alpha * (current_p + loop), self.alpha * (current_n - loop)
+
+    def periodic_collector_currents(self, v, frequency, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0,
+                                    iterations=30):
+        """Collector currents over one period of v (uniform samples), with the self-heating lag.
+
+        The die temperature follows the loop current through one pole at
+        thermal_hz, so at 100 MHz most of the static self-heating is gone.
+        """
+        loop, current_p, current_n = self.loop_current(v, vt, offset, tail_error, source_ohm)
+        if self.thermal_ohm:
+            orders = np.arange(len(loop) // 2 + 1)
+            lag = 1 / (1 + 1j * orders * frequency / self.thermal_hz)
+            for _ in range(iterations):
+                heating = np.fft.irfft(np.fft.rfft(loop) * lag, len(loop))
+                loop, current_p, current_n = self.loop_current(v, vt, offset, tail_error, source_ohm, heating)
         return self.alpha * (current_p + loop), self.alpha * (current_n - loop)
 
 
@@ -169,18 +196,23 @@ def core_currents(core, vt, y_currents, x_currents, base_shift=0.0, offsets=NOMI
     return core.alpha * (quad_ap + quad_bn), core.alpha * (quad_an + quad_bp)
 
 
-def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None):
+def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None):
     """DC differential output (V) at source voltages vx and vy (V, differential).
 
     drive_ohm is the source resistance of each input side; by default the
-    bench's 50 ohm, plus the cal gate on Y.
+    bench's 50 ohm, plus the cal gate on Y. With tone_hz, vy is one period
+    of a periodic input and the Y pair's self-heating lags it.
     """
     vt = params.vt
     source = params.source_ohm if drive_ohm is None else drive_ohm
     shift = params.base_shift if base_shift is None else base_shift
     vx, vy = np.broadcast_arrays(np.asarray(vx, dtype=float), np.asarray(vy, dtype=float))
     x_currents = params.x.collector_currents(vx, vt, offsets.x_pair, offsets.x_tails, source)
-    y_currents = params.y.collector_currents(vy, vt, offsets.y_pair, offsets.y_tails, source + params.gate_ohm)
+    if tone_hz is None:
+        y_currents = params.y.collector_currents(vy, vt, offsets.y_pair, offsets.y_tails, source + params.gate_ohm)
+    else:
+        y_currents = params.y.periodic_collector_currents(vy, tone_hz, vt, offsets.y_pair, offsets.y_tails,
+                                                          source + params.gate_ohm)
     coll_p, coll_n = core_currents(params.core, vt, y_currents, x_currents, shift, offsets)
     load_p = params.load.resistance * (1 + offsets.loads[0])
     load_n = params.load.resistance * (1 + offsets.loads[1])
@@ -215,7 +247,7 @@ def response(params, frequency):
 def spectrum(params, vx, amplitude, frequency, points=512, **options):
     """Complex harmonic amplitudes 1..HARMONICS of the output for a sine on Y, poles applied."""
     phase = 2 * np.pi * np.arange(points) / points
-    wave = output(params, vx, amplitude * np.sin(phase), **options)
+    wave = output(params, vx, amplitude * np.sin(phase), tone_hz=frequency, **options)
     lines = np.fft.rfft(wave) * 2 / points
     orders = np.arange(1, HARMONICS + 1)
     return lines[orders] * response(params, orders * frequency)
