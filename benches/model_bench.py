@@ -15,10 +15,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
-from model import fit, law  # noqa: E402
+from model import fit, law, mismatch  # noqa: E402
 
 DECKS = ["bias_x", "core", "step", "load", "top"]
 STEP_START = 1e-9
+OFFSET_SEEDS = 200
 FULL_SCALE = 0.2
 TONE_HZ = 100e6
 SETTLE_CYCLES = 3
@@ -98,6 +99,8 @@ def fit_params(folder, corner, temp_c, top_log):
     params = law.Params(corner=corner, temp_c=temp_c, x=x, y=y, core=core, load=load,
                         gate_ohm=echoed(top_log, "gate_ohm"), base_shift=echoed(top_log, "base_shift"),
                         input_noise_nv=echoed(top_log, "input_nv"), sink_gm_over_id=sink)
+    # The Rx fit also holds the pair's own ohmic share, a few ohm in 190.
+    params.sheet_ohm = x.resistance / mismatch.rx_squares()
     ratio, tau = fit.fit_thermal(fit.read_table(folder / "model_step.txt", ["time", "i(vcp)", "i(vcn)"]), STEP_START)
     loop_ohm = y.resistance + 4 * y.ideality * params.vt / y.current + 2 * params.source_ohm / (y.beta + 1)
     params.y.thermal_ohm = loop_ohm * (ratio - 1)
@@ -144,6 +147,7 @@ def main():
         model_gain = float(law.gain(params, FULL_SCALE, FULL_SCALE))
         model_thd = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, TONE_HZ))
         model_fundamental = float(np.abs(law.spectrum(params, FULL_SCALE, FULL_SCALE, TONE_HZ)[0]))
+        offset_sigma = mismatch.offset_sigma(params, FULL_SCALE, range(OFFSET_SEEDS))
         model_bandwidth = fit.band_edge(np.geomspace(1e6, 30e9, 600), law.response(params, np.geomspace(1e6, 30e9, 600)))
     except (BenchError, law.ModelError, measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -164,6 +168,7 @@ def main():
         "bandwidth_ghz": bandwidth / 1e9,
         "model_bandwidth_ghz": model_bandwidth / 1e9,
         "input_noise_nv": params.input_noise_nv,
+        "offset_sigma_mv": offset_sigma * 1e3,
         "x_resistance_ohm": params.x.resistance,
         "y_resistance_ohm": params.y.resistance,
     }

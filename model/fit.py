@@ -114,7 +114,8 @@ def fit_core(table, xconv, temp_c, initial_ohm=1.0):
     slope = np.polyfit(v[largest], measured[largest] / (alpha * (tail_w - tail_z)[largest]), 1)[0]
     start = max(2 / (current * abs(slope)) - 4 * xconv.ideality * vt / current, 10.0)
     result = optimize.least_squares(residual, [start, initial_ohm, initial_ohm],
-                                    bounds=([1.0, 0.0, 0.0], [1e4, 50.0, 50.0]), x_scale=[start, 1.0, 1.0])
+                                    bounds=([1.0, 0.0, 0.0], [1e4, 50.0, 50.0]), x_scale=[start, 1.0, 1.0],
+                                    xtol=1e-12, ftol=1e-12, gtol=1e-12)
     if not result.success:
         raise FitError(f"core fit did not converge: {result.message}")
     y, core = build(result.x)

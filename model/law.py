@@ -248,17 +248,29 @@ def spectrum(params, vx, amplitude, frequency, points=512, **options):
     """Complex harmonic amplitudes 1..HARMONICS of the output for a sine on Y, poles applied."""
     phase = 2 * np.pi * np.arange(points) / points
     wave = output(params, vx, amplitude * np.sin(phase), tone_hz=frequency, **options)
-    lines = np.fft.rfft(wave) * 2 / points
     orders = np.arange(1, HARMONICS + 1)
-    return lines[orders] * response(params, orders * frequency)
+    return period_harmonics(wave) * response(params, orders * frequency)
+
+
+def distortion_dbc(lines):
+    """THD in dBc from harmonic amplitudes, fundamental first."""
+    lines = np.abs(np.asarray(lines))
+    if lines.size < 2 or not lines[0] > 0:
+        raise ModelError("no fundamental at the output")
+    return float(20 * np.log10(np.sqrt(np.sum(lines[1:] ** 2)) / lines[0]))
+
+
+def period_harmonics(wave):
+    """Complex amplitudes of harmonics 1..HARMONICS of one period of uniform samples."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.size < 2 * HARMONICS + 2:
+        raise ModelError("too few samples in the period")
+    return (np.fft.rfft(wave) * 2 / wave.size)[1:HARMONICS + 1]
 
 
 def thd_dbc(params, vx=0.2, amplitude=0.2, frequency=100e6, **options):
     """THD (harmonics 2..9) below the fundamental, dBc, for a sine of the given peak on Y."""
-    lines = np.abs(spectrum(params, vx, amplitude, frequency, **options))
-    if lines[0] <= 0:
-        raise ModelError("no fundamental at the output")
-    return 20 * np.log10(np.sqrt(np.sum(lines[1:] ** 2)) / lines[0])
+    return distortion_dbc(spectrum(params, vx, amplitude, frequency, **options))
 
 
 def waveform(params, vx, vy, time, **options):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .law import ModelError, Offsets
+from .law import ModelError, Offsets, offset
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -112,6 +112,23 @@ def draw(params, seed, layout=None):
     share = ppd_share(params, layout)
     values["loads"] = tuple(float(share * rppd_sigma(*size) * generator.standard_normal()) for size in layout.loads)
     return Offsets(**values)
+
+
+def rx_squares(folder=ROOT / "blocks"):
+    """Squares of rppd in Rx (both halves), from the X converter's netlist."""
+    lines = {words[0]: words for words in _block_lines("xconv", folder)}
+    if "Xrxp" not in lines or "Xrxn" not in lines:
+        raise ModelError("xconv has no Xrxp or Xrxn")
+    return sum(_size(lines[name], "l") / _size(lines[name], "w") for name in ("Xrxp", "Xrxn"))
+
+
+def offset_sigma(params, vx, seeds, layout=None):
+    """Output offset sigma (V) at gain control vx over the given seeds, code held at the measured base shift."""
+    layout = layout or Layout.read()
+    values = [float(offset(params, vx, offsets=draw(params, seed, layout))) for seed in seeds]
+    if len(values) < 2:
+        raise ModelError("a sigma needs two draws or more")
+    return float(np.std(values, ddof=1))
 
 
 def ppd_share(params, layout):
