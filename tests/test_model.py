@@ -294,3 +294,21 @@ def test_draws_repeat_by_seed_and_follow_sigma():
 def test_draw_needs_fitted_figures():
     with pytest.raises(law.ModelError):
         mismatch.draw(ideal_params(), 1)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("parameters survive the JSON file, and a bad file fails")
+    import json
+    import model
+
+    params = ideal_params(poles_hz=[-4e9 + 1e9j, -4e9 - 1e9j], zeros_hz=[2e10 + 0j])
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(params.to_dict()))
+    again = model.load(path)
+    assert law.output(again, 0.1, 0.1) == law.output(params, 0.1, 0.1)
+    assert again.poles_hz == params.poles_hz
+    path.write_text("{}")
+    with pytest.raises(law.ModelError):
+        model.load(path)
+    with pytest.raises(law.ModelError):
+        model.load(tmp_path / "absent.json")
