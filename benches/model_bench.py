@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -59,7 +60,9 @@ def run_deck(name, folder, header, netlist):
     path = Path(folder) / f"model_{name}.sp"
     path.write_text(deck)
     print(f"running {path.name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ran = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    print(f"{path.name} took {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.1f} s of CPU", flush=True)
     log = ran.stdout + ran.stderr
     (Path(folder) / f"model_{name}.log").write_text(log)
     if ran.returncode != 0:
