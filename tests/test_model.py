@@ -312,3 +312,14 @@ def test_parameter_file_round_trip(tmp_path):
         model.load(path)
     with pytest.raises(law.ModelError):
         model.load(tmp_path / "absent.json")
+
+
+def test_waveform_settles_to_static_output():
+    print("time response through the poles: delayed, then at the static value")
+    params = ideal_params(poles_hz=[-3e9 + 2e9j, -3e9 - 2e9j], zeros_hz=[12e9 + 0j])
+    time = np.arange(2000) * 1e-12
+    vy = np.where(time < 0.2e-9, 0.0, 0.1)
+    wave = law.waveform(params, 0.2, vy, time)
+    static = law.output(params, 0.2, 0.1)
+    assert wave[210] < 0.5 * static
+    assert wave[-1] == pytest.approx(static, rel=1e-3)
