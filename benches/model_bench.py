@@ -87,31 +87,41 @@ def echoed(log, name):
     return value
 
 
+ROWS = {"model_bias.txt": 3, "model_xconv.txt": 25, "model_core.txt": 39, "model_trim.txt": 3,
+        "model_swing.txt": 3, "model_load.txt": 13, "model_top_dc.txt": 9}
+
+
+def table(folder, name, columns):
+    """One sweep's columns, which must hold every point that its deck asks for."""
+    values = fit.read_table(Path(folder) / name, columns)
+    points = len(next(iter(values.values())))
+    if name in ROWS and points != ROWS[name]:
+        raise BenchError(f"{name} holds {points} points, not {ROWS[name]}")
+    return values
+
+
 def fit_params(folder, corner, temp_c, top_log):
     """Every model parameter from the block runs of this corner."""
     folder = Path(folder)
-    x = fit.fit_xconv(fit.read_table(folder / "model_xconv.txt",
-                                     ["i(vcw)", "i(vcz)", "i(vbxp)", "i(vbxn)", "v(xp)", "v(xn)"]), temp_c)
-    sink = fit.fit_sink(fit.read_table(folder / "model_bias.txt", ["i-sweep", "v(nbias0)"]))
-    core_table = fit.read_table(folder / "model_core.txt",
-                                ["i(vtw)", "i(vtz)", "i(vcp)", "i(vcn)", "i(vbyp)", "i(vbyn)", "v(ycp)", "v(ycn)"])
+    x = fit.fit_xconv(table(folder, "model_xconv.txt", ["i(vcw)", "i(vcz)", "i(vbxp)", "i(vbxn)", "v(xp)", "v(xn)"]), temp_c)
+    sink = fit.fit_sink(table(folder, "model_bias.txt", ["i-sweep", "v(nbias0)"]))
+    core_table = table(folder, "model_core.txt", ["i(vtw)", "i(vtz)", "i(vcp)", "i(vcn)", "i(vbyp)", "i(vbyn)", "v(ycp)", "v(ycn)"])
     y, core, core_rms = fit.fit_core(core_table, x, temp_c)
-    load = fit.fit_load(fit.read_table(folder / "model_load.txt",
-                                       ["v(id)", "v(coll_p)", "v(coll_n)", "v(outp)", "v(outn)"]))
-    load.conductance = fit.fit_conductance(fit.read_table(folder / "model_swing.txt", ["v-sweep", "i(vcp)", "i(vcn)"]))
+    load = fit.fit_load(table(folder, "model_load.txt", ["v(id)", "v(coll_p)", "v(coll_n)", "v(outp)", "v(outn)"]))
+    load.conductance = fit.fit_conductance(table(folder, "model_swing.txt", ["v-sweep", "i(vcp)", "i(vcn)"]))
     params = law.Params(corner=corner, temp_c=temp_c, x=x, y=y, core=core, load=load,
                         gate_ohm=echoed(top_log, "gate_ohm"), base_shift=echoed(top_log, "base_shift"),
                         input_noise_nv=echoed(top_log, "input_nv"), sink_gm_over_id=sink)
     # The Rx fit also holds the pair's own ohmic share, a few ohm in 190.
     params.sheet_ohm = x.resistance / mismatch.rx_squares()
-    ratio, tau = fit.fit_thermal(fit.read_table(folder / "model_step.txt", ["time", "i(vcp)", "i(vcn)"]), STEP_START)
+    ratio, tau = fit.fit_thermal(table(folder, "model_step.txt", ["time", "i(vcp)", "i(vcn)"]), STEP_START)
     loop_ohm = y.resistance + 4 * y.ideality * params.vt / y.current + 2 * params.source_ohm / (y.beta + 1)
     params.y.thermal_ohm = loop_ohm * (ratio - 1)
     params.y.thermal_hz = 1 / (2 * math.pi * tau)
-    params.core.base_ohm = fit.fit_base_ohm(fit.read_table(folder / "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"]),
+    params.core.base_ohm = fit.fit_base_ohm(table(folder, "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"]),
                                             params)
 
-    ac = fit.read_table(folder / "model_top_ac.txt", ["frequency", "vr(outp,outn)", "vi(outp,outn)"])
+    ac = table(folder, "model_top_ac.txt", ["frequency", "vr(outp,outn)", "vi(outp,outn)"])
     response = ac["vr(outp,outn)"] + 1j * ac["vi(outp,outn)"]
     params.poles_hz, params.zeros_hz = fit.fit_response(ac["frequency"], response)
     bandwidth = fit.band_edge(ac["frequency"], response)
@@ -120,14 +130,14 @@ def fit_params(folder, corner, temp_c, top_log):
 
 def transistor_figures(folder):
     folder = Path(folder)
-    dc = fit.read_table(folder / "model_top_dc.txt", ["v-sweep", "v(outp)", "v(outn)"])
+    dc = table(folder, "model_top_dc.txt", ["v-sweep", "v(outp)", "v(outn)"])
     sweep = dc["v-sweep"]
     if not (np.isclose(sweep[0], -FULL_SCALE) and np.isclose(sweep[-1], FULL_SCALE)):
         raise BenchError("the top's DC sweep does not span full scale")
     out = dc["v(outp)"] - dc["v(outn)"]
     gain = (out[-1] - out[0]) / (2 * FULL_SCALE)
 
-    tran = fit.read_table(folder / "model_top_tran.txt", ["time", "v(outp)", "v(outn)"])
+    tran = table(folder, "model_top_tran.txt", ["time", "v(outp)", "v(outn)"])
     start = SETTLE_CYCLES / TONE_HZ
     wave = tran["v(outp)"] - tran["v(outn)"]
     thd = measure.thd_dbc(tran["time"], wave, TONE_HZ, start, MEASURE_CYCLES)

@@ -119,7 +119,7 @@ def test_thd_of_known_cubic():
         assert law.distortion_dbc(lines) == pytest.approx(20 * math.log10(third / first), abs=1e-6)
 
 
-def test_thd_rises_with_degeneration_removed():
+def test_thd_falls_with_more_degeneration():
     print("model THD falls as the Y resistance grows")
     low = law.thd_dbc(ideal_params(), amplitude=0.2)
     params = ideal_params()
@@ -323,3 +323,10 @@ def test_waveform_settles_to_static_output():
     static = law.output(params, 0.2, 0.1)
     assert wave[210] < 0.5 * static
     assert wave[-1] == pytest.approx(static, rel=1e-3)
+
+
+def test_short_sweep_fails(tmp_path):
+    print("a sweep cut short must fail")
+    write_table(tmp_path / "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"], [[0, 1e-3, 1e-3], [1e-4, 1.1e-3, 0.9e-3]])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(tmp_path, "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"])
