@@ -33,9 +33,11 @@ First review
        term of the converter's size and opposite sign, so model and transistors disagree
        by 4.4 dB at tt.
      - high
-     - Iy = Ix, so the term cancels to first order. The model will carry each array's
-       resistance.
-     - ``thd`` bench at every corner. The ``model_thd`` row is still to come.
+     - Iy = Ix, so the term cancels to first order. The error model carries each array's
+       ohmic resistance, fitted from a DC sweep of the core at each corner.
+     - ``thd`` bench at every corner, and the ``model`` bench at every corner (row
+       model_thd, the model's THD at 100 MHz against its own transistor run of the analog
+       top, at most 2 dB).
    * - R3
      - A comparator sigma of 1.5 mV counted only the input pair's threshold mismatch. At
        a 2.2 V common mode the pair evaluates at high overdrive and the latch pairs reach
@@ -50,7 +52,10 @@ First review
      - low
      - One unit sink on base_n, switched by cal, shifts the scale by half a step during
        the search only.
-     - Logic testbench (final code within half an LSB) and the ``cal`` bench.
+     - ``logic`` bench (row logic_bench): the controller in Icarus against the trim
+       model's decisions for 512 seeds and 9 fixed offsets, with the measured DAC codes,
+       checks that the comparator input changes sign between the final code and the next.
+       ``cal`` bench (offset rows).
    * - R5
      - Quad Vce reached 1.63 V at ff/bcs, -40 °C, 3.6 V with Y at twice full scale.
      - medium
@@ -199,8 +204,14 @@ CI run named in the README unless a make target is named.
      - rst_n reaches the asynchronous resets directly and cal is raised only at step 0, so a
        release near a clock edge can run the search without cal.
      - medium
-     - Still to come: a two-flop reset synchroniser and cal held as the complement of done.
-     - Still to come: the logic bench with reset released at many phases of the clock.
+     - A two-flop reset synchroniser (asynchronous assert, release on a clock edge) resets
+       the search, and cal is set on every cycle up to the last bit. The settling before
+       the first trial is two cycles, so done still rises 385 ns after the release.
+     - ``logic`` bench (row logic_bench): a structural check of the netlist that Yosys reads
+       (rst_n reaches only the two synchroniser stages), and the self-checking bench with
+       the release at a different phase of the clock for each of 521 cases, 131 of them
+       within 100 ps of a rising edge. Icarus has no recovery timing, so only the structural
+       check fails on the old controller. ``cal`` and ``cal_live`` benches.
    * - T9
      - The cal post step had no known-answer test and printed inf without a tone, the
        headroom worst was tested in one order, and the comparator was read 9.6 ns after its
