@@ -5,12 +5,12 @@ Simulated from the extracted layout: core. From the schematic: bias, cal_switch,
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD at 100 MHz, 400 mVppd on Y, X at full scale, 100 fF on each output | at most -40 | -49.45 | dBc | tt | -49.45 | -49.45 | met on the schematic |
-| THD at 100 MHz after the trim with the logic acting, over the 20 fixed-seed mismatch runs | at most -40 | -45.495 | dBc | tt sample 5 | -49.725 | -45.495 | met on the schematic |
+| THD at 100 MHz, 400 mVppd on Y, X at full scale, 100 fF on each output | at most -40 | -49.441 | dBc | tt | -49.441 | -49.441 | met on the schematic |
+| THD at 100 MHz after the trim with the logic acting, over the 20 fixed-seed mismatch runs | at most -40 | -46.48 | dBc | tt sample 11 | -50.274 | -46.48 | met on the schematic |
 
 | row | least | greatest | unit | netlist | each run |
 |---|---|---|---|---|---|
-| thd | -49.45 | -49.45 | dBc | schematic | tt -49.45 |
-| thd_mismatch | -49.73 | -45.49 | dBc | schematic | tt sample 1 -49.73, tt sample 2 -49.24, tt sample 3 -49.1, tt sample 4 -49.68, tt sample 5 -45.49, tt sample 6 -49.05, tt sample 7 -48.23, tt sample 8 -49.64, tt sample 9 -48.8, tt sample 10 -47.75, tt sample 11 -48.24, tt sample 12 -49.28, tt sample 13 -47.88, tt sample 14 -47.66, tt sample 15 -49.1, tt sample 16 -48.98, tt sample 17 -45.5, tt sample 18 -49.2, tt sample 19 -48.09, tt sample 20 -47.75 |
+| thd | -49.44 | -49.44 | dBc | schematic | tt -49.44 |
+| thd_mismatch | -50.27 | -46.48 | dBc | schematic | tt sample 1 -48.34, tt sample 2 -46.66, tt sample 3 -49.1, tt sample 4 -47.38, tt sample 5 -49.86, tt sample 6 -49.03, tt sample 7 -49.26, tt sample 8 -50.27, tt sample 9 -48.08, tt sample 10 -48.87, tt sample 11 -46.48, tt sample 12 -49.37, tt sample 13 -48.41, tt sample 14 -49.47, tt sample 15 -48.92, tt sample 16 -49.42, tt sample 17 -48.6, tt sample 18 -47.72, tt sample 19 -48.13, tt sample 20 -48.98 |
 
 The signoff sim run ended with exit status 0.
