@@ -10,7 +10,7 @@ CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_w
 TODAY = $(shell date -u +%F)
 comma = ,
 
-.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires flow crossings mismatch curves clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires flow crossings mismatch curves records clean
 
 all: rtl
 
@@ -92,6 +92,13 @@ mismatch: deps rtl core-wires
 curves: deps rtl core-wires
 	$(call extra_run,curves,gain_x ac_curve thd_level --samples 0 -j 2,Datasheet curves at tt$(comma) slow and fast)
 	$(PYTHON) benches/plot_curves.py build/extra/curves doc/plots
+
+# Long records on the error model, fitted by the model bench at five corners
+records: deps core-wires
+	mkdir -p build/extra doc/runs doc/plots
+	signoff sim $(EXTRA) model --corner tt,slow,fast,tt_cold,tt_hot --samples 0 -j 2 --out build/extra/model; \
+	echo $$? > build/extra/model.status
+	$(PYTHON) benches/records.py build/extra/model --status build/extra/model.status --date $(TODAY)
 
 clean:
 	rm -rf build

@@ -1,0 +1,707 @@
+#!/usr/bin/env python3
+"""Long records on the error model"""
+import argparse
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+import model  # noqa: E402
+from model import law, mismatch, trim  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+COLD, HOT = "tt_cold", "tt_hot"
+FULL_SCALE = 0.2
+TONE_HZ = 100e6
+OFFSET_LIMIT_MV = 6.0
+THD_LIMIT_DBC = -40.0
+SEEDS = range(500)
+
+# The trim model starts numpy's generator from the seed just as the mismatch draw does, so
+# its DAC and comparator draws take seeds from here up to keep the two sets of numbers apart.
+DAC_SEED_BASE = 100000
+
+TWO_TONE_HZ = (95e6, 105e6)
+TWO_TONE_POINTS = 4000
+SYMBOL_RATES = (5e9, 10e9, 20e9)
+SAMPLES_PER_SYMBOL = 32
+PRBS_SEED = 0b101010101
+LEVELS_V = np.array([-3, -1, 1, 3]) * FULL_SCALE / 3
+NOISE_SEED = 1
+X_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)
+X_LABELS = {-1.0: "−FS", -0.5: "−FS/2", 0.0: "0", 0.5: "+FS/2", 1.0: "+FS"}
+THD_LEVELS_MVPPD = (50, 100, 200, 300, 400, 600)
+
+# Transistor figures from committed runs, not rerun here
+CI_RUN = "CI run of fb30f60"
+TRANSISTOR = {
+    "offset_after_trim_mv": (3.02, f"cal bench, 20 samples at tt, {CI_RUN}"),
+    "thd_after_trim_dbc": (-45.5, "thd bench, 20 samples at tt, doc/runs/mismatch_thd.md, earlier 16-instance X pair"),
+    "offset_x0_mv": (18.5, f"10.6 rms, cal bench stretch row, 20 samples at tt, {CI_RUN}"),
+    "offset_minus_fs_mv": (37.8, f"21.7 rms, cal bench stretch row, 20 samples at tt, {CI_RUN}"),
+    "drift_cold_mv": (1.99, f"drift bench, 20 samples, {CI_RUN}"),
+    "drift_hot_mv": (1.81, f"drift bench, 20 samples, {CI_RUN}"),
+}
+CURVES_RUN = ROOT / "doc" / "runs" / "curves.md"
+
+
+class RecordError(Exception):
+    pass
+
+
+# Readers
+
+def period_lines(wave):
+    """Complex amplitude of every bin of one period of uniform samples."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.ndim != 1 or wave.size < 16 or not np.all(np.isfinite(wave)):
+        raise RecordError("a period needs 16 finite samples or more")
+    return np.fft.rfft(wave) * 2 / wave.size
+
+
+def im3_dbc(lines, low_bin, high_bin):
+    """Larger third-order product (2f1 - f2 or 2f2 - f1) against the smaller tone, dBc."""
+    lines = np.abs(np.asarray(lines))
+    if not 0 < 2 * low_bin - high_bin < low_bin < high_bin or 2 * high_bin - low_bin >= lines.size:
+        raise RecordError(f"tones in bins {low_bin} and {high_bin} leave no room for their products")
+    tone = min(lines[low_bin], lines[high_bin])
+    if not tone > 0:
+        raise RecordError("a tone is missing from the output")
+    product = max(lines[2 * low_bin - high_bin], lines[2 * high_bin - low_bin])
+    return float(20 * np.log10(product / tone))
+
+
+def level_mismatch(levels):
+    """RLM: smallest spacing of the four levels over their mean spacing."""
+    levels = np.sort(np.asarray(levels, dtype=float))
+    if levels.size != 4:
+        raise RecordError("RLM needs four levels")
+    spacing = np.diff(levels)
+    return float(spacing.min() / ((levels[-1] - levels[0]) / 3))
+
+
+def eye_figures(wave, symbols, samples_per_symbol, max_delay_symbols=4):
+    """Inner eye heights, the four levels and the delay (samples) of one period of a PAM4 record.
+
+    wave holds one period of the output, starting with the first symbol of symbols.
+    Every eye is read at one common delay, the one that opens the smallest eye most.
+    """
+    wave = np.asarray(wave, dtype=float)
+    symbols = np.asarray(symbols)
+    if wave.size != symbols.size * samples_per_symbol:
+        raise RecordError(f"{wave.size} samples do not hold {symbols.size} symbols of {samples_per_symbol}")
+    if set(np.unique(symbols)) != {0, 1, 2, 3}:
+        raise RecordError("the record does not carry all four symbols")
+    groups = [symbols == value for value in range(4)]
+    best = None
+    for delay in range(max_delay_symbols * samples_per_symbol):
+        taken = np.roll(wave, -delay)[::samples_per_symbol]
+        levels = np.array([taken[group].mean() for group in groups])
+
+        # Read an inverting output as a rising one
+        if levels[3] < levels[0]:
+            taken, levels = -taken, -levels
+        heights = np.array([taken[groups[k + 1]].min() - taken[groups[k]].max() for k in range(3)])
+        if best is None or heights.min() > best[0].min():
+            best = (heights, levels, delay)
+    return best
+
+
+def summary(values, limit, magnitude=False):
+    """Worst, mean, sigma and the count within limit; magnitude judges |value| against limit."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise RecordError("a summary needs two finite values or more")
+    judged = np.abs(values) if magnitude else values
+    worst = values[int(np.argmax(judged))]
+    return {"worst": float(worst), "mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
+            "passed": int(np.sum(judged <= limit)), "count": int(values.size)}
+
+
+def curves_thd(path=CURVES_RUN):
+    """Transistor THD at tt against the Y level (mVppd) from the curves run's write-up."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    text = path.read_text()
+    values = {}
+    for level in THD_LEVELS_MVPPD:
+        found = re.findall(rf"^\| curve_thd_{level}mv \|.*\| tt (\S+) \|\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise RecordError(f"{path}: expected one curve_thd_{level}mv row")
+        values[level] = float(found[0])
+    return values
+
+
+# Parameters
+
+def find_params(folder, corner):
+    """model_params.json of one corner of a model bench run."""
+    found = sorted(Path(folder).glob(f"**/{corner}/model_params.json"))
+    if len(found) != 1:
+        raise RecordError(f"expected one model_params.json for {corner} under {folder}, found {len(found)}")
+    return model.load(found[0])
+
+
+def bench_cpu(folder, corner):
+    """CPU seconds that the model bench's decks took at one corner, from its log."""
+    found = sorted(Path(folder).glob(f"**/model/{corner}/command.log"))
+    if len(found) != 1:
+        raise RecordError(f"expected one model bench log for {corner}, found {len(found)}")
+    times = re.findall(r"took ([0-9.]+) s of CPU", found[0].read_text())
+    if len(times) != 5:
+        raise RecordError(f"{found[0]}: expected five deck times, found {len(times)}")
+    return sum(float(value) for value in times)
+
+
+# Two-tone IM3
+
+def two_tone_lines(params, vx, amplitude, low_hz, high_hz, points=TWO_TONE_POINTS):
+    """Output lines over one common period of two tones of the given peak each, poles applied."""
+    base = math.gcd(int(low_hz), int(high_hz))
+    time = np.arange(points) / (points * base)
+    vy = amplitude * (np.sin(2 * np.pi * low_hz * time) + np.sin(2 * np.pi * high_hz * time))
+    wave = law.output(params, vx, vy, tone_hz=base)
+    lines = period_lines(wave)
+    return lines * law.response(params, np.arange(lines.size) * base), int(low_hz // base), int(high_hz // base)
+
+
+def record_im3(params):
+    lines, low_bin, high_bin = two_tone_lines(params, FULL_SCALE, FULL_SCALE / 2, *TWO_TONE_HZ)
+    return im3_dbc(lines, low_bin, high_bin)
+
+
+# PAM4 eyes
+
+def prbs9(seed=PRBS_SEED, count=2 * 511):
+    """Bits of x^9 + x^5 + 1 from a nonzero 9-bit state."""
+    state = seed & 0x1FF
+    if not state:
+        raise RecordError("a PRBS seed must be nonzero")
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | bit) & 0x1FF
+        bits.append(bit)
+    return np.array(bits)
+
+
+def pam4_symbols(bits):
+    """Gray-coded PAM4 symbols from bit pairs (00, 01, 11, 10 give 0 to 3)."""
+    pairs = np.asarray(bits).reshape(-1, 2)
+    return np.array([0, 1, 3, 2])[2 * pairs[:, 0] + pairs[:, 1]]
+
+
+def pam4_record(params, symbol_rate, symbols, noise_seed=NOISE_SEED):
+    """One settled period of the output for a repeating symbol pattern, with the input noise."""
+    step = 1 / (symbol_rate * SAMPLES_PER_SYMBOL)
+    vy = np.tile(np.repeat(LEVELS_V[symbols], SAMPLES_PER_SYMBOL), 2)
+    time = np.arange(vy.size) * step
+
+    # Add the input noise flat up to the sampling Nyquist frequency
+    if math.isfinite(params.input_noise_nv):
+        sigma = params.input_noise_nv * 1e-9 * math.sqrt(1 / (2 * step))
+        vy = vy + np.random.default_rng(noise_seed).normal(0.0, sigma, vy.size)
+
+    # Run two periods and keep the second, after the poles have forgotten the start
+    wave = law.waveform(params, FULL_SCALE, vy, time, tone_hz=1 / (vy.size * step))
+    return wave[vy.size // 2:]
+
+
+def record_eye(params, symbol_rate, symbols):
+    wave = pam4_record(params, symbol_rate, symbols)
+    heights, levels, delay = eye_figures(wave, symbols, SAMPLES_PER_SYMBOL)
+    return {"height_mv": float(heights.min() * 1e3), "rlm": level_mismatch(levels), "delay": delay,
+            "wave": wave, "levels": levels}
+
+
+# Trim
+
+class Transfer:
+    """The nominal die's output at +FS X against the diode-base shift, and its inverse."""
+
+    def __init__(self, params, span=0.015, points=6001):
+        self.params = params
+        self.middle = params.base_shift
+        self.shifts = self.middle + np.linspace(-span, span, points)
+        self.outputs = np.asarray(law.offset(params, FULL_SCALE, base_shift=self.shifts))
+        if not np.all(np.diff(self.outputs) < 0):
+            raise RecordError("the output does not fall steadily with the base shift")
+        self.at_middle = float(law.offset(params, FULL_SCALE, base_shift=self.middle))
+
+    def shift_for(self, change_v):
+        """Shift that moves the nominal output by change_v from its value at code 64."""
+        target = self.at_middle + np.asarray(change_v, dtype=float)
+        if np.any(target > self.outputs[0]) or np.any(target < self.outputs[-1]):
+            raise RecordError("a DAC output lies outside the shift grid")
+        return np.interp(target, self.outputs[::-1], self.shifts[::-1])
+
+    def slope(self, step=1e-4):
+        """Output change per volt of shift at code 64."""
+        ends = law.offset(self.params, FULL_SCALE, base_shift=self.middle + np.array([-step, step]))
+        return float((ends[1] - ends[0]) / (2 * step))
+
+
+def dac_shifts(transfer, die):
+    """Base shift at every code after the trim (cal low), and the shift that the cal unit adds."""
+    after = transfer.shift_for(np.asarray(die.shift_mv) * 1e-3)
+    unit = float(transfer.shift_for(-die.half_step_mv * 1e-3)) - transfer.middle
+    return after, unit
+
+
+def trim_one(params, shifts, seed, layout):
+    """Trim one die on the model and read it after the trim; shifts holds each die's DAC shifts and cal unit."""
+    offsets = mismatch.draw(params, seed, layout)
+    after, unit, comparator_mv = shifts
+    levels = np.asarray(law.offset(params, FULL_SCALE, base_shift=after + unit, offsets=offsets)) * 1e3 + comparator_mv
+    code = trim.run_sar(levels)
+    shift = float(after[code])
+    return {
+        "seed": seed, "code": code, "shift": shift, "offsets": offsets,
+        "before_mv": float(law.offset(params, FULL_SCALE, base_shift=params.base_shift, offsets=offsets)) * 1e3,
+        "after_mv": float(law.offset(params, FULL_SCALE, base_shift=shift, offsets=offsets)) * 1e3,
+    }
+
+
+def die_shifts(transfer, dac, seeds):
+    """DAC shifts at tt of every seed's drawn DAC, with its comparator offset."""
+    values = {}
+    for seed in seeds:
+        die = trim.draw_die(DAC_SEED_BASE + seed, dac)
+        after, unit = dac_shifts(transfer, die)
+        values[seed] = (after, unit, die.comparator_mv)
+    return values
+
+
+def record_trim(params, params_tt, shifts, layout, thd=True, against_x=False):
+    """Trim every seed at one corner, the tt shifts scaled as Rb times the DAC current."""
+    scale = params.base_shift / params_tt.base_shift
+    dies = []
+    for index, (seed, (after, unit, comparator_mv)) in enumerate(shifts.items()):
+        die = trim_one(params, (after * scale, unit * scale, comparator_mv), seed, layout)
+        if thd:
+            die["thd_dbc"] = law.thd_dbc(params, FULL_SCALE, FULL_SCALE, TONE_HZ, base_shift=die["shift"],
+                                         offsets=die["offsets"])
+        if against_x:
+            vx = np.array(X_POINTS) * FULL_SCALE
+            die["x_mv"] = np.asarray(law.offset(params, vx, base_shift=die["shift"], offsets=die["offsets"])) * 1e3
+        dies.append(die)
+        if (index + 1) % 100 == 0:
+            print(f"  {params.corner}: {index + 1} dies trimmed", flush=True)
+    return dies
+
+
+def trim_results(dies):
+    offsets = summary([die["after_mv"] for die in dies], OFFSET_LIMIT_MV, magnitude=True)
+    before = summary([die["before_mv"] for die in dies], OFFSET_LIMIT_MV, magnitude=True)
+    result = {"offset": offsets, "before": before, "count": len(dies)}
+    if "thd_dbc" in dies[0]:
+        result["thd"] = summary([die["thd_dbc"] for die in dies], THD_LIMIT_DBC)
+        good = [abs(die["after_mv"]) <= OFFSET_LIMIT_MV and die["thd_dbc"] <= THD_LIMIT_DBC for die in dies]
+        result["yield"] = int(sum(good))
+    return result
+
+
+def offset_sources(params, dies):
+    """Offset sigma (mV) at X = 0 from each group of a die's offsets alone; the trim has no hold there."""
+    from dataclasses import fields
+
+    sigmas = {}
+    for name in (field.name for field in fields(law.Offsets)):
+        values = [float(law.offset(params, 0.0, offsets=law.Offsets(**{name: getattr(die["offsets"], name)})))
+                  for die in dies]
+        sigmas[name] = float(np.std(values, ddof=1)) * 1e3
+    return sigmas
+
+
+def record_drift(params_tt, params_t, dies, layout):
+    """Offset at another temperature with the tt code held; the DAC's shift scales as Rb times its current."""
+    scale = params_t.base_shift / params_tt.base_shift
+    values = [float(law.offset(params_t, FULL_SCALE, base_shift=die["shift"] * scale,
+                               offsets=mismatch.draw(params_t, die["seed"], layout))) * 1e3 for die in dies]
+    return summary(values, OFFSET_LIMIT_MV, magnitude=True), scale
+
+
+# Write-up
+
+def corner_names(root=ROOT):
+    """Process, supply and temperature of every corner that the model bench can run."""
+    import tomllib
+
+    names = {}
+    for path in (root / "signoff" / "apace_quad.limits.toml", root / "benches" / "extra.toml"):
+        for corner in tomllib.loads(path.read_text()).get("corner", []):
+            names[corner["name"]] = f"{corner['process']}, {corner['vdd']:g} V, {mv(corner['temp'], 0)} °C"
+    return names
+
+
+def mv(value, digits=2):
+    return f"{value:.{digits}f}".replace("-", "−")
+
+
+def count(result, what="passed"):
+    return f"{result[what]} of {result['count']}"
+
+
+def write_report(path, figures, date, status, cpu):
+    corners = corner_names()
+    lines = [
+        "<!-- Generated by benches/records.py through make records. -->",
+        "# Records on the error model",
+        "",
+        "These records run on the Python error model in model/ alone, with no transistor simulation over "
+        f"seeds. The model bench fitted the parameters at each corner from block simulations (`signoff sim "
+        f"benches/extra.toml model --corner {','.join(CORNERS + (COLD, HOT))} --samples 0 -j 2 --out "
+        f"build/extra/model`), and benches/records.py then read model_params.json of each run. `make records` "
+        f"was run on {date}. {status}",
+        "",
+        "Every figure marked model comes from the model. The transistor figures beside them come from "
+        "committed runs and were not rerun. Full scale (FS) is 400 mVppd, and the seeds are fixed.",
+        "",
+        "| corner | process, supply, temperature | CPU time of the model bench's decks (s) |",
+        "|---|---|---|",
+    ]
+    for corner in CORNERS + (COLD, HOT):
+        lines.append(f"| {corner} | {corners.get(corner, 'not in the configuration')} | {cpu['bench'][corner]:.0f} |")
+    lines += ["", f"The records themselves took {cpu['records']:.0f} s of CPU.", ""]
+
+    # IM3 and THD against level
+    lines += [
+        "## Two-tone IM3",
+        "",
+        f"Two tones at {TWO_TONE_HZ[0] / 1e6:g} and {TWO_TONE_HZ[1] / 1e6:g} MHz, each of half full scale "
+        f"({FULL_SCALE * 1e3 / 2:g} mV peak, together 400 mVppd peak), drive Y with X at +FS and the code at 64. "
+        "The model solves one common period with the Y pair's self-heating lag and applies its poles to every "
+        "line. IM3 is the larger product at 2f1 − f2 or 2f2 − f1 against the smaller tone.",
+        "",
+        "| corner | IM3, model (dBc) |",
+        "|---|---|",
+    ]
+    lines += [f"| {corner} | {mv(figures['im3'][corner], 1)} |" for corner in CORNERS]
+    lines += [
+        "",
+        "No transistor run gives IM3. For a cubic law, IM3 lies 9.5 dB above the third harmonic of one tone of "
+        "the same amplitude, so you can hold it against the transistor THD at 200 mVppd below, which includes "
+        "the second harmonic and is therefore an upper bound on that third harmonic.",
+        "",
+        "| Y level (mVppd) | THD at tt, model (dBc) | THD at tt, transistors (dBc) | difference (dB) |",
+        "|---|---|---|---|",
+    ]
+    for level, (model_thd, transistor_thd) in figures["thd_level"].items():
+        lines.append(f"| {level} | {mv(model_thd, 1)} | {mv(transistor_thd, 1)} | {mv(model_thd - transistor_thd, 1)} |")
+    lines += ["", "The transistor column is the curves run (doc/runs/curves.md), X at +FS and the code at 64.", ""]
+
+    # PAM4 eyes
+    noise = figures["noise"]
+    lines += [
+        "## PAM4 eyes",
+        "",
+        f"A PRBS9 (x^9 + x^5 + 1, seed state {PRBS_SEED:#05x}) is Gray-coded into {figures['symbols']} PAM4 "
+        "symbols at 400 mVppd on Y (levels ±200 and ±66.7 mV), with X at +FS. The symbols are ideal steps "
+        f"sampled {SAMPLES_PER_SYMBOL} times per symbol. The pattern is repeated twice through the static law "
+        "with the self-heating lag and through the fitted poles (model.law.waveform), and the second period is "
+        f"read. {noise} Every eye is read at the one sampling delay that opens the smallest eye most. "
+        "The inner eye height is the lowest sample of the upper level less the highest sample of the lower "
+        "level, and a negative height means a closed eye. RLM is the smallest spacing of the four mean levels "
+        "over their mean spacing, (L3 − L0)/3.",
+        "",
+        "| symbol rate (GBd) | " + " | ".join(f"eye height, {corner} (mV) | RLM, {corner}" for corner in CORNERS) + " |",
+        "|---|" + "---|---|" * len(CORNERS),
+    ]
+    for rate in SYMBOL_RATES:
+        cells = []
+        for corner in CORNERS:
+            eye = figures["eyes"][corner][rate]
+            cells += [mv(eye["height_mv"], 1), f"{eye['rlm']:.3f}"]
+        lines.append(f"| {rate / 1e9:g} | " + " | ".join(cells) + " |")
+    lines += ["", "![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)", ""]
+
+    # Trim
+    trim_figures = figures["trim"]
+    dac = figures["dac"]
+    lines += [
+        "## Offset and THD after the trim",
+        "",
+        f"Each of {len(SEEDS)} seeds (0 to {len(SEEDS) - 1}) draws a die's mismatch with model.mismatch. Its trim "
+        f"DAC and comparator offset are drawn by model/trim.py from seed {DAC_SEED_BASE} plus the same number, "
+        "because both draws start numpy's generator from their seed. The SAR of model/trim.py then runs on the "
+        "model's output at +FS X with cal high, and the offset and the THD at 100 MHz (400 mVppd on Y, +FS X) "
+        "are read with cal low at the final code.",
+        "",
+        "The DAC table of model/trim.py gives the output at +FS X and tt at every code, against code 64. The "
+        "model needs the diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X and tt "
+        "is computed against the shift, around the shift that the model bench measured at code 64 with cal low, "
+        "and each code's shift is the one at which that output has moved by the table's value. The cal unit's "
+        "shift is found the same way from the half step, and is added during the search. The DAC's shift is Rb "
+        "times its sink current, so at slow and fast every tt shift is scaled by the ratio of the shifts at "
+        "code 64 that the model bench measured at the two corners. The table's "
+        "nonlinearity and each die's sink errors are carried over. At tt the model's output falls by "
+        f"{mv(-dac['slope'], 3)} V per volt of shift, so one code moves the shift by "
+        f"{mv(dac['code_uv'], 1)} µV. The trim DAC's subcircuit gives two units of "
+        f"{mv(dac['unit_uv'], 1)} µV (Rb times the LSB sink current of the DAC table), which is "
+        f"{mv(dac['code_uv'] / (2 * dac['unit_uv']), 3)} times the first.",
+        "",
+        "| figure | limit | " + " | ".join(f"{corner}, model" for corner in trim_figures) + " | transistors |",
+        "|---|---|" + "---|" * len(trim_figures) + "---|",
+    ]
+
+    def row(name, limit, cell, reference=""):
+        return f"| {name} | {limit} | " + " | ".join(cell(trim_figures[corner]) for corner in trim_figures) + \
+            f" | {reference} |"
+
+    offset_reference, offset_source = TRANSISTOR["offset_after_trim_mv"]
+    thd_reference, thd_source = TRANSISTOR["thd_after_trim_dbc"]
+    lines += [
+        row("offset before the trim, code 64, sigma (mV)", "", lambda result: mv(result["before"]["sigma"])),
+        row("offset after the trim, worst (mV)", "≤ 6", lambda result: mv(result["offset"]["worst"]),
+            f"{mv(offset_reference)} worst of 20 ({offset_source})"),
+        row("offset after the trim, mean (mV)", "", lambda result: mv(result["offset"]["mean"], 3)),
+        row("offset after the trim, sigma (mV)", "", lambda result: mv(result["offset"]["sigma"], 3)),
+        row("dies within 6 mV", "", lambda result: count(result["offset"])),
+        row("THD after the trim, worst (dBc)", "≤ −40", lambda result: mv(result["thd"]["worst"]),
+            f"{mv(thd_reference, 1)} worst of 20 ({thd_source})"),
+        row("THD after the trim, mean (dBc)", "", lambda result: mv(result["thd"]["mean"])),
+        row("THD after the trim, sigma (dB)", "", lambda result: mv(result["thd"]["sigma"], 3)),
+        row("dies within −40 dBc", "", lambda result: count(result["thd"])),
+        row("yield, both limits", "", lambda result: f"{result['yield']} of {result['count']}"),
+        "",
+        "![Offset before and after the trim at tt, model](../plots/trim_histogram.png)",
+        "",
+    ]
+
+    # Offset against X
+    lines += [
+        "## Offset against X after the +FS trim",
+        "",
+        "The code of each tt trim above is held and the offset is read at five X points over the same dies.",
+        "",
+        "| X | worst, model (mV) | mean, model (mV) | sigma, model (mV) | dies within 6 mV, model | "
+        "transistors, worst of 20 (mV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    references = {-1.0: TRANSISTOR["offset_minus_fs_mv"], 0.0: TRANSISTOR["offset_x0_mv"],
+                  1.0: TRANSISTOR["offset_after_trim_mv"]}
+    for point, result in zip(X_POINTS, figures["against_x"]):
+        reference = references.get(point)
+        text = f"{mv(reference[0], 1)} ({reference[1]})" if reference else ""
+        lines.append(f"| {X_LABELS[point]} | {mv(result['worst'])} | {mv(result['mean'])} | {mv(result['sigma'])} | "
+                     f"{count(result)} | {text} |")
+    lines += [
+        "",
+        "At X = 0 the quad tails are equal, so the diode-base shift hardly reaches the output and the offset "
+        "there is nearly the same before and after the trim. The sigma that each group of a die's offsets gives alone "
+        "at X = 0, over the same dies at tt, is:",
+        "",
+        "| offset group | sigma at X = 0, model (mV) |",
+        "|---|---|",
+    ]
+    lines += [f"| {name} | {mv(value)} |" for name, value in figures["sources"].items()]
+    lines.append("")
+
+    # Drift
+    drift = figures["drift"]
+    lines += [
+        "## Trim drift over temperature",
+        "",
+        "The code of each tt trim is held, and the offset at +FS X is read with the parameters fitted at "
+        f"{COLD} and {HOT}. The same seeds draw the same dies there. The DAC's shift is Rb times its sink "
+        "current, so each code's tt shift is scaled by the ratio of the shifts at code 64 that the model bench "
+        "measured at the two temperatures.",
+        "",
+        "| figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, worst of 20 |",
+        "|---|---|---|---|---|",
+        f"| offset worst (mV) | ≤ 6 | {mv(drift[COLD][0]['worst'])} | {mv(drift[HOT][0]['worst'])} | "
+        f"{mv(TRANSISTOR['drift_cold_mv'][0])} cold, {mv(TRANSISTOR['drift_hot_mv'][0])} hot "
+        f"({TRANSISTOR['drift_cold_mv'][1]}) |",
+        f"| offset sigma (mV) | | {mv(drift[COLD][0]['sigma'])} | {mv(drift[HOT][0]['sigma'])} | |",
+        f"| dies within 6 mV | | {count(drift[COLD][0])} | {count(drift[HOT][0])} | |",
+        f"| shift scale against tt | | {drift[COLD][1]:.4f} | {drift[HOT][1]:.4f} | |",
+        "",
+    ]
+
+    # Misses
+    misses = figures["misses"]
+    lines += ["## Misses", ""]
+    if misses:
+        lines += ["These records miss a limit and are kept as misses.", ""]
+        lines += [f"- {miss}" for miss in misses]
+    else:
+        lines.append("No record misses a limit.")
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+# Plots
+
+SIZE = (7.5, 5)
+DPI = 80
+
+
+def save(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path} ({Path(path).stat().st_size // 1024} kB)")
+
+
+def plot_histogram(dies, path):
+    import matplotlib.pyplot as plt
+
+    before = np.array([die["before_mv"] for die in dies])
+    after = np.array([die["after_mv"] for die in dies])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE)
+    top.hist(before, bins=40, color="tab:gray")
+    top.set_title(f"Offset at +FS X, code 64, before the trim ({len(dies)} dies, tt, model)")
+    bottom.hist(after, bins=40, color="tab:blue")
+    bottom.set_title("Offset at +FS X after the trim")
+    for axes in (top, bottom):
+        for edge in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
+            axes.axvline(edge, color="tab:red", ls="--", lw=1)
+        axes.set_ylabel("dies")
+        axes.grid(alpha=0.3)
+    bottom.set_xlabel("output offset (mV)")
+    save(figure, path)
+
+
+def plot_eye(eye, symbol_rate, path):
+    import matplotlib.pyplot as plt
+
+    wave = np.roll(eye["wave"], -eye["delay"] + SAMPLES_PER_SYMBOL)
+    span = 2 * SAMPLES_PER_SYMBOL
+    traces = wave[: wave.size // span * span].reshape(-1, span)
+    unit_ps = 1e12 / symbol_rate
+    time = (np.arange(span) - SAMPLES_PER_SYMBOL) * unit_ps / SAMPLES_PER_SYMBOL
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(time, 1e3 * traces.T, color="tab:blue", lw=0.5, antialiased=False)
+    axes.axvline(0, color="tab:red", ls=":", lw=1)
+    axes.set_xlabel("time from the sampling point (ps)")
+    axes.set_ylabel("vout (mV differential)")
+    axes.set_title(f"PAM4 eye at {symbol_rate / 1e9:g} GBd, +FS X, tt, model: inner height {eye['height_mv']:.1f} mV")
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the long records on the error model.")
+    parser.add_argument("run", type=Path, help="folder of the model bench run")
+    parser.add_argument("--date", required=True)
+    parser.add_argument("--status", type=Path, help="file holding the exit status of the model bench run")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "runs" / "records.md")
+    parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots")
+    args = parser.parse_args()
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    try:
+        # Load every corner's parameters and the committed transistor curve
+        params = {corner: find_params(args.run, corner) for corner in CORNERS + (COLD, HOT)}
+        cpu = {"bench": {corner: bench_cpu(args.run, corner) for corner in params}}
+        transistor_thd = curves_thd()
+        status = "The model bench run's exit status was not given."
+        if args.status:
+            code = args.status.read_text().strip()
+            if not re.fullmatch(r"\d+", code):
+                raise RecordError(f"{args.status} holds no exit status")
+            status = f"The model bench run ended with exit status {code}."
+        figures = {"misses": []}
+
+        print("two-tone IM3", flush=True)
+        figures["im3"] = {corner: record_im3(params[corner]) for corner in CORNERS}
+        for corner in CORNERS:
+            print(f"  {corner}: IM3 {figures['im3'][corner]:.2f} dBc", flush=True)
+
+        print("THD against level at tt", flush=True)
+        figures["thd_level"] = {}
+        for level in THD_LEVELS_MVPPD:
+            value = law.thd_dbc(params["tt"], FULL_SCALE, level * 1e-3 / 2, TONE_HZ)
+            figures["thd_level"][level] = (value, transistor_thd[level])
+            print(f"  {level} mVppd: model {value:.2f} dBc, transistors {transistor_thd[level]:.2f} dBc", flush=True)
+
+        print("PAM4 eyes", flush=True)
+        symbols = pam4_symbols(prbs9())
+        figures["symbols"] = symbols.size
+        if math.isfinite(params["tt"].input_noise_nv):
+            figures["noise"] = ("The model's input noise at each corner (tt "
+                                f"{params['tt'].input_noise_nv:.1f} nV/√Hz, one .noise point at 100 MHz) is added "
+                                "to Y as white noise up to the sampling Nyquist frequency, from a fixed seed.")
+        else:
+            figures["noise"] = "The parameters carry no input noise, so the eyes are noiseless."
+        figures["eyes"] = {}
+        for corner in CORNERS:
+            figures["eyes"][corner] = {}
+            for rate in SYMBOL_RATES:
+                eye = record_eye(params[corner], rate, symbols)
+                figures["eyes"][corner][rate] = eye
+                print(f"  {corner} {rate / 1e9:g} GBd: inner eye {eye['height_mv']:.1f} mV, RLM {eye['rlm']:.3f}",
+                      flush=True)
+        plot_eye(figures["eyes"]["tt"][10e9], 10e9, args.plots / "pam4_eye.png")
+
+        print(f"trim over {len(SEEDS)} seeds", flush=True)
+        layout = mismatch.Layout.read()
+        dac = trim.read_dac()
+        transfer = Transfer(params["tt"])
+        shifts = die_shifts(transfer, dac, SEEDS)
+        nominal = die_shifts(transfer, dac, [0])[0][0]
+        sink_ua = float(re.search(r"^sink_current_ua,(\S+)$", trim.DAC_CODES_CSV.read_text(), re.MULTILINE)[1])
+        figures["dac"] = {"slope": transfer.slope(), "code_uv": float(nominal[0] - nominal[-1]) / 127 * 1e6,
+                          "unit_uv": params["tt"].core.base_ohm * sink_ua}
+        dies = {}
+        figures["trim"] = {}
+        for corner in CORNERS:
+            dies[corner] = record_trim(params[corner], params["tt"], shifts, layout, against_x=corner == "tt")
+            result = trim_results(dies[corner])
+            figures["trim"][corner] = result
+            print(f"  {corner}: offset after {result['offset']['worst']:.2f} mV worst, "
+                  f"sigma {result['offset']['sigma']:.3f} mV; THD {result['thd']['worst']:.2f} dBc worst; "
+                  f"yield {result['yield']} of {result['count']}", flush=True)
+            if result["yield"] < result["count"]:
+                figures["misses"].append(f"Trim yield at {corner}: {result['count'] - result['yield']} of "
+                                         f"{result['count']} dies miss 6 mV or −40 dBc after the trim (model).")
+        plot_histogram(dies["tt"], args.plots / "trim_histogram.png")
+
+        print("offset against X after the +FS trim at tt", flush=True)
+        values = np.array([die["x_mv"] for die in dies["tt"]])
+        figures["against_x"] = [summary(values[:, index], OFFSET_LIMIT_MV, magnitude=True)
+                                for index in range(len(X_POINTS))]
+        for point, result in zip(X_POINTS, figures["against_x"]):
+            print(f"  X = {X_LABELS[point]}: worst {result['worst']:.2f} mV, sigma {result['sigma']:.2f} mV", flush=True)
+            if result["passed"] < result["count"]:
+                figures["misses"].append(f"Offset at X = {X_LABELS[point]} after the +FS trim: "
+                                         f"{result['count'] - result['passed']} of {result['count']} dies beyond "
+                                         f"6 mV, worst {mv(result['worst'])} mV (model).")
+
+        figures["sources"] = offset_sources(params["tt"], dies["tt"])
+        for name, value in figures["sources"].items():
+            print(f"  X = 0, {name} alone: sigma {value:.2f} mV", flush=True)
+
+        print("trim drift over temperature", flush=True)
+        figures["drift"] = {}
+        for corner in (COLD, HOT):
+            result, scale = record_drift(params["tt"], params[corner], dies["tt"], layout)
+            figures["drift"][corner] = (result, scale)
+            print(f"  {corner}: worst {result['worst']:.2f} mV, sigma {result['sigma']:.2f} mV", flush=True)
+            if result["passed"] < result["count"]:
+                figures["misses"].append(f"Offset at {corner} with the tt code held: "
+                                         f"{result['count'] - result['passed']} of {result['count']} dies beyond "
+                                         f"6 mV, worst {mv(result['worst'])} mV (model).")
+
+        cpu["records"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+        write_report(args.out, figures, args.date, status, cpu)
+    except (RecordError, law.ModelError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"records took {cpu['records']:.0f} s of CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

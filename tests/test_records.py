@@ -1,0 +1,236 @@
+"""Record reader tests"""
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import records  # noqa: E402
+from model import law  # noqa: E402
+
+
+def ideal_params():
+    converter = dict(current=2.5e-3, resistance=300.0, ideality=1.0, alpha=1.0, beta=1e12)
+    x = law.Converter(**{**converter, "resistance": 200.0})
+    y = law.Converter(**converter)
+    core = law.Core(beta=1e12, diode_ohm=0.0, quad_ohm=0.0, ideality=1.0, base_ohm=17.7)
+    load = law.Load(resistance=250.0, follower_gain=1.0, out_common=2.0)
+    return law.Params(corner="tt", temp_c=27.0, x=x, y=y, core=core, load=load, source_ohm=0.0,
+                      base_shift=-64e-6)
+
+
+# two-tone IM3
+
+def two_tones(amplitude, cubic, points=4000, low_bin=19, high_bin=21):
+    phase = 2 * np.pi * np.arange(points) / points
+    x = amplitude * (np.cos(low_bin * phase) + np.cos(high_bin * phase))
+    return x + cubic * x ** 3
+
+
+@pytest.mark.parametrize("cubic", [-0.8, 0.3])
+def test_im3_of_a_cubic(cubic):
+    print(f"IM3 of y = x + a*x^3 with a = {cubic}")
+    amplitude = 0.1
+    # Each product is 3aA^3/4, and each tone grows by 3aA^3/4 from itself and 3aA^3/2 from the other.
+    product = 3 * cubic * amplitude ** 3 / 4
+    tone = amplitude + 9 * cubic * amplitude ** 3 / 4
+    expected = 20 * math.log10(abs(product / tone))
+    lines = records.period_lines(two_tones(amplitude, cubic))
+    assert records.im3_dbc(lines, 19, 21) == pytest.approx(expected, abs=1e-6)
+
+
+def test_im3_scales_with_the_square_of_the_level():
+    print("IM3 rises 6 dB for every 3 dB of level on a weak cubic")
+    low = records.im3_dbc(records.period_lines(two_tones(0.01, 0.5)), 19, 21)
+    high = records.im3_dbc(records.period_lines(two_tones(0.02, 0.5)), 19, 21)
+    assert high - low == pytest.approx(20 * math.log10(4), abs=0.01)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_im3_takes_the_larger_product_and_the_smaller_tone(reverse):
+    print(f"unequal products and tones, reversed = {reverse}")
+    lines = np.zeros(40, dtype=complex)
+    tones, products = [1.0, 0.5], [0.01, 0.02]
+    if reverse:
+        tones, products = tones[::-1], products[::-1]
+    lines[[19, 21]] = tones
+    lines[[17, 23]] = products
+    assert records.im3_dbc(lines, 19, 21) == pytest.approx(20 * math.log10(0.02 / 0.5))
+
+
+def test_im3_refuses_bad_tones():
+    print("tones without room for their products, and a missing tone")
+    with pytest.raises(records.RecordError):
+        records.im3_dbc(np.ones(23), 19, 21)
+    with pytest.raises(records.RecordError):
+        records.im3_dbc(np.ones(40), 21, 19)
+    lines = np.ones(40)
+    lines[19] = 0
+    with pytest.raises(records.RecordError):
+        records.im3_dbc(lines, 19, 21)
+
+
+def test_period_lines_refuse_garbled_input():
+    print("a short or non-finite period")
+    with pytest.raises(records.RecordError):
+        records.period_lines(np.zeros(8))
+    with pytest.raises(records.RecordError):
+        records.period_lines(np.array([0.0] * 20 + [np.nan]))
+
+
+# PAM4 eye and RLM
+
+LEVELS = np.array([-0.3, -0.1, 0.12, 0.3])
+SPREAD = 0.01
+SAMPLES = 8
+DELAY = 3
+
+
+def four_level_record():
+    """Every symbol twice, once SPREAD high and once SPREAD low, with half-way edges."""
+    order = np.random.default_rng(5).permutation(np.repeat(np.arange(4), 20))
+    symbols = np.concatenate([order, order])
+    spread = np.concatenate([np.full(order.size, SPREAD), np.full(order.size, -SPREAD)])
+    values = LEVELS[symbols] + spread
+    wave = np.repeat(values, SAMPLES)
+    # Put the first sample of each symbol half-way from the one before, so a wrong delay closes the eye
+    wave[::SAMPLES] = (values + np.roll(values, 1)) / 2
+    return np.roll(wave, DELAY), symbols
+
+
+def test_eye_on_known_levels():
+    print("inner eyes, levels and delay of a synthetic four-level record")
+    wave, symbols = four_level_record()
+    heights, levels, delay = records.eye_figures(wave, symbols, SAMPLES)
+    expected = np.diff(LEVELS) - 2 * SPREAD
+    assert heights == pytest.approx(expected, abs=1e-12)
+    assert levels == pytest.approx(LEVELS, abs=1e-12)
+    assert DELAY < delay < DELAY + SAMPLES
+
+
+def test_eye_reads_an_inverting_output():
+    print("the same record inverted")
+    wave, symbols = four_level_record()
+    heights, levels, _ = records.eye_figures(-wave, symbols, SAMPLES)
+    assert heights == pytest.approx(np.diff(LEVELS) - 2 * SPREAD, abs=1e-12)
+    assert records.level_mismatch(levels) == pytest.approx(0.9)
+
+
+def test_rlm_of_known_levels():
+    print("RLM = smallest spacing over mean spacing, in any order")
+    assert records.level_mismatch(LEVELS) == pytest.approx(0.18 / 0.2)
+    assert records.level_mismatch(LEVELS[::-1]) == pytest.approx(0.9)
+    assert records.level_mismatch([0.0, 1.0, 2.0, 3.0]) == pytest.approx(1.0)
+    with pytest.raises(records.RecordError):
+        records.level_mismatch([0.0, 1.0, 2.0])
+
+
+def test_eye_refuses_a_short_record():
+    print("a record that does not match its symbols")
+    wave, symbols = four_level_record()
+    with pytest.raises(records.RecordError):
+        records.eye_figures(wave[:-1], symbols, SAMPLES)
+    with pytest.raises(records.RecordError):
+        records.eye_figures(np.zeros(16), np.array([0, 1]), SAMPLES)
+
+
+def test_prbs9_period_and_symbols():
+    print("PRBS9 repeats after 511 bits and carries 256 ones; Gray code")
+    bits = records.prbs9(count=1022)
+    assert np.array_equal(bits[:511], bits[511:])
+    assert bits[:511].sum() == 256
+    assert list(records.pam4_symbols([0, 0, 0, 1, 1, 1, 1, 0])) == [0, 1, 2, 3]
+    with pytest.raises(records.RecordError):
+        records.prbs9(seed=0)
+
+
+# yield count
+
+@pytest.mark.parametrize("values", [[1.0, -4.0, 2.5, 6.0], [6.0, 2.5, -4.0, 1.0]])
+def test_offset_summary_both_orders(values):
+    print(f"offsets {values}")
+    result = records.summary(values, 3.0, magnitude=True)
+    assert result["worst"] == 6.0
+    assert result["passed"] == 2
+    assert result["count"] == 4
+    assert result["mean"] == pytest.approx(1.375)
+    assert result["sigma"] == pytest.approx(np.std(values, ddof=1))
+
+
+@pytest.mark.parametrize("values", [[-45.0, -39.0, -42.0, -40.0], [-40.0, -42.0, -39.0, -45.0]])
+def test_thd_summary_both_orders(values):
+    print(f"THD {values}")
+    result = records.summary(values, -40.0)
+    assert result["worst"] == -39.0
+    assert result["passed"] == 3
+
+
+def test_offset_summary_keeps_the_sign_of_the_worst():
+    print("a negative worst offset")
+    assert records.summary([2.0, -7.0, 5.0], 6.0, magnitude=True)["worst"] == -7.0
+
+
+def test_summary_refuses_garbled_values():
+    print("one value, or a value that is not finite")
+    with pytest.raises(records.RecordError):
+        records.summary([1.0], 6.0)
+    with pytest.raises(records.RecordError):
+        records.summary([1.0, float("nan")], 6.0)
+
+
+# DAC table to base shift
+
+def test_transfer_reproduces_the_table():
+    print("the converted shift moves the nominal output by the table's value")
+    params = ideal_params()
+    transfer = records.Transfer(params)
+    for change in (-0.06, -0.0005, 0.0, 0.03):
+        shift = transfer.shift_for(change)
+        moved = law.offset(params, records.FULL_SCALE, base_shift=shift) - transfer.at_middle
+        assert moved == pytest.approx(change, abs=1e-7)
+    assert transfer.shift_for(0.001) < params.base_shift
+    with pytest.raises(records.RecordError):
+        transfer.shift_for(1.0)
+
+
+# missing inputs
+
+def test_missing_parameter_file_fails(tmp_path):
+    print("no model_params.json in the run folder")
+    (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
+    with pytest.raises(records.RecordError):
+        records.find_params(tmp_path, "tt")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    print("a model_params.json that is not a parameter file")
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_params.json").write_text('{"corner": "tt"}\n')
+    with pytest.raises(law.ModelError):
+        records.find_params(tmp_path, "tt")
+
+
+def test_script_exits_non_zero_without_parameters(tmp_path):
+    print("benches/records.py on an empty run folder")
+    ran = subprocess.run([sys.executable, str(ROOT / "benches" / "records.py"), str(tmp_path), "--date", "today",
+                          "--out", str(tmp_path / "records.md"), "--plots", str(tmp_path)],
+                         capture_output=True, text=True)
+    assert ran.returncode != 0
+    assert "model_params.json" in ran.stderr
+    assert not (tmp_path / "records.md").exists()
+
+
+def test_curves_run_without_a_row_fails(tmp_path):
+    print("a curves write-up that lacks a THD row")
+    path = tmp_path / "curves.md"
+    path.write_text("| curve_thd_50mv | -84.31 | -84.31 | dBc | schematic | tt -84.31 |\n")
+    with pytest.raises(records.RecordError):
+        records.curves_thd(path)
+    assert records.curves_thd()[400] == pytest.approx(-49.57)
