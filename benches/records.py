@@ -375,10 +375,10 @@ def write_report(path, figures, date, status, cpu):
     lines += [
         "## Two-tone IM3",
         "",
-        f"Two tones at {TWO_TONE_HZ[0] / 1e6:g} and {TWO_TONE_HZ[1] / 1e6:g} MHz, each of half full scale "
-        f"({FULL_SCALE * 1e3 / 2:g} mV peak, together 400 mVppd peak), drive Y with X at +FS and the code at 64. "
-        "The model solves one common period with the Y pair's self-heating lag and applies its poles to every "
-        "line. IM3 is the larger product at 2f1 − f2 or 2f2 − f1 against the smaller tone.",
+        f"Two tones at {TWO_TONE_HZ[0] / 1e6:g} and {TWO_TONE_HZ[1] / 1e6:g} MHz of {FULL_SCALE * 1e3 / 2:g} mV peak "
+        "each, which together reach 400 mVppd, drive Y with X at +FS and the code at 64. The model solves one "
+        "common period with the Y pair's self-heating lag and applies its poles to every line. IM3 is the larger "
+        "product at 2f1 − f2 or 2f2 − f1 against the smaller tone.",
         "",
         "| corner | IM3, model (dBc) |",
         "|---|---|",
@@ -387,8 +387,9 @@ def write_report(path, figures, date, status, cpu):
     lines += [
         "",
         "No transistor run gives IM3. For a cubic law, IM3 lies 9.5 dB above the third harmonic of one tone of "
-        "the same amplitude, so you can hold it against the transistor THD at 200 mVppd below, which includes "
-        "the second harmonic and is therefore an upper bound on that third harmonic.",
+        f"the same amplitude. The transistor THD at 200 mVppd below ({mv(figures['thd_level'][200][1], 1)} dBc) "
+        "also holds the second harmonic, so for a cubic law the transistors' IM3 at tt would be at most "
+        f"{mv(figures['thd_level'][200][1] + 20 * math.log10(3), 1)} dBc.",
         "",
         "| Y level (mVppd) | THD at tt, model (dBc) | THD at tt, transistors (dBc) | difference (dB) |",
         "|---|---|---|---|",
@@ -420,6 +421,11 @@ def write_report(path, figures, date, status, cpu):
             eye = figures["eyes"][corner][rate]
             cells += [mv(eye["height_mv"], 1), f"{eye['rlm']:.3f}"]
         lines.append(f"| {rate / 1e9:g} | " + " | ".join(cells) + " |")
+    for rate in SYMBOL_RATES:
+        closed = [corner for corner in CORNERS if figures["eyes"][corner][rate]["height_mv"] <= 0]
+        if closed:
+            where = closed[0] if len(closed) == 1 else f"{', '.join(closed[:-1])} and {closed[-1]}"
+            lines += ["", f"The eye is closed at {rate / 1e9:g} GBd at {where}."]
     lines += ["", "![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)", ""]
 
     # Trim
@@ -442,10 +448,12 @@ def write_report(path, figures, date, status, cpu):
         "times its sink current, so at slow and fast every tt shift is scaled by the ratio of the shifts at "
         "code 64 that the model bench measured at the two corners. The table's "
         "nonlinearity and each die's sink errors are carried over. At tt the model's output falls by "
-        f"{mv(-dac['slope'], 3)} V per volt of shift, so one code moves the shift by "
-        f"{mv(dac['code_uv'], 1)} µV. The trim DAC's subcircuit gives two units of "
-        f"{mv(dac['unit_uv'], 1)} µV (Rb times the LSB sink current of the DAC table), which is "
-        f"{mv(dac['code_uv'] / (2 * dac['unit_uv']), 3)} times the first.",
+        f"{mv(-dac['slope'], 3)} V per volt of shift at code 64, and one code moves the shift by "
+        f"{mv(dac['code_uv'], 1)} µV on average. As a check, one code moves one LSB sink current of the trim "
+        "DAC's subcircuit from base_n to base_p, which changes the shift by twice Rb times that current. The "
+        f"fitted Rb times the DAC table's LSB sink current is {mv(dac['unit_uv'], 1)} µV, and twice that lies "
+        f"{mv(abs(dac['code_uv'] / (2 * dac['unit_uv']) - 1) * 100, 1)} % "
+        "from the converted step.",
         "",
         "| figure | limit | " + " | ".join(f"{corner}, model" for corner in trim_figures) + " | transistors |",
         "|---|---|" + "---|" * len(trim_figures) + "---|",
@@ -489,7 +497,7 @@ def write_report(path, figures, date, status, cpu):
                   1.0: TRANSISTOR["offset_after_trim_mv"]}
     for point, result in zip(X_POINTS, figures["against_x"]):
         reference = references.get(point)
-        text = f"{mv(reference[0], 1)} ({reference[1]})" if reference else ""
+        text = f"{reference[0]:g} ({reference[1]})" if reference else ""
         lines.append(f"| {X_LABELS[point]} | {mv(result['worst'])} | {mv(result['mean'])} | {mv(result['sigma'])} | "
                      f"{count(result)} | {text} |")
     lines += [

@@ -13,11 +13,11 @@ Every figure marked model comes from the model. The transistor figures beside th
 | tt_cold | tt, 3.3 V, −40 °C | 79 |
 | tt_hot | tt, 3.3 V, 95 °C | 78 |
 
-The records themselves took 413 s of CPU.
+The records themselves took 356 s of CPU.
 
 ## Two-tone IM3
 
-Two tones at 95 and 105 MHz, each of half full scale (100 mV peak, together 400 mVppd peak), drive Y with X at +FS and the code at 64. The model solves one common period with the Y pair's self-heating lag and applies its poles to every line. IM3 is the larger product at 2f1 − f2 or 2f2 − f1 against the smaller tone.
+Two tones at 95 and 105 MHz of 100 mV peak each, which together reach 400 mVppd, drive Y with X at +FS and the code at 64. The model solves one common period with the Y pair's self-heating lag and applies its poles to every line. IM3 is the larger product at 2f1 − f2 or 2f2 − f1 against the smaller tone.
 
 | corner | IM3, model (dBc) |
 |---|---|
@@ -25,7 +25,7 @@ Two tones at 95 and 105 MHz, each of half full scale (100 mV peak, together 400 
 | slow | −53.5 |
 | fast | −49.3 |
 
-No transistor run gives IM3. For a cubic law, IM3 lies 9.5 dB above the third harmonic of one tone of the same amplitude, so you can hold it against the transistor THD at 200 mVppd below, which includes the second harmonic and is therefore an upper bound on that third harmonic.
+No transistor run gives IM3. For a cubic law, IM3 lies 9.5 dB above the third harmonic of one tone of the same amplitude. The transistor THD at 200 mVppd below (−62.4 dBc) also holds the second harmonic, so for a cubic law the transistors' IM3 at tt would be at most −52.9 dBc.
 
 | Y level (mVppd) | THD at tt, model (dBc) | THD at tt, transistors (dBc) | difference (dB) |
 |---|---|---|---|
@@ -48,13 +48,15 @@ A PRBS9 (x^9 + x^5 + 1, seed state 0x155) is Gray-coded into 511 PAM4 symbols at
 | 10 | 89.7 | 0.992 | 108.5 | 0.993 | 66.7 | 0.991 |
 | 20 | −76.2 | 0.990 | −60.1 | 0.993 | −98.3 | 0.988 |
 
+The eye is closed at 20 GBd at tt, slow and fast.
+
 ![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)
 
 ## Offset and THD after the trim
 
 Each of 500 seeds (0 to 499) draws a die's mismatch with model.mismatch. Its trim DAC and comparator offset are drawn by model/trim.py from seed 100000 plus the same number, because both draws start numpy's generator from their seed. The SAR of model/trim.py then runs on the model's output at +FS X with cal high, and the offset and the THD at 100 MHz (400 mVppd on Y, +FS X) are read with cal low at the final code.
 
-The DAC table of model/trim.py gives the output at +FS X and tt at every code, against code 64. The model needs the diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X and tt is computed against the shift, around the shift that the model bench measured at code 64 with cal low, and each code's shift is the one at which that output has moved by the table's value. The cal unit's shift is found the same way from the half step, and is added during the search. The DAC's shift is Rb times its sink current, so at slow and fast every tt shift is scaled by the ratio of the shifts at code 64 that the model bench measured at the two corners. The table's nonlinearity and each die's sink errors are carried over. At tt the model's output falls by 7.387 V per volt of shift, so one code moves the shift by 128.1 µV. The trim DAC's subcircuit gives two units of 64.0 µV (Rb times the LSB sink current of the DAC table), which is 1.001 times the first.
+The DAC table of model/trim.py gives the output at +FS X and tt at every code, against code 64. The model needs the diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X and tt is computed against the shift, around the shift that the model bench measured at code 64 with cal low, and each code's shift is the one at which that output has moved by the table's value. The cal unit's shift is found the same way from the half step, and is added during the search. The DAC's shift is Rb times its sink current, so at slow and fast every tt shift is scaled by the ratio of the shifts at code 64 that the model bench measured at the two corners. The table's nonlinearity and each die's sink errors are carried over. At tt the model's output falls by 7.387 V per volt of shift at code 64, and one code moves the shift by 128.1 µV on average. As a check, one code moves one LSB sink current of the trim DAC's subcircuit from base_n to base_p, which changes the shift by twice Rb times that current. The fitted Rb times the DAC table's LSB sink current is 64.0 µV, and twice that lies 0.1 % from the converted step.
 
 | figure | limit | tt, model | slow, model | fast, model | transistors |
 |---|---|---|---|---|---|
@@ -81,7 +83,7 @@ The code of each tt trim above is held and the offset is read at five X points o
 | −FS/2 | −41.84 | 0.01 | 12.47 | 178 of 500 |  |
 | 0 | −27.99 | −0.01 | 8.31 | 271 of 500 | 18.5 (10.6 rms, cal bench stretch row, 20 samples at tt, CI run of fb30f60) |
 | +FS/2 | −13.85 | −0.03 | 4.12 | 428 of 500 |  |
-| +FS | 3.49 | −0.05 | 1.03 | 500 of 500 | 3.0 (cal bench, 20 samples at tt, CI run of fb30f60) |
+| +FS | 3.49 | −0.05 | 1.03 | 500 of 500 | 3.02 (cal bench, 20 samples at tt, CI run of fb30f60) |
 
 At X = 0 the quad tails are equal, so the diode-base shift hardly reaches the output and the offset there is nearly the same before and after the trim. The sigma that each group of a die's offsets gives alone at X = 0, over the same dies at tt, is:
 
