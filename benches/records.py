@@ -520,7 +520,9 @@ def write_report(path, figures, date, status, cpu):
         "The code of each tt trim is held, and the offset at +FS X is read with the parameters fitted at "
         f"{COLD} and {HOT}. The same seeds draw the same dies there. The DAC's shift is Rb times its sink "
         "current, so each code's tt shift is scaled by the ratio of the shifts at code 64 that the model bench "
-        "measured at the two temperatures.",
+        "measured at the two temperatures. The drift bench uses the sign of the output in place of the "
+        "comparator, so its figures hold no comparator offset, while these hold the one that each die was "
+        "trimmed with.",
         "",
         "| figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, worst of 20 |",
         "|---|---|---|---|---|",

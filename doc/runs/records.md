@@ -13,7 +13,7 @@ Every figure marked model comes from the model. The transistor figures beside th
 | tt_cold | tt, 3.3 V, −40 °C | 79 |
 | tt_hot | tt, 3.3 V, 95 °C | 78 |
 
-The records themselves took 356 s of CPU.
+The records themselves took 353 s of CPU.
 
 ## Two-tone IM3
 
@@ -101,7 +101,7 @@ At X = 0 the quad tails are equal, so the diode-base shift hardly reaches the ou
 
 ## Trim drift over temperature
 
-The code of each tt trim is held, and the offset at +FS X is read with the parameters fitted at tt_cold and tt_hot. The same seeds draw the same dies there. The DAC's shift is Rb times its sink current, so each code's tt shift is scaled by the ratio of the shifts at code 64 that the model bench measured at the two temperatures.
+The code of each tt trim is held, and the offset at +FS X is read with the parameters fitted at tt_cold and tt_hot. The same seeds draw the same dies there. The DAC's shift is Rb times its sink current, so each code's tt shift is scaled by the ratio of the shifts at code 64 that the model bench measured at the two temperatures. The drift bench uses the sign of the output in place of the comparator, so its figures hold no comparator offset, while these hold the one that each die was trimmed with.
 
 | figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, worst of 20 |
 |---|---|---|---|---|
