@@ -42,7 +42,7 @@ THD_LEVELS_MVPPD = (50, 100, 200, 300, 400, 600)
 CI_RUN = "CI run of fb30f60"
 TRANSISTOR = {
     "offset_after_trim_mv": (3.02, f"cal bench, 20 samples at tt, {CI_RUN}"),
-    "thd_after_trim_dbc": (-45.5, "thd bench, 20 samples at tt, doc/runs/mismatch_thd.md, earlier 16-instance X pair"),
+    "thd_after_trim_dbc": (-46.48, "thd bench, 20 samples at tt, make mismatch, doc/runs/mismatch_thd.md"),
     "offset_x0_mv": (18.5, f"10.6 rms, cal bench stretch row, 20 samples at tt, {CI_RUN}"),
     "offset_minus_fs_mv": (37.8, f"21.7 rms, cal bench stretch row, 20 samples at tt, {CI_RUN}"),
     "drift_cold_mv": (1.99, f"drift bench, 20 samples, {CI_RUN}"),

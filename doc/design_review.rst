@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reading it against the requirements and working
 concrete cases by hand. Nothing was simulated in the review itself. Each finding below
 was taken into the design, and the last column names the bench or run that covers it.
-Rows whose covering run does not exist yet say so.
+Benches are those of ``signoff run signoff/apace_quad.toml`` in CI, and make targets are
+the runs outside CI recorded under doc/runs/. R7 and T6, the offset away from the X of the
+trim, are still open: the output-referred trim that would remove it is not built.
 
 First review
 ------------
@@ -23,11 +25,12 @@ First review
        ΔVbe 1.5 mV and diode ΔVbe 1.0 mV, but leaves HD2 at -37 dBc, because that mismatch
        acts in the log domain.
      - high
-     - The trim DAC sinks current from the diode bases through Rb (25 Ω), which moves the
+     - The trim DAC sinks current from the diode bases through Rb (17.7 Ω), which moves the
        log-domain voltage itself.
      - ``cal`` bench over 20 mismatch samples (offset), and THD after the trim over the
-       same samples at tt (``make mismatch``, run once: -45.5 dBc worst, doc/runs/mismatch_thd.md).
-       The model's trim yield over 500 seeds is still to come.
+       same samples at tt (``make mismatch``: -46.5 dBc worst, doc/runs/mismatch_thd.md).
+       The model's trim over 500 seeds at tt, slow and fast (``make records``,
+       doc/runs/records.md): THD after the trim -41.2 dBc worst (fast), yield 500 of 500.
    * - R2
      - The ohmic resistance of the 16-instance arrays (re/16 about 1.8 Ω) adds a cubic
        term of the converter's size and opposite sign, so model and transistors disagree
@@ -73,8 +76,8 @@ First review
        offset is about 8 mV σ at X = 0 and 17 mV σ at -FS.
      - medium
      - None in this build. Offset rows are defined at +FS, where the trim runs.
-     - ``cal`` bench over the 20 mismatch samples at tt (see T6). The model's offset
-       against X is still to come.
+     - ``cal`` bench over the 20 mismatch samples at tt (see T6), and the model's offset
+       against X over 500 seeds (``make records``). Still open.
    * - R8
      - The cal gate's NMOS never conducts at the Y common mode, and a low-ohmic shunt would
        cost about 10% of the bandwidth.
@@ -190,7 +193,9 @@ CI run named in the README unless a make target is named.
      - None yet. An output-referred trim at X = 0 before the base trim is the first mode
        planned beyond the specification.
      - ``cal`` bench over the 20 mismatch samples at tt (stretch rows offset_zero_x and
-       offset_negative_x, printed and unmet). The model's offset against X is still to come.
+       offset_negative_x, printed and unmet), and the model over 500 seeds at tt (``make
+       records``: 8.3 mV σ and 28.0 mV worst at X = 0, 16.3 mV σ and 54.7 mV worst at
+       −FS). Still open, listed in signoff/pending.
    * - T7
      - At cal exit the output jumped +345 mV, because each level shifter drives one output
        fast and the other slowly, so ycp floated, and the ycn dummy's gates were static.
@@ -249,4 +254,5 @@ Found in the runs outside CI
      - medium
      - The X pair has 32 instances a side in place of 16, which lowers that term by 1/√2.
      - ``cal`` bench over the 20 samples at slow and fast by ``signoff sim
-       benches/extra.toml cal`` (41.5 and 38.6 dB worst), and at tt in CI.
+       benches/extra.toml cal``, then ``make mismatch``, doc/runs/mismatch_cal.md: 41.5 and
+       38.6 dB worst), and at tt in CI.

@@ -29,6 +29,10 @@ The core (Y converter, diode pair and quads) is drawn by layout/core.py and sign
 | trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted core, cal bench |
 | power at 3.3 V after the trim (mW) | ≤ 30 | 22.7 | | | extracted core, power bench |
 | input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.0 | 14.2 | 12.1 | extracted core, noise bench |
+| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 0.96 | 1.66 | 0.45 | model and extracted core, model bench |
+| model against transistors on the DC gain from Y (%) | ≤ 2, own row | 0.02 | 0.10 | 0.09 | model and extracted core, model bench |
+| controller: route violations, slack at slow and fast with 5% derate (ns) | 0, ≥ 0 | 0, 0.29, 0.12 | | | flow bench |
+| controller: self-checking bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench |
 
 doc/datasheet.md gives every other figure with its source. Over the 20 samples the offset at X = 0 and at −FS after the +FS trim is 18.5 and 37.8 mV worst (stretch rows, unmet, see Open items). The crossings outside CI (doc/runs/crossings.md) held every row.
 
@@ -36,7 +40,7 @@ doc/datasheet.md gives every other figure with its source. Over the 20 samples t
 
 ## Quick start
 
-You need the `signoff` command (the project's sign-off, a required tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the IHP SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with pip. Two commands do all that the project needs:
+You need the `signoff` command (the project's sign-off, a required tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (its ihp-sg13g2 platform), KLayout, the IHP SG13G2 kit under $PDK_ROOT, GNU make and Python 3 with pip. Two commands do all that the project needs:
 
 | command | what it does | time |
 |---|---|---|
@@ -78,14 +82,26 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 |---|---|
 | blocks/ | one SPICE subcircuit for each block, and the tops apace_quad and apace_quad_system |
 | layout/ | the klayout.db script that draws the core, its plot script and the emitter wire insertion |
+| model/ | the Python error model (gain law, fits, mismatch draws) and the trim model with the measured DAC codes |
 | rtl/ | calibration controller and its d_cosim wrapper |
+| flow/ | the controller's configuration and script for the kit's stock OpenROAD flow |
 | benches/ | ngspice decks, their post-processing scripts and the logic bench |
 | tests/ | pytest tests, testbenches of the controller, test inputs and planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 
+## Runs outside CI
+
+| command | what it records |
+|---|---|
+| `make mismatch` | offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt (doc/runs/mismatch_cal.md, doc/runs/mismatch_thd.md) |
+| `make crossings` | each block's shortest bench at the six crossings of the ranges that no corner reaches (doc/runs/crossings.md) |
+| `make curves` | gain against X, the Y response at three corners and THD against the Y level on the extracted core, with their plots (doc/runs/curves.md) |
+| `make records` | the model's two-tone IM3, PAM4 eyes, trim over 500 seeds, offset against X and drift, with their plots (doc/runs/records.md) |
+| `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
+
+Each was run on 2026-12-23, `make crossings` before the last changes to the benches' clock start, step cap and solver, to the X pair and to the controller. Over 500 seeds the model trims every die to within 6 mV with THD within −40 dBc at tt, slow and fast (−41.2 dBc worst, at fast), and the 20 transistor samples give −46.5 dBc worst at tt.
+
 ## Open items
 
-signoff/pending lists what is not built or not met: the Python error model and its rows, the controller's OpenROAD flow, the circuit fault that must move a model figure, trim yield over 500 seeds, and the offset against X. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most of the 20 samples (stretch rows, printed), because the trim acts in the log domain and output-side offsets stay. The reset synchroniser of the controller is not built yet.
-
-The offset and feedthrough over the 20 samples at slow and fast run outside CI. With the present X pair (32 instances a side) the offset after trim was 2.56 mV worst at slow and 3.06 mV at fast, and the feedthrough 41.5 and 38.6 dB worst (`signoff sim benches/extra.toml cal --corner slow`, and fast). `make mismatch` was run once before that change (doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md): THD after the trim over the 20 samples at tt was −45.5 dBc worst, and the feedthrough at fast 33.3 dB on one sample, which led to the larger X pair (doc/notes/xconv-feedthrough-mismatch-fast.md). `make crossings` was run once and every row held at the six crossings (doc/runs/crossings.md).
+signoff/pending lists what is not met. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most dies (stretch rows offset_zero_x and offset_negative_x, printed, and the model's offset against X), because the trim acts in the log domain and the quads' mutual mismatch, the followers and the load resistors are reached only at the X of the trim. An output-referred trim at X = 0 would remove it and is not built.

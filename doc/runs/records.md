@@ -13,7 +13,7 @@ Every figure marked model comes from the model. The transistor figures beside th
 | tt_cold | tt, 3.3 V, −40 °C | 79 |
 | tt_hot | tt, 3.3 V, 95 °C | 78 |
 
-The records themselves took 353 s of CPU.
+The records themselves took 364 s of CPU.
 
 ## Two-tone IM3
 
@@ -65,7 +65,7 @@ The DAC table of model/trim.py gives the output at +FS X and tt at every code, a
 | offset after the trim, mean (mV) |  | −0.049 | −0.064 | −0.023 |  |
 | offset after the trim, sigma (mV) |  | 1.031 | 1.055 | 1.045 |  |
 | dies within 6 mV |  | 500 of 500 | 500 of 500 | 500 of 500 |  |
-| THD after the trim, worst (dBc) | ≤ −40 | −43.04 | −44.36 | −41.18 | −45.5 worst of 20 (thd bench, 20 samples at tt, doc/runs/mismatch_thd.md, earlier 16-instance X pair) |
+| THD after the trim, worst (dBc) | ≤ −40 | −43.04 | −44.36 | −41.18 | −46.5 worst of 20 (thd bench, 20 samples at tt, make mismatch, doc/runs/mismatch_thd.md) |
 | THD after the trim, mean (dBc) |  | −47.97 | −50.07 | −46.02 |  |
 | THD after the trim, sigma (dB) |  | 0.813 | 0.905 | 0.807 |  |
 | dies within −40 dBc |  | 500 of 500 | 500 of 500 | 500 of 500 |  |
