@@ -14,7 +14,7 @@ iref ──[bias]── nbias to every sink
 
 ## Results
 
-The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 41,939 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (9.0 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from the clean-clone CI run of commit fb30f60 on 2026-12-23 (`.ci/run`; `make test` took 1508 s on 8 cores by its own log). It ended SIGNOFF PASS for apace_core and SIGNOFF OPEN for apace_quad, with only the model and flow rows open. Full scale (FS) is 400 mVppd on each input.
+The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 41,939 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (9.0 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from the clean-clone CI run of commit 3f14a21 on 2026-12-23 (`.ci/run`; `make test` took 903 s on 8 cores by its own log). It ended SIGNOFF PASS for apace_core and for apace_quad. The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -44,8 +44,8 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 
 | command | what it does | time |
 |---|---|---|
-| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took 208 s in the CI run above, with eight runs sharing the cores |
-| `make test` | installs the Python packages, builds the controller and the core's layout from source, runs pytest, then `signoff run` on signoff/apace_core.toml and signoff/apace_quad.toml | 1508 s on 8 cores in the CI run above |
+| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took about 113 s in the CI run above (from its files' times), with eight runs sharing the cores |
+| `make test` | installs the Python packages, builds the controller and the core's layout from source, runs pytest, then `signoff run` on signoff/apace_core.toml and signoff/apace_quad.toml | 903 s on 8 cores in the CI run above |
 
 `.ci/run` installs the apt packages and calls `make test`, which installs the pip packages. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -68,7 +68,7 @@ The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y. The trim ru
 
 1. Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up. The bias net is charged by iref alone and needs that long to settle (see doc/notes/bias-start-up-slew.md).
 2. Set X to +FS. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
-3. The controller raises cal, holds code = 64 for 4 cycles and resolves bits 6 to 0 in 2 cycles each. It lowers cal after the last bit and raises done one cycle later (385 ns after reset at 50 MHz), so the output has settled from the cal edge when done rises. The code and the comparator stay still after done.
+3. The reset release passes a two-flop synchroniser, so the controller raises cal on the third rising clock edge after it, holds code = 64 for 2 cycles and resolves bits 6 to 0 in 2 cycles each. It lowers cal after the last bit and raises done one cycle later (385 ns after reset at 50 MHz), so the output has settled from the cal edge when done rises. The code and the comparator stay still after done.
 
 The trim nulls the offset at the X where it ran. When the offset lies beyond the trim range (about ±58 mV at the output at tt), the search ends at code 0 or 127 and still raises done, so done does not mean that the offset is within the offset limit.
 
