@@ -3,12 +3,15 @@
 
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 REPORTS = Path("logs/ihp-sg13g2/calibration_logic/base")
 
 
@@ -33,19 +36,7 @@ def route_violations(path):
 
 def corner_slack(text):
     """Worst of setup and hold slack, in ns, from one corner's timing log."""
-    slacks = []
-    for name in ("setup_slack_ns", "hold_slack_ns"):
-        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise FlowError(f"expected one '{name} = N' line, found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise FlowError(f"'{name}' is not a number: {found[0]!r}") from None
-        if value != value or abs(value) == float("inf"):
-            raise FlowError(f"'{name}' is not finite: {found[0]!r}")
-        slacks.append(value)
-    return min(slacks)
+    return min(measure.printed_number(text, name) for name in ("setup_slack_ns", "hold_slack_ns"))
 
 
 def main():
@@ -59,7 +50,7 @@ def main():
     try:
         violations = route_violations(work / REPORTS / "5_2_route.json")
         slack = {corner: corner_slack((work / f"slack_{corner}.log").read_text()) for corner in ("slow", "fast")}
-    except (FlowError, OSError) as error:
+    except (FlowError, measure.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -28,6 +28,20 @@ def read_columns(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
+def printed_number(text, name):
+    """The one finite number that a log prints as 'name = number'."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise MeasureError(f"expected one '{name} = ' line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"'{name}' is not a number: {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"'{name}' is not finite: {values[0]!r}")
+    return value
+
+
 def read_raw(path):
     """Read an ascii ngspice raw file; return the vectors of its first plot by lower-case name."""
     path = Path(path)

@@ -73,27 +73,19 @@ def run_deck(name, folder, header, netlist):
     return log
 
 
-def echoed(log, name):
-    """The one value printed as 'name = number' in a log."""
-    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(values) != 1:
-        raise BenchError(f"expected one '{name} = ' line, found {len(values)}")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise BenchError(f"'{name}' is not a number: {values[0]!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"'{name}' is not finite")
-    return value
-
-
 ROWS = {"model_bias.txt": 3, "model_xconv.txt": 25, "model_core.txt": 39, "model_trim.txt": 3,
         "model_swing.txt": 3, "model_load.txt": 13, "model_top_dc.txt": 9}
 
 
 def table(folder, name, columns):
     """One sweep's columns, which must hold every point that its deck asks for."""
-    values = fit.read_table(Path(folder) / name, columns)
+    path = Path(folder) / name
+    values = measure.read_columns(path)
+    missing = [column for column in columns if column not in values]
+    if missing:
+        raise BenchError(f"{name} has no column {', '.join(missing)}")
+    if not all(np.all(np.isfinite(column)) for column in values.values()):
+        raise BenchError(f"{name}: a value is not finite")
     points = len(next(iter(values.values())))
     if name in ROWS and points != ROWS[name]:
         raise BenchError(f"{name} holds {points} points, not {ROWS[name]}")
@@ -109,9 +101,10 @@ def fit_params(folder, corner, temp_c, top_log):
     y, core, core_rms = fit.fit_core(core_table, x, temp_c)
     load = fit.fit_load(table(folder, "model_load.txt", ["v(id)", "v(coll_p)", "v(coll_n)", "v(outp)", "v(outn)"]))
     load.conductance = fit.fit_conductance(table(folder, "model_swing.txt", ["v-sweep", "i(vcp)", "i(vcn)"]))
+    printed = {name: measure.printed_number(top_log, name) for name in ("gate_ohm", "base_shift", "input_nv")}
     params = law.Params(corner=corner, temp_c=temp_c, x=x, y=y, core=core, load=load,
-                        gate_ohm=echoed(top_log, "gate_ohm"), base_shift=echoed(top_log, "base_shift"),
-                        input_noise_nv=echoed(top_log, "input_nv"), sink_gm_over_id=sink)
+                        gate_ohm=printed["gate_ohm"], base_shift=printed["base_shift"],
+                        input_noise_nv=printed["input_nv"], sink_gm_over_id=sink)
     # The Rx fit also holds the pair's own ohmic share, a few ohm in 190.
     params.sheet_ohm = x.resistance / mismatch.rx_squares()
     ratio, tau = fit.fit_thermal(table(folder, "model_step.txt", ["time", "i(vcp)", "i(vcn)"]), STEP_START)

@@ -12,30 +12,6 @@ class FitError(ModelError):
     pass
 
 
-def read_table(path, columns=None):
-    """Read an ngspice wrdata file (wr_vecnames, wr_singlescale) into columns by lower-case name."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise FitError(f"{path} holds fewer than two rows")
-    names = [name.lower() for name in lines[0]]
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except (ValueError, TypeError):
-        raise FitError(f"{path}: unreadable number") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise FitError(f"{path}: rows do not match the {len(names)} named columns")
-    if not np.all(np.isfinite(rows)):
-        raise FitError(f"{path}: a value is not finite")
-    table = {name: rows[:, index] for index, name in enumerate(names)}
-    for name in columns or []:
-        if name not in table:
-            raise FitError(f"{path} has no column {name}")
-    return table
-
-
 def fit_loop(v, loop, current, vt):
     """Resistance and ideality of a pair from its loop current: v = R*i + n*VT*ln((I/2 + i)/(I/2 - i))."""
     v, loop = np.asarray(v, dtype=float), np.asarray(loop, dtype=float)

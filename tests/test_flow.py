@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import flow  # noqa: E402
+import measure  # noqa: E402
 
 
 def write_metrics(tmp_path, metrics):
@@ -48,5 +49,5 @@ def test_corner_slack_takes_the_worse_in_either_order(setup, hold):
     "setup_slack_ns = 1.0\nsetup_slack_ns = 2.0\nhold_slack_ns = 0.5\n",
 ])
 def test_corner_slack_rejects_garbled_logs(text):
-    with pytest.raises(flow.FlowError):
+    with pytest.raises(measure.MeasureError):
         flow.corner_slack(text)

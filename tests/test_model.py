@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import fit, law, mismatch  # noqa: E402
+import measure  # noqa: E402
 import model_bench  # noqa: E402
 
 VT = law.thermal_voltage(27)
@@ -161,7 +162,7 @@ def test_fit_xconv_recovers_pair(tmp_path):
                             emitter_z * beta / (beta + 1), 1.7 + v / 2, 1.7 - v / 2])
     path = tmp_path / "xconv.txt"
     write_table(path, ["v-sweep", "v(xd)", "i(vbxp)", "i(vbxn)", "i(vcw)", "i(vcz)", "v(xp)", "v(xn)"], rows)
-    converter = fit.fit_xconv(fit.read_table(path), 27)
+    converter = fit.fit_xconv(measure.read_columns(path), 27)
     assert converter.resistance == pytest.approx(resistance, rel=1e-6)
     assert converter.beta == pytest.approx(beta, rel=1e-6)
     assert converter.current == pytest.approx(current, rel=1e-6)
@@ -190,7 +191,7 @@ def test_fit_thermal_recovers_step(tmp_path):
         out = np.where(time < 1e-9, 0.0, initial * (ratio - (ratio - 1) * np.exp(-(time - 1e-9) / 12e-9)))
         path = tmp_path / "step.txt"
         write_table(path, ["time", "i(vcp)", "i(vcn)"], np.column_stack([time, out, np.zeros_like(out)]))
-        found_ratio, tau = fit.fit_thermal(fit.read_table(path), 1e-9)
+        found_ratio, tau = fit.fit_thermal(measure.read_columns(path), 1e-9)
         assert found_ratio == pytest.approx(ratio, rel=1e-6)
         assert tau == pytest.approx(12e-9, rel=1e-4)
 
@@ -202,7 +203,7 @@ def test_fit_load_recovers_resistance(tmp_path):
     rows = np.column_stack([current, current, coll_p, coll_n, 0.99 * coll_p - 0.8, 0.99 * coll_n - 0.8])
     path = tmp_path / "load.txt"
     write_table(path, ["v-sweep", "v(id)", "v(coll_p)", "v(coll_n)", "v(outp)", "v(outn)"], rows)
-    load = fit.fit_load(fit.read_table(path))
+    load = fit.fit_load(measure.read_columns(path))
     assert load.resistance == pytest.approx(262, rel=1e-9)
     assert load.follower_gain == pytest.approx(0.99, rel=1e-9)
 
@@ -225,7 +226,7 @@ def test_fit_core_recovers_ohmic_terms(tmp_path):
     names = ["v-sweep", "v(yd)", "v(xd)", "i(vtw)", "i(vtz)", "i(vcp)", "i(vcn)", "i(vbyp)", "i(vbyn)", "v(ycp)", "v(ycn)"]
     write_table(path, names, rows)
     xconv = law.Converter(current=2.5e-3, resistance=200.0, ideality=1.0, alpha=1.0, beta=1e12)
-    y, core, rms = fit.fit_core(fit.read_table(path), xconv, 27)
+    y, core, rms = fit.fit_core(measure.read_columns(path), xconv, 27)
     assert y.resistance == pytest.approx(290.0, rel=1e-3)
     assert core.diode_ohm == pytest.approx(2.0, abs=0.1)
     assert core.quad_ohm == pytest.approx(4.0, abs=0.1)
@@ -234,36 +235,39 @@ def test_fit_core_recovers_ohmic_terms(tmp_path):
 
 # bad inputs
 
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(fit.FitError):
-        fit.read_table(tmp_path / "absent.txt")
-
-
-def test_garbled_table_fails(tmp_path):
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model_bench.table(tmp_path, "absent.txt", ["v(outp)"])
     path = tmp_path / "garbled.txt"
-    path.write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1 nan\n")
-    with pytest.raises(fit.FitError):
-        fit.read_table(path)
-    path.write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1 x2\n")
-    with pytest.raises(fit.FitError):
-        fit.read_table(path)
-    path.write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1\n")
-    with pytest.raises(fit.FitError):
-        fit.read_table(path)
+    for text in (" v-sweep v(outp)\n 0.0 1.0\n 0.1 x2\n", " v-sweep v(outp)\n 0.0 1.0\n 0.1\n"):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            model_bench.table(tmp_path, "garbled.txt", ["v(outp)"])
+
+
+def test_non_finite_table_fails(tmp_path):
+    (tmp_path / "nan.txt").write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1 nan\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(tmp_path, "nan.txt", ["v(outp)"])
 
 
 def test_missing_column_fails(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1 1.1\n")
-    with pytest.raises(fit.FitError):
-        fit.read_table(path, ["v(outn)"])
+    (tmp_path / "short.txt").write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1 1.1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(tmp_path, "short.txt", ["v(outn)"])
 
 
-def test_echoed_value_must_be_single_and_numeric():
-    assert model_bench.echoed("gate_ohm = 132.5\n", "gate_ohm") == 132.5
+def test_short_sweep_fails(tmp_path):
+    (tmp_path / "model_load.txt").write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1 1.1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table(tmp_path, "model_load.txt", ["v(outp)"])
+
+
+def test_printed_value_must_be_single_and_numeric():
+    assert measure.printed_number("gate_ohm = 132.5\n", "gate_ohm") == 132.5
     for log in ("", "gate_ohm = 1\ngate_ohm = 2\n", "gate_ohm = abc\n", "gate_ohm = nan\n"):
-        with pytest.raises(model_bench.BenchError):
-            model_bench.echoed(log, "gate_ohm")
+        with pytest.raises(measure.MeasureError):
+            measure.printed_number(log, "gate_ohm")
 
 
 def test_ngspice_error_is_caught():
