@@ -1,5 +1,5 @@
-# Core layout picture
-# Makes doc/core_layout.png from build/gds/core.gds.
+# Layout picture
+# Makes doc/CELL_layout.png from build/gds/CELL.gds; run with -rd cell=NAME (default core).
 
 import os
 import sys
@@ -7,8 +7,9 @@ import sys
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCE = os.path.join(ROOT, 'build', 'gds', 'core.gds')
-TARGET = os.path.join(ROOT, 'doc', 'core_layout.png')
+NAME = globals().get('cell', 'core')
+SOURCE = os.path.join(ROOT, 'build', 'gds', f'{NAME}.gds')
+TARGET = os.path.join(ROOT, 'doc', f'{NAME}_layout.png')
 PROPERTIES = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout', 'tech', 'sg13g2.lyp')
 
 # show the wiring and the device outlines only

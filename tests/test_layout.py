@@ -17,6 +17,7 @@ def load(name):
     return module
 
 
+kit = load('kit')
 core = load('core')
 wires = load('wires')
 
@@ -34,12 +35,12 @@ C1 emit_p vss 1e-15
 
 def test_squares():
     # 10 um of 2 um wide Metal4 is 5 squares
-    assert core.segment_ohms('typical', 'Metal4', 10.0, 2.0) == pytest.approx(5 * 0.088)
-    assert core.segment_ohms('high', 'Metal3', -4.0, 1.0) == pytest.approx(4 * 0.103)
+    assert kit.segment_ohms('typical', 'Metal4', 10.0, 2.0) == pytest.approx(5 * 0.088)
+    assert kit.segment_ohms('high', 'Metal3', -4.0, 1.0) == pytest.approx(4 * 0.103)
 
 
 def test_network_series():
-    network = core.Network()
+    network = kit.Network()
     network.add('a', 'b', 1.0)
     network.add('b', 'c', 2.0)
     volts = network.solve('a', {'c': 1.0})
@@ -50,15 +51,15 @@ def test_network_series():
 
 def test_ladder_two_taps():
     # two devices 1 um and 2 um from the tap on 1 um wide Metal4, 0.5 A each
-    network = core.Network()
-    core.ladder(network, 'typical', 'Metal4', 1.0, [('far', 2.0), ('tap', 0.0), ('near', 1.0)])
+    network = kit.Network()
+    kit.ladder(network, 'typical', 'Metal4', 1.0, [('far', 2.0), ('tap', 0.0), ('near', 1.0)])
     volts = network.solve('tap', {'near': 0.5, 'far': 0.5})
     assert volts['near'] == pytest.approx(0.088)
     assert volts['far'] == pytest.approx(0.132)
 
 
 def test_via_array():
-    drawing = core.Drawing()
+    drawing = kit.Drawing()
     assert drawing.vias('Via2', 0.0, 0.0, 1.0, 1.0) == 4
     assert drawing.vias('TopVia1', 0.0, 0.0, 2.0, 2.0) == 1
     assert drawing.top.shapes(drawing.layer['Via2']).size() == 4
