@@ -82,8 +82,4 @@ Xrxn xdeg_mid xdeg_n vss rppd w=10u l=3.38u b=0
 Xtxp xdeg_p nbias vss vss sg13_hv_nmos w=500u l=2u ng=100
 Xtxn xdeg_n nbias vss vss sg13_hv_nmos w=500u l=2u ng=100
 
-* estimated route to the quad tails
-Ctail_w tail_w vss 20f
-Ctail_z tail_z vss 20f
-
 .ends xconv
