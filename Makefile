@@ -10,7 +10,7 @@ CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_w
 TODAY = $(shell date -u +%F)
 comma = ,
 
-.PHONY: all deps rtl top test pytest signoff gds layout-png core-wires flow crossings mismatch curves records clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png extracted flow crossings mismatch curves records clean
 
 all: rtl
 
@@ -29,39 +29,44 @@ build/rtl/calibration_logic.vvp: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s calibration_logic_cosim -o $@ $(RTL_SOURCES)
 
-# Draw the core with the kit's PCells and fixed npn13G2 cell
+# Draw every drawn block with the kit's PCells and fixed npn13G2 cell
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN = core xconv load cal_switch
+# blocks whose layout script counts wire resistance for the extracted netlist
+WIRED = core xconv load
+ANALOG_CONFIGS = signoff/apace_core.toml $(foreach cell,$(filter-out core,$(DRAWN)),signoff/$(cell).toml)
 
 gds:
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+	for cell in $(DRAWN); do $(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done
 
 layout-png: gds
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+	for cell in $(DRAWN); do $(KLAYOUT_ENV) $(KLAYOUT) -zz -rd cell=$$cell -r layout/plot.py || exit 1; done
 
-# Extract the core and add the emitter wire resistance that the script counted
-core-wires: gds
-	signoff extract signoff/apace_core.toml
-	$(PYTHON) layout/wires.py build/gds/core_wires.txt build/extracted/core.spice build/extracted/core_wired.spice
+# Extract the drawn blocks and add the wire resistance that their scripts counted
+extracted: gds
+	for config in $(ANALOG_CONFIGS); do signoff extract $$config || exit 1; done
+	for cell in $(WIRED); do \
+	  $(PYTHON) layout/wires.py build/gds/$${cell}_wires.txt build/extracted/$$cell.spice build/extracted/$${cell}_wired.spice || exit 1; \
+	done
 
 # Take the controller through the kit's stock OpenROAD flow
 flow:
 	flow/run.sh build/flow
 
 # Run the whole circuit at tt and plot the trim and the product
-top: deps rtl core-wires
+top: deps rtl extracted
 	signoff sim $(CONFIG) top --corner tt
 	$(PYTHON) benches/plot_top.py $(TOP_WAVE) doc/top_tt.png
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Print the open items, then sign off the drawn core and the whole IP
-signoff: deps rtl core-wires
+# Print the open items, then sign off each drawn block and the whole IP
+signoff: deps rtl extracted
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/apace_core.toml
-	signoff run $(CONFIG)
+	status=0; for config in $(ANALOG_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 # Build from source, run the unit tests, then sign off
 test: rtl pytest signoff
@@ -79,22 +84,22 @@ define extra_run
 	cat build/extra/$(1).status >> doc/runs/$(1).md
 endef
 
-# Each block's shortest bench at the crossings of the ranges that no corner reaches
-crossings: deps rtl core-wires
-	$(call extra_run,crossings,ac_y dac alternating power level_up cal --corner $(CROSSINGS) --samples 0,Crossings outside CI)
+# Each block's shortest bench, the THD bench and the whole circuit at the crossings of the ranges that no corner reaches
+crossings: deps rtl extracted
+	$(call extra_run,crossings,ac_y dac alternating power level_up cal thd top --corner $(CROSSINGS) --samples 0,Crossings outside CI)
 
 # Offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt
-mismatch: deps rtl core-wires
+mismatch: deps rtl extracted
 	$(call extra_run,mismatch_cal,cal --corner slow$(comma)fast,Offset and feedthrough over 20 mismatch samples at slow and fast)
 	$(call extra_run,mismatch_thd,thd --corner tt,THD after the trim over 20 mismatch samples at tt)
 
 # Datasheet curves: gain against X, Y response at three corners, THD against the Y level
-curves: deps rtl core-wires
+curves: deps rtl extracted
 	$(call extra_run,curves,gain_x ac_curve thd_level --samples 0 -j 2,Datasheet curves at tt$(comma) slow and fast)
 	$(PYTHON) benches/plot_curves.py build/extra/curves doc/plots
 
 # Long records on the error model, fitted by the model bench at five corners
-records: deps core-wires
+records: deps extracted
 	mkdir -p build/extra doc/runs doc/plots
 	signoff sim $(EXTRA) model --corner tt,slow,fast,tt_cold,tt_hot --samples 0 -j 2 --out build/extra/model; \
 	echo $$? > build/extra/model.status

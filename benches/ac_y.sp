@@ -1,6 +1,6 @@
 Y to output response at +FS X
 .include blocks/apace_quad.spice
-.param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
+.param ydrop=1.3 ycm={vdd-ydrop} xcm={vdd-1.6} fs=0.2
 
 * supplies and reference
 Vcc vcc 0 {vdd}
@@ -41,6 +41,11 @@ let cal_switch_ohm = (gate_p + gate_n + abs(gate_p - gate_n)) / 2
 let base_ua = i(vbasep) * 1e6
 echo "base_current_ua = $&base_ua"
 echo "cal_switch_ohm = $&cal_switch_ohm"
+
+* gain from the Y source between -FS and +FS
+dc vyd -0.2 0.2 0.4
+let gain_fs = (v(outp)[1] - v(outn)[1] - v(outp)[0] + v(outn)[0]) / 0.4
+echo "gain_fs = $&gain_fs"
 
 ac dec 40 1e6 30e9
 let gain_db = db(v(outp) - v(outn))

@@ -40,16 +40,13 @@ Cloadn outn 0 100f
 Cdone done 0 5f
 
 .control
-* KLU solved the cal bench at tt 6% faster than the default solver, with the
-* offset within 0.01 uV and the full-scale tone within 0.03 mV.
+* KLU, because it solves this deck faster with the same figures.
 option method=gear klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* Cap the step at 500 ps, 20 points per period of the 100 MHz tone; the
-* truncation-error control adds points where the tone needs them. Against a
-* 200 ps cap at tt: full gain 199.84 -> 199.53 mV, feedthrough 86.61 -> 86.58 dB,
-* offset and glitch unchanged to 0.01 mV, 21% fewer points.
+* Cap the step at 500 ps, 20 points per period of the 100 MHz tone, and let
+* the truncation-error control add points where the tone needs them.
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
 tran 100p 1311n 0 500p uic

@@ -36,11 +36,9 @@ Xdown vcc vlogic 0 comp comp_lv level_down
 
 .control
 option method=gear
-* End the run once the decision has flipped and comp has risen above 2.8 V,
-* past the half-supply crossing that the trip measure reads (the lowest supply
-* is 3.0 V): the strobes after it add nothing. A sample that never trips runs
-* to the end and fails the trip measure. On four samples at tt the offsets
-* matched the full run's to 0.1 uV, in 57% of the time.
+* End the run once comp has risen past 2.8 V, above the half-supply crossing
+* that the trip measure reads, because the strobes after it add nothing.
+* A sample that never trips runs to the end and fails the trip measure.
 stop when time > 40n when v(comp) > 2.8
 tran 100p 1680n 0 500p
 meas tran supply avg v(vcc) from=0 to=20n

@@ -57,8 +57,7 @@ let k = 6
 
 * offset before trim, code 64 and cal low
 * Every op here fails its direct Newton attempt on the extracted core and
-* then converges by gmin stepping, so noopiter goes there at once. On two
-* samples at tt the figures matched to every printed digit, in 77% of the time.
+* then converges by gmin stepping, so noopiter goes there at once.
 option temp=27 noopiter
 op
 let const.high = v(vlogic)

@@ -1,6 +1,6 @@
 Headroom of every npn13G2 at full scale and twice full-scale Y
 .include blocks/apace_quad.spice
-.param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
+.param ydrop=1.3 ycm={vdd-ydrop} xcm={vdd-1.6} fs=0.2
 
 * supplies and reference
 Vcc vcc 0 {vdd}

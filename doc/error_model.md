@@ -1,8 +1,8 @@
-# model: the error model and its fit
+# Error model
 
 The model in model/ computes the gain cell's output from the same law as the circuit. Each converter solves v = R·i + n·VT·ln((I/2 + i)/(I/2 − i)) for its loop current, with R the emitter-to-emitter resistance without re and the base current's drop in the source added to R. The Y collector currents and the quad base currents set the two diode currents, and the diodes' log-compressed voltage, with each array's ohmic resistance, the drop of the diode base currents in Rb and the diode-base shift, drives quads A and B. The quad base currents are iterated until they settle, which gives Traa's (α − α/β·Ix/Iy) correction (An Integrated Analog Multiplier Circuit, "Effects of Base Currents"). Each array's mismatch ΔVbe enters where it acts: the Y and X pair ahead of their loops, the diodes in the log voltage, and each quad inside its own tanh. The load turns the collector currents into the output through RL, the core's output conductance and the followers.
 
-For a tone, the Y loop also carries the Y pair's self-heating through one pole (see model-self-heating.md), and the harmonics are scaled by the Y response that the AC run gives above 200 MHz.
+For a tone, the Y loop also carries the Y pair's self-heating through one pole (see notes/model-self-heating.md), and the harmonics are scaled by the Y response that the AC run gives above 200 MHz.
 
 ## Fit
 

@@ -1,4 +1,4 @@
-# Calibration logic: self-checking bench on the trim model
+# Trim model and the self-checking logic bench
 
 The controller is checked in Icarus against comparator decisions that model/trim.py computes for 521 fixed cases: 512 drawn dies (seeds 0 to 511) and nine directed offsets (0, ±0.2, ±40, ±80 and ±150 mV) on the DAC of seed 0 with no comparator offset. `python3 benches/logic.py` runs it after the random-case bench, the reset test and the synchroniser check, and adds its failures to the `failures` figure.
 

@@ -34,4 +34,4 @@ The benches that run the trim were rerun at tt with the synchronised controller 
 
 Icarus has no recovery or removal timing, so releasing rst_n close to an edge in simulation cannot show the old fault, and the old controller passes the self-checking bench. The logic bench therefore also reads the RTL with Yosys and fails unless rst_n reaches exactly two flop bits, the first loading a constant 1 and the second the first, and every other flop takes its asynchronous reset from the second. The old controller gives one failure there (rst_n reaches 22 flop bits).
 
-The self-checking bench releases rst_n at a different phase for each of its 521 cases, 131 of them within 100 ps either side of a rising edge, and checks the sequence in the table above for either synchroniser delay (see calibration_logic-trim-bench.md).
+The self-checking bench releases rst_n at a different phase for each of its 521 cases, 131 of them within 100 ps either side of a rising edge, and checks the sequence in the table above for either synchroniser delay (see doc/trim_model.md).
