@@ -25,7 +25,7 @@ ARRAYS = {
     "followers": ("load", "XQfp", "XQfn"),
 }
 TAILS = {"y_tails": ("core", "Xtyp", "Xtyn"), "x_tails": ("xconv", "Xtxp", "Xtxn")}
-LOADS = ("load", "Xrlp_ppd", "Xrln_ppd")
+LOADS = ("load", "Xrlp", "Xrln")
 
 
 def nmos_vt_sigma(width_um, length_um):
@@ -93,7 +93,7 @@ def draw(params, seed, layout=None):
     Every npn13G2 instance gets its own 10% saturation-current error, so an
     array's Vbe offset follows from the sum over its instances. Tail errors
     come from the threshold sigma through the sinks' gm/Id, and load errors
-    from the rppd part of RL only (rsil has no mismatch statistics in the kit).
+    from RL's rppd area.
     """
     layout = layout or Layout.read()
     generator = np.random.default_rng(seed)
