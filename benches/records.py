@@ -15,6 +15,9 @@ import numpy as np  # noqa: E402
 import model  # noqa: E402
 from model import law, mismatch, trim  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+import ci_report  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 COLD, HOT = "tt_cold", "tt_hot"
 FULL_SCALE = 0.2
@@ -39,15 +42,11 @@ X_LABELS = {-1.0: "−FS", -0.5: "−FS/2", 0.0: "0", 0.5: "+FS/2", 1.0: "+FS"}
 THD_LEVELS_MVPPD = (50, 100, 200, 300, 400, 600)
 
 # Transistor figures from committed runs, not rerun here
-CI_RUN = "CI run of fb30f60"
-TRANSISTOR = {
-    "offset_after_trim_mv": (3.02, f"cal bench, 20 samples at tt, {CI_RUN}"),
-    "thd_after_trim_dbc": (-46.48, "thd bench, 20 samples at tt, make mismatch, doc/runs/mismatch_thd.md"),
-    "offset_x0_mv": (18.5, f"10.6 rms, cal bench stretch row, 20 samples at tt, {CI_RUN}"),
-    "offset_minus_fs_mv": (37.8, f"21.7 rms, cal bench stretch row, 20 samples at tt, {CI_RUN}"),
-    "drift_cold_mv": (1.99, f"drift bench, 20 samples, {CI_RUN}"),
-    "drift_hot_mv": (1.81, f"drift bench, 20 samples, {CI_RUN}"),
-}
+CI_RUN = ROOT / "doc" / "runs" / "ci.md"
+CI_VALUES = ROOT / "doc" / "runs" / "ci_values.csv"
+CI_CONFIGURATION = "apace_quad"
+CI_SAMPLES = 20
+MISMATCH_THD = (-46.48, "thd bench, 20 samples at tt, make mismatch, doc/runs/mismatch_thd.md")
 CURVES_RUN = ROOT / "doc" / "runs" / "curves.md"
 
 
@@ -137,6 +136,33 @@ def curves_thd(path=CURVES_RUN):
             raise RecordError(f"{path}: expected one curve_thd_{level}mv row")
         values[level] = float(found[0])
     return values
+
+
+def transistor_figures(values=CI_VALUES, report=CI_RUN):
+    """Worst (and rms) over the mismatch samples at tt of the committed CI run, each with its source."""
+    try:
+        run = f"CI run of {ci_report.read_commit(report)}"
+        records = ci_report.read_ci_values(values)
+
+        def worst(row):
+            return ci_report.worst_and_rms(ci_report.sampled(records, CI_CONFIGURATION, row, "tt", CI_SAMPLES))
+
+        after, _ = worst("offset_mismatch")
+        zero, zero_rms = worst("offset_zero_x")
+        minus, minus_rms = worst("offset_negative_x")
+        cold, _ = worst("trim_drift_cold")
+        hot, _ = worst("trim_drift_hot")
+    except ci_report.ReportError as error:
+        raise RecordError(str(error)) from None
+    samples = f"{CI_SAMPLES} samples"
+    return {
+        "offset_after_trim_mv": (after, f"cal bench, {samples} at tt, {run}"),
+        "thd_after_trim_dbc": MISMATCH_THD,
+        "offset_x0_mv": (zero, f"{mv(zero_rms, 1)} rms, cal bench stretch row, {samples} at tt, {run}"),
+        "offset_minus_fs_mv": (minus, f"{mv(minus_rms, 1)} rms, cal bench stretch row, {samples} at tt, {run}"),
+        "drift_cold_mv": (cold, f"drift bench, {samples}, {run}"),
+        "drift_hot_mv": (hot, f"drift bench, {samples}, {run}"),
+    }
 
 
 # Parameters
@@ -463,8 +489,9 @@ def write_report(path, figures, date, status, cpu):
         return f"| {name} | {limit} | " + " | ".join(cell(trim_figures[corner]) for corner in trim_figures) + \
             f" | {reference} |"
 
-    offset_reference, offset_source = TRANSISTOR["offset_after_trim_mv"]
-    thd_reference, thd_source = TRANSISTOR["thd_after_trim_dbc"]
+    transistor = figures["transistor"]
+    offset_reference, offset_source = transistor["offset_after_trim_mv"]
+    thd_reference, thd_source = transistor["thd_after_trim_dbc"]
     lines += [
         row("offset before the trim, code 64, sigma (mV)", "", lambda result: mv(result["before"]["sigma"])),
         row("offset after the trim, worst (mV)", "≤ 6", lambda result: mv(result["offset"]["worst"]),
@@ -493,11 +520,11 @@ def write_report(path, figures, date, status, cpu):
         "transistors, worst of 20 (mV) |",
         "|---|---|---|---|---|---|",
     ]
-    references = {-1.0: TRANSISTOR["offset_minus_fs_mv"], 0.0: TRANSISTOR["offset_x0_mv"],
-                  1.0: TRANSISTOR["offset_after_trim_mv"]}
+    references = {-1.0: transistor["offset_minus_fs_mv"], 0.0: transistor["offset_x0_mv"],
+                  1.0: transistor["offset_after_trim_mv"]}
     for point, result in zip(X_POINTS, figures["against_x"]):
         reference = references.get(point)
-        text = f"{reference[0]:g} ({reference[1]})" if reference else ""
+        text = f"{mv(reference[0])} ({reference[1]})" if reference else ""
         lines.append(f"| {X_LABELS[point]} | {mv(result['worst'])} | {mv(result['mean'])} | {mv(result['sigma'])} | "
                      f"{count(result)} | {text} |")
     lines += [
@@ -527,8 +554,8 @@ def write_report(path, figures, date, status, cpu):
         "| figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, worst of 20 |",
         "|---|---|---|---|---|",
         f"| offset worst (mV) | ≤ 6 | {mv(drift[COLD][0]['worst'])} | {mv(drift[HOT][0]['worst'])} | "
-        f"{mv(TRANSISTOR['drift_cold_mv'][0])} cold, {mv(TRANSISTOR['drift_hot_mv'][0])} hot "
-        f"({TRANSISTOR['drift_cold_mv'][1]}) |",
+        f"{mv(transistor['drift_cold_mv'][0])} cold, {mv(transistor['drift_hot_mv'][0])} hot "
+        f"({transistor['drift_cold_mv'][1]}) |",
         f"| offset sigma (mV) | | {mv(drift[COLD][0]['sigma'])} | {mv(drift[HOT][0]['sigma'])} | |",
         f"| dies within 6 mV | | {count(drift[COLD][0])} | {count(drift[HOT][0])} | |",
         f"| shift scale against tt | | {drift[COLD][1]:.4f} | {drift[HOT][1]:.4f} | |",
@@ -612,17 +639,18 @@ def main():
 
     matplotlib.use("Agg")
     try:
-        # Load every corner's parameters and the committed transistor curve
+        # Load every corner's parameters and the committed transistor figures
         params = {corner: find_params(args.run, corner) for corner in CORNERS + (COLD, HOT)}
         cpu = {"bench": {corner: bench_cpu(args.run, corner) for corner in params}}
         transistor_thd = curves_thd()
+        transistor = transistor_figures()
         status = "The model bench run's exit status was not given."
         if args.status:
             code = args.status.read_text().strip()
             if not re.fullmatch(r"\d+", code):
                 raise RecordError(f"{args.status} holds no exit status")
             status = f"The model bench run ended with exit status {code}."
-        figures = {"misses": []}
+        figures = {"misses": [], "transistor": transistor}
 
         print("two-tone IM3", flush=True)
         figures["im3"] = {corner: record_im3(params[corner]) for corner in CORNERS}

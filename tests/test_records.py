@@ -234,3 +234,55 @@ def test_curves_run_without_a_row_fails(tmp_path):
     with pytest.raises(records.RecordError):
         records.curves_thd(path)
     assert records.curves_thd()[400] == pytest.approx(-49.57)
+
+
+# transistor figures of the CI run
+
+CI_ROWS = ("offset_mismatch", "offset_zero_x", "offset_negative_x", "trim_drift_cold", "trim_drift_hot")
+
+
+def write_ci_run(folder, rows=CI_ROWS, samples=20, reverse=False):
+    """A ci.md title and 20 samples at tt of each row, the worst of each row -(2 + index) in sample 7."""
+    (folder / "ci.md").write_text("# CI run of 4e5f6a7\n\nwritten for a test\n")
+    lines = ["configuration,row,where,value,unit,netlist"]
+    for index, row in enumerate(rows):
+        values = [1.0] * samples
+        values[6] = -(2.0 + index)
+        numbered = list(enumerate(values, start=1))
+        for sample, value in numbered[::-1] if reverse else numbered:
+            lines.append(f"apace_quad,{row},tt sample {sample},{value},mV,configured")
+        # Keep a larger value at another temperature and in another configuration out of the figures
+        lines.append(f"apace_quad,{row},tt temp=95 sample 1,50.0,mV,configured")
+        lines.append(f"apace_core,{row},tt sample 1,60.0,mV,layout")
+    (folder / "ci_values.csv").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_transistor_figures_from_the_ci_values(tmp_path, reverse):
+    print(f"worst and rms of each row over 20 samples at tt, lines reversed = {reverse}")
+    write_ci_run(tmp_path, reverse=reverse)
+    figures = records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md")
+    assert figures["offset_after_trim_mv"][0] == -2.0
+    assert figures["offset_x0_mv"][0] == -3.0
+    assert figures["offset_minus_fs_mv"][0] == -4.0
+    assert figures["drift_cold_mv"][0] == -5.0
+    assert figures["drift_hot_mv"][0] == -6.0
+    assert figures["thd_after_trim_dbc"] == records.MISMATCH_THD
+    rms_x0 = records.mv(math.sqrt((19 + 9) / 20), 1)
+    assert figures["offset_x0_mv"][1] == f"{rms_x0} rms, cal bench stretch row, 20 samples at tt, CI run of 4e5f6a7"
+    assert figures["drift_hot_mv"][1] == "drift bench, 20 samples, CI run of 4e5f6a7"
+
+
+def test_transistor_figures_need_every_row_and_sample(tmp_path):
+    print("a missing row, a missing sample, a missing values file and a missing title")
+    write_ci_run(tmp_path, rows=CI_ROWS[:-1])
+    with pytest.raises(records.RecordError, match="trim_drift_hot"):
+        records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md")
+    write_ci_run(tmp_path, samples=19)
+    with pytest.raises(records.RecordError):
+        records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md")
+    write_ci_run(tmp_path)
+    with pytest.raises(records.RecordError):
+        records.transistor_figures(tmp_path / "absent.csv", tmp_path / "ci.md")
+    with pytest.raises(records.RecordError):
+        records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "absent.md")
