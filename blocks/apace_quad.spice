@@ -29,17 +29,18 @@ Xupstrobe vcc vlogic vss strobe strobe_h strobe_hb level_up
 Xdown vcc vlogic vss comp_h comp level_down
 
 * estimated wiring between blocks
-* Quad tails and collectors run across the quad array, about 150 um each.
+* Links from the X converter to the quad tails and from the quad collectors to
+* the load, about 150 um each.
 Ctail_w tail_w vss 20f
 Ctail_z tail_z vss 20f
 Ccoll_p coll_p vss 25f
 Ccoll_n coll_n vss 25f
 Cbase_p base_p vss 10f
 Cbase_n base_n vss 10f
-* The cal switch's four gates and its link to the Y pair, about 20 fF a base.
+* Link from the drawn cal switch to the Y pair bases, about 100 um a base.
 * Each 10 fF more on both bases costs about 0.15 GHz at slow.
-Cycp ycp vss 20f
-Cycn ycn vss 20f
+Cycp ycp vss 10f
+Cycn ycn vss 10f
 Coutp outp vss 15f
 Coutn outn vss 15f
 .ends apace_quad

@@ -11,6 +11,13 @@ Xison inn gn vss rppd w=2u l=7.5u b=0
 Cwire_p gp vss 10f
 Cwire_n gn vss 10f
 
+* Filter capacitors at the gates, 1 pF each
+* They take the charge that the input pair draws when the strobe is released,
+* which otherwise kicks the follower outputs through the isolation resistors.
+* 1 kohm with 1 pF settles in a few ns, well inside the 20 ns before a decision.
+Xfiltp gp vss cap_cmim w=26u l=26u
+Xfiltn gn vss cap_cmim w=26u l=26u
+
 * Tail bias of its own
 * Copy one bias unit through a PMOS mirror into a local diode, so that the
 * charge the switched tail pumps at every strobe lands on ncomp and not on the

@@ -17,3 +17,5 @@ The cal bench now prints the step and its settling from the fall of cal:
 | fast | 8.92 | 7.37 | 20.0 |
 
 The step left is about 4 mV and lasts as long as the slow edge of the level shifter. The step at cal entry is near 4 mV at tt, at 706 ns in the same run. It is not printed as a figure.
+
+The switch was later given a buffer on each cal line and a shunt copy on yp, and the step that remains at fast, -40 C comes from the comparator (see cal_switch-exit-step-comparator.md).

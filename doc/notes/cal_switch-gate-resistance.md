@@ -22,3 +22,5 @@ The ac_y bench now prints the gate's resistance as cal_switch_ohm. With the fina
 | tt | 132.5 | 4.31 | 0.17 |
 | slow | 144.1 | 4.57 | 0.32 |
 | fast | 126.7 | 4.04 | 0.15 |
+
+The gates were later widened to 72u NMOS beside 12u PMOS for the Y common-mode window, with a buffer on each cal line (see cal_switch-overlap-lost.md).
