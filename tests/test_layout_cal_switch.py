@@ -1,12 +1,12 @@
 # Calibration switch layout script
 
 import os
-import subprocess
 import time
 
 import klayout.db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from layout_scripts import ROOT, draw
+
 GDS = os.path.join(ROOT, 'build', 'gds', 'cal_switch.gds')
 PORTS = ['vcc', 'vss', 'yp', 'yn', 'ycp', 'ycn', 'cal', 'calb']
 TEXT_LAYERS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
@@ -29,13 +29,8 @@ def labels(path):
 
 
 def test_drawn_cal_switch():
-    kit = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
-    environment = dict(os.environ, KLAYOUT_PATH=kit)
     start = time.time()
-    result = subprocess.run(['klayout', '-zz', '-r', 'layout/cal_switch.py'], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
+    draw('cal_switch')
     assert os.path.exists(GDS) and os.path.getmtime(GDS) >= start - 1.0
 
     # every port labelled in the top cell, the Y bases mirrored about the axis

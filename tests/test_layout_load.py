@@ -1,20 +1,10 @@
 # Load layout script and its wires
 
-import importlib.util
 import os
-import re
-import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, 'layout', f'{name}.py'))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from layout_scripts import ROOT, draw, imbalances, load
 
 
 drawn = load('load')
@@ -92,12 +82,8 @@ def test_missing_terminal(tmp_path):
 
 
 def test_drawn_load():
-    environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout'))
-    result = subprocess.run(['klayout', '-zz', '-r', 'layout/load.py'], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    imbalance = [float(value) for value in re.findall(r'imbalance = ([0-9.]+) ohm', result.stdout)]
+    result = draw('load')
+    imbalance = imbalances(result.stdout)
     assert len(imbalance) == 4 and max(imbalance) <= drawn.IMBALANCE_LIMIT
     values = wires.read_wires(os.path.join(ROOT, 'build', 'gds', 'load_wires.txt'))
     assert sorted(values) == ['outn', 'outp', 'top/coll_n', 'top/coll_p']

@@ -1,20 +1,11 @@
 # X converter layout script and emitter wires
 
-import importlib.util
 import os
 import re
-import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, 'layout', f'{name}.py'))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from layout_scripts import ROOT, draw, imbalances, load
 
 
 xconv = load('xconv')
@@ -44,12 +35,8 @@ def test_side_through_riser_and_vias():
 
 
 def test_drawn_xconv():
-    environment = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout'))
-    result = subprocess.run(['klayout', '-zz', '-r', 'layout/xconv.py'], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    imbalance = [float(value) for value in re.findall(r'imbalance = ([0-9.]+) ohm', result.stdout)]
+    result = draw('xconv')
+    imbalance = imbalances(result.stdout)
     assert len(imbalance) == 2 and max(imbalance) <= xconv.IMBALANCE_LIMIT
     values = wires.read_wires(os.path.join(ROOT, 'build', 'gds', 'xconv_wires.txt'))
     assert sorted(values) == ['xdeg_n', 'xdeg_p']
