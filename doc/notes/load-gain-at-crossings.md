@@ -12,4 +12,4 @@ The top bench ran at tt and at both crossings (`signoff sim signoff/apace_quad.t
 
 Attempt 2 lowers the X converter's re share and its compression at full scale, which move with temperature. Its RL was not rerun at K = 5.0, so its crossing figures are scaled by the 2.1% gain excess that it showed at tt. It gains only about 0.2% at the cold crossing and costs a quarter of the bandwidth at the slow, hot crossing. Attempt 3 meets both crossings only by 0.01 to 0.05%, by centring the gain between them rather than on the law at tt, and still leaves the tt gain 1.2% low. Neither was kept.
 
-The design keeps attempt 1. The row function_slow_hot holds at its crossing, and function_fast_cold stays listed in signoff/pending with its figure. A gain that holds over both crossings needs tail currents that follow the resistor sheet and fall with temperature by about 0.15 %/K, which a fixed bench reference does not give. A gain-control loop around the block absorbs the drift in use.
+The design keeps attempt 1. With the X converter, the load and the cal switch drawn, `make crossings` gives 10.37% at ff, bcs, −40 °C, 3.6 V and 11.70% at 3.0 V, and 9.54% at ss, wcs, 95 °C, 3.0 V (doc/runs/crossings.md). The row function_slow_hot holds at its crossing, and function_fast_cold stays listed in signoff/pending with its figure. A gain that holds over both crossings needs tail currents that follow the resistor sheet and fall with temperature by about 0.15 %/K, which a fixed bench reference does not give. A gain-control loop around the block absorbs the drift in use.
