@@ -279,8 +279,10 @@ and the kit's statistics. Each finding is a measured or worked case.
        the cal gate at slow, 95 °C, 3.0 V (196.6 Ω against 200 Ω).
      - medium
      - ``make crossings`` also runs the thd and top benches and is rerun on the final
-       design. Three rows of the project's own hold the near-limit crossings in CI, and the
-       cal switch gives both cal lines equal edges and matched injection on both bases.
+       design. Three rows of the project's own hold the near-limit crossings in CI. The cal
+       switch gives both cal lines equal edges and matched injection, and 1 pF filter
+       capacitors at the comparator's gates take its kickback at the strobe's release,
+       which made most of the exit step.
      - ``make crossings`` (doc/runs/crossings.md). ``cal`` bench, row
        cal_exit_step_fast_cold, and ``ac_y`` bench, rows cal_switch_resistance_slow_hot and
        bandwidth_slow_hot, over the Y common-mode window.

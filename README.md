@@ -14,27 +14,37 @@ iref ──[bias]── nbias to every sink
 
 ## Results
 
-The core (Y converter, diode pair and quads) is drawn by layout/core.py and signed off on its own by `signoff run signoff/apace_core.toml`: zero DRC errors, an LVS match of 111 devices and 11 ports, 41,939 µm², about 1.2 pF of extracted wiring, and the core_bandwidth row met at tt, slow and fast (9.0 GHz worst, at fast). Every row of signoff/apace_quad.toml simulates that extracted core with the emitter wire resistance that the script counts (0.58 Ω on each diode emitter net and 0.24 Ω on each quad half, 0.35 Ω of imbalance), and the other blocks on the schematic. The figures below come from the clean-clone CI run of commit 3f14a21 on 2026-12-23 (`.ci/run`; `make test` took 903 s on 8 cores by its own log). It ended SIGNOFF PASS for apace_core and for apace_quad. The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
+Four blocks are drawn, each by its own klayout.db script under layout/, and each is signed off on its own configuration of kind analog with zero DRC errors, an LVS match and one row of the project's own on its extracted netlist at tt, slow and fast.
+
+| block | configuration | area (µm²) | extracted wiring (fF) | LVS | own row | worst corner |
+|---|---|---|---|---|---|---|
+| core (Y converter, diode pair, quads) | signoff/apace_core.toml | 41,939 | 1218 | 111 devices, 11 ports | bandwidth of the core into its load ≥ 4 GHz | 10.3 GHz (fast) |
+| X converter | signoff/xconv.toml | 13,494 | 866 | 68 devices, 7 ports | tail-current difference per volt of X, 7.8 to 9.6 mA/V | 8.08 mA/V (slow) |
+| load (Rcm, RL, followers, sinks) | signoff/load.toml | 4,538 | 266 | 13 devices, 7 ports | bandwidth into 100 fF ≥ 3 GHz | 3.49 GHz (slow) |
+| cal switch | signoff/cal_switch.toml | 1,999 | 134 | 18 devices, 8 ports | series gate resistance at vcc − 1.25 V ≤ 200 Ω | 137 Ω (slow) |
+
+Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DAC, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below come from the clean-clone CI run of commit d410f50 on 2026-12-24 (`.ci/run`, `make test` took 1785 s on 8 cores by its own log), whose report is doc/runs/ci.md. It ended SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for apace_quad, whose one failing item, the function row at the fast, cold crossing, is listed in signoff/pending (see Open items). The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.4 | −52.2 | −47.0 | extracted core, thd bench |
-| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.54 | 5.06 | 3.99 | extracted core, ac_y bench |
-| peaking (dB) | ≤ 1 | 0.14 | 0.25 | 0.14 | extracted core, ac_y bench |
-| four-quadrant error (% of 200 mV) | ≤ 10 | 2.97 | 0.79 | 4.44 | extracted core, top bench |
-| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.52 | 0.43 | 0.62 | extracted core, grid bench |
-| offset after trim, worst of 20 samples at tt (mV) | ≤ 6 | 3.02 | | | extracted core, cal bench |
-| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | 39.9 | | | extracted core, cal bench |
-| trim range (mV) | ≥ 30, own row ≥ 42 | 59.1 | 63.8 | 51.8 | extracted core, dac bench |
-| trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted core, cal bench |
-| power at 3.3 V after the trim (mW) | ≤ 30 | 22.7 | | | extracted core, power bench |
-| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.0 | 14.2 | 12.1 | extracted core, noise bench |
-| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 0.96 | 1.66 | 0.45 | model and extracted core, model bench |
-| model against transistors on the DC gain from Y (%) | ≤ 2, own row | 0.02 | 0.10 | 0.09 | model and extracted core, model bench |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.6 | −52.3 | −47.3 | extracted, thd bench |
+| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.75 | 5.09 | 4.32 | extracted, ac_y bench |
+| peaking (dB) | ≤ 1 | 0.11 | 0.14 | 0.11 | extracted, ac_y bench |
+| four-quadrant error (% of 200 mV) | ≤ 10 | 0.85 | 1.15 | 2.51 | extracted, top bench |
+| four-quadrant error at ss, wcs, 95 °C, 3.0 V and at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10, own rows | | 9.54 | 10.37, not met | extracted, top bench |
+| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.49 | 0.43 | 0.55 | extracted, grid bench |
+| offset after trim, worst of 20 samples at tt (mV) | ≤ 6 | 1.93 | | | extracted, cal bench |
+| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | 43.3 | | | extracted, cal bench |
+| trim range (mV) | ≥ 30, own row ≥ 42 | 56.0 | 64.2 | 46.8 | extracted, dac bench |
+| trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted, cal bench |
+| power at 3.3 V after the trim (mW) | ≤ 30 | 22.7 | | | extracted, power bench |
+| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.0 | 14.2 | 12.2 | extracted, noise bench |
+| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 1.01 | 1.52 | 0.63 | model and extracted, model bench |
+| model against transistors on the DC gain from Y (%) | ≤ 2, own row | 0.00 | 0.11 | 0.13 | model and extracted, model bench |
 | controller: route violations, slack at slow and fast with 5% derate (ns) | 0, ≥ 0 | 0, 0.29, 0.12 | | | flow bench |
 | controller: self-checking bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench |
 
-doc/datasheet.md gives every other figure with its source. Over the 20 samples the offset at X = 0 and at −FS after the +FS trim is 18.5 and 37.8 mV worst (stretch rows, unmet, see Open items). The crossings outside CI (doc/runs/crossings.md) held every row.
+"Extracted" means the four drawn blocks from their extracted netlists and the other blocks on the schematic. doc/datasheet.md gives every other figure with its source. Over the 20 samples the offset at X = 0 and at −FS after the +FS trim is 12.98 and 24.52 mV worst (stretch rows, unmet, see Open items).
 
 ![Trim search and four-quadrant product at tt](doc/top_tt.png)
 
@@ -44,10 +54,20 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 
 | command | what it does | time |
 |---|---|---|
-| `make top` | installs the Python packages, builds the controller, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took about 113 s in the CI run above (from its files' times), with eight runs sharing the cores |
-| `make test` | installs the Python packages, builds the controller and the core's layout from source, runs pytest, then `signoff run` on signoff/apace_core.toml and signoff/apace_quad.toml | 903 s on 8 cores in the CI run above |
+| `make top` | installs the Python packages, builds the controller, draws and extracts the four drawn blocks, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took about 170 s in the CI run above (from its files' times), with other runs sharing the cores |
+| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | 1785 s on 8 cores in the CI run above |
 
-`.ci/run` installs the apt packages and calls `make test`, which installs the pip packages. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+`.ci/run` installs the apt packages and the pip packages, checks that python3 can import the klayout module, and calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+
+Each configuration plants its own faults in a copy of the project (tests/faults/), and every one was caught in the CI run above:
+
+| fault | planted in | caught by |
+|---|---|---|
+| dac_msb_both_to_base_p | trim DAC schematic | row trim_range |
+| load_rl_short | load schematic and layout/load.py alike | row model_gain_law (the model's gain against the law) |
+| logic_inverted_decision | controller | row logic_bench |
+| layout_quad_b_collector_on_coll_n | layout/core.py | LVS of apace_core |
+| layout_xconv_emitter_on_wrong_half | layout/xconv.py | LVS of xconv |
 
 ## Using the block
 
@@ -58,13 +78,17 @@ The ports of apace_quad_system are given below. apace_quad has the same analog p
 | vcc, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vlogic | supply | 1.08 to 1.32 V | controller and level-shifter supply |
 | iref | input | 50 µA into the pin | reference current |
-| yp, yn | input | common mode vcc − 1.3 V | signal, FS ±200 mV differential |
+| yp, yn | input | common mode vcc − 1.35 V to vcc − 1.25 V | signal, FS ±200 mV differential, at most twice FS (800 mVppd) |
 | xp, xn | input | common mode vcc − 1.6 V | gain control, FS ±200 mV differential, at +FS during the trim |
 | outp, outn | output | common mode vcc − 1.25 V | emitter followers, up to 100 fF each |
 | clk, rst_n | input | vlogic | 50 MHz clock, active-low reset |
 | done | output | vlogic | trim finished |
 
-The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y. The trim runs once after rst_n rises:
+The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y at tt. RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so the gain moves with the resistor corner and falls with temperature through the converters' re share: the DC gain from Y between ±FS at +FS X is 1.061 at −40 °C and 0.887 at 95 °C at tt (rows gain_cold and gain_hot, CI run above). A gain-control loop around the block absorbs both.
+
+The Y common mode may lie anywhere from vcc − 1.35 V to vcc − 1.25 V, centred on vcc − 1.3 V. The lower edge is set by the Y pair's Vce with twice full-scale Y at 3.6 V (1.591 V against 1.6 V at fast, 95 °C), and the upper edge by the cal gates, whose NMOS halves lose gate drive (181 Ω against 200 Ω at ss, 95 °C, 3.0 V).
+
+The trim runs once after rst_n rises:
 
 1. Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up. The bias net is charged by iref alone and needs that long to settle (see doc/notes/bias-start-up-slew.md).
 2. Set X to +FS. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
@@ -81,14 +105,14 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 | path | contents |
 |---|---|
 | blocks/ | one SPICE subcircuit for each block, and the tops apace_quad and apace_quad_system |
-| layout/ | the klayout.db script that draws the core, its plot script and the emitter wire insertion |
+| layout/ | one klayout.db script for each drawn block (core, xconv, load, cal_switch), their shared helpers (kit.py), the plot script and the wire resistance insertion |
 | model/ | the Python error model (gain law, fits, mismatch draws) and the trim model with the measured DAC codes |
 | rtl/ | calibration controller and its d_cosim wrapper |
 | flow/ | the controller's configuration and script for the kit's stock OpenROAD flow |
 | benches/ | ngspice decks, their post-processing scripts and the logic bench |
 | tests/ | pytest tests, testbenches of the controller, test inputs and planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes and plots |
+| signoff/ | the sign-off configurations (the whole IP and each drawn block), the locked limits and the pending list |
+| doc/ | datasheet, design review, the error and trim model pages, design notes, run records and plots |
 
 ## Runs outside CI
 
