@@ -59,7 +59,7 @@ RL is rppd, as the specification names the loads, and its length is set for a be
 
 At ff, bcs, −40 °C the full-scale gain is about 16% high, past the 15.6% that the function row allows at the (0.8 FS, 0.8 FS) points. Three attempts to meet it are recorded in doc/notes/load-gain-at-crossings.md. A gain-control loop around the block absorbs both the resistor corner and the drift. Note that ngspice's AC analysis gives a small-signal gain from Y about 0.3 dB below the DC and transient gain at low frequency, which is taken to be the transistors' self-heating (doc/notes/benches-ac-gain-below-dc.md), so the ac_y bench's gain at 1 MHz is not quoted as a gain.
 
-Against X the gain follows vx/200 mV within 4.2% of unit gain at tt, with the code held at 64 and no trim (`make curves`, gain_x bench, extracted core).
+Against X the gain follows vx/200 mV within 1.7% of unit gain at tt, with the code held at 64 and no trim (`make curves` on 2026-12-24, gain_x bench, extracted).
 
 ![Gain from Y against X at tt, extracted](plots/gain_x.png)
 
@@ -82,7 +82,7 @@ The THD is set by the Y converter's cubic term at m = 0.5. The ohmic resistances
 | model against transistors on that THD (dB) | 1.01 | 1.52 | 0.63 | model bench, row model_thd (≤ 2) |
 | two-tone IM3, 95 and 105 MHz, 200 mVppd each, +FS X (dBc) | −51.3 | −53.5 | −49.3 | model, `make records` |
 
-The model's THD is 0.6 to 1.5 dB above the transistors', mostly in the third harmonic, because only the Y pair's self-heating is carried with its lag (doc/notes/model-self-heating.md). Against the input level at tt the model lies within 1.1 dB of the transistors from 50 to 600 mVppd (doc/runs/records.md). The THD reaches −40.8 dBc at 600 mVppd, 1.5 times full scale, on transistors.
+The model's THD is 0.6 to 1.5 dB above the transistors', mostly in the third harmonic, because only the Y pair's self-heating is carried with its lag (doc/notes/model-self-heating.md). Against the input level at tt the model lies within 1.1 dB of the transistors from 50 to 600 mVppd (doc/runs/records.md). The THD reaches −40.9 dBc at 600 mVppd, 1.5 times full scale, on transistors (`make curves`).
 
 ![THD at 100 MHz against the Y level at tt, extracted](plots/thd_level.png)
 
