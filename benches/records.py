@@ -46,7 +46,7 @@ CI_RUN = ROOT / "doc" / "runs" / "ci.md"
 CI_VALUES = ROOT / "doc" / "runs" / "ci_values.csv"
 CI_CONFIGURATION = "apace_quad"
 CI_SAMPLES = 20
-MISMATCH_THD = (-46.48, "thd bench, 20 samples at tt, make mismatch, doc/runs/mismatch_thd.md")
+MISMATCH_THD = (-45.13, "thd bench, 20 samples at tt, make mismatch of 2026-12-24, doc/runs/mismatch_thd.md")
 CURVES_RUN = ROOT / "doc" / "runs" / "curves.md"
 
 

@@ -116,15 +116,15 @@ Rb is rsil, whose +3100 ppm/K nearly follows VT, so Rb·Idac tracks the mismatch
 
 The trim acts on the diode bases, where the mismatch of the diodes and quads acts, so it also removes their offset at other X and the second harmonic that the same mismatch causes. Offsets that are constant at the output (load resistors, followers, the two quads against each other) are removed only at the X where the trim ran. That is why the offset at X = 0 and at −FS after a +FS trim is larger. An output trim at X = 0 would flatten the offset but move the quads' mutual mismatch into the second harmonic at every X, so it is not built. The planned twin-half-cell core, with a log-domain trim for each quad, would hold both.
 
-The offset and feedthrough over the 20 samples at slow and fast, and THD after the trim over the 20 samples at tt, run outside CI (`make mismatch` on 2026-12-23, doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md, with the present 32-instance X pair and the synchronised controller).
+The offset and feedthrough over the 20 samples at slow and fast, and THD after the trim over the 20 samples at tt, run outside CI (`make mismatch` on 2026-12-24, doc/runs/mismatch_cal.md and doc/runs/mismatch_thd.md, on the design of this datasheet).
 
 | figure | limit | slow | fast | tt | source |
 |---|---|---|---|---|---|
-| offset after trim, 20 samples, worst (mV) | ≤ 6 | 2.56 | 3.06 | | extracted core, cal bench, make mismatch |
-| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 41.5 | 38.6 | | extracted core, cal bench, make mismatch |
-| offset at X = 0 after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 18.3 | 18.3 | | extracted core, cal bench, make mismatch |
-| offset at −FS X after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 37.8 | 37.8 | | extracted core, cal bench, make mismatch |
-| THD at 100 MHz after the trim, 20 samples, worst (dBc) | ≤ −40 | | | −46.5 | extracted core, thd bench, make mismatch |
+| offset after trim, 20 samples, worst (mV) | ≤ 6 | 1.65 | 2.03 | | extracted, cal bench, make mismatch |
+| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 42.3 | 41.9 | | extracted, cal bench, make mismatch |
+| offset at X = 0 after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 13.25 | 12.64 | | extracted, cal bench, make mismatch |
+| offset at −FS X after the +FS trim, 20 samples, worst (mV) | 6, stretch, not met | 25.48 | 23.60 | | extracted, cal bench, make mismatch |
+| THD at 100 MHz after the trim, 20 samples, worst (dBc) | ≤ −40 | | | −45.1 | extracted, thd bench, make mismatch |
 
 With 16 X pair instances a side the feedthrough at fast had been 33.3 dB on one sample. The X offset that sets it comes from the X pair's ΔVbe, which falls only with the number of instances (doc/notes/xconv-feedthrough-mismatch-fast.md).
 
