@@ -30,6 +30,9 @@ Xc vcc 0 ycp ycn nbias base_p base_n tail_w tail_z coll_p coll_n core
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* A 1 Tohm shunt on every node lets the first timepoint converge at -40 C on the
+* extracted X pair, where it failed without one.
+option rshunt=1e12
 tran 10p 81n 0 200p
 wrdata model_step.txt i(vcp) i(vcn)
 .endc

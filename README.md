@@ -119,7 +119,7 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 | command | what it records |
 |---|---|
 | `make mismatch` | offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt (doc/runs/mismatch_cal.md, doc/runs/mismatch_thd.md) |
-| `make crossings` | each block's shortest bench at the six crossings of the ranges that no corner reaches (doc/runs/crossings.md) |
+| `make crossings` | each block's shortest bench, the THD bench and the whole circuit at the six crossings of the ranges that no corner reaches (doc/runs/crossings.md) |
 | `make curves` | gain against X, the Y response at three corners and THD against the Y level on the extracted core, with their plots (doc/runs/curves.md) |
 | `make records` | the model's two-tone IM3, PAM4 eyes, trim over 500 seeds, offset against X and drift, with their plots (doc/runs/records.md) |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
@@ -128,4 +128,7 @@ Each was run on 2026-12-23, `make crossings` before the last changes to the benc
 
 ## Open items
 
-signoff/pending lists what is not met. After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most dies (stretch rows offset_zero_x and offset_negative_x, printed, and the model's offset against X), because the trim acts in the log domain and the quads' mutual mismatch, the followers and the load resistors are reached only at the X of the trim. An output-referred trim at X = 0 would remove it and is not built.
+signoff/pending lists what is not met:
+
+- The four-quadrant error at ff, bcs, −40 °C, 3.6 V is 10.37% against the 10% function limit (row function_fast_cold, 11.70% at 3.0 V in `make crossings`). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts are recorded in doc/notes/load-gain-at-crossings.md.
+- After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most dies (stretch rows offset_zero_x and offset_negative_x, printed, and the model's offset against X), because the trim acts in the log domain and the quads' mutual mismatch, the followers and the load resistors are reached only at the X of the trim. An output trim at X = 0 would move the quads' mismatch into the second harmonic and is not built. The planned twin-half-cell core, with one log-domain trim for each quad, is not built either.
