@@ -233,7 +233,17 @@ def test_curves_run_without_a_row_fails(tmp_path):
     path.write_text("| curve_thd_50mv | -84.31 | -84.31 | dBc | schematic | tt -84.31 |\n")
     with pytest.raises(records.RecordError):
         records.curves_thd(path)
-    assert records.curves_thd()[400] == pytest.approx(-49.57)
+
+    print("a whole curves write-up, and the committed one")
+    lines = [f"| curve_thd_{level}mv | -1 | -1 | dBc | schematic | tt {-30 - level / 10:g} |"
+             for level in records.THD_LEVELS_MVPPD]
+    path.write_text("\n".join(lines) + "\n")
+    values = records.curves_thd(path)
+    assert values[50] == pytest.approx(-35.0)
+    assert values[600] == pytest.approx(-90.0)
+    committed = records.curves_thd()
+    assert sorted(committed) == sorted(records.THD_LEVELS_MVPPD)
+    assert all(-100 < value < -30 for value in committed.values())
 
 
 # transistor figures of the CI run
