@@ -38,6 +38,9 @@ Xc vcc 0 ycp ycn nbias base_p base_n tail_w tail_z coll_p coll_n core
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* A 1 Tohm shunt on every node keeps the operating point at -40 C from settling
+* on a solution with every sink off, which it found on the extracted X converter.
+option rshunt=1e12
 
 dc vyd -0.3 0.3 0.05 vxd -0.2 0.2 0.2
 wrdata model_core.txt v(yd) v(xd) i(vtw) i(vtz) i(vcp) i(vcn) i(vbyp) i(vbyn) v(ycp) v(ycn)

@@ -1,5 +1,5 @@
-# model: the step deck failed to start at −40 °C on the extracted X converter
+# model: the core and step decks failed at −40 °C on the extracted X converter
 
 `make records` fits the model at tt, slow, fast and at tt with −40 °C and 95 °C. With the X converter drawn, model_step.sp stopped at −40 °C with "Timestep too small; initial timepoint" on one instance of the extracted X pair, although the operating point had converged. Gear integration, a looser reltol, a smaller first step and a smaller gmin each failed the same way.
 
-`option rshunt=1e12` (a 1 TΩ shunt from every node to ground) lets the first timepoint converge. Its current is below a picoampere, so the figures at tt, slow and fast are unchanged (model bench, compared with the CI run).
+`option rshunt=1e12` (a 1 TΩ shunt from every node to ground) lets the first timepoint converge. With the step deck mended, model_core.sp at −40 °C then returned currents near 0.1 nA from its DC sweep, a solution with every sink off (the bias link's resistor far beyond its voltage range), and the fit refused it (core alpha 1.57). The same shunt gives the true operating point there, so both decks now carry it. Its current is below a picoampere, and the model bench's figures at tt, slow and fast are compared with the CI run before it in the README.
