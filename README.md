@@ -23,7 +23,7 @@ Four blocks are drawn, each by its own klayout.db script under layout/, and each
 | load (Rcm, RL, followers, sinks) | signoff/load.toml | 4,538 | 266 | 13 devices, 7 ports | bandwidth into 100 fF ≥ 3 GHz | 3.49 GHz (slow) |
 | cal switch | signoff/cal_switch.toml | 1,999 | 134 | 18 devices, 8 ports | series gate resistance at vcc − 1.25 V ≤ 200 Ω | 137 Ω (slow) |
 
-Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DAC, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below come from the clean-clone CI run of commit d410f50 on 2026-12-24 (`.ci/run`, `make test` took 1785 s on 8 cores by its own log), whose report is doc/runs/ci.md. It ended SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for apace_quad, whose one failing item, the function row at the fast, cold crossing, is listed in signoff/pending (see Open items). The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
+Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DAC, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below come from the clean-clone CI run of commit c98a449 on 2026-12-24 (`.ci/run`, `make test` took 2189 s on 8 cores by its own log, with `make records` running beside it for its first 18 minutes), whose report is doc/runs/ci.md. The run of d410f50 before it, alone on the machine, took 1785 s and printed the same figures but for the model bench's last digits. It ended SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for apace_quad, whose one failing item, the function row at the fast, cold crossing, is listed in signoff/pending (see Open items). The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 | command | what it does | time |
 |---|---|---|
 | `make top` | installs the Python packages, builds the controller, draws and extracts the four drawn blocks, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took about 170 s in the CI run above (from its files' times), with other runs sharing the cores |
-| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | 1785 s on 8 cores in the CI run above |
+| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | 1785 s on 8 cores when run alone (CI run of d410f50), 2189 s in the CI run above |
 
 `.ci/run` installs the apt packages and the pip packages, checks that python3 can import the klayout module, and calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -124,7 +124,7 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 | `make records` | the model's two-tone IM3, PAM4 eyes, trim over 500 seeds, offset against X and drift, with their plots (doc/runs/records.md) |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 
-Each was run on 2026-12-23, `make crossings` before the last changes to the benches' clock start, step cap and solver, to the X pair and to the controller. Over 500 seeds the model trims every die to within 6 mV with THD within −40 dBc at tt, slow and fast (−41.2 dBc worst, at fast), and the 20 transistor samples give −46.5 dBc worst at tt.
+`make crossings`, `make curves`, `make mismatch` and `make records` were run on 2026-12-24 on the design of this README. `make flow` was not rerun, because the flow bench in CI runs the same flow. Over 500 seeds the model trims every die to within 6 mV with THD within −40 dBc at tt, slow and fast (−40.5 dBc worst, at fast), and the 20 transistor samples give −45.1 dBc worst at tt. The model bench in `make records` also printed the model's gain 11.1% below the 0 dB law at tt with 95 °C, an extra corner of the records that no row of CI judges.
 
 ## Open items
 

@@ -2,7 +2,7 @@
 
 apace-quad multiplies two differential voltages on a 3.0 to 3.6 V supply. Y carries the signal and X sets the gain, and at full-scale X the gain from Y is 0 dB. A 7-bit trim, run once after reset by the on-chip controller, nulls the output offset at the X that is applied during the trim.
 
-Every figure names its source. "Extracted" means a transistor simulation in which the four drawn blocks (the core with its Y converter, diode pair and quads, the X converter, the load and the cal switch) come from their extracted netlists, with the wire resistance that their layout scripts count added, and the bias, trim DAC, comparator and level shifters from their schematics. "Schematic" means a bench that contains no drawn block (comparator, level shifter). "Model" means the Python error model in model/, whose parameters the model bench fits from block simulations at the same corner. Unless a row says otherwise, the figures below were printed by the clean-clone CI run of commit d410f50 on 2026-12-24 (`.ci/run`, which calls `make test`), whose report is doc/runs/ci.md. Runs outside CI are make targets, recorded in doc/runs/. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures on transistors come from 20 fixed-seed samples, and those of the model from 500 fixed seeds.
+Every figure names its source. "Extracted" means a transistor simulation in which the four drawn blocks (the core with its Y converter, diode pair and quads, the X converter, the load and the cal switch) come from their extracted netlists, with the wire resistance that their layout scripts count added, and the bias, trim DAC, comparator and level shifters from their schematics. "Schematic" means a bench that contains no drawn block (comparator, level shifter). "Model" means the Python error model in model/, whose parameters the model bench fits from block simulations at the same corner. Unless a row says otherwise, the figures below were printed by the clean-clone CI run of commit c98a449 on 2026-12-24 (`.ci/run`, which calls `make test`), whose report is doc/runs/ci.md. Runs outside CI are make targets, recorded in doc/runs/. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures on transistors come from 20 fixed-seed samples, and those of the model from 500 fixed seeds.
 
 ## Operating conditions
 
@@ -130,42 +130,42 @@ With 16 X pair instances a side the feedthrough at fast had been 33.3 dB on one 
 
 ### Trim on the model over 500 seeds
 
-The model draws each die's mismatch with the kit's statistics (one 10% Is draw for each npn13G2 instance, sg13_hv threshold by gate area, rppd by area), runs the controller's search on it with the DAC codes measured on transistors at tt and a comparator offset of 0.99 mV sigma (the comparator bench), and reads the offset and THD after the trim (`make records` on 2026-12-23, doc/runs/records.md).
+The model draws each die's mismatch with the kit's statistics (one 10% Is draw for each npn13G2 instance, sg13_hv threshold by gate area, rppd by area), runs the controller's search on it with the DAC codes measured on transistors at tt and a comparator offset of 0.99 mV sigma, and reads the offset and THD after the trim (`make records` on 2026-12-24, doc/runs/records.md). The comparator sigma and the DAC table are typed in from earlier runs at tt and used at every corner. The CI run's comparator bench gives 0.90 mV.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| offset after the trim at +FS X, worst (mV) | ≤ 6 | 3.49 | 3.96 | 4.15 | model |
-| offset after the trim, sigma (mV) | | 1.03 | 1.06 | 1.05 | model |
-| THD at 100 MHz after the trim, worst (dBc) | ≤ −40 | −43.0 | −44.4 | −41.2 | model |
+| offset after the trim at +FS X, worst (mV) | ≤ 6 | 3.48 | 3.54 | 4.20 | model |
+| offset after the trim, sigma (mV) | | 1.05 | 1.03 | 1.03 | model |
+| THD at 100 MHz after the trim, worst (dBc) | ≤ −40 | −42.6 | −44.4 | −40.5 | model |
 | dies with offset within 6 mV and THD within −40 dBc | | 500 of 500 | 500 of 500 | 500 of 500 | model |
-| offset at −40 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.51 | | | model, parameters fitted at tt and −40 °C |
-| offset at 95 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.70 | | | model, parameters fitted at tt and 95 °C |
+| offset at −40 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.89 | | | model, parameters fitted at tt and −40 °C |
+| offset at 95 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.36 | | | model, parameters fitted at tt and 95 °C |
 
-The model's drift figures hold each die's comparator offset, which the drift bench's do not. The model's THD is 0.5 to 1.7 dB pessimistic against the transistors at the nominal die.
+The model's drift figures hold each die's comparator offset, which the drift bench's do not. The model's THD is 0.6 to 1.5 dB pessimistic against the transistors at the nominal die at tt, slow and fast, and 2.0 dB at tt with −40 °C.
 
 ![Offset before and after the trim over 500 seeds at tt, model](plots/trim_histogram.png)
 
 After a +FS trim the offset grows as X moves away from +FS, because the quads' own mismatch against each other, the followers and the load resistors are not reached by the diode-base trim there.
 
-| X | offset sigma, model (mV) | worst of 500, model (mV) | worst of 20 samples at tt, extracted core (mV) |
+| X | offset sigma, model (mV) | worst of 500, model (mV) | worst of 20 samples at tt, extracted (mV) |
 |---|---|---|---|
-| −FS | 16.3 | 54.7 | 37.8 (cal bench, CI) |
-| −FS/2 | 12.5 | 41.8 | |
-| 0 | 8.3 | 28.0 | 18.5 (cal bench, CI) |
-| +FS/2 | 4.1 | 13.9 | |
-| +FS | 1.0 | 3.5 | 3.02 (cal bench, CI) |
+| −FS | 15.8 | 52.7 | 24.52 (cal bench, CI) |
+| −FS/2 | 12.1 | 40.3 | |
+| 0 | 8.0 | 26.9 | 12.98 (cal bench, CI) |
+| +FS/2 | 4.0 | 13.3 | |
+| +FS | 1.05 | 3.5 | 1.93 (cal bench, CI) |
 
-The model's sigma at X = 0 is about a fifth below the rms of the 20 transistor samples.
+The model's sigma at X = 0 (8.0 mV) lies above the 6.4 mV rms of the 20 transistor samples. Its mismatch model still leaves out the size terms of rppd and carries the follower offset with its sign unchecked, so the figures away from +FS are not yet held to the transistors.
 
 ## PAM4 eyes
 
-The model carries the fitted Y response and the input noise of the noise bench's .noise point. A PRBS9 in PAM4 at 400 mVppd on Y with X at +FS gives these eyes (`make records`, doc/runs/records.md). The inner eye height is the smallest of the three eyes at the best sampling phase, and RLM is the smallest level spacing over the mean spacing.
+The model carries the fitted Y response and the input noise of the noise bench's .noise point. A PRBS9 in PAM4 at 400 mVppd on Y with X at +FS gives these eyes (`make records`, doc/runs/records.md). The eye height is the smallest of the three eyes at the best sampling phase. The column headed RLM is the smallest level spacing over the mean spacing, which is not the ratio of level mismatch that IEEE 802.3 defines.
 
-| symbol rate (GBd) | inner eye, tt (mV) | inner eye, slow (mV) | inner eye, fast (mV) | RLM, worst corner | source |
+| symbol rate (GBd) | eye height, tt (mV) | eye height, slow (mV) | eye height, fast (mV) | RLM as above, worst corner | source |
 |---|---|---|---|---|---|
-| 5 | 127.0 | 121.6 | 125.0 | 0.991 | model |
-| 10 | 89.7 | 108.5 | 66.7 | 0.991 | model |
-| 20 | closed (−76.2) | closed (−60.1) | closed (−98.3) | 0.988 | model |
+| 5 | 119.0 | 121.4 | 116.8 | 0.990 | model |
+| 10 | 107.6 | 120.8 | 87.8 | 0.990 | model |
+| 20 | closed (−56.7) | closed (−49.4) | closed (−67.7) | 0.989 | model |
 
 ![PAM4 eye at 10 GBd at tt, model](plots/pam4_eye.png)
 

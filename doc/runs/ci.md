@@ -1,6 +1,6 @@
-# CI run of d410f50
+# CI run of c98a449
 
-This report was written by benches/ci_report.py from signoff's report.json and spec/values.csv of each configuration, after `.ci/run` on a clean clone of commit d410f50 on 2026-12-24. `make test` took 1785 s. Every value below is also in doc/runs/ci_values.csv, one line each, for the scripts that cite them.
+This report was written by benches/ci_report.py from signoff's report.json and spec/values.csv of each configuration, after `.ci/run` on a clean clone of commit c98a449 on 2026-12-24. `make test` took 2189 s. Every value below is also in doc/runs/ci_values.csv, one line each, for the scripts that cite them.
 
 | configuration | verdict | checks passed | failed | open | not applicable | signoff |
 |---|---|---|---|---|---|---|
@@ -15,14 +15,14 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | check | status | seconds | items passed |
 |---|---|---|---|
 | lock | pass | 0.0 | 2 of 2 |
-| drc | pass | 5.7 | 1 of 1 |
-| lvs | pass | 1.4 | 1 of 1 |
-| pex | pass | 1.3 | 1 of 1 |
+| drc | pass | 6.1 | 1 of 1 |
+| lvs | pass | 1.5 | 1 of 1 |
+| pex | pass | 1.4 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 2.7 | 2 of 2 |
+| spec | pass | 3.2 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
-| faults | pass | 12.9 | 1 of 1 |
+| faults | pass | 12.5 | 1 of 1 |
 
 | check | item | status | text |
 |---|---|---|---|
@@ -58,10 +58,10 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | liberty | n/a | 0.0 | 0 of 0 |
 | arcs | n/a | 0.0 | 0 of 0 |
 | reference | n/a | 0.0 | 0 of 0 |
-| spec | open | 1406.1 | 45 of 46 |
+| spec | open | 1727.2 | 45 of 46 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
-| faults | pass | 290.1 | 3 of 3 |
+| faults | pass | 375.9 | 3 of 3 |
 
 | check | item | status | text |
 |---|---|---|---|
@@ -87,7 +87,7 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | spec | feedthrough_mismatch | pass | 43.247 dB (at least 34) at tt sample 14; 20 values from 43.247 to 72.642 |
 | spec | trim_range | pass | 46.7713 mV (at least 30) at fast; 3 values from 46.771 to 64.201 |
 | spec | comparator_offset | pass | 0.8996253 mV (at most 2) at tt, sigma of 40 samples |
-| spec | model_thd | pass | 1.51827 dB (at most 2) at slow; 3 values from 0.6303 to 1.5183 |
+| spec | model_thd | pass | 1.51826 dB (at most 2) at slow; 3 values from 0.63033 to 1.5183 |
 | spec | logic_bench | pass | 0 (at most 0) at tt |
 | spec | logic_reset | pass | 0 (at most 0) at tt |
 | spec | flow_violations | pass | 0 (at most 0) at tt |
@@ -115,8 +115,8 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | spec | level_up_delay | pass | 2.79351 ns (at most 5) at fast vdd=3.0; 6 values from 2.0348 to 2.7935 |
 | spec | level_up_swing | pass | 2.99999 V (at least 2.9) at fast vdd=3.0; 6 values from 3 to 3.6 |
 | spec | level_up_delay_slow_hot | pass | 3.63353 ns (at most 5) at slow temp=95 vdd=3.0; 2 values from 2.8704 to 3.6335 |
-| spec | model_gain | pass | 0.126524 % (at most 2) at fast; 3 values from 0.00088822 to 0.12652 |
-| spec | model_gain_law | pass | 6.18767 % (at most 10) at fast; 3 values from 0.10198 to 6.1877 |
+| spec | model_gain | pass | 0.126065 % (at most 2) at fast; 3 values from 0.00036171 to 0.12607 |
+| spec | model_gain_law | pass | 6.18724 % (at most 10) at fast; 3 values from 0.10256 to 6.1872 |
 | spec |  | note | function_typical: the whole circuit at the typical corner alone, met before the corners are closed |
 | spec |  | note | bias, trim_dac, comparator, level_up, level_down: simulated from the SPICE netlist, with no layout extracted |
 | spec |  | note | power: the specification states power at 3.3 V and the typical corner only |
@@ -149,7 +149,7 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | goals |  | note | no [[goal]] has a bound |
 | faults | logic_inverted_decision | pass | caught by spec:logic_bench: 6199 (at most 0) at tt |
 | faults | dac_msb_both_to_base_p | pass | caught by spec:trim_range: 6.173e-05 mV (at least 30) at fast; 3 values from 6.173e-05 to 0.00014256, 3 outside |
-| faults | load_rl_short | pass | caught by spec:model_gain_law: 30.3727 % (at most 10) at fast; 3 values from 25.727 to 30.373, 3 outside |
+| faults | load_rl_short | pass | caught by spec:model_gain_law: 30.3723 % (at most 10) at fast; 3 values from 25.726 to 30.372, 3 outside |
 
 | row | where | value | unit | netlist |
 |---|---|---|---|---|
@@ -255,9 +255,9 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | noise | tt | 13.0436 | nV/rtHz | schematic |
 | noise | slow | 14.1608 | nV/rtHz | schematic |
 | noise | fast | 12.1706 | nV/rtHz | schematic |
-| model_thd | tt | 1.00926 | dB | schematic |
-| model_thd | slow | 1.51827 | dB | schematic |
-| model_thd | fast | 0.630298 | dB | schematic |
+| model_thd | tt | 1.00929 | dB | schematic |
+| model_thd | slow | 1.51826 | dB | schematic |
+| model_thd | fast | 0.630334 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
@@ -415,23 +415,23 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | level_up_swing | fast vdd=3.6 | 3.6 | V | schematic |
 | level_up_delay_slow_hot | slow temp=95 vdd=3.0 | 3.63353 | ns | schematic |
 | level_up_delay_slow_hot | slow temp=95 vdd=3.6 | 2.87037 | ns | schematic |
-| model_gain | tt | 0.000888216 | % | schematic |
-| model_gain | slow | 0.10978 | % | schematic |
-| model_gain | fast | 0.126524 | % | schematic |
-| model_gain_law | tt | 2.99014 | % | schematic |
-| model_gain_law | slow | 0.101982 | % | schematic |
-| model_gain_law | fast | 6.18767 | % | schematic |
+| model_gain | tt | 0.000361711 | % | schematic |
+| model_gain | slow | 0.110357 | % | schematic |
+| model_gain | fast | 0.126065 | % | schematic |
+| model_gain_law | tt | 2.98963 | % | schematic |
+| model_gain_law | slow | 0.102559 | % | schematic |
+| model_gain_law | fast | 6.18724 | % | schematic |
 
 ## cal_switch
 
 | check | status | seconds | items passed |
 |---|---|---|---|
 | lock | pass | 0.0 | 1 of 1 |
-| drc | pass | 6.1 | 1 of 1 |
-| lvs | pass | 0.6 | 1 of 1 |
-| pex | pass | 0.5 | 1 of 1 |
+| drc | pass | 5.7 | 1 of 1 |
+| lvs | pass | 0.7 | 1 of 1 |
+| pex | pass | 0.7 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 2.5 | 2 of 2 |
+| spec | pass | 2.1 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
 | faults | n/a | 0.0 | 0 of 0 |
@@ -463,12 +463,12 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 
 | check | status | seconds | items passed |
 |---|---|---|---|
-| lock | pass | 0.1 | 1 of 1 |
-| drc | pass | 6.6 | 1 of 1 |
-| lvs | pass | 0.8 | 1 of 1 |
-| pex | pass | 0.7 | 1 of 1 |
+| lock | pass | 0.0 | 1 of 1 |
+| drc | pass | 5.7 | 1 of 1 |
+| lvs | pass | 0.6 | 1 of 1 |
+| pex | pass | 0.6 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 1.5 | 2 of 2 |
+| spec | pass | 1.4 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
 | faults | n/a | 0.0 | 0 of 0 |
@@ -502,14 +502,14 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | check | status | seconds | items passed |
 |---|---|---|---|
 | lock | pass | 0.0 | 1 of 1 |
-| drc | pass | 6.4 | 1 of 1 |
-| lvs | pass | 1.4 | 1 of 1 |
-| pex | pass | 1.4 | 1 of 1 |
+| drc | pass | 5.6 | 1 of 1 |
+| lvs | pass | 1.1 | 1 of 1 |
+| pex | pass | 1.0 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 2.9 | 2 of 2 |
+| spec | pass | 2.3 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
-| faults | pass | 13.1 | 1 of 1 |
+| faults | pass | 11.2 | 1 of 1 |
 
 | check | item | status | text |
 |---|---|---|---|
