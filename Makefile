@@ -10,7 +10,7 @@ CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_w
 TODAY = $(shell date -u +%F)
 comma = ,
 
-.PHONY: all deps rtl top test pytest signoff gds layout-png extracted flow crossings mismatch curves records clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png extracted flow crossings mismatch thd-half-x eye curves trim-params records clean
 
 all: rtl
 
@@ -93,10 +93,29 @@ mismatch: deps rtl extracted
 	$(call extra_run,mismatch_cal,cal --corner slow$(comma)fast,Offset and feedthrough over 20 mismatch samples at slow and fast)
 	$(call extra_run,mismatch_thd,thd --corner tt,THD after the trim over 20 mismatch samples at tt)
 
+# THD over the 20 samples at tt with X stepped to FS/2 after the +FS trim
+thd-half-x: deps rtl extracted
+	$(call extra_run,mismatch_thd_half_x,thd --corner tt --at x_after=0.1 -j 3,THD at FS/2 X after the +FS trim over 20 mismatch samples at tt)
+
+# The transistor eye against the model's at slow and fast, which CI runs at tt only
+eye: deps rtl extracted
+	$(call extra_run,eye,eye --corner slow$(comma)fast --samples 0 -j 2,PAM4 eye at 10 GBd after the trim at slow and fast)
+
 # Datasheet curves: gain against X, Y response at three corners, THD against the Y level
 curves: deps rtl extracted
 	$(call extra_run,curves,gain_x ac_curve thd_level --samples 0 -j 2,Datasheet curves at tt$(comma) slow and fast)
 	$(PYTHON) benches/plot_curves.py build/extra/curves doc/plots
+
+# Trim model inputs at each corner: the DAC table, and the comparator sigma over its 40 samples
+# (at tt from the committed CI record, at slow and fast from their own runs)
+trim-params: deps extracted
+	for corner in slow fast; do \
+	  signoff sim $(CONFIG) comparator --corner $$corner -j 2 --out build/extra/comparator_$$corner || exit 1; \
+	done
+	$(PYTHON) benches/trim_params.py --corner tt --comparator doc/runs/ci_values.csv
+	for corner in slow fast; do \
+	  $(PYTHON) benches/trim_params.py --corner $$corner --comparator build/extra/comparator_$$corner || exit 1; \
+	done
 
 # Long records on the error model, fitted by the model bench at five corners
 records: deps extracted

@@ -39,7 +39,9 @@ option method=gear
 * End the run once comp has risen past 2.8 V, above the half-supply crossing
 * that the trip measure reads, because the strobes after it add nothing.
 * A sample that never trips runs to the end and fails the trip measure.
-stop when time > 40n when v(comp) > 2.8
+* The stop waits until 49 ns because at fast the SR latch holds its start-up
+* high state until about 40.5 ns, past the first strobe at 30 ns.
+stop when time > 49n when v(comp) > 2.8
 tran 100p 1680n 0 500p
 meas tran supply avg v(vcc) from=0 to=20n
 let incm = (v(inp) + v(inn)) / 2

@@ -52,6 +52,8 @@ let offset_mv = 0
 let drift_cold_mv = 0
 let drift_hot_mv = 0
 let offset_return_mv = 0
+let held_mv = 0
+let redraw_mv = 0
 let bits = vector(7) * 0
 let k = 6
 
@@ -103,7 +105,8 @@ alter vcal dc = 0
 * option temp re-evaluates every model. At tt with code 64, an op reached this
 * way matched a run started at -40 C or 95 C to ten digits.
 op
-let const.offset_mv = abs(v(outp) - v(outn)) * 1000
+let const.held_mv = (v(outp) - v(outn)) * 1000
+let const.offset_mv = abs(held_mv)
 destroy all
 option temp=-40
 op
@@ -118,6 +121,7 @@ destroy all
 option temp=27
 op
 let const.offset_return_mv = abs(v(outp) - v(outn)) * 1000
+let const.redraw_mv = abs((v(outp) - v(outn)) * 1000 - held_mv)
 destroy all
 
 echo "code = $&code"
@@ -126,5 +130,6 @@ echo "offset_mv = $&offset_mv"
 echo "drift_cold_mv = $&drift_cold_mv"
 echo "drift_hot_mv = $&drift_hot_mv"
 echo "offset_return_mv = $&offset_return_mv"
+echo "redraw_mv = $&redraw_mv"
 .endc
 .end

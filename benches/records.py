@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import model  # noqa: E402
+from model import eye as pam4  # noqa: E402
 from model import law, mismatch, trim  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -25,6 +26,12 @@ TONE_HZ = 100e6
 OFFSET_LIMIT_MV = 6.0
 THD_LIMIT_DBC = -40.0
 SEEDS = range(500)
+SPEC_COMPARATOR_SIGMA_MV = 2.0
+
+# X after the +FS trim for THD against X, as fractions of FS; FS/4 is printed and not judged
+THD_X_LEVELS = (0.25, 0.5, 1.0)
+THD_X_LABELS = {0.25: "FS/4", 0.5: "FS/2", 1.0: "FS"}
+THD_X_JUDGED = (0.5, 1.0)
 
 # The trim model starts numpy's generator from the seed just as the mismatch draw does, so
 # its DAC and comparator draws take seeds from here up to keep the two sets of numbers apart.
@@ -34,8 +41,8 @@ TWO_TONE_HZ = (95e6, 105e6)
 TWO_TONE_POINTS = 4000
 SYMBOL_RATES = (5e9, 10e9, 20e9)
 SAMPLES_PER_SYMBOL = 32
-PRBS_SEED = 0b101010101
-LEVELS_V = np.array([-3, -1, 1, 3]) * FULL_SCALE / 3
+EYE_DELAY_SYMBOLS = 4
+LEVELS_V = pam4.pam4_levels(FULL_SCALE)
 NOISE_SEED = 1
 X_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)
 X_LABELS = {-1.0: "−FS", -0.5: "−FS/2", 0.0: "0", 0.5: "+FS/2", 1.0: "+FS"}
@@ -46,7 +53,9 @@ CI_RUN = ROOT / "doc" / "runs" / "ci.md"
 CI_VALUES = ROOT / "doc" / "runs" / "ci_values.csv"
 CI_CONFIGURATION = "apace_quad"
 CI_SAMPLES = 20
-MISMATCH_THD = (-45.13, "thd bench, 20 samples at tt, make mismatch of 2026-12-24, doc/runs/mismatch_thd.md")
+MISMATCH_THD_RUN = ROOT / "doc" / "runs" / "mismatch_thd.md"
+HALF_X_THD_RUN = ROOT / "doc" / "runs" / "mismatch_thd_half_x.md"
+THD_ROW = "thd_mismatch"
 CURVES_RUN = ROOT / "doc" / "runs" / "curves.md"
 
 
@@ -76,42 +85,6 @@ def im3_dbc(lines, low_bin, high_bin):
     return float(20 * np.log10(product / tone))
 
 
-def level_mismatch(levels):
-    """RLM: smallest spacing of the four levels over their mean spacing."""
-    levels = np.sort(np.asarray(levels, dtype=float))
-    if levels.size != 4:
-        raise RecordError("RLM needs four levels")
-    spacing = np.diff(levels)
-    return float(spacing.min() / ((levels[-1] - levels[0]) / 3))
-
-
-def eye_figures(wave, symbols, samples_per_symbol, max_delay_symbols=4):
-    """Inner eye heights, the four levels and the delay (samples) of one period of a PAM4 record.
-
-    wave holds one period of the output, starting with the first symbol of symbols.
-    Every eye is read at one common delay, the one that opens the smallest eye most.
-    """
-    wave = np.asarray(wave, dtype=float)
-    symbols = np.asarray(symbols)
-    if wave.size != symbols.size * samples_per_symbol:
-        raise RecordError(f"{wave.size} samples do not hold {symbols.size} symbols of {samples_per_symbol}")
-    if set(np.unique(symbols)) != {0, 1, 2, 3}:
-        raise RecordError("the record does not carry all four symbols")
-    groups = [symbols == value for value in range(4)]
-    best = None
-    for delay in range(max_delay_symbols * samples_per_symbol):
-        taken = np.roll(wave, -delay)[::samples_per_symbol]
-        levels = np.array([taken[group].mean() for group in groups])
-
-        # Read an inverting output as a rising one
-        if levels[3] < levels[0]:
-            taken, levels = -taken, -levels
-        heights = np.array([taken[groups[k + 1]].min() - taken[groups[k]].max() for k in range(3)])
-        if best is None or heights.min() > best[0].min():
-            best = (heights, levels, delay)
-    return best
-
-
 def summary(values, limit, magnitude=False):
     """Worst, mean, sigma and the count within limit; magnitude judges |value| against limit."""
     values = np.asarray(values, dtype=float)
@@ -138,7 +111,49 @@ def curves_thd(path=CURVES_RUN):
     return values
 
 
-def transistor_figures(values=CI_VALUES, report=CI_RUN):
+def extra_run_samples(path, row=THD_ROW, count=CI_SAMPLES):
+    """Every sample's value of one row in an extra run's write-up, with the run's command, date and exit status."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    text = path.read_text()
+    run = re.findall(r"^Written by benches/extra_report\.py from the run `([^`]+)` of (\S+)\. ", text, re.MULTILINE)
+    status = re.findall(r"^The signoff sim run ended with exit status (\d+)\.$", text, re.MULTILINE)
+    if len(run) != 1 or len(status) != 1:
+        raise RecordError(f"{path}: expected one 'Written by' line and one exit status line")
+    found = re.findall(rf"^\| {re.escape(row)} \|[^|]*\|[^|]*\|[^|]*\|[^|]*\| (.*) \|\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise RecordError(f"{path}: expected one '{row}' row in the table of each run, found {len(found)}")
+    values = {}
+    for place in found[0].split(", "):
+        match = re.fullmatch(r"\S+(?: \S+=\S+)* sample (\d+) (\S+)", place)
+        if not match:
+            raise RecordError(f"{path}: unreadable run {place!r} in row {row}")
+        sample = int(match[1])
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise RecordError(f"{path}: sample {sample} of row {row} is not a number: {match[2]!r}") from None
+        if sample in values or not math.isfinite(value):
+            raise RecordError(f"{path}: sample {sample} of row {row} is repeated or not finite")
+        values[sample] = value
+    if sorted(values) != list(range(1, count + 1)):
+        raise RecordError(f"{path}: row {row} holds {len(values)} of its {count} samples")
+    return {"values": [values[sample] for sample in sorted(values)], "command": run[0][0], "date": run[0][1],
+            "status": int(status[0]), "path": path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}
+
+
+def thd_samples(path):
+    """Worst THD, its count above the limit and its source from a THD write-up over the samples."""
+    run = extra_run_samples(path)
+    values = np.array(run["values"])
+    source = (f"thd bench, {values.size} samples at tt, `{run['command']}` of {run['date']}, exit status "
+              f"{run['status']}, {run['path']}")
+    return {"worst": float(values.max()), "above": int(np.sum(values > THD_LIMIT_DBC)), "count": int(values.size),
+            "source": source}
+
+
+def transistor_figures(values=CI_VALUES, report=CI_RUN, thd_full=MISMATCH_THD_RUN, thd_half=HALF_X_THD_RUN):
     """Worst (and rms) over the mismatch samples at tt of the committed CI run, each with its source."""
     try:
         run = f"CI run of {ci_report.read_commit(report)}"
@@ -154,10 +169,13 @@ def transistor_figures(values=CI_VALUES, report=CI_RUN):
         hot, _ = worst("trim_drift_hot")
     except ci_report.ReportError as error:
         raise RecordError(str(error)) from None
+    thd = thd_samples(thd_full)
     samples = f"{CI_SAMPLES} samples"
     return {
         "offset_after_trim_mv": (after, f"cal bench, {samples} at tt, {run}"),
-        "thd_after_trim_dbc": MISMATCH_THD,
+        "thd_after_trim_dbc": (thd["worst"], thd["source"]),
+        "thd_full_x": thd,
+        "thd_half_x": thd_samples(thd_half),
         "offset_x0_mv": (zero, f"{mv(zero_rms, 1)} rms, cal bench stretch row, {samples} at tt, {run}"),
         "offset_minus_fs_mv": (minus, f"{mv(minus_rms, 1)} rms, cal bench stretch row, {samples} at tt, {run}"),
         "drift_cold_mv": (cold, f"drift bench, {samples}, {run}"),
@@ -180,9 +198,11 @@ def bench_cpu(folder, corner):
     found = sorted(Path(folder).glob(f"**/model/{corner}/command.log"))
     if len(found) != 1:
         raise RecordError(f"expected one model bench log for {corner}, found {len(found)}")
-    times = re.findall(r"took ([0-9.]+) s of CPU", found[0].read_text())
-    if len(times) != 5:
-        raise RecordError(f"{found[0]}: expected five deck times, found {len(times)}")
+    text = found[0].read_text()
+    times = re.findall(r"took ([0-9.]+) s of CPU", text)
+    decks = re.findall(r"^running model_\w+\.sp", text, re.MULTILINE)
+    if not decks or len(times) != len(decks):
+        raise RecordError(f"{found[0]}: {len(decks)} decks ran and {len(times)} gave their time")
     return sum(float(value) for value in times)
 
 
@@ -205,25 +225,6 @@ def record_im3(params):
 
 # PAM4 eyes
 
-def prbs9(seed=PRBS_SEED, count=2 * 511):
-    """Bits of x^9 + x^5 + 1 from a nonzero 9-bit state."""
-    state = seed & 0x1FF
-    if not state:
-        raise RecordError("a PRBS seed must be nonzero")
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 8) ^ (state >> 4)) & 1
-        state = ((state << 1) | bit) & 0x1FF
-        bits.append(bit)
-    return np.array(bits)
-
-
-def pam4_symbols(bits):
-    """Gray-coded PAM4 symbols from bit pairs (00, 01, 11, 10 give 0 to 3)."""
-    pairs = np.asarray(bits).reshape(-1, 2)
-    return np.array([0, 1, 3, 2])[2 * pairs[:, 0] + pairs[:, 1]]
-
-
 def pam4_record(params, symbol_rate, symbols, noise_seed=NOISE_SEED):
     """One settled period of the output for a repeating symbol pattern, with the input noise."""
     step = 1 / (symbol_rate * SAMPLES_PER_SYMBOL)
@@ -240,11 +241,24 @@ def pam4_record(params, symbol_rate, symbols, noise_seed=NOISE_SEED):
     return wave[vy.size // 2:]
 
 
+def periodic_eye(wave, symbols, samples_per_symbol=SAMPLES_PER_SYMBOL, max_delay_symbols=EYE_DELAY_SYMBOLS):
+    """Eye of one period of a repeating record, every symbol read once at every delay."""
+    symbols = np.asarray(symbols)
+    wave = np.asarray(wave, dtype=float)
+    if wave.size != symbols.size * samples_per_symbol:
+        raise RecordError(f"{wave.size} samples do not hold {symbols.size} symbols of {samples_per_symbol}")
+
+    # Append the first symbols again, because the period wraps round
+    wrapped = np.concatenate([wave, wave[:max_delay_symbols * samples_per_symbol]])
+    return pam4.eye_figures(wrapped, np.concatenate([symbols, symbols[:max_delay_symbols]]), samples_per_symbol,
+                           0, max_delay_symbols)
+
+
 def record_eye(params, symbol_rate, symbols):
     wave = pam4_record(params, symbol_rate, symbols)
-    heights, levels, delay = eye_figures(wave, symbols, SAMPLES_PER_SYMBOL)
-    return {"height_mv": float(heights.min() * 1e3), "rlm": level_mismatch(levels), "delay": delay,
-            "wave": wave, "levels": levels}
+    reading = periodic_eye(wave, symbols)
+    return {"height_mv": reading.height * 1e3, "rlm": reading.rlm, "delay": reading.delay,
+            "wave": wave, "levels": reading.levels}
 
 
 # Trim
@@ -295,25 +309,35 @@ def trim_one(params, shifts, seed, layout):
     }
 
 
-def die_shifts(transfer, dac, seeds):
-    """DAC shifts at tt of every seed's drawn DAC, with its comparator offset."""
+def die_shifts(transfer, dac, seeds, comparator_sigma_mv):
+    """DAC shifts of every seed's drawn DAC on one corner's transfer, with its comparator offset."""
     values = {}
     for seed in seeds:
-        die = trim.draw_die(DAC_SEED_BASE + seed, dac)
+        die = trim.draw_die(DAC_SEED_BASE + seed, dac, comparator_sigma_mv)
         after, unit = dac_shifts(transfer, die)
         values[seed] = (after, unit, die.comparator_mv)
     return values
 
 
-def record_trim(params, params_tt, shifts, layout, thd=True, against_x=False):
-    """Trim every seed at one corner, the tt shifts scaled as Rb times the DAC current."""
-    scale = params.base_shift / params_tt.base_shift
+def record_trim(params, shifts, layout, levels=(1.0,), against_x=False, known=None):
+    """Trim every seed at one corner on that corner's own DAC shifts, with THD at each X level after it.
+
+    known maps (seed, code, level) to a THD already computed on the same
+    parameters, because a die that ends on the same code has the same THD.
+    """
+    known = {} if known is None else known
     dies = []
-    for index, (seed, (after, unit, comparator_mv)) in enumerate(shifts.items()):
-        die = trim_one(params, (after * scale, unit * scale, comparator_mv), seed, layout)
-        if thd:
-            die["thd_dbc"] = law.thd_dbc(params, FULL_SCALE, FULL_SCALE, TONE_HZ, base_shift=die["shift"],
+    for index, (seed, die_shift) in enumerate(shifts.items()):
+        die = trim_one(params, die_shift, seed, layout)
+        die["thd_x"] = {}
+        for level in levels:
+            key = (seed, die["code"], level)
+            if key not in known:
+                known[key] = law.thd_dbc(params, level * FULL_SCALE, FULL_SCALE, TONE_HZ, base_shift=die["shift"],
                                          offsets=die["offsets"])
+            die["thd_x"][level] = known[key]
+        if 1.0 in die["thd_x"]:
+            die["thd_dbc"] = die["thd_x"][1.0]
         if against_x:
             vx = np.array(X_POINTS) * FULL_SCALE
             die["x_mv"] = np.asarray(law.offset(params, vx, base_shift=die["shift"], offsets=die["offsets"])) * 1e3
@@ -334,6 +358,11 @@ def trim_results(dies):
     return result
 
 
+def thd_against_x(dies):
+    """Worst, mean and count within the limit of the THD at each X level over the dies."""
+    return {level: summary([die["thd_x"][level] for die in dies], THD_LIMIT_DBC) for level in dies[0]["thd_x"]}
+
+
 def offset_sources(params, dies):
     """Offset sigma (mV) at X = 0 from each group of a die's offsets alone; the trim has no hold there."""
     from dataclasses import fields
@@ -352,6 +381,66 @@ def record_drift(params_tt, params_t, dies, layout):
     values = [float(law.offset(params_t, FULL_SCALE, base_shift=die["shift"] * scale,
                                offsets=mismatch.draw(params_t, die["seed"], layout))) * 1e3 for die in dies]
     return summary(values, OFFSET_LIMIT_MV, magnitude=True), scale
+
+
+def trim_source(corner):
+    """Command that wrote a corner's trim parameter file, from its first line."""
+    path = trim.params_path(corner)
+    found = re.match(r"# generated by (.+?) \(", path.read_text().splitlines()[0])
+    if not found:
+        raise RecordError(f"{path}: the first line names no generator command")
+    return f"{path.relative_to(ROOT)}, `{found[1]}`"
+
+
+def record_trims(params, layout, figures, seeds=SEEDS):
+    """Trim the seeds at every corner with its own DAC table, once with its comparator sigma and once with 2 mV.
+
+    Fills figures with the DAC figures at tt, the trim results and the THD
+    against X, and returns the dies of the corner's own sigma.
+    """
+    tables = {corner: trim.params_path(corner) for corner in CORNERS}
+    transfer = Transfer(params["tt"])
+    dac = trim.read_dac(tables["tt"])
+    nominal = dac_shifts(transfer, trim.Die(0, 0.0, dac.shift_mv, dac.half_step_mv, 0.0))[0]
+    sink_ua = trim.read_values(tables["tt"]).get("sink_current_ua", math.nan)
+    if not sink_ua > 0:
+        raise RecordError(f"{tables['tt']} holds no LSB sink current")
+    figures["dac"] = {"slope": transfer.slope(), "code_uv": float(nominal[0] - nominal[-1]) / 127 * 1e6,
+                      "unit_uv": params["tt"].core.base_ohm * sink_ua}
+    figures["trim"], figures["thd_x"], figures["comparator"] = {}, {}, {}
+    dies = {}
+    for corner in CORNERS:
+        dac = trim.read_dac(tables[corner])
+        own = trim.read_comparator_sigma(tables[corner])
+        figures["comparator"][corner] = own
+        transfer = Transfer(params[corner])
+        known = {}
+        results = {}
+        for name, sigma in (("own", own), ("spec", SPEC_COMPARATOR_SIGMA_MV)):
+            shifts = die_shifts(transfer, dac, seeds, sigma)
+            levels = THD_X_LEVELS if name == "own" else (1.0,)
+            trimmed = record_trim(params[corner], shifts, layout, levels, against_x=corner == "tt" and name == "own",
+                                  known=known)
+            if name == "own":
+                dies[corner] = trimmed
+                figures["thd_x"][corner] = thd_against_x(trimmed)
+            result = results[name] = trim_results(trimmed)
+            print(f"  {corner}, comparator sigma {sigma:.2f} mV: offset after {result['offset']['worst']:.2f} mV "
+                  f"worst, sigma {result['offset']['sigma']:.3f} mV; THD {result['thd']['worst']:.2f} dBc worst; "
+                  f"yield {result['yield']} of {result['count']}", flush=True)
+            if result["yield"] < result["count"]:
+                figures["misses"].append(f"Trim yield at {corner} with a {mv(sigma)} mV comparator sigma: "
+                                         f"{result['count'] - result['yield']} of {result['count']} dies miss 6 mV "
+                                         "or −40 dBc after the trim (model).")
+        figures["trim"][corner] = results
+        for level, result in figures["thd_x"][corner].items():
+            above = result["count"] - result["passed"]
+            print(f"  {corner}, X = {THD_X_LABELS[level]}: THD worst {result['worst']:.2f} dBc, "
+                  f"{above} of {result['count']} above −40 dBc", flush=True)
+            if above and level in THD_X_JUDGED:
+                figures["misses"].append(f"THD at X = {THD_X_LABELS[level]} after the +FS trim at {corner}: {above} of "
+                                         f"{result['count']} dies above −40 dBc, worst {mv(result['worst'])} dBc (model).")
+    return dies
 
 
 # Write-up
@@ -429,14 +518,14 @@ def write_report(path, figures, date, status, cpu):
     lines += [
         "## PAM4 eyes",
         "",
-        f"A PRBS9 (x^9 + x^5 + 1, seed state {PRBS_SEED:#05x}) is Gray-coded into {figures['symbols']} PAM4 "
+        f"A PRBS9 (x^9 + x^5 + 1, seed state {pam4.PRBS_SEED:#05x}) is Gray-coded into {figures['symbols']} PAM4 "
         "symbols at 400 mVppd on Y (levels ±200 and ±66.7 mV), with X at +FS. The symbols are ideal steps "
         f"sampled {SAMPLES_PER_SYMBOL} times per symbol. The pattern is repeated twice through the static law "
         "with the self-heating lag and through the fitted poles (model.law.waveform), and the second period is "
         f"read. {noise} Every eye is read at the one sampling delay that opens the smallest eye most. "
         "The inner eye height is the lowest sample of the upper level less the highest sample of the lower "
-        "level, and a negative height means a closed eye. RLM is the smallest spacing of the four mean levels "
-        "over their mean spacing, (L3 − L0)/3.",
+        "level, and a negative height means a closed eye. RLM is the ratio of level mismatch of IEEE Std 802.3, "
+        "Annex 120D, 120D.3.1.2, from the four mean levels (1 for equal spacing).",
         "",
         "| symbol rate (GBd) | " + " | ".join(f"eye height, {corner} (mV) | RLM, {corner}" for corner in CORNERS) + " |",
         "|---|" + "---|---|" * len(CORNERS),
@@ -466,13 +555,23 @@ def write_report(path, figures, date, status, cpu):
         "model's output at +FS X with cal high, and the offset and the THD at 100 MHz (400 mVppd on Y, +FS X) "
         "are read with cal low at the final code.",
         "",
-        "The DAC table of model/trim.py gives the output at +FS X and tt at every code, against code 64. The "
-        "model needs the diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X and tt "
-        "is computed against the shift, around the shift that the model bench measured at code 64 with cal low, "
-        "and each code's shift is the one at which that output has moved by the table's value. The cal unit's "
-        "shift is found the same way from the half step, and is added during the search. The DAC's shift is Rb "
-        "times its sink current, so at slow and fast every tt shift is scaled by the ratio of the shifts at "
-        "code 64 that the model bench measured at the two corners. The table's "
+        "Each corner's trim parameters come from its own file, model/trim_CORNER.csv, which "
+        "benches/trim_params.py wrote from that corner's transistor runs: the DAC table of benches/dac_codes.sp "
+        "and the comparator's input offset sigma over the comparator bench's 40 mismatch samples. Every die is "
+        "trimmed twice, with that sigma and with the specification's 2 mV, from the same normal draws.",
+        "",
+        "| corner | comparator sigma, transistors (mV) | source |",
+        "|---|---|---|",
+    ]
+    for corner in trim_figures:
+        lines.append(f"| {corner} | {mv(figures['comparator'][corner], 3)} | {trim_source(corner)} |")
+    lines += [
+        "",
+        "The DAC table gives the output at +FS X at every code, against code 64. The model needs the "
+        "diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X at the corner is "
+        "computed against the shift, around the shift that the model bench measured at code 64 with cal low, "
+        "and each code's shift is the one at which that output has moved by the corner's table value. The cal "
+        "unit's shift is found the same way from the half step, and is added during the search. The table's "
         "nonlinearity and each die's sink errors are carried over. At tt the model's output falls by "
         f"{mv(-dac['slope'], 3)} V per volt of shift at code 64, and one code moves the shift by "
         f"{mv(dac['code_uv'], 1)} µV on average. As a check, one code moves one LSB sink current of the trim "
@@ -481,13 +580,19 @@ def write_report(path, figures, date, status, cpu):
         f"{mv(abs(dac['code_uv'] / (2 * dac['unit_uv']) - 1) * 100, 1)} % "
         "from the converted step.",
         "",
-        "| figure | limit | " + " | ".join(f"{corner}, model" for corner in trim_figures) + " | transistors |",
-        "|---|---|" + "---|" * len(trim_figures) + "---|",
+    ]
+    header = []
+    for corner in trim_figures:
+        header += [f"{corner}, model, {mv(figures['comparator'][corner], 2)} mV",
+                   f"{corner}, model, {mv(SPEC_COMPARATOR_SIGMA_MV, 0)} mV"]
+    lines += [
+        "| figure | limit | " + " | ".join(header) + " | transistors |",
+        "|---|---|" + "---|" * len(header) + "---|",
     ]
 
     def row(name, limit, cell, reference=""):
-        return f"| {name} | {limit} | " + " | ".join(cell(trim_figures[corner]) for corner in trim_figures) + \
-            f" | {reference} |"
+        cells = [cell(trim_figures[corner][sigma]) for corner in trim_figures for sigma in ("own", "spec")]
+        return f"| {name} | {limit} | " + " | ".join(cells) + f" | {reference} |"
 
     transistor = figures["transistor"]
     offset_reference, offset_source = transistor["offset_after_trim_mv"]
@@ -507,6 +612,37 @@ def write_report(path, figures, date, status, cpu):
         row("yield, both limits", "", lambda result: f"{result['yield']} of {result['count']}"),
         "",
         "![Offset before and after the trim at tt, model](../plots/trim_histogram.png)",
+        "",
+    ]
+
+    # THD against X
+    half = figures["transistor"]["thd_half_x"]
+    lines += [
+        "## THD against X after the +FS trim",
+        "",
+        "The code of each trim above (the corner's own comparator sigma) is held, X is set to FS/4, FS/2 or FS, "
+        "and the THD at 100 MHz is read with 400 mVppd on Y. The quads' mutual mismatch that the +FS trim "
+        "leaves makes second harmonic that does not fall with X, while the fundamental does. The transistor "
+        "figures come from the thd bench, which trims at +FS and then steps X to its x_after parameter once "
+        "done has risen.",
+        "",
+        "| X | " + " | ".join(f"worst, {corner}, model (dBc) | above −40 dBc, {corner}, model" for corner in
+                              figures["thd_x"]) + " | transistors, 20 samples at tt |",
+        "|---|" + "---|---|" * len(figures["thd_x"]) + "---|",
+    ]
+    references = {0.5: half, 1.0: transistor["thd_full_x"]}
+    for level in THD_X_LEVELS:
+        cells = []
+        for corner, results in figures["thd_x"].items():
+            result = results[level]
+            cells += [mv(result["worst"]), f"{result['count'] - result['passed']} of {result['count']}"]
+        reference = references.get(level)
+        text = (f"worst {mv(reference['worst'])} dBc, {reference['above']} of {reference['count']} above −40 dBc "
+                f"({reference['source']})") if reference else ""
+        lines.append(f"| {THD_X_LABELS[level]} | " + " | ".join(cells) + f" | {text} |")
+    lines += [
+        "",
+        "THD at FS/4 is printed only. The plan's limit of −40 dBc after the trim applies at FS/2 and above.",
         "",
     ]
 
@@ -665,7 +801,7 @@ def main():
             print(f"  {level} mVppd: model {value:.2f} dBc, transistors {transistor_thd[level]:.2f} dBc", flush=True)
 
         print("PAM4 eyes", flush=True)
-        symbols = pam4_symbols(prbs9())
+        symbols = pam4.pam4_symbols(pam4.prbs9())
         figures["symbols"] = symbols.size
         if math.isfinite(params["tt"].input_noise_nv):
             figures["noise"] = ("The model's input noise at each corner (tt "
@@ -685,25 +821,7 @@ def main():
 
         print(f"trim over {len(SEEDS)} seeds", flush=True)
         layout = mismatch.Layout.read()
-        dac = trim.read_dac()
-        transfer = Transfer(params["tt"])
-        shifts = die_shifts(transfer, dac, SEEDS)
-        nominal = die_shifts(transfer, dac, [0])[0][0]
-        sink_ua = float(re.search(r"^sink_current_ua,(\S+)$", trim.DAC_CODES_CSV.read_text(), re.MULTILINE)[1])
-        figures["dac"] = {"slope": transfer.slope(), "code_uv": float(nominal[0] - nominal[-1]) / 127 * 1e6,
-                          "unit_uv": params["tt"].core.base_ohm * sink_ua}
-        dies = {}
-        figures["trim"] = {}
-        for corner in CORNERS:
-            dies[corner] = record_trim(params[corner], params["tt"], shifts, layout, against_x=corner == "tt")
-            result = trim_results(dies[corner])
-            figures["trim"][corner] = result
-            print(f"  {corner}: offset after {result['offset']['worst']:.2f} mV worst, "
-                  f"sigma {result['offset']['sigma']:.3f} mV; THD {result['thd']['worst']:.2f} dBc worst; "
-                  f"yield {result['yield']} of {result['count']}", flush=True)
-            if result["yield"] < result["count"]:
-                figures["misses"].append(f"Trim yield at {corner}: {result['count'] - result['yield']} of "
-                                         f"{result['count']} dies miss 6 mV or −40 dBc after the trim (model).")
+        dies = record_trims(params, layout, figures)
         plot_histogram(dies["tt"], args.plots / "trim_histogram.png")
 
         print("offset against X after the +FS trim at tt", flush=True)
@@ -734,7 +852,7 @@ def main():
 
         cpu["records"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
         write_report(args.out, figures, args.date, status, cpu)
-    except (RecordError, law.ModelError, ValueError, OSError) as error:
+    except (RecordError, law.ModelError, pam4.EyeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"records took {cpu['records']:.0f} s of CPU")

@@ -2,6 +2,8 @@ THD at 100 MHz after the self-trim, 400 mVppd on Y, X at +FS
 .include blocks/apace_quad.spice
 .include blocks/apace_quad_system.spice
 .param fs=0.2 ftone=100e6
+* X after the trim; the default holds it at +FS throughout
+.param x_after={fs}
 
 * supplies and reference ramp up from zero
 Vcc vcc 0 pwl(0 0 100n {vdd})
@@ -15,8 +17,9 @@ Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
 Rrst rst_src rst_n 50
 
-* X at +FS throughout
-Vxd xd 0 dc {fs}
+* X at +FS through the trim, then at x_after while done is high
+* It follows done's edge, so X cannot move before the trim has ended.
+Bxd xd 0 v = {fs} + ({x_after} - {fs}) * min(max(v(done) / {vlogic}, 0), 1)
 * Y quiet through the trim, then 400 mVppd at 100 MHz from 1100 ns
 Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1100n)
 

@@ -9,15 +9,14 @@ failing case, its severity, the fix or the reason for none, and what covers it.
 
 A bench or row in the last column runs in CI. CI is ``.ci/run``, which calls ``make test``
 to run pytest and then ``signoff run`` on the drawn blocks' configurations and on
-signoff/apace_quad.toml. A make target in the last column (``make mismatch``, ``make
-crossings``, ``make curves`` or ``make records``) runs outside CI and writes its record
-under doc/runs/.
+signoff/apace_quad.toml. A make target in the last column (``make mismatch``, ``make thd-half-x``, ``make
+crossings``, ``make curves``, ``make trim-params`` or ``make records``) runs outside CI and
+writes its record under doc/runs/ or model/.
 
 Most findings are fixed in this build. The following are still open:
 
 * R7 and T6, the offset away from the X of the trim. The stretch rows offset_zero_x and
   offset_negative_x stay unmet and are listed in signoff/pending.
-* U4 to U9, the error model's terms and its tests, which are the next work on the model.
 * U13, the THD after the trim at low X.
 * W1 to W5, which belong to the twin-half-cell core. It is planned and not built.
 
@@ -309,48 +308,58 @@ and the kit's statistics. Each finding is a measured or worked case.
        ohmic resistances are DC fits that include self-heating, and the whole thermal term
        of a core step is put on Ry, so the agreement holds at 100 MHz only.
      - medium
-     - Open, not part of this build. DC fits with self-heating off, a lagged thermal term
-       for each array and a comparison at a second tone frequency are the next work on the
-       model.
-     - ``model`` bench, row model_thd, at 100 MHz only. The second frequency is planned.
+     - The DC decks run on a copy of the netlist with selft=0 on every npn13G2. Each array
+       (Y pair, diodes, quad A, quad B, X pair, followers) has its own lagged term, measured
+       on one kit instance at that array's current and Vce, so the Y term comes from the Y
+       pair alone. The core step and its fit are gone. The Y response is fitted from an AC
+       run with selft=0 from 1 MHz up.
+     - ``model`` bench, rows model_thd (100 MHz) and model_thd_low (20 MHz) at tt, slow and
+       fast.
    * - U5
      - quad_ohm is documented per array but used as the emitter-to-emitter value, while
        diode_ohm is per array. The fit's test makes its data with the same law and cannot
        see the difference.
      - medium
-     - Open, not part of this build. One convention for both, with a known-answer test on a
-       single pair, is the next work on the model.
-     - pytest, planned.
+     - Every array's ohmic resistance is per array, and a converter's resistance is the
+       whole emitter-to-emitter value.
+     - pytest, test_pair_of_arrays_against_its_law and
+       test_diode_pair_in_the_core_against_its_law, whose answers come from
+       v = n·VT·ln(Ip/In) + r·(Ip − In).
    * - U6
      - The trim model's comparator sigma and DAC table are taken from tt and used at slow
        and fast. At the specification's 2 mV comparator sigma, 2 of 500 model dies exceed
        6 mV.
      - medium
-     - Open, not part of this build. The sigma and DAC table of each corner, and the yield
-       at 2 mV as well, are the next work on the model.
-     - ``make records`` at every corner (doc/runs/records.md), planned.
+     - benches/trim_params.py writes each corner's DAC table and comparator sigma (40
+       samples) to model/trim_tt.csv, trim_slow.csv and trim_fast.csv. The records trim each
+       corner on its own file, and again at 2 mV.
+     - ``make trim-params`` and ``make records`` (doc/runs/records.md).
    * - U7
      - The model's mismatch leaves out the rsil statistics and the size terms of rppd, so
        RL's sigma is 16% low, and the follower offset enters with the wrong sign.
      - low
-     - Open, not part of this build. Every resistor's kit statistics, and the sign fixed
-       with a planted-offset test, are the next work on the model.
-     - pytest and the offset against X in ``make records``, planned.
+     - RL, Rb, Rx and Ry are drawn with the sheet, width and length terms of the kit's
+       r3_cmc subcircuits, Rb through the diode-base shift. The follower offset comes off the
+       output.
+     - pytest, tests/test_mismatch.py and test_follower_offset_comes_off_the_output, and the
+       offset against X in ``make records``.
    * - U8
      - The eye record's RLM is the smallest level spacing over the mean spacing, which
        shows half the deviation of the IEEE 802.3 ratio of level mismatch.
      - low
-     - Open, not part of this build. RLM will be computed as IEEE 802.3 defines it, or the
-       figure renamed.
-     - ``make records`` (doc/runs/records.md), planned.
+     - RLM is computed as IEEE Std 802.3, 120D.3.1.2 defines it (model/eye.py), in the
+       records and in the eye bench.
+     - pytest, tests/test_eye.py, and ``make records``.
    * - U9
      - test_short_sweep_fails is defined twice, so one never runs. The base-shift sign test
        asserts only a magnitude, three fits have no known-answer tests, and the drift
        bench's offset_return_mv is judged by nothing.
      - low
-     - Open, not part of this build. The renamed test, the sign assertion, synthetic known
-       answers and a row for offset_return_mv are the next work on the model's tests.
-     - pytest and ``drift`` bench, planned.
+     - The two tests are named for their sweeps, the sign is asserted, fit_sink,
+       fit_base_ohm and fit_conductance have synthetic known answers, and the drift bench
+       prints the change of the held offset after the temperature steps as redraw_mv.
+     - pytest, and ``drift`` bench, row trim_drift_redraw (at most 0.01 mV over the 20
+       samples).
    * - U10
      - CI imported the klayout Python module for the tests of layout/core.py but neither
        installed nor checked it.
@@ -379,9 +388,11 @@ and the kit's statistics. Each finding is a measured or worked case.
        leaves stay while the fundamental shrinks. At FS/4, 11 of the 20 samples at tt
        exceed −40 dBc.
      - high in use
-     - Open. The twin-half-cell core is the planned fix (W findings).
-     - Nothing yet. No bench or make target of this build reads the THD after the trim
-       away from +FS X.
+     - Open. The twin-half-cell core is the planned fix (W findings). The thd bench takes X
+       after the trim as a parameter (x_after), and the records give the THD after the trim
+       at FS/4, FS/2 and FS over 500 model dies.
+     - ``make thd-half-x`` (20 samples at tt at FS/2, doc/runs/mismatch_thd_half_x.md: 3
+       of 20 above −40 dBc) and ``make records``.
 
 Review of the two-point trim plan
 ---------------------------------

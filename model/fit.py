@@ -1,15 +1,30 @@
 """Parameter fits from block sweeps"""
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from .law import Converter, Core, Load, ModelError, core_currents, solve_loop, thermal_voltage
+from . import law
+from .law import Converter, Core, Heating, Load, ModelError, core_currents, solve_loop, thermal_voltage
 
 
 class FitError(ModelError):
     pass
+
+
+def columns(table, names):
+    """The named columns of a sweep, each finite and of one length."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise FitError(f"the sweep has no column {', '.join(missing)}")
+    values = [np.asarray(table[name], dtype=float) for name in names]
+    if len({value.shape for value in values}) != 1 or values[0].ndim != 1:
+        raise FitError("the sweep's columns differ in length")
+    if not all(np.all(np.isfinite(value)) for value in values):
+        raise FitError("the sweep holds a value that is not finite")
+    return values
 
 
 def fit_loop(v, loop, current, vt):
@@ -42,18 +57,21 @@ def fit_xconv(table, temp_c):
 
 def fit_sink(table):
     """gm/Id of the diode-connected reference, which the sinks copy at the same density."""
-    current, gate = table["i-sweep"], table["v(nbias0)"]
+    current, gate = columns(table, ["i-sweep", "v(nbias0)"])
+    if current.size < 3 or np.any(current <= 0):
+        raise FitError("the reference sweep needs three positive currents or more")
     if np.any(np.diff(gate) <= 0):
         raise FitError("the reference gate does not rise with its current")
     slope = np.polyfit(gate, np.log(current), 1)[0]
     return float(slope)
 
 
-def fit_core(table, xconv, temp_c, initial_ohm=1.0):
+def fit_core(table, xconv, temp_c, initial_ohm=(1.0, 4.0)):
     """Y converter and core from the core's sweep over Y at several X.
 
     The quad tails are read at the meters, so only the Y pair and the core are
-    fitted: Y resistance, and the diode and quad array ohmic resistances.
+    fitted: Y resistance, and the diode and quad ohmic resistances, each per
+    array. The sweep must run without self-heating, which the law adds apart.
     """
     vt = thermal_voltage(temp_c)
     tail_w, tail_z = -table["i(vtw)"], -table["i(vtz)"]
@@ -89,9 +107,12 @@ def fit_core(table, xconv, temp_c, initial_ohm=1.0):
     largest = np.abs(tail_w - tail_z) >= np.max(np.abs(tail_w - tail_z)) * 0.99
     slope = np.polyfit(v[largest], measured[largest] / (alpha * (tail_w - tail_z)[largest]), 1)[0]
     start = max(2 / (current * abs(slope)) - 4 * xconv.ideality * vt / current, 10.0)
-    result = optimize.least_squares(residual, [start, initial_ohm, initial_ohm],
-                                    bounds=([1.0, 0.0, 0.0], [1e4, 50.0, 50.0]), x_scale=[start, 1.0, 1.0],
-                                    xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    # Ry and the two ohmic terms trade against each other, and from a single start
+    # the fit stopped on the diode term's bound; keep the better of two starts.
+    results = [optimize.least_squares(residual, [start, ohm, ohm], bounds=([1.0, 0.0, 0.0], [1e4, 50.0, 50.0]),
+                                      x_scale=[start, 1.0, 1.0], xtol=1e-12, ftol=1e-12, gtol=1e-12)
+               for ohm in initial_ohm]
+    result = min(results, key=lambda item: item.cost)
     if not result.success:
         raise FitError(f"core fit did not converge: {result.message}")
     y, core = build(result.x)
@@ -100,20 +121,25 @@ def fit_core(table, xconv, temp_c, initial_ohm=1.0):
 
 def fit_base_ohm(table, params):
     """Diode base resistance from the output change under a bench sink on base_n, +FS X, Y at zero."""
-    current = table["i-sweep"]
-    measured = table["i(vcp)"] - table["i(vcn)"]
+    current, coll_p, coll_n = columns(table, ["i-sweep", "i(vcp)", "i(vcn)"])
+    measured = coll_p - coll_n
     if current.size < 2 or np.ptp(current) <= 0:
         raise FitError("the trim sweep has one point")
+    # The trim sweep runs without self-heating, so the law does too.
     vt = params.vt
-    x_currents = params.x.collector_currents(0.2, vt, source_ohm=params.source_ohm)
-    y_currents = params.y.collector_currents(0.0, vt)
+    x = replace(params.x, heating=Heating())
+    y = replace(params.y, heating=Heating())
+    core = replace(params.core, diode_heating=Heating(), quad_a_heating=Heating(), quad_b_heating=Heating())
+    x_currents = x.collector_currents(0.2, vt, source_ohm=params.source_ohm)
+    y_currents = y.collector_currents(0.0, vt)
 
     def residual(values):
-        model_p, model_n = core_currents(params.core, vt, y_currents, x_currents, base_shift=values[0] * current)
+        model_p, model_n = core_currents(core, vt, y_currents, x_currents, base_shift=values[0] * current)
         return ((model_p - model_n) - (model_p[0] - model_n[0]) - (measured - measured[0])) / params.x.current
 
     result = optimize.least_squares(residual, [20.0], bounds=([0.0], [1e3]))
-    if not result.success or result.x[0] <= 0:
+    spread = np.ptp(measured) / params.x.current
+    if not result.success or result.x[0] <= 0 or np.sqrt(np.mean(result.fun ** 2)) > 0.1 * spread:
         raise FitError("no diode base resistance fits the trim sweep")
     return float(result.x[0])
 
@@ -134,54 +160,49 @@ def fit_load(table):
 
 def fit_conductance(table):
     """Differential output conductance of the core, d(Icp - Icn)/d(Vcp - Vcn)."""
-    swing = table["v-sweep"]
+    swing, coll_p, coll_n = columns(table, ["v-sweep", "i(vcp)", "i(vcn)"])
     if swing.size < 2 or np.ptp(swing) <= 0:
         raise FitError("the collector sweep has one point")
-    conductance = np.polyfit(swing, table["i(vcp)"] - table["i(vcn)"], 1)[0]
+    conductance = np.polyfit(swing, coll_p - coll_n, 1)[0]
     if not 0 <= conductance < 1e-2:
         raise FitError(f"core output conductance out of range: {conductance:g} S")
     return float(conductance)
 
 
-def fit_thermal(table, step_time, settle=0.5e-9):
-    """Self-heating from a Y step: final over initial output step, and the time constant (s).
+def kit_thermal_pole(nx=1):
+    """Thermal pole (Hz) of one npn13G2 instance from the kit's rth and cth (sg13g2_hbt_mod.lib)."""
+    rth = 3.26e3 * (4 / nx) ** 0.9
+    cth = 1.6e-12 * (nx / 4) ** 0.95
+    return 1 / (2 * math.pi * rth * cth)
 
-    The output after the electrical settling is fitted with a + b*exp(-(t - t0)/tau).
+
+def fit_heating(vbe_on, vbe_off, current, vce, count, nx=1):
+    """Self-heating of an array pair from one instance at its bias, self-heating on and off.
+
+    The instance carries its share of the array's current at the array's
+    Vce, so the Vbe change over the power it dissipates is the change for
+    every instance of the array.
     """
-    time = table["time"]
-    out = table["i(vcp)"] - table["i(vcn)"]
-    before = out[time < step_time]
-    after = time >= step_time + settle
-    if before.size < 2 or after.sum() < 10 or time[-1] < step_time + 20e-9:
-        raise FitError("the step record is too short")
-    level = before[-1]
-    t, y = (time[after] - step_time) * 1e9, out[after] - level
-    scale = abs(y[-1])
-    if scale <= 0:
-        raise FitError("the output does not step")
-
-    def curve(t, final, change, tau):
-        return final + change * np.exp(-t / tau)
-
-    try:
-        (final, change, tau), _ = optimize.curve_fit(curve, t, y / scale, p0=[y[-1] / scale, (y[0] - y[-1]) / scale, 5.0],
-                                                       bounds=([-2, -1, 0.1], [2, 1, 1e3]))
-    except (RuntimeError, ValueError) as error:
-        raise FitError(f"no exponential fits the step: {error}") from None
-    initial = final + change
-    if initial == 0 or not (0.8 < final / initial < 1.2):
-        raise FitError(f"self-heating step out of range: {final / initial:g}")
-    return float(final / initial), float(tau) * 1e-9
+    values = np.array([vbe_on, vbe_off, current, vce, count], dtype=float)
+    if not np.all(np.isfinite(values)) or current <= 0 or vce <= 0 or count < 1:
+        raise FitError(f"no self-heating from Vbe {vbe_on!r} and {vbe_off!r} at {current!r} A, {vce!r} V")
+    if not (0.4 < vbe_off < 1.2 and 0.4 < vbe_on < 1.2):
+        raise FitError(f"Vbe out of range: {vbe_on:g} V heated, {vbe_off:g} V without")
+    volt_per_watt = (vbe_on - vbe_off) / (current * vce)
+    # A heated npn13G2 needs less Vbe, by about 1 mV/K.
+    if not -1e2 < volt_per_watt < 0:
+        raise FitError(f"self-heating out of range: {volt_per_watt:g} V/W")
+    return Heating(volt_per_watt=float(volt_per_watt), count=int(count), vce=float(vce), pole_hz=kit_thermal_pole(nx))
 
 
-def fit_response(frequency, value, bottom_hz=200e6, top_hz=20e9, poles=3, zeros=1, passes=6):
+def fit_response(frequency, value, bottom_hz=1e6, top_hz=8e9, poles=5, zeros=4, passes=6):
     """Poles and zeros (Hz, complex) of a response between bottom_hz and top_hz.
 
     The points are scaled to unit magnitude at bottom_hz, and a
     Sanathanan-Koerner iteration of Levy's linear fit solves
     H(s)*D(s) = N(s), with N and D of orders zeros and poles and N(0) = D(0) = 1.
-    The band starts above the self-heating corner of the HBTs (near 30 MHz),
-    whose effect the DC sweeps already carry.
+    The response must come from a run without self-heating, whose effect the
+    law's heating terms carry.
     """
     frequency = np.asarray(frequency, dtype=float)
     value = np.asarray(value, dtype=complex)
@@ -209,6 +230,34 @@ def fit_response(frequency, value, bottom_hz=200e6, top_hz=20e9, poles=3, zeros=
     return list(pole_roots), list(zero_roots)
 
 
+RESPONSE_ORDERS = ((5, 4), (4, 2), (5, 3), (3, 1))
+
+
+def fit_band(frequency, value, bottom_hz=1e6, top_hz=8e9, orders=RESPONSE_ORDERS, tolerance=0.01):
+    """The first stable fit of orders (poles, zeros) within tolerance of every point in the band.
+
+    Returns the poles, the zeros and the largest relative error in the band.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    value = np.asarray(value, dtype=complex)
+    inside = (frequency >= bottom_hz) & (frequency <= top_hz)
+    if not inside.any():
+        raise FitError("no response points in the band")
+    reference = value[inside] / abs(value[inside][0])
+    misses = []
+    for poles, zeros in orders:
+        try:
+            pole_hz, zero_hz = fit_response(frequency, value, bottom_hz, top_hz, poles, zeros)
+        except FitError as error:
+            misses.append(f"{poles}/{zeros}: {error}")
+            continue
+        error = float(np.max(np.abs(law.rational(pole_hz, zero_hz, frequency[inside]) / reference - 1)))
+        if error <= tolerance:
+            return pole_hz, zero_hz, error
+        misses.append(f"{poles}/{zeros}: {error:.3g} off")
+    raise FitError("no response fit within the band: " + "; ".join(misses))
+
+
 def band_edge(frequency, value):
     """First -3 dB frequency of a response against its first point."""
     level = 20 * np.log10(np.abs(np.asarray(value) / value[0]))
@@ -218,3 +267,41 @@ def band_edge(frequency, value):
     k = below[0]
     fraction = (-3.0103 - level[k - 1]) / (level[k] - level[k - 1])
     return float(math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1]))))
+
+
+def fit_swing(params, fundamentals, reference_hz, vx=0.2, amplitude=0.2):
+    """Large-signal pole (swing_tau, s per unit mean-square imbalance) from full-scale tones on Y.
+
+    fundamentals maps each tone (Hz) to the transistors' fundamental (V).
+    Every tone's ratio to the law without the pole is taken against the
+    reference tone's, so the static gain error cancels, and swing_tau is
+    the least-squares fit of the pole's droop to the remaining ratios.
+    Returns swing_tau and the largest miss in those ratios.
+    """
+    tones = sorted(float(frequency) for frequency in fundamentals)
+    values = np.array([fundamentals[frequency] for frequency in fundamentals], dtype=float)
+    if reference_hz not in fundamentals or len(tones) < 2:
+        raise FitError("the swing fit needs the reference tone and one more")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise FitError("a tone's fundamental is not a positive number")
+    base = replace(params, swing_tau=0.0)
+    model = {frequency: abs(law.spectrum(base, vx, amplitude, frequency)[0]) for frequency in tones}
+    power = {frequency: law.tone_power(base, amplitude, frequency) for frequency in tones}
+    ratio = {frequency: (fundamentals[frequency] / model[frequency]) / (fundamentals[reference_hz] / model[reference_hz])
+             for frequency in tones}
+    others = [frequency for frequency in tones if frequency != reference_hz]
+    if max(ratio[frequency] for frequency in others) > 1.02:
+        raise FitError("the transistors' tones gain on the law's with frequency")
+
+    def droop(tau, frequency):
+        return abs(1 + 2j * np.pi * reference_hz * tau * power[reference_hz]) / \
+            abs(1 + 2j * np.pi * frequency * tau * power[frequency])
+
+    def residual(values):
+        return [droop(values[0], frequency) - ratio[frequency] for frequency in others]
+
+    result = optimize.least_squares(residual, [1e-10], bounds=([0.0], [1e-8]), x_scale=[1e-10],
+                                    xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not result.success:
+        raise FitError(f"swing fit did not converge: {result.message}")
+    return float(result.x[0]), float(np.max(np.abs(result.fun)))

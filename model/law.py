@@ -1,10 +1,14 @@
 """Gain law of the gain cell"""
-from dataclasses import dataclass, field, asdict
+import math
+from dataclasses import dataclass, field, fields, asdict, replace
 
 import numpy as np
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 HARMONICS = 9
+HEAT_PASSES = 8
+SWING_AVERAGE_S = 1e-9
+SWING_SUBSTEPS = 4
 
 
 class ModelError(Exception):
@@ -15,12 +19,13 @@ def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
 
-def solve_loop(v, resistance, ideality_vt, current_p, current_n, iterations=60):
+def solve_loop(v, resistance, ideality_vt, current_p, current_n, iterations=60, start=None):
     """Loop current i of a split-tail pair: v = R*i + n*VT*ln((Ip + i)/(In - i)).
 
     Ip and In are the tail currents of the two sides (I/2 each when matched).
     The right side rises monotonically on (-In, Ip), so Newton steps are kept
-    inside that interval by bisection.
+    inside that interval by bisection. The loop stops early once every Newton
+    step is below 1e-13 of the tail current.
     """
     v, current_p, current_n = np.broadcast_arrays(
         np.asarray(v, dtype=float), np.asarray(current_p, dtype=float), np.asarray(current_n, dtype=float))
@@ -28,43 +33,113 @@ def solve_loop(v, resistance, ideality_vt, current_p, current_n, iterations=60):
         raise ModelError("tail currents must be positive")
     low = -current_n.copy()
     high = current_p.copy()
+    tolerance = 1e-13 * (current_p + current_n)
     loop = np.zeros_like(v)
+    if start is not None:
+        loop = np.clip(np.broadcast_to(np.asarray(start, dtype=float), v.shape), 0.999 * low, 0.999 * high)
     for _ in range(iterations):
         error = resistance * loop + ideality_vt * np.log((current_p + loop) / (current_n - loop)) - v
         high = np.where(error > 0, loop, high)
         low = np.where(error <= 0, loop, low)
         slope = resistance + ideality_vt * (1 / (current_p + loop) + 1 / (current_n - loop))
         step = loop - error / slope
-        inside = (step > low) & (step < high)
+        settled = np.abs(step - loop) <= tolerance
+        inside = ((step > low) & (step < high)) | settled
         loop = np.where(inside, step, (low + high) / 2)
+        if np.all(settled):
+            break
     return loop
+
+
+def pair_voltage(current_p, current_n, ohm, ideality_vt):
+    """Base-to-base voltage of a pair of arrays: v = n*VT*ln(Ip/In) + r*(Ip - In), r per array."""
+    current_p, current_n = np.asarray(current_p, dtype=float), np.asarray(current_n, dtype=float)
+    return ideality_vt * np.log(current_p / current_n) + ohm * (current_p - current_n)
+
+
+def pair_split(v, ohm, ideality_vt, tail, start=None):
+    """Side currents (Ip, In) of a pair of arrays on one tail at base-to-base voltage v, r per array."""
+    tail = np.asarray(tail, dtype=float)
+    loop = solve_loop(v, 2 * ohm, ideality_vt, tail / 2, tail / 2, start=start)
+    return tail / 2 + loop, tail / 2 - loop
+
+
+def lagged(values, frequency, pole_hz):
+    """values through one pole at pole_hz; values are one period along the last axis at frequency.
+
+    Without a frequency the values are static and pass whole, as they do
+    through a pole at infinity.
+    """
+    values = np.asarray(values, dtype=float)
+    if frequency is None or not np.isfinite(pole_hz):
+        return values
+    if not pole_hz > 0:
+        raise ModelError(f"thermal pole must be positive: {pole_hz:g} Hz")
+    points = values.shape[-1]
+    orders = np.arange(points // 2 + 1)
+    return np.fft.irfft(np.fft.rfft(values, axis=-1) / (1 + 1j * orders * frequency / pole_hz), points, axis=-1)
+
+
+@dataclass
+class Heating:
+    """Self-heating of one array pair.
+
+    Every instance's Vbe moves by volt_per_watt times its own dissipated
+    power through one pole at pole_hz. count is the instances on one side,
+    vce their collector-emitter voltage at the operating point.
+    """
+    volt_per_watt: float = 0.0
+    count: int = 1
+    vce: float = 0.0
+    pole_hz: float = float("inf")
+
+    def __post_init__(self):
+        if not self.count >= 1:
+            raise ModelError(f"an array holds at least one instance, not {self.count}")
+
+    @property
+    def active(self):
+        return self.volt_per_watt != 0.0
+
+    def shift(self, current_p, current_n, vce_p, vce_n, frequency=None):
+        """Vbe(p) - Vbe(n) from self-heating, for side currents and Vce (periodic along the last axis)."""
+        power = (np.asarray(current_p) * vce_p - np.asarray(current_n) * vce_n) / self.count
+        return self.volt_per_watt * lagged(power, frequency, self.pole_hz)
 
 
 @dataclass
 class Converter:
-    """Degenerated pair with split tails; resistance is emitter to emitter without re."""
+    """Degenerated pair with split tails.
+
+    resistance is emitter to emitter without re: the degeneration and both
+    arrays' ohmic resistance, so r per array is resistance/2. The pair's
+    self-heating is in heating, and each side's Vce moves against its own
+    base by half the input.
+    """
     current: float
     resistance: float
     ideality: float
     alpha: float
     beta: float
-    thermal_ohm: float = 0.0
-    thermal_hz: float = float("inf")
+    heating: Heating = field(default_factory=Heating)
 
-    def loop_current(self, v, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0, heating=None):
-        """Loop current at input v; heating is the low-passed loop current that sets the self-heating.
-
-        resistance holds the static value, with the self-heating that a DC
-        sweep sees. Without heating the loop is static.
-        """
+    def _sides(self, v, offset, tail_error, source_ohm):
         # Base current through the source adds 2*Rs/(beta + 1) to the loop.
         resistance = self.resistance + 2 * source_ohm / (self.beta + 1)
         current_p = self.current / 2 * (1 + tail_error[0])
         current_n = self.current / 2 * (1 + tail_error[1])
-        drive = np.asarray(v, dtype=float) - offset
-        if heating is not None:
-            resistance = resistance + self.thermal_ohm
-            drive = drive + self.thermal_ohm * heating
+        return np.asarray(v, dtype=float), resistance, current_p, current_n
+
+    def loop_current(self, v, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0):
+        """Static loop current at input v, with the self-heating at its full DC value."""
+        v, resistance, current_p, current_n = self._sides(v, offset, tail_error, source_ohm)
+        drive = v - offset
+        heat = self.heating
+        if heat.active:
+            # The heating is linear in i and v, so the static loop stays in closed form.
+            gain = heat.volt_per_watt / heat.count
+            drive = v * (1 + gain * (current_p + current_n) / 2) - offset - gain * (current_p - current_n) * heat.vce
+            resistance = resistance + 2 * gain * heat.vce
         return solve_loop(drive, resistance, self.ideality * vt, current_p, current_n), current_p, current_n
 
     def collector_currents(self, v, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0):
@@ -72,30 +147,34 @@ class Converter:
         return self.alpha * (current_p + loop), self.alpha * (current_n - loop)
 
     def periodic_collector_currents(self, v, frequency, vt, offset=0.0, tail_error=(0.0, 0.0), source_ohm=0.0,
-                                    iterations=30):
-        """Collector currents over one period of v (uniform samples), with the self-heating lag.
-
-        The die temperature follows the loop current through one pole at
-        thermal_hz, so at 100 MHz most of the static self-heating is gone.
-        """
+                                    iterations=HEAT_PASSES):
+        """Collector currents over one period of v (uniform samples), with the self-heating lag."""
         loop, current_p, current_n = self.loop_current(v, vt, offset, tail_error, source_ohm)
-        if self.thermal_ohm:
-            orders = np.arange(len(loop) // 2 + 1)
-            lag = 1 / (1 + 1j * orders * frequency / self.thermal_hz)
+        heat = self.heating
+        if heat.active and np.isfinite(heat.pole_hz):
+            v, resistance, current_p, current_n = self._sides(v, offset, tail_error, source_ohm)
             for _ in range(iterations):
-                heating = np.fft.irfft(np.fft.rfft(loop) * lag, len(loop))
-                loop, current_p, current_n = self.loop_current(v, vt, offset, tail_error, source_ohm, heating)
+                shift = heat.shift(current_p + loop, current_n - loop, heat.vce - v / 2, heat.vce + v / 2, frequency)
+                loop = solve_loop(v - offset - shift, resistance, self.ideality * vt, current_p, current_n, start=loop)
         return self.alpha * (current_p + loop), self.alpha * (current_n - loop)
 
 
 @dataclass
 class Core:
-    """Diode pair and quads; ohmic resistances are per array (emitter plus base/beta)."""
+    """Diode pair and quads.
+
+    diode_ohm and quad_ohm are per array (emitter plus base/beta), so a pair
+    of arrays obeys v = n*VT*ln(Ip/In) + r*(Ip - In). Each array pair has its
+    own self-heating.
+    """
     beta: float
     diode_ohm: float
     quad_ohm: float
     ideality: float
     base_ohm: float
+    diode_heating: Heating = field(default_factory=Heating)
+    quad_a_heating: Heating = field(default_factory=Heating)
+    quad_b_heating: Heating = field(default_factory=Heating)
 
     @property
     def alpha(self):
@@ -104,16 +183,36 @@ class Core:
 
 @dataclass
 class Load:
-    """Collector load and followers, differential."""
+    """Collector load and followers, differential; the follower current is one side's."""
     resistance: float
     follower_gain: float
     out_common: float
     conductance: float = 0.0
+    follower_current: float = 0.0
+    follower_heating: Heating = field(default_factory=Heating)
+
+
+def _build(cls, data):
+    data = dict(data)
+    for item in fields(cls):
+        if item.type is Heating and item.name in data:
+            data[item.name] = Heating(**data[item.name])
+    return cls(**data)
+
+
+ROOT_LISTS = ("poles_hz", "zeros_hz", "input_poles_hz", "input_zeros_hz", "rest_poles_hz", "rest_zeros_hz")
 
 
 @dataclass
 class Params:
-    """Every figure the law needs, fitted at one corner."""
+    """Every figure the law needs, fitted at one corner.
+
+    poles_hz and zeros_hz are the whole Y response. When the input section
+    is fitted, the drive passes through it (source, cal gates and Y bases)
+    before the static law, and through the rest after it. swing_tau sets
+    the large-signal pole, swing_tau times the Y pair's mean-square
+    imbalance averaged over swing_average_s.
+    """
     corner: str
     temp_c: float
     x: Converter
@@ -125,6 +224,13 @@ class Params:
     base_shift: float = 0.0
     poles_hz: list = field(default_factory=list)
     zeros_hz: list = field(default_factory=list)
+    input_poles_hz: list = field(default_factory=list)
+    input_zeros_hz: list = field(default_factory=list)
+    rest_poles_hz: list = field(default_factory=list)
+    rest_zeros_hz: list = field(default_factory=list)
+    swing_tau: float = 0.0
+    swing_average_s: float = SWING_AVERAGE_S
+    response_error: float = float("nan")
     input_noise_nv: float = float("nan")
     sink_gm_over_id: float = float("nan")
     sheet_ohm: float = float("nan")
@@ -135,25 +241,31 @@ class Params:
 
     def to_dict(self):
         data = asdict(self)
-        data["poles_hz"] = [[complex(p).real, complex(p).imag] for p in self.poles_hz]
-        data["zeros_hz"] = [[complex(z).real, complex(z).imag] for z in self.zeros_hz]
+        for name in ROOT_LISTS:
+            data[name] = [[complex(root).real, complex(root).imag] for root in getattr(self, name)]
         return data
 
     @classmethod
     def from_dict(cls, data):
         data = dict(data)
-        data["x"] = Converter(**data["x"])
-        data["y"] = Converter(**data["y"])
-        data["core"] = Core(**data["core"])
-        data["load"] = Load(**data["load"])
-        data["poles_hz"] = [complex(*pair) for pair in data["poles_hz"]]
-        data["zeros_hz"] = [complex(*pair) for pair in data["zeros_hz"]]
+        data["x"] = _build(Converter, data["x"])
+        data["y"] = _build(Converter, data["y"])
+        data["core"] = _build(Core, data["core"])
+        data["load"] = _build(Load, data["load"])
+        for name in ROOT_LISTS:
+            if name in data:
+                data[name] = [complex(*pair) for pair in data[name]]
         return cls(**data)
 
 
 @dataclass
 class Offsets:
-    """Vbe offsets (V, p side minus n side) and fractional errors of one die; zero is nominal."""
+    """Errors of one die; zero is nominal.
+
+    The pair entries are Vbe offsets in volts, p side minus n side. The tail,
+    load and degeneration entries are fractional errors, the degeneration
+    ones of the whole emitter-to-emitter Rx and Ry.
+    """
     y_pair: float = 0.0
     x_pair: float = 0.0
     diodes: float = 0.0
@@ -163,62 +275,111 @@ class Offsets:
     y_tails: tuple = (0.0, 0.0)
     x_tails: tuple = (0.0, 0.0)
     loads: tuple = (0.0, 0.0)
+    x_degeneration: float = 0.0
+    y_degeneration: float = 0.0
 
 
 NOMINAL = Offsets()
 
 
-def core_currents(core, vt, y_currents, x_currents, base_shift=0.0, offsets=NOMINAL, iterations=8):
+def core_currents(core, vt, y_currents, x_currents, base_shift=0.0, offsets=NOMINAL, iterations=HEAT_PASSES,
+                  collector_ohm=(0.0, 0.0), frequency=None):
     """Collector currents (coll_p, coll_n) from the Y collector currents and the quad tails.
 
     The quad base currents are drawn from the diode emitters, so each diode
     carries its Y current plus them (Traa, "Effects of Base Currents"); the
-    loop is iterated until that sharing settles.
+    loop is iterated until that sharing and the self-heating settle.
+    collector_ohm is the resistance from each collector to a fixed level,
+    which moves the quads' Vce with the output (zero when the collectors are
+    held). With frequency, the inputs are one period along the last axis and
+    every array's heating lags through its pole.
     """
     current_1, current_2 = (np.asarray(value, dtype=float) for value in y_currents)
     tail_w, tail_z = (np.asarray(value, dtype=float) for value in x_currents)
     nvt = core.ideality * vt
+    quad_ap = quad_an = tail_w / 2
+    quad_bp = quad_bn = tail_z / 2
     quad_base_p = quad_base_n = (tail_w + tail_z) / (2 * (core.beta + 1))
+    collector = 0.0
+    shift_d = shift_a = shift_b = 0.0
     for _ in range(iterations):
         diode_p = current_1 + quad_base_p
         diode_n = current_2 + quad_base_n
         if np.any(diode_p <= 0) or np.any(diode_n <= 0):
             raise ModelError("a diode carries no current")
+
+        # self-heating from the last pass's currents
+        heat = core.diode_heating
+        if heat.active:
+            shift_d = heat.shift(diode_p, diode_n, heat.vce, heat.vce, frequency)
+        heat = core.quad_a_heating
+        if heat.active:
+            shift_a = heat.shift(quad_ap, quad_an, heat.vce + collector / 2, heat.vce - collector / 2, frequency)
+        heat = core.quad_b_heating
+        if heat.active:
+            shift_b = heat.shift(quad_bp, quad_bn, heat.vce - collector / 2, heat.vce + collector / 2, frequency)
+
+        # diodes, then both quads on their log voltage
         base_drop = core.base_ohm * (diode_p - diode_n) / (core.beta + 1)
-        log_voltage = (base_shift - base_drop - nvt * np.log(diode_p / diode_n)
-                       - core.diode_ohm * (diode_p - diode_n) - offsets.diodes)
-        loop_a = solve_loop(log_voltage - offsets.quad_a, core.quad_ohm, nvt, tail_w / 2, tail_w / 2)
-        loop_b = solve_loop(log_voltage - offsets.quad_b, core.quad_ohm, nvt, tail_z / 2, tail_z / 2)
-        quad_ap, quad_an = tail_w / 2 + loop_a, tail_w / 2 - loop_a
-        quad_bp, quad_bn = tail_z / 2 + loop_b, tail_z / 2 - loop_b
+        log_voltage = (base_shift - base_drop - pair_voltage(diode_p, diode_n, core.diode_ohm, nvt)
+                       - offsets.diodes - shift_d)
+        quad_ap, quad_an = pair_split(log_voltage - offsets.quad_a - shift_a, core.quad_ohm, nvt, tail_w,
+                                      start=(quad_ap - quad_an) / 2)
+        quad_bp, quad_bn = pair_split(log_voltage - offsets.quad_b - shift_b, core.quad_ohm, nvt, tail_z,
+                                      start=(quad_bp - quad_bn) / 2)
         quad_base_p = (quad_ap + quad_bp) / (core.beta + 1)
         quad_base_n = (quad_an + quad_bn) / (core.beta + 1)
-    return core.alpha * (quad_ap + quad_bn), core.alpha * (quad_an + quad_bp)
+        coll_p, coll_n = core.alpha * (quad_ap + quad_bn), core.alpha * (quad_an + quad_bp)
+        collector = collector_ohm[1] * coll_n - collector_ohm[0] * coll_p
+    return coll_p, coll_n
 
 
 def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None):
     """DC differential output (V) at source voltages vx and vy (V, differential).
 
     drive_ohm is the source resistance of each input side; by default the
-    bench's 50 ohm, plus the cal gate on Y. With tone_hz, vy is one period
-    of a periodic input and the Y pair's self-heating lags it.
+    bench's 50 ohm, plus the cal gate on Y. Every array's self-heating acts
+    at its static value. With tone_hz, vy is one period of a periodic input
+    along its last axis, and the heating of the Y pair, the diodes, the
+    quads and the followers lags it. X is DC, so the X pair's heating stays
+    static.
     """
     vt = params.vt
     source = params.source_ohm if drive_ohm is None else drive_ohm
     shift = params.base_shift if base_shift is None else base_shift
     vx, vy = np.broadcast_arrays(np.asarray(vx, dtype=float), np.asarray(vy, dtype=float))
-    x_currents = params.x.collector_currents(vx, vt, offsets.x_pair, offsets.x_tails, source)
+    x, y = params.x, params.y
+    if offsets.x_degeneration:
+        x = replace(x, resistance=x.resistance * (1 + offsets.x_degeneration))
+    if offsets.y_degeneration:
+        y = replace(y, resistance=y.resistance * (1 + offsets.y_degeneration))
+
+    # converters
+    x_currents = x.collector_currents(vx, vt, offsets.x_pair, offsets.x_tails, source)
     if tone_hz is None:
-        y_currents = params.y.collector_currents(vy, vt, offsets.y_pair, offsets.y_tails, source + params.gate_ohm)
+        y_currents = y.collector_currents(vy, vt, offsets.y_pair, offsets.y_tails, source + params.gate_ohm)
     else:
-        y_currents = params.y.periodic_collector_currents(vy, tone_hz, vt, offsets.y_pair, offsets.y_tails,
-                                                          source + params.gate_ohm)
-    coll_p, coll_n = core_currents(params.core, vt, y_currents, x_currents, shift, offsets)
-    load_p = params.load.resistance * (1 + offsets.loads[0])
-    load_n = params.load.resistance * (1 + offsets.loads[1])
+        y_currents = y.periodic_collector_currents(vy, tone_hz, vt, offsets.y_pair, offsets.y_tails,
+                                                   source + params.gate_ohm)
+
+    # core into the loads
+    load = params.load
+    load_p = load.resistance * (1 + offsets.loads[0])
+    load_n = load.resistance * (1 + offsets.loads[1])
     # The core's own output conductance shares the signal current with RL.
-    shunt = 1 + params.load.conductance * params.load.resistance
-    return params.load.follower_gain * (load_n * coll_n - load_p * coll_p) / shunt + offsets.followers
+    shunt = 1 + load.conductance * load.resistance
+    coll_p, coll_n = core_currents(params.core, vt, y_currents, x_currents, shift, offsets,
+                                   collector_ohm=(load_p / shunt, load_n / shunt), frequency=tone_hz)
+    collector = (load_n * coll_n - load_p * coll_p) / shunt
+
+    # followers, whose Vce falls as their base rises
+    heat = load.follower_heating
+    follower_shift = 0.0
+    if heat.active:
+        follower_shift = heat.shift(load.follower_current, load.follower_current, heat.vce - collector / 2,
+                                    heat.vce + collector / 2, tone_hz)
+    # outp is the p follower's emitter, so its Vbe comes off the output.
+    return load.follower_gain * collector - follower_shift - offsets.followers
 
 
 def gain(params, vx, amplitude=0.2, **options):
@@ -233,23 +394,65 @@ def offset(params, vx, base_shift=None, offsets=NOMINAL):
     return output(params, vx, 0.0, base_shift=base_shift, offsets=offsets)
 
 
-def response(params, frequency):
-    """Y response normalised to DC, from the fitted poles and zeros (Hz)."""
+def rational(poles_hz, zeros_hz, frequency):
+    """Response of poles and zeros (Hz) at frequency, one at DC."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     value = np.ones_like(s)
-    for zero in params.zeros_hz:
+    for zero in zeros_hz:
         value = value * (1 - s / (2 * np.pi * zero))
-    for pole in params.poles_hz:
+    for pole in poles_hz:
         value = value / (1 - s / (2 * np.pi * pole))
     return value
 
 
-def spectrum(params, vx, amplitude, frequency, points=512, **options):
+def response(params, frequency):
+    """Y response normalised to DC, from the fitted poles and zeros (Hz)."""
+    return rational(params.poles_hz, params.zeros_hz, frequency)
+
+
+def sections(params):
+    """Poles and zeros (Hz) before and after the static law: ((input), (rest))."""
+    if params.input_poles_hz or params.input_zeros_hz:
+        return (params.input_poles_hz, params.input_zeros_hz), (params.rest_poles_hz, params.rest_zeros_hz)
+    return ([], []), (params.poles_hz, params.zeros_hz)
+
+
+def imbalance(params, vy, drive_ohm=None, **options):
+    """Y pair loop current over half its tail (0 at balance, 1 with one side off) at source voltage vy."""
+    source = params.source_ohm if drive_ohm is None else drive_ohm
+    loop, current_p, current_n = params.y.loop_current(vy, params.vt, source_ohm=source + params.gate_ohm)
+    return loop / ((current_p + current_n) / 2)
+
+
+def spectrum(params, vx, amplitude, frequency, points=256, **options):
     """Complex harmonic amplitudes 1..HARMONICS of the output for a sine on Y, poles applied."""
+    (input_poles, input_zeros), (rest_poles, rest_zeros) = sections(params)
+    entry = complex(rational(input_poles, input_zeros, frequency))
     phase = 2 * np.pi * np.arange(points) / points
-    wave = output(params, vx, amplitude * np.sin(phase), tone_hz=frequency, **options)
+    vy = amplitude * abs(entry) * np.sin(phase)
+    wave = output(params, vx, vy, tone_hz=frequency, **options)
+
+    # The input section delays harmonic n by n times its phase at the tone.
     orders = np.arange(1, HARMONICS + 1)
-    return period_harmonics(wave) * response(params, orders * frequency)
+    lines = period_harmonics(wave) * np.exp(1j * orders * np.angle(entry))
+    lines = lines * rational(rest_poles, rest_zeros, orders * frequency)
+    if params.swing_tau:
+        power = float(np.mean(imbalance(params, vy, **options) ** 2))
+        lines = lines / (1 + 2j * np.pi * orders * frequency * params.swing_tau * power)
+    return lines
+
+
+def tone_power(params, amplitude, frequency, points=256, **options):
+    """Mean-square Y pair imbalance for a sine of the given peak on Y, after the input section."""
+    (input_poles, input_zeros), _ = sections(params)
+    entry = abs(complex(rational(input_poles, input_zeros, frequency)))
+    phase = 2 * np.pi * np.arange(points) / points
+    return float(np.mean(imbalance(params, amplitude * entry * np.sin(phase), **options) ** 2))
+
+
+def small_signal_gain(params, vx, frequency, amplitude=1e-3, **options):
+    """Gain from Y (V/V) for a small tone, with every array's heating lag and the poles."""
+    return float(abs(spectrum(params, vx, amplitude, frequency, **options)[0]) / amplitude)
 
 
 def distortion_dbc(lines):
@@ -273,19 +476,82 @@ def thd_dbc(params, vx=0.2, amplitude=0.2, frequency=100e6, **options):
     return distortion_dbc(spectrum(params, vx, amplitude, frequency, **options))
 
 
-def waveform(params, vx, vy, time, **options):
-    """Output in time for Y samples vy at times time (uniform steps), the poles applied."""
+def filtered(poles_hz, zeros_hz, values, time):
+    """values (uniform steps in time) through poles and zeros of unit DC gain, from rest at the first value."""
     from scipy import signal
 
-    time = np.asarray(time, dtype=float)
-    static = output(params, vx, vy, **options)
-    if not params.poles_hz:
-        return static
-    zeros = [2 * np.pi * zero for zero in params.zeros_hz]
-    poles = [2 * np.pi * pole for pole in params.poles_hz]
+    values = np.asarray(values, dtype=float)
+    if not poles_hz:
+        return values
+    zeros = [2 * np.pi * zero for zero in zeros_hz]
+    poles = [2 * np.pi * pole for pole in poles_hz]
     scale = np.real(np.prod([-pole for pole in poles]) / np.prod([-zero for zero in zeros])) if zeros else \
         np.real(np.prod([-pole for pole in poles]))
-    system = signal.ZerosPolesGain(zeros, poles, scale)
-    start = static[0]
-    _, filtered, _ = signal.lsim(system, static - start, time)
-    return filtered + start
+    start = values[0]
+    _, result, _ = signal.lsim(signal.ZerosPolesGain(zeros, poles, scale), values - start, time)
+    return result + start
+
+
+def lag_coefficients(step, tau):
+    """First-order lag over one step for an input linear between samples: new = E*old + c1*x1 + c0*x0."""
+    if not tau > 0:
+        return 0.0, 1.0, 0.0
+    decay = math.exp(-step / tau)
+    late = 1 - tau * (1 - decay) / step
+    return decay, late, (1 - decay) - late
+
+
+def running_mean(values, step, tau, periodic=False):
+    """values through a first-order lag tau, from rest at the first value, or settled over one period."""
+    from scipy import signal
+
+    values = np.asarray(values, dtype=float)
+    decay, late, early = lag_coefficients(step, tau)
+    taps, feedback = [late, early], [1.0, -decay]
+    state = signal.lfiltic(taps, feedback, [values[0]], [values[0]])
+    if periodic:
+        # The sample before the first is the last. From zero the period ends at ending, and a start y0
+        # adds decay**N * y0 there, so the settled start is ending / (1 - decay**N).
+        ending = signal.lfilter(taps, feedback, values, zi=signal.lfiltic(taps, feedback, [0.0], [values[-1]]))[0][-1]
+        start = ending / (1 - decay ** values.size)
+        state = signal.lfiltic(taps, feedback, [start], [values[-1]])
+    return signal.lfilter(taps, feedback, values, zi=state)[0]
+
+
+def swing_lag(values, step, tau, substeps=SWING_SUBSTEPS):
+    """values through a first-order lag whose time constant tau (one per sample) moves along the record."""
+    values = np.asarray(values, dtype=float).tolist()
+    tau = np.asarray(tau, dtype=float).tolist()
+    result = [values[0]]
+    now = values[0]
+    small = step / substeps
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        for part in range(substeps):
+            held = tau[index - 1] + (tau[index] - tau[index - 1]) * (part + 0.5) / substeps
+            decay, late, early = lag_coefficients(small, held)
+            start = before + (after - before) * part / substeps
+            end = before + (after - before) * (part + 1) / substeps
+            now = decay * now + late * end + early * start
+        result.append(now)
+    return np.array(result)
+
+
+def waveform(params, vx, vy, time, **options):
+    """Output in time for Y samples vy at times time (uniform steps), the poles applied.
+
+    The drive passes the input section, the static law, the large-signal
+    pole and then the rest of the response. With tone_hz the record is one
+    period, and the large-signal pole's power average starts settled.
+    """
+    time = np.asarray(time, dtype=float)
+    vy = np.asarray(vy, dtype=float)
+    (input_poles, input_zeros), (rest_poles, rest_zeros) = sections(params)
+    entry = filtered(input_poles, input_zeros, vy, time)
+    static = np.asarray(output(params, vx, entry, **options), dtype=float)
+    if params.swing_tau and static.ndim == 1 and static.size > 1:
+        step = float(time[1] - time[0])
+        power = running_mean(imbalance(params, entry, **options) ** 2, step, params.swing_average_s,
+                             periodic=options.get("tone_hz") is not None)
+        static = swing_lag(static, step, params.swing_tau * power)
+    return filtered(rest_poles, rest_zeros, static, time)

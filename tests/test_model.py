@@ -99,11 +99,12 @@ def test_base_shift_moves_offset_with_sign():
     shift = 2e-3
     high = law.offset(params, 0.2, base_shift=shift)
     low = law.offset(params, 0.2, base_shift=-shift)
-    assert high == pytest.approx(-low, rel=1e-6)
-    assert abs(high) > 0
+    # A higher base_p feeds more of quad A's larger tail into coll_p, so the output falls.
     tails = params.x.collector_currents(0.2, VT)
-    expected = params.load.resistance * (tails[0] - tails[1]) * math.tanh(shift / (2 * VT))
-    assert abs(high) == pytest.approx(expected, rel=1e-6)
+    expected = -params.load.resistance * (tails[0] - tails[1]) * math.tanh(shift / (2 * VT))
+    assert expected < 0
+    assert high == pytest.approx(expected, rel=1e-6)
+    assert low == pytest.approx(-expected, rel=1e-6)
 
 
 # distortion
@@ -128,16 +129,157 @@ def test_thd_falls_with_more_degeneration():
     assert law.thd_dbc(params, amplitude=0.2) < low - 3
 
 
-def test_thermal_lag_lowers_the_tone():
-    print("self-heating: static gain at DC, less of it at a tone far above its pole")
+def heated(volt_per_watt=-10.0, count=4, vce=1.3, pole_hz=30e6):
+    return law.Heating(volt_per_watt=volt_per_watt, count=count, vce=vce, pole_hz=pole_hz)
+
+
+def test_lag_of_a_sine_through_one_pole():
+    print("one pole on a sampled sine: magnitude and phase")
+    points = 64
+    phase = 2 * np.pi * np.arange(points) / points
+    for ratio in (0.5, 3.0):
+        lagged = law.lagged(np.sin(3 * phase), 1e6, 3e6 / ratio)
+        gain = 1 / (1 + 1j * ratio)
+        assert np.allclose(lagged, abs(gain) * np.sin(3 * phase + np.angle(gain)), atol=1e-12)
+    assert np.array_equal(law.lagged(np.sin(phase), None, 1e6), np.sin(phase))
+    with pytest.raises(law.ModelError):
+        law.lagged(np.sin(phase), 1e6, -1.0)
+
+
+def test_y_heating_at_dc_against_its_closed_form():
+    print("Y pair heating at DC: slope (1 + K*I/2)/(R + 2*K*Vce + 4nVT/I), K per instance over the count")
     params = ideal_params()
-    params.y.thermal_ohm = 10.0
-    params.y.thermal_hz = 1e6
+    params.y.heating = heated()
+    gain_per_count = -10.0 / 4
+    current = params.y.current
+    step = 1e-6
+    loop, _, _ = params.y.loop_current(np.array([-step, step]), VT)
+    expected = (1 + gain_per_count * current / 2) / (params.y.resistance + 2 * gain_per_count * 1.3 + 4 * VT / current)
+    assert (loop[1] - loop[0]) / (2 * step) == pytest.approx(expected, rel=1e-6)
+    # Heating lowers Vbe on the busier side, so the DC gain rises.
+    assert law.gain(params, 0.2, 1e-3) > law.gain(ideal_params(), 0.2, 1e-3) * 1.005
+
+
+def test_y_heating_lags_a_tone():
+    print("Y pair heating: whole at a slow tone, gone at a tone far above its pole")
+    params = ideal_params()
+    params.y.heating = heated(pole_hz=1e6)
     static = law.gain(params, 0.2, 1e-3)
+    slow = law.small_signal_gain(params, 0.2, 1e3)
+    fast = law.small_signal_gain(params, 0.2, 1e10)
+    assert slow == pytest.approx(static, rel=1e-5)
+    assert fast == pytest.approx(law.gain(ideal_params(), 0.2, 1e-3), rel=1e-3)
+
+
+def test_core_heating_at_dc_is_an_ohmic_term():
+    print("diode and quad heating with the collectors held: K*Vce/N added to r per array")
     reference = ideal_params()
-    assert static == pytest.approx(law.gain(reference, 0.2, 1e-3), rel=1e-9)
-    tone = abs(law.spectrum(params, 0.2, 1e-3, 1e9)[0]) / 1e-3
-    assert tone < static * 0.98
+    reference.core.diode_ohm, reference.core.quad_ohm = 2.0, 3.0
+    params = ideal_params()
+    params.core.diode_ohm, params.core.quad_ohm = 2.0, 3.0
+    params.core.diode_heating = heated(-10.0, 16, 0.9)
+    params.core.quad_a_heating = heated(-10.0, 16, 1.3)
+    params.core.quad_b_heating = heated(-10.0, 16, 1.3)
+    y_currents = params.y.collector_currents(np.linspace(-0.2, 0.2, 5), VT)
+    x_currents = params.x.collector_currents(0.2, VT)
+    found = law.core_currents(params.core, VT, y_currents, x_currents, iterations=30)
+    reference.core.diode_ohm += -10.0 * 0.9 / 16
+    reference.core.quad_ohm += -10.0 * 1.3 / 16
+    expected = law.core_currents(reference.core, VT, y_currents, x_currents, iterations=30)
+    assert np.allclose(found[0] - found[1], expected[0] - expected[1], rtol=1e-9, atol=1e-15)
+
+
+def test_follower_heating_scales_the_output():
+    print("follower heating at DC: output scaled by (G + K*If/N)/G")
+    params = ideal_params()
+    params.load.follower_gain = 0.98
+    params.load.follower_current = 0.6e-3
+    params.load.follower_heating = heated(-10.0, 4, 1.3)
+    ratio = law.output(params, 0.2, 0.1) / law.output(ideal_params(load=law.Load(250.0, 0.98, 2.0)), 0.2, 0.1)
+    assert ratio == pytest.approx((0.98 - 10.0 * 0.6e-3 / 4) / 0.98, rel=1e-9)
+
+
+def test_slow_tone_matches_static_output():
+    print("every array heated: one period of a slow tone against the static output")
+    params = ideal_params()
+    params.y.heating = heated(-10.0, 4, 1.34)
+    params.x.heating = heated(-10.0, 32, 0.7)
+    params.core.diode_heating = heated(-10.0, 16, 0.9)
+    params.core.quad_a_heating = heated(-10.0, 16, 1.3)
+    params.core.quad_b_heating = heated(-10.0, 16, 1.3)
+    params.load.follower_current = 0.6e-3
+    params.load.follower_heating = heated(-10.0, 4, 1.3)
+    vy = 0.2 * np.sin(2 * np.pi * np.arange(64) / 64)
+    slow = law.output(params, 0.2, vy, tone_hz=1.0)
+    assert np.allclose(slow, law.output(params, 0.2, vy), rtol=1e-6, atol=1e-9)
+    fast = law.output(params, 0.2, vy, tone_hz=1e12)
+    cold = ideal_params()
+    cold.x.heating = params.x.heating
+    assert np.allclose(fast, law.output(cold, 0.2, vy), rtol=1e-4, atol=1e-6)
+
+
+def test_thd_call_is_fast():
+    print("thd_dbc with every array heated, under 50 ms a call")
+    import time
+
+    params = ideal_params(poles_hz=[-4e9 + 1e9j, -4e9 - 1e9j], zeros_hz=[2e10 + 0j])
+    params.y.heating = heated(-10.0, 4, 1.34)
+    params.core.diode_heating = heated(-10.0, 16, 0.9)
+    params.core.quad_a_heating = heated(-10.0, 16, 1.3)
+    params.core.quad_b_heating = heated(-10.0, 16, 1.3)
+    law.thd_dbc(params, 0.2, 0.2, 100e6)
+    start = time.process_time()
+    for _ in range(10):
+        law.thd_dbc(params, 0.2, 0.2, 100e6)
+    assert (time.process_time() - start) / 10 < 0.05
+
+
+# array convention
+
+def test_pair_of_arrays_against_its_law():
+    print("pair of arrays, r per array: v = n*VT*ln(Ip/In) + r*(Ip - In)")
+    ohm, nvt = 2.5, 1.02 * VT
+    for current_p, current_n in ((1.6e-3, 0.4e-3), (0.3e-3, 1.7e-3)):
+        v = nvt * math.log(current_p / current_n) + ohm * (current_p - current_n)
+        found_p, found_n = law.pair_split(v, ohm, nvt, current_p + current_n)
+        assert found_p == pytest.approx(current_p, rel=1e-9)
+        assert found_n == pytest.approx(current_n, rel=1e-9)
+        assert law.pair_voltage(current_p, current_n, ohm, nvt) == pytest.approx(v, rel=1e-12)
+
+
+def test_diode_pair_in_the_core_against_its_law():
+    print("diode arrays in the core, r per array, quads ideal")
+    params = ideal_params()
+    params.core.diode_ohm = 3.0
+    diode_p, diode_n = 1.8e-3, 0.7e-3
+    v = -(VT * math.log(diode_p / diode_n) + 3.0 * (diode_p - diode_n))
+    tail_w, tail_z = 2.0e-3, 0.5e-3
+    coll_p, coll_n = law.core_currents(params.core, VT, (diode_p, diode_n), (tail_w, tail_z))
+    split = math.tanh(v / (2 * VT))
+    assert coll_p - coll_n == pytest.approx((tail_w - tail_z) * split, rel=1e-9)
+
+
+# offsets
+
+def test_follower_offset_comes_off_the_output():
+    print("planted follower offset: the output moves by exactly minus it")
+    params = ideal_params()
+    params.load.follower_gain = 0.97
+    for planted in (3e-3, -1.7e-3):
+        moved = law.output(params, 0.2, 0.05, offsets=law.Offsets(followers=planted)) - law.output(params, 0.2, 0.05)
+        assert moved == pytest.approx(-planted, rel=1e-12)
+
+
+def test_degeneration_errors_scale_the_converters():
+    print("Rx and Ry errors of the die against converters of scaled resistance")
+    params = ideal_params()
+    for name, error in (("x", 0.02), ("y", -0.03)):
+        scaled = ideal_params()
+        getattr(scaled, name).resistance *= 1 + error
+        offsets = law.Offsets(**{f"{name}_degeneration": error})
+        assert law.output(params, 0.13, 0.07, offsets=offsets) == pytest.approx(law.output(scaled, 0.13, 0.07),
+                                                                                  rel=1e-12)
+    assert law.output(params, 0.13, 0.07, offsets=law.Offsets(y_degeneration=0.05)) < law.output(params, 0.13, 0.07)
 
 
 # fits
@@ -183,17 +325,27 @@ def test_fit_response_recovers_poles():
         rel=1e-3)
 
 
-def test_fit_thermal_recovers_step(tmp_path):
-    print("self-heating fit on a synthetic step, rising and falling")
-    time = np.linspace(0, 80e-9, 801)
-    for ratio in (1.03, 0.97):
-        initial = -2e-4
-        out = np.where(time < 1e-9, 0.0, initial * (ratio - (ratio - 1) * np.exp(-(time - 1e-9) / 12e-9)))
-        path = tmp_path / "step.txt"
-        write_table(path, ["time", "i(vcp)", "i(vcn)"], np.column_stack([time, out, np.zeros_like(out)]))
-        found_ratio, tau = fit.fit_thermal(measure.read_columns(path), 1e-9)
-        assert found_ratio == pytest.approx(ratio, rel=1e-6)
-        assert tau == pytest.approx(12e-9, rel=1e-4)
+def test_fit_band_takes_a_low_doublet():
+    print("band fit on a response with a 4 % droop near 100 MHz and three poles in the GHz")
+    poles = [-80e6, -10e9, -4e9 + 3.5e9j, -4e9 - 3.5e9j]
+    zeros = [-83.3e6, 20e9]
+    frequency = np.geomspace(1e6, 30e9, 200)
+    value = 0.97 * law.rational(poles, zeros, frequency)
+    found_poles, found_zeros, error = fit.fit_band(frequency, value)
+    assert error < 1e-3
+    inside = frequency <= 8e9
+    assert np.allclose(law.rational(found_poles, found_zeros, frequency[inside]), value[inside] / 0.97, rtol=1e-3)
+    assert abs(law.rational(found_poles, found_zeros, [200e6])[0]) == pytest.approx(0.963, abs=3e-3)
+
+
+def test_fit_band_refuses_noise():
+    print("band fit on noise must fail")
+    frequency = np.geomspace(1e6, 30e9, 200)
+    value = 1 + 0.5 * np.random.default_rng(3).standard_normal(200)
+    with pytest.raises(fit.FitError):
+        fit.fit_band(frequency, value)
+    with pytest.raises(fit.FitError):
+        fit.fit_band(frequency, np.ones(200), bottom_hz=40e9, top_hz=50e9)
 
 
 def test_fit_load_recovers_resistance(tmp_path):
@@ -233,6 +385,106 @@ def test_fit_core_recovers_ohmic_terms(tmp_path):
     assert rms < 1e-6
 
 
+def test_fit_sink_recovers_gm_over_id():
+    print("sink gm/Id from an exponential reference sweep, 6 and 11 /V")
+    current = np.array([45e-6, 50e-6, 55e-6])
+    for slope in (6.0, 11.0):
+        gate = 0.9 + np.log(current / 50e-6) / slope
+        assert fit.fit_sink({"i-sweep": current, "v(nbias0)": gate}) == pytest.approx(slope, rel=1e-9)
+
+
+def test_fit_sink_refuses_bad_sweeps():
+    current = np.array([45e-6, 50e-6, 55e-6])
+    gate = np.array([0.90, 0.91, 0.92])
+    for table in ({"i-sweep": current, "v(nbias0)": gate[::-1]}, {"i-sweep": current},
+                  {"i-sweep": -current, "v(nbias0)": gate}, {"i-sweep": current, "v(nbias0)": [0.9, np.nan, 0.92]},
+                  {"i-sweep": current[:2], "v(nbias0)": gate[:2]}):
+        with pytest.raises(fit.FitError):
+            fit.fit_sink(table)
+
+
+def trim_table(params, base_ohm, current):
+    vt = params.vt
+    x_currents = params.x.collector_currents(0.2, vt, source_ohm=params.source_ohm)
+    y_currents = params.y.collector_currents(0.0, vt)
+    coll_p, coll_n = law.core_currents(params.core, vt, y_currents, x_currents, base_shift=base_ohm * current)
+    return {"i-sweep": current, "i(vcp)": coll_p + 1e-3, "i(vcn)": coll_n + 1e-3}
+
+
+def test_fit_base_ohm_recovers_rb():
+    print("Rb from a synthetic trim sweep, 9 and 18 ohm")
+    params = ideal_params()
+    params.core.beta = 500.0
+    current = np.array([0.0, 0.1e-3, 0.2e-3])
+    for base_ohm in (9.0, 18.0):
+        assert fit.fit_base_ohm(trim_table(params, base_ohm, current), params) == pytest.approx(base_ohm, rel=1e-5)
+
+
+def test_fit_base_ohm_refuses_bad_sweeps():
+    params = ideal_params()
+    table = trim_table(params, 18.0, np.array([0.0, 0.1e-3, 0.2e-3]))
+    # A sink that raised the output instead would need a negative Rb.
+    flipped = dict(table, **{"i(vcp)": table["i(vcn)"], "i(vcn)": table["i(vcp)"]})
+    for bad in (flipped, {key: value[:1] for key, value in table.items()},
+                {key: value for key, value in table.items() if key != "i(vcn)"}):
+        with pytest.raises(fit.FitError):
+            fit.fit_base_ohm(bad, params)
+
+
+def test_fit_conductance_recovers_slope():
+    print("core output conductance from a synthetic collector swing")
+    swing = np.array([-0.2, 0.0, 0.2])
+    for conductance in (2e-5, 4e-5):
+        table = {"v-sweep": swing, "i(vcp)": 1.2e-3 + conductance * swing / 2, "i(vcn)": 1.2e-3 - conductance * swing / 2}
+        assert fit.fit_conductance(table) == pytest.approx(conductance, rel=1e-9)
+    for table in ({"v-sweep": swing, "i(vcp)": 1.2e-3 - 2e-5 * swing, "i(vcn)": 1.2e-3 + 0 * swing},
+                  {"v-sweep": swing[:1], "i(vcp)": [1e-3], "i(vcn)": [1e-3]}, {"v-sweep": swing, "i(vcp)": swing}):
+        with pytest.raises(fit.FitError):
+            fit.fit_conductance(table)
+
+
+def test_fit_heating_from_one_instance():
+    print("self-heating from a heated and an unheated instance")
+    heating = fit.fit_heating(0.825, 0.829, 300e-6, 1.3, 4)
+    assert heating.volt_per_watt == pytest.approx(-0.004 / (300e-6 * 1.3), rel=1e-9)
+    assert heating.count == 4 and heating.vce == 1.3
+    assert 1 / (2 * math.pi * heating.pole_hz) == pytest.approx(3.26e3 * 4 ** 0.9 * 1.6e-12 * 0.25 ** 0.95, rel=1e-12)
+    for arguments in ((0.829, 0.825, 300e-6, 1.3, 4), (0.825, 0.829, 0.0, 1.3, 4), (0.825, math.nan, 300e-6, 1.3, 4),
+                      (0.825, 0.829, 300e-6, 1.3, 0), (1.9, 0.829, 300e-6, 1.3, 4)):
+        with pytest.raises(fit.FitError):
+            fit.fit_heating(*arguments)
+
+
+def test_unheated_netlist_turns_off_every_hbt(tmp_path):
+    print("selft=0 on every npn13G2 line, whatever its case, and nowhere else")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core a b c vss\nX205 a b c vss npn13g2 nx=1\nXQ2 a b c vss NPN13G2 Nx=1 selft=1\n"
+                       "X7 a b vss sg13_hv_nmos w=5u l=2u\n.ends\n")
+    path, sizes = model_bench.write_unheated(netlist, tmp_path)
+    lines = Path(path).read_text().splitlines()
+    assert lines[1] == "X205 a b c vss npn13g2 nx=1 selft=0"
+    assert lines[2] == "XQ2 a b c vss NPN13G2 Nx=1 selft=0"
+    assert lines[3] == "X7 a b vss sg13_hv_nmos w=5u l=2u"
+    assert sizes == {1.0}
+    netlist.write_text(".subckt load a b\nX7 a b vss sg13_hv_nmos w=5u l=2u\n.ends\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.write_unheated(netlist, tmp_path)
+    with pytest.raises(OSError):
+        model_bench.write_unheated(tmp_path / "absent.spice", tmp_path)
+
+
+def test_ac_gain_reads_its_point():
+    print("AC gain at a point of the sweep and between two points")
+    frequency = np.array([1e6, 1e7, 1e9])
+    ac = {"frequency": frequency, "vr(outp,outn)": np.array([0.6, 0.5, 0.3]), "vi(outp,outn)": np.array([0.8, 0, -0.4])}
+    assert model_bench.ac_gain(ac, 1e6) == pytest.approx(1.0, rel=1e-12)
+    assert model_bench.ac_gain(ac, 1e9) == pytest.approx(0.5, rel=1e-12)
+    assert model_bench.ac_gain(ac, 1e8) == pytest.approx(abs(0.4 - 0.2j), rel=1e-12)
+    for outside in (0.5e6, 2e9):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.ac_gain(ac, outside)
+
+
 # bad inputs
 
 def test_missing_or_garbled_table_fails(tmp_path):
@@ -257,7 +509,7 @@ def test_missing_column_fails(tmp_path):
         model_bench.table(tmp_path, "short.txt", ["v(outn)"])
 
 
-def test_short_sweep_fails(tmp_path):
+def test_short_load_sweep_fails(tmp_path):
     (tmp_path / "model_load.txt").write_text(" v-sweep v(outp)\n 0.0 1.0\n 0.1 1.1\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.table(tmp_path, "model_load.txt", ["v(outp)"])
@@ -306,10 +558,15 @@ def test_parameter_file_round_trip(tmp_path):
     import model
 
     params = ideal_params(poles_hz=[-4e9 + 1e9j, -4e9 - 1e9j], zeros_hz=[2e10 + 0j])
+    params.y.heating = heated(-9.0, 4, 1.34, 3.2e7)
+    params.core.quad_b_heating = heated(-11.0, 16, 1.3, 3.3e7)
+    params.load.follower_current = 0.6e-3
+    params.load.follower_heating = heated(-10.0, 4, 1.3, 3.1e7)
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(params.to_dict()))
     again = model.load(path)
     assert law.output(again, 0.1, 0.1) == law.output(params, 0.1, 0.1)
+    assert (again.y, again.core, again.load) == (params.y, params.core, params.load)
     assert again.poles_hz == params.poles_hz
     path.write_text("{}")
     with pytest.raises(law.ModelError):
@@ -329,8 +586,144 @@ def test_waveform_settles_to_static_output():
     assert wave[-1] == pytest.approx(static, rel=1e-3)
 
 
-def test_short_sweep_fails(tmp_path):
-    print("a sweep cut short must fail")
+def test_short_trim_sweep_fails(tmp_path):
+    print("a trim sweep cut short must fail")
     write_table(tmp_path / "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"], [[0, 1e-3, 1e-3], [1e-4, 1.1e-3, 0.9e-3]])
     with pytest.raises(model_bench.BenchError):
         model_bench.table(tmp_path, "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"])
+
+
+# input section and large-signal pole
+
+def swing_droop(tau, power, frequency):
+    return 1 / abs(1 + 2j * np.pi * frequency * tau * power)
+
+
+def test_swing_fit_recovers_a_known_pole():
+    print("swing fit on tones built from a known pole, with a static gain error that must cancel")
+    params = ideal_params()
+    tau = 2e-10
+    tones = {}
+    for frequency in (0.5e9, 1.5e9, 2.5e9):
+        model = abs(law.spectrum(params, 0.2, 0.2, frequency)[0])
+        tones[frequency] = 0.99 * model * swing_droop(tau, law.tone_power(params, 0.2, frequency), frequency)
+    found, miss = fit.fit_swing(params, tones, 0.5e9)
+    assert found == pytest.approx(tau, rel=1e-4)
+    assert miss < 1e-6
+
+    # half the droop gives a smaller pole, not the same one
+    half = {}
+    for frequency in tones:
+        model = abs(law.spectrum(params, 0.2, 0.2, frequency)[0])
+        droop = swing_droop(tau, law.tone_power(params, 0.2, frequency), frequency)
+        half[frequency] = model * (1 + (droop - 1) / 2)
+    assert 0.4 * tau < fit.fit_swing(params, half, 0.5e9)[0] < 0.8 * tau
+
+
+def test_swing_fit_refuses_garbled_tones():
+    print("missing reference, a fundamental that is not a number, and tones that rise with frequency all fail")
+    params = ideal_params()
+    good = {0.5e9: 0.18, 1.5e9: 0.178, 2.5e9: 0.17}
+    with pytest.raises(fit.FitError):
+        fit.fit_swing(params, {1.5e9: 0.178, 2.5e9: 0.17}, 0.5e9)
+    with pytest.raises(fit.FitError):
+        fit.fit_swing(params, {**good, 2.5e9: float("nan")}, 0.5e9)
+    with pytest.raises(fit.FitError):
+        fit.fit_swing(params, {**good, 2.5e9: -0.17}, 0.5e9)
+    with pytest.raises(fit.FitError):
+        fit.fit_swing(params, {**good, 2.5e9: 0.19}, 0.5e9)
+
+
+def test_swing_lag_with_a_fixed_time_constant_is_one_pole():
+    print("the moving lag at a fixed time constant against a single pole on the same samples")
+    from scipy import signal
+
+    time = np.arange(400) * 1e-12
+    values = np.where(time < 50e-12, 0.0, 1.0) + 0.2 * np.sin(2 * np.pi * 3e9 * time)
+    tau = 10e-12
+    lagged = law.swing_lag(values, 1e-12, np.full(values.size, tau))
+    _, expected, _ = signal.lsim(signal.ZerosPolesGain([], [-1 / tau], 1 / tau), values, time)
+    assert lagged == pytest.approx(expected, abs=1e-9)
+    assert law.swing_lag(values, 1e-12, np.zeros(values.size)) == pytest.approx(values, abs=0)
+
+
+def test_running_mean_of_a_period():
+    print("power average: a constant stays put, and a settled sine squared averages one half")
+    step = 1e-12
+    assert law.running_mean(np.full(50, 0.3), step, 1e-9) == pytest.approx(np.full(50, 0.3))
+    time = np.arange(1000) * step
+    square = np.sin(2 * np.pi * 1e10 * time) ** 2
+    settled = law.running_mean(square, step, 1e-9, periodic=True)
+    assert settled == pytest.approx(np.full(settled.size, 0.5), abs=0.01)
+    assert law.running_mean(square, step, 1e-9)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_swing_pole_in_time_matches_the_spectrum():
+    print("a full-scale 2.5 GHz tone droops alike in the time and frequency paths, and a small tone does not")
+    # A long power average keeps the pole's ripple at twice the tone out of the comparison.
+    params = ideal_params(swing_tau=2e-10, swing_average_s=20e-9)
+    frequency, points = 2.5e9, 256
+    time = np.arange(points) / (points * frequency)
+    for amplitude in (0.2, 1e-3):
+        vy = amplitude * np.sin(2 * np.pi * frequency * time)
+        # settle the lag's start by running the period three times
+        wave = law.waveform(params, 0.2, np.tile(vy, 3), np.arange(3 * points) * time[1], tone_hz=frequency / 3)
+        in_time = abs(np.fft.rfft(wave[-points:])[1]) * 2 / points
+        in_frequency = abs(law.spectrum(params, 0.2, amplitude, frequency)[0])
+        plain = abs(law.spectrum(ideal_params(), 0.2, amplitude, frequency)[0])
+        assert in_time == pytest.approx(in_frequency, rel=3e-3)
+        expected = swing_droop(2e-10, law.tone_power(params, amplitude, frequency), frequency)
+        assert in_frequency / plain == pytest.approx(expected, rel=1e-9)
+        if amplitude > 0.1:
+            assert in_frequency / plain < 0.97
+        else:
+            assert in_frequency / plain > 0.99999
+
+
+def test_input_section_keeps_the_whole_response():
+    print("with the response split at the Y bases, the small-signal response is still the whole one")
+    input_poles, rest_poles = [-5e9 + 0j], [-8e9 + 3e9j, -8e9 - 3e9j]
+    split = ideal_params(poles_hz=input_poles + rest_poles, input_poles_hz=input_poles, rest_poles_hz=rest_poles)
+    whole = ideal_params(poles_hz=input_poles + rest_poles)
+    for frequency in (1e8, 2e9, 6e9):
+        assert law.small_signal_gain(split, 0.2, frequency) == pytest.approx(
+            law.small_signal_gain(whole, 0.2, frequency), rel=1e-6)
+        assert law.spectrum(split, 0.2, 1e-3, frequency)[0] == pytest.approx(
+            law.spectrum(whole, 0.2, 1e-3, frequency)[0], rel=1e-5)
+    time = np.arange(3000) * 1e-12
+    vy = np.where(time < 0.2e-9, 0.0, 1e-3)
+    assert law.waveform(split, 0.2, vy, time) == pytest.approx(law.waveform(whole, 0.2, vy, time), abs=1e-7)
+
+    # at full scale the input section filters ahead of the compression, so the two differ
+    big = np.where(time < 0.2e-9, -0.2, 0.2)
+    assert np.max(np.abs(law.waveform(split, 0.2, big, time) - law.waveform(whole, 0.2, big, time))) > 2e-4
+
+
+def test_older_parameter_file_loads_without_the_new_fields():
+    print("a parameter file written before the input section and swing pole loads with them off")
+    params = ideal_params(poles_hz=[-4e9 + 0j], input_poles_hz=[-5e9 + 0j], rest_poles_hz=[-6e9 + 0j],
+                          swing_tau=1e-10)
+    data = params.to_dict()
+    again = law.Params.from_dict(data)
+    assert (again.input_poles_hz, again.rest_poles_hz, again.swing_tau) == ([-5e9 + 0j], [-6e9 + 0j], 1e-10)
+    for name in ("input_poles_hz", "input_zeros_hz", "rest_poles_hz", "rest_zeros_hz", "swing_tau",
+                 "swing_average_s"):
+        data.pop(name)
+    older = law.Params.from_dict(data)
+    assert older.swing_tau == 0.0 and older.input_poles_hz == [] and older.poles_hz == [-4e9 + 0j]
+
+
+def test_swing_tones_are_read_from_the_last_cycles(tmp_path):
+    print("tone fundamentals read from known records, and a missing record fails")
+    for name, frequency in model_bench.SWING_TONES.items():
+        time = np.arange(0, 8 / frequency, 1 / (200 * frequency))
+        peak = 0.18 if frequency < 1e9 else 0.17
+        wave = peak * np.sin(2 * np.pi * frequency * time)
+        write_table(tmp_path / name, ["time", "v(outp)", "v(outn)"],
+                    np.column_stack([time, 2 + wave / 2, 2 - wave / 2]))
+    found = model_bench.swing_tones(tmp_path)
+    assert found[0.5e9] == pytest.approx(0.18, rel=1e-3)
+    assert found[2.5e9] == pytest.approx(0.17, rel=1e-3)
+    (tmp_path / "model_tone_1g5.txt").unlink()
+    with pytest.raises((model_bench.BenchError, measure.MeasureError, OSError)):
+        model_bench.swing_tones(tmp_path)

@@ -84,7 +84,7 @@ def test_period_lines_refuse_garbled_input():
         records.period_lines(np.array([0.0] * 20 + [np.nan]))
 
 
-# PAM4 eye and RLM
+# PAM4 eye of a repeating record
 
 LEVELS = np.array([-0.3, -0.1, 0.12, 0.3])
 SPREAD = 0.01
@@ -93,7 +93,7 @@ DELAY = 3
 
 
 def four_level_record():
-    """Every symbol twice, once SPREAD high and once SPREAD low, with half-way edges."""
+    """Every symbol twice, once SPREAD high and once SPREAD low, with half-way edges, delayed round the period."""
     order = np.random.default_rng(5).permutation(np.repeat(np.arange(4), 20))
     symbols = np.concatenate([order, order])
     spread = np.concatenate([np.full(order.size, SPREAD), np.full(order.size, -SPREAD)])
@@ -104,50 +104,32 @@ def four_level_record():
     return np.roll(wave, DELAY), symbols
 
 
-def test_eye_on_known_levels():
-    print("inner eyes, levels and delay of a synthetic four-level record")
+def test_periodic_eye_reads_every_symbol_across_the_wrap():
+    print("inner eyes, levels and delay of a synthetic repeating four-level record")
     wave, symbols = four_level_record()
-    heights, levels, delay = records.eye_figures(wave, symbols, SAMPLES)
-    expected = np.diff(LEVELS) - 2 * SPREAD
-    assert heights == pytest.approx(expected, abs=1e-12)
-    assert levels == pytest.approx(LEVELS, abs=1e-12)
-    assert DELAY < delay < DELAY + SAMPLES
+    reading = records.periodic_eye(wave, symbols, SAMPLES)
+    assert reading.heights == pytest.approx(np.diff(LEVELS) - 2 * SPREAD, abs=1e-12)
+    assert reading.levels == pytest.approx(LEVELS, abs=1e-12)
+    assert reading.symbols == symbols.size
+    assert DELAY < reading.delay < DELAY + SAMPLES
 
 
-def test_eye_reads_an_inverting_output():
-    print("the same record inverted")
+def test_periodic_eye_of_an_inverting_output():
+    print("the same record inverted; IEEE RLM of the levels")
     wave, symbols = four_level_record()
-    heights, levels, _ = records.eye_figures(-wave, symbols, SAMPLES)
-    assert heights == pytest.approx(np.diff(LEVELS) - 2 * SPREAD, abs=1e-12)
-    assert records.level_mismatch(levels) == pytest.approx(0.9)
+    reading = records.periodic_eye(-wave, symbols, SAMPLES)
+    assert reading.heights == pytest.approx(np.diff(LEVELS) - 2 * SPREAD, abs=1e-12)
+    # Vmid 0, ES1 = 1/3, ES2 = 0.4, so RLM = min(1, 1.2, 1, 0.8)
+    assert reading.rlm == pytest.approx(0.8)
 
 
-def test_rlm_of_known_levels():
-    print("RLM = smallest spacing over mean spacing, in any order")
-    assert records.level_mismatch(LEVELS) == pytest.approx(0.18 / 0.2)
-    assert records.level_mismatch(LEVELS[::-1]) == pytest.approx(0.9)
-    assert records.level_mismatch([0.0, 1.0, 2.0, 3.0]) == pytest.approx(1.0)
-    with pytest.raises(records.RecordError):
-        records.level_mismatch([0.0, 1.0, 2.0])
-
-
-def test_eye_refuses_a_short_record():
+def test_periodic_eye_refuses_a_short_record():
     print("a record that does not match its symbols")
     wave, symbols = four_level_record()
     with pytest.raises(records.RecordError):
-        records.eye_figures(wave[:-1], symbols, SAMPLES)
-    with pytest.raises(records.RecordError):
-        records.eye_figures(np.zeros(16), np.array([0, 1]), SAMPLES)
-
-
-def test_prbs9_period_and_symbols():
-    print("PRBS9 repeats after 511 bits and carries 256 ones; Gray code")
-    bits = records.prbs9(count=1022)
-    assert np.array_equal(bits[:511], bits[511:])
-    assert bits[:511].sum() == 256
-    assert list(records.pam4_symbols([0, 0, 0, 1, 1, 1, 1, 0])) == [0, 1, 2, 3]
-    with pytest.raises(records.RecordError):
-        records.prbs9(seed=0)
+        records.periodic_eye(wave[:-1], symbols, SAMPLES)
+    with pytest.raises(records.pam4.EyeError):
+        records.periodic_eye(np.zeros(16), np.array([0, 1]), SAMPLES)
 
 
 # yield count
@@ -271,13 +253,15 @@ def write_ci_run(folder, rows=CI_ROWS, samples=20, reverse=False):
 def test_transistor_figures_from_the_ci_values(tmp_path, reverse):
     print(f"worst and rms of each row over 20 samples at tt, lines reversed = {reverse}")
     write_ci_run(tmp_path, reverse=reverse)
-    figures = records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md")
+    figures = records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md", THD_CASE, THD_CASE)
     assert figures["offset_after_trim_mv"][0] == -2.0
     assert figures["offset_x0_mv"][0] == -3.0
     assert figures["offset_minus_fs_mv"][0] == -4.0
     assert figures["drift_cold_mv"][0] == -5.0
     assert figures["drift_hot_mv"][0] == -6.0
-    assert figures["thd_after_trim_dbc"] == records.MISMATCH_THD
+    assert figures["thd_after_trim_dbc"][0] == pytest.approx(-35.25)
+    assert "`make thd-half-x` of 2026-01-02, exit status 1" in figures["thd_after_trim_dbc"][1]
+    assert figures["thd_half_x"]["above"] == 2
     rms_x0 = records.mv(math.sqrt((19 + 9) / 20), 1)
     assert figures["offset_x0_mv"][1] == f"{rms_x0} rms, cal bench stretch row, 20 samples at tt, CI run of 4e5f6a7"
     assert figures["drift_hot_mv"][1] == "drift bench, 20 samples, CI run of 4e5f6a7"
@@ -296,3 +280,123 @@ def test_transistor_figures_need_every_row_and_sample(tmp_path):
         records.transistor_figures(tmp_path / "absent.csv", tmp_path / "ci.md")
     with pytest.raises(records.RecordError):
         records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "absent.md")
+
+
+# THD over the transistor samples
+
+THD_CASE = ROOT / "tests" / "cases" / "records" / "thd_samples.md"
+
+
+def reorder_samples(text):
+    """The same write-up with the runs of the thd_mismatch row in reverse order."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("| thd_mismatch |"):
+            head, runs, _ = line.rsplit("|", 2)
+            lines[index] = f"{head}| {', '.join(reversed(runs.strip().split(', ')))} |"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_thd_samples_of_a_known_run(tmp_path, reverse):
+    print(f"worst THD and count above -40 dBc over 20 samples, runs reversed = {reverse}")
+    path = tmp_path / "thd.md"
+    text = THD_CASE.read_text()
+    path.write_text(reorder_samples(text) if reverse else text)
+    run = records.extra_run_samples(path)
+    assert run["values"][3] == -39.51 and run["values"][16] == -35.25
+    assert run["status"] == 1 and run["command"] == "make thd-half-x" and run["date"] == "2026-01-02"
+    result = records.thd_samples(path)
+    assert result["worst"] == -35.25
+    assert result["above"] == 2
+    assert result["count"] == 20
+
+
+@pytest.mark.parametrize("edit, problem", [
+    (lambda text: text.replace("The signoff sim run ended with exit status 1.", ""), "no exit status"),
+    (lambda text: text.replace("exit status 1.", "exit status one."), "a garbled exit status"),
+    (lambda text: text.replace("Written by", "Typed by"), "no source line"),
+    (lambda text: text.replace("| thd_mismatch |", "| thd_other |"), "no thd_mismatch row"),
+    (lambda text: text.replace(", tt x_after=0.1 sample 20 -46.5", ""), "19 samples"),
+    (lambda text: text.replace("sample 20 -46.5", "sample 19 -46.5"), "a repeated sample"),
+    (lambda text: text.replace("sample 7 -47.8", "sample 7 x47.8"), "a value that is not a number"),
+    (lambda text: text.replace("sample 7 -47.8", "sample 7 nan"), "a value that is not finite"),
+    (lambda text: text.replace("sample 7 -47.8", "sampel 7 -47.8"), "an unreadable run"),
+])
+def test_garbled_thd_samples_fail(tmp_path, edit, problem):
+    print(f"a THD write-up with {problem}")
+    path = tmp_path / "thd.md"
+    text = THD_CASE.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    with pytest.raises(records.RecordError):
+        records.thd_samples(path)
+
+
+def test_missing_thd_samples_fail(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.thd_samples(tmp_path / "absent.md")
+
+
+def test_committed_thd_runs_read():
+    print("the committed THD write-ups over the 20 samples at tt")
+    full = records.thd_samples(records.MISMATCH_THD_RUN)
+    assert full["worst"] == pytest.approx(-45.13)
+    assert full["above"] == 0 and full["count"] == 20
+    half = records.thd_samples(records.HALF_X_THD_RUN)
+    assert half["count"] == 20
+    assert "make thd-half-x" in half["source"]
+
+
+# THD against X and the trim at each corner
+
+def test_thd_against_x_summaries():
+    print("worst and count above -40 dBc at each X level, in both orders")
+    dies = [{"thd_x": {0.25: -38.0, 0.5: -45.0, 1.0: -50.0}}, {"thd_x": {0.25: -42.0, 0.5: -39.5, 1.0: -49.0}},
+            {"thd_x": {0.25: -30.0, 0.5: -47.0, 1.0: -48.0}}]
+    for order in (dies, dies[::-1]):
+        result = records.thd_against_x(order)
+        assert result[0.25]["worst"] == -30.0 and result[0.25]["passed"] == 1
+        assert result[0.5]["worst"] == -39.5 and result[0.5]["passed"] == 2
+        assert result[1.0]["worst"] == -48.0 and result[1.0]["passed"] == 3
+
+
+def test_trim_source_names_the_command():
+    for corner in ("tt", "slow", "fast"):
+        source = records.trim_source(corner)
+        print(source)
+        assert source.startswith(f"model/trim_{corner}.csv, `python3 benches/trim_params.py --corner {corner} ")
+
+
+def test_trims_at_every_corner_with_both_sigmas():
+    print("three seeds trimmed at each corner's own table, with its sigma and with 2 mV")
+    params = {corner: ideal_params() for corner in records.CORNERS}
+    for item in params.values():
+        item.sink_gm_over_id = 6.0
+    figures = {"misses": []}
+    layout = records.mismatch.Layout.read()
+    dies = records.record_trims(params, layout, figures, seeds=range(3))
+    assert sorted(dies) == sorted(records.CORNERS)
+    for corner in records.CORNERS:
+        assert figures["comparator"][corner] == records.trim.read_comparator_sigma(records.trim.params_path(corner))
+        own, spec = figures["trim"][corner]["own"], figures["trim"][corner]["spec"]
+        assert own["count"] == spec["count"] == 3
+        assert sorted(figures["thd_x"][corner]) == [0.25, 0.5, 1.0]
+        assert [die["seed"] for die in dies[corner]] == [0, 1, 2]
+        assert all(abs(die["after_mv"]) < 2.0 for die in dies[corner])
+    assert figures["dac"]["code_uv"] > 0
+
+
+def test_bench_cpu_adds_every_deck_and_refuses_a_missing_time(tmp_path):
+    print("CPU seconds of the model bench's decks from its log")
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    lines = ["running model_core.sp", "model_core.sp took 30.5 s of CPU", "running model_top.sp",
+             "model_top.sp took 90.25 s of CPU"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    assert records.bench_cpu(tmp_path, "tt") == pytest.approx(120.75)
+    (folder / "command.log").write_text("\n".join(lines[:3]) + "\n")
+    with pytest.raises(records.RecordError):
+        records.bench_cpu(tmp_path, "tt")
+    with pytest.raises(records.RecordError):
+        records.bench_cpu(tmp_path, "slow")

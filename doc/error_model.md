@@ -1,53 +1,95 @@
 # Error model
 
-The model in model/ computes the gain cell's output from the same law as the circuit. Each converter solves v = R·i + n·VT·ln((I/2 + i)/(I/2 − i)) for its loop current, with R the emitter-to-emitter resistance without re and the base current's drop in the source added to R. The Y collector currents and the quad base currents set the two diode currents, and the diodes' log-compressed voltage, with each array's ohmic resistance, the drop of the diode base currents in Rb and the diode-base shift, drives quads A and B. The quad base currents are iterated until they settle, which gives Traa's (α − α/β·Ix/Iy) correction (An Integrated Analog Multiplier Circuit, "Effects of Base Currents"). Each array's mismatch ΔVbe enters where it acts: the Y and X pair ahead of their loops, the diodes in the log voltage, and each quad inside its own tanh. The load turns the collector currents into the output through RL, the core's output conductance and the followers.
+The model in model/ computes the gain cell's output from the same law as the circuit. Each converter solves v = R·i + n·VT·ln((I/2 + i)/(I/2 − i)) for its loop current, with R the emitter-to-emitter resistance without re and the base current's drop in the source added to R. The Y collector currents and the quad base currents set the two diode currents, and the diodes' log-compressed voltage, with each array's ohmic resistance, the drop of the diode base currents in Rb and the diode-base shift, drives quads A and B. The quad base currents are iterated until they settle, which gives Traa's (α − α/β·Ix/Iy) correction (An Integrated Analog Multiplier Circuit, "Effects of Base Currents"). Each array's mismatch ΔVbe enters where it acts: the Y and X pair ahead of their loops, the diodes in the log voltage, and each quad inside its own tanh. The load turns the collector currents into the output through RL, the core's output conductance and the followers. The followers' Vbe offset (p side minus n side) comes off the output, because outp is the p follower's emitter.
 
-For a tone, the Y loop also carries the Y pair's self-heating through one pole (see notes/model-self-heating.md), and the harmonics are scaled by the Y response that the AC run gives above 200 MHz.
+Every ohmic resistance of an npn13G2 array is given per array, so a pair of arrays with currents Ip and In obeys v = n·VT·ln(Ip/In) + r·(Ip − In). This holds for `core.diode_ohm` and `core.quad_ohm`. A converter's `resistance` is the whole emitter-to-emitter value (the degeneration and both arrays' ohmic parts), which is 2r in the same law.
+
+## Self-heating
+
+Every npn13G2 instance heats itself through its own thermal pole, and the kit gives rth = 3.26 kK/W·(4/Nx)^0.9 and cth = 1.6 pJ/K·(Nx/4)^0.95. With Nx = 1 the pole is at 32.7 MHz (τ = 4.87 ns). The model gives each array pair its own term: the Y pair, the diodes, quads A and B, the X pair and the followers. An instance's Vbe moves by k·P, where P is the power of that one instance (its share of the side current times its Vce) passed through the pole, and k (V/W) is measured on one instance at the array's current and Vce. The Vce of each side follows the circuit around it:
+
+| array | instances a side | Vce of the p side |
+|---|---|---|
+| Y pair | 4 | Vce0 − vy/2 (its collector follows the diode, whose Vbe moves with its own) |
+| diodes | 16 | Vce0 |
+| quads A and B | 16 each | Vce0 plus half the collector swing on the load (held in the core deck) |
+| X pair | 32 | Vce0 − vx/2 |
+| followers | 4 | Vce0 minus half the collector swing, at a constant current |
+
+The heating of the hotter side lowers its Vbe, so it lowers the Y pair's effective resistance and each core array's ohmic resistance, and it takes a little of the followers' gain. Static outputs (`output`, `gain`, `offset`) carry every term at its DC value. For a tone, `output(..., tone_hz=)` solves the periodic steady state: the power of each side is filtered through the pole harmonic by harmonic and the loops are solved again, eight passes in all. X is DC in every use, so the X pair's term stays static. The harmonics are then scaled by the Y response that an AC run without self-heating gives from 1 MHz up, because ngspice's AC run with self-heating disagrees with its own DC slope below the thermal pole (notes/benches-ac-gain-below-dc.md). `fit.fit_band` takes the first stable fit of 5 poles and 4 zeros (then 4 and 2, 5 and 3, 3 and 1) that lies within 1 % of every point from 1 MHz to 8 GHz, which holds the droop of about 4 % between 10 and 300 MHz that the top shows with self-heating off.
 
 ## Fit
 
-The model bench (benches/model_bench.py) writes five decks in its run folder, runs ngspice on each with one thread, and fits the parameters at the corner it runs. Nothing is typed in except the kit's mismatch statistics.
+The model bench (benches/model_bench.py) writes its decks in its run folder, runs ngspice on each with one thread, and fits the parameters at the corner it runs. Nothing is typed in except the kit's mismatch statistics and the thermal pole above.
 
-| deck | circuit | gives |
-|---|---|---|
-| model_bias_x.sp | bias alone, iref 45 to 55 µA; X converter alone, collectors held at vcc − 1.7 V, X swept ±300 mV | sink gm/Id; Ix, Rx, n, β of the X pair |
-| model_core.sp | core fed by its own X converter, collectors held at vcc − 0.41 V, Y swept ±300 mV at X = −FS, 0 and +FS; a sink on base_n; a collector swing | Ry, diode and quad ohmic resistance, core β; Rb; the core's output conductance |
-| model_step.sp | the same core, a 50 mV Y step | self-heating ratio and time constant |
-| model_load.sp | load alone, fed by current sinks | RL, follower gain |
-| model_top.sp | apace_quad with code 64, cal and strobe low, 50 Ω drive on both sides, 100 fF on each output | cal gate resistance, diode-base shift at code 64, DC gain, Y response, input noise at 100 MHz, THD at 100 MHz |
+The DC decks and the AC deck run on a copy of the netlist that signoff hands the bench (unheated.spice), with selft=0 added to every npn13G2 instance, so their fits hold no self-heating. The bench stops if the netlist holds no npn13G2, or instances of more than one Nx. The top and tone decks run on the netlist as it is, with self-heating on. All three top decks include one circuit, benches/model_top_circuit.sp.
 
-The top deck is the transistor reference. Its THD is read with benches/measure.py over four whole cycles after three cycles of settling, on a tone of 400 mVppd at 100 MHz with X at +FS.
+| deck | netlist | circuit | gives |
+|---|---|---|---|
+| model_bias_x.sp | selft=0 | bias alone, iref 45 to 55 µA; X converter alone, collectors held at vcc − 1.7 V, X swept ±300 mV | sink gm/Id; Ix, Rx, n, β of the X pair |
+| model_core.sp | selft=0 | core fed by its own X converter, collectors held at vcc − 0.41 V, Y swept ±300 mV at X = −FS, 0 and +FS; a sink on base_n; a collector swing | Ry, diode and quad ohmic resistance, core β; Rb; the core's output conductance |
+| model_load.sp | selft=0 | load alone, fed by current sinks | RL, follower gain, follower current |
+| model_ac.sp | selft=0 | the same top as model_top.sp | Y response at the outputs and at the Y bases (ycp − ycn), 1 MHz to 30 GHz; full-scale tones at 0.5, 1.5 and 2.5 GHz |
+| model_top.sp | as handed | apace_quad with code 64, cal and strobe low, 50 Ω drive on both sides, 100 fF on each output | cal gate resistance, diode-base shift at code 64, each array's Vce, DC gain over ±FS and its slope over ±10 mV, input noise at 100 MHz |
+| model_heat.sp | kit only | one npn13G2 per array with and without self-heating, emitter current forced to the array's share at +FS X, Vce held at the top's value | k of each array |
+| model_tones.sp | as handed | the same top | THD at 100 and 20 MHz, the transistor reference of the checks |
+
+The top and tone decks are the transistor reference. The THD is read with benches/measure.py on a tone of 400 mVppd with X at +FS, at 100 MHz over four cycles after three of settling (50 ps steps), and at 20 MHz over three cycles after two (250 ps steps, the same points a cycle). At 20 MHz the thermal terms act far more than at 100 MHz, so the two tones check the lag rather than one value of it. The bench also prints the gain from Y at 1 MHz and 1 GHz. For the transistors the 1 MHz figure is the DC slope over ±10 mV, which lies far below the thermal pole, and the 1 GHz figure comes from the AC run without self-heating. For the model both come from its small-signal gain with the heating lag and the fitted response.
+
+With `--fit-only` the bench writes the parameters and stops before the tone deck and the checks. The eye bench fits its model so.
+
+## Large-signal response
+
+The law is split at the Y bases. The drive passes the input section first (source, cal gates and Y base node, fitted to the AC response from the drive to ycp − ycn), then the static law, and then the rest of the response (the output's AC response over the input section's fit). The whole response in `poles_hz` and `zeros_hz` is unchanged, so the small-signal figures and the bandwidth do not move. A parameter file without the input section runs the whole response after the law, as before.
+
+At full scale the transistors lose bandwidth that no small-signal run shows. With the same AC fit, the transistors' 10 GBd eye at FS/8 agrees with the model to 2 %, while at full scale it is 27 % smaller. A full-scale tone on the top without self-heating droops against the law by 1.2 % at 1.5 GHz and 3.6 % at 2.5 GHz (tt, relative to 0.5 GHz), and the 1.5 GHz and 2.5 GHz droops both fit one pole of about 17.5 ps. The law therefore carries a large-signal pole after the static law, whose time constant is `swing_tau` times the mean square of the Y pair's imbalance (loop current over half the tail, so zero at balance and one with a side off). The mean square is taken through a first-order average of `swing_average_s` (1 ns, ten symbols at 10 GBd). The average is an assumption and is not fitted: on the tt eye record, 0.3 ns and 3 ns gave 40 mV and 52 mV where 1 ns gives 47 mV. In a periodic record the average starts settled, and in `spectrum` the pole acts on every harmonic with the tone's mean square.
+
+The bench fits `swing_tau` by least squares on the two droops. The reference tone cancels the static gain error, and a tone that rises against the law with frequency stops the fit. The 20 and 100 MHz figures change by less than 0.01 dB, because the pole is near 20 ps. With steps of at most 5 ps the tones read each fundamental within 0.07 % of 1 ps steps at tt.
 
 ## Results
 
-`signoff sim signoff/apace_quad.toml model --corner NAME` gave these figures on the extracted core (the other blocks on the schematic).
+These figures come from the model bench run of `make records` on 2026-12-24 (`signoff sim benches/extra.toml model --corner tt,slow,fast,tt_cold,tt_hot --samples 0 -j 2 --out build/extra/model`), on the extracted core, X converter, load and cal switch with the other blocks on the schematic. Transistor figures are from model_top.sp, model_tones.sp and model_ac.sp, model figures from the law. tt_cold and tt_hot are not CI corners. At tt_hot the model's gain is 10.5 % below the law, past the row's 10 %, where the transistors' own gain is 11.2 % below it and the model follows them within 0.8 %. The run ended with exit status 1 for that figure alone.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| transistor THD (dBc) | −49.6 | −52.4 | −47.1 |
-| model THD (dBc) | −48.6 | −50.8 | −46.7 |
-| THD error (dB), limit 2 | 0.96 | 1.66 | 0.45 |
-| transistor DC gain from Y, ±FS | 1.0231 | 0.9941 | 1.0401 |
-| model DC gain from Y, ±FS | 1.0233 | 0.9951 | 1.0392 |
-| model gain against the 0 dB law (%) | 2.33 | 0.49 | 3.92 |
-| model offset sigma at +FS X, code 64, 200 draws (mV) | 12.7 | 12.0 | 12.9 |
-| −3 dB bandwidth from the AC run (GHz) | 4.45 | 4.95 | 3.91 |
-| input noise at 100 MHz, .noise (nV/√Hz) | 13.0 | 14.2 | 12.1 |
-| CPU time of the bench (s) | 61 | 53 | 103 |
+| figure | tt | slow | fast | tt_cold | tt_hot |
+|---|---|---|---|---|---|
+| transistor THD at 100 MHz (dBc) | −49.62 | −52.31 | −47.27 | −50.48 | −49.20 |
+| model THD at 100 MHz (dBc) | −49.94 | −53.28 | −47.45 | −50.64 | −49.63 |
+| THD error at 100 MHz (dB), row model_thd, limit 2 | 0.33 | 0.97 | 0.18 | 0.15 | 0.43 |
+| transistor THD at 20 MHz (dBc) | −49.88 | −53.15 | −47.32 | −50.52 | −49.59 |
+| model THD at 20 MHz (dBc) | −49.08 | −51.93 | −46.72 | −49.27 | −49.04 |
+| THD error at 20 MHz (dB), row model_thd_low, limit 2 | 0.80 | 1.22 | 0.59 | 1.25 | 0.55 |
+| transistor DC gain from Y, ±FS | 0.9701 | 0.9999 | 0.9393 | 1.0609 | 0.8878 |
+| model DC gain from Y, ±FS | 0.9766 | 1.0067 | 0.9454 | 1.0673 | 0.8945 |
+| gain error (%), row model_gain, limit 2 | 0.67 | 0.68 | 0.65 | 0.60 | 0.76 |
+| model gain against the 0 dB law (%), row model_gain_law, limit 10 | 2.34 | 0.67 | 5.46 | 6.73 | 10.55 |
+| transistor gain at 1 MHz, DC slope | 0.9833 | 1.0097 | 0.9561 | 1.0751 | 0.8999 |
+| model gain at 1 MHz | 0.9909 | 1.0176 | 0.9634 | 1.0829 | 0.9075 |
+| transistor gain at 1 GHz, AC run with selft=0 | 0.9308 | 0.9806 | 0.8808 | 1.0280 | 0.8408 |
+| model gain at 1 GHz | 0.9343 | 0.9839 | 0.8843 | 1.0308 | 0.8450 |
+| transistor fundamental at 100 MHz (mV) | 187.6 | 193.3 | 181.8 | 205.3 | 171.4 |
+| model fundamental at 100 MHz (mV) | 188.8 | 194.5 | 182.9 | 206.4 | 172.6 |
+| −3 dB bandwidth, AC run with selft=0 (GHz) | 4.72 | 5.07 | 4.27 | 5.43 | 4.08 |
+| −3 dB bandwidth, model (GHz) | 4.73 | 5.08 | 4.27 | 5.44 | 4.09 |
+| large-signal pole at a full-scale 2.5 GHz tone (ps) | 17.6 | 16.9 | 17.5 | 16.5 | 18.1 |
+| model offset sigma at +FS X, code 64, 200 draws (mV) | 11.9 | 12.0 | 11.5 | 11.8 | 12.0 |
+| input noise at 100 MHz, .noise (nV/√Hz) | 13.0 | 14.2 | 12.2 | 12.3 | 14.0 |
+| CPU time of the decks (s) | 184 | 161 | 261 | 179 | 281 |
 
-The fitted parameters are written to model_params.json in the run folder.
+The CPU times were taken with two corners running at once.
 
-| parameter | tt | slow | fast |
-|---|---|---|---|
-| Ix (mA) | 2.50 | 2.45 | 2.54 |
-| Rx without re (Ω) | 191.0 | 207.2 | 174.7 |
-| Ry without re (Ω) | 294.1 | 324.2 | 265.9 |
-| emission coefficient n | 1.019 | 1.009 | 1.031 |
-| core β | 803 | 867 | 1005 |
-| diode, quad array ohmic resistance (Ω) | 2.63, 4.01 | 3.17, 5.01 | 2.29, 3.42 |
-| Rb (Ω) | 17.7 | 15.9 | 18.7 |
-| RL (Ω) | 261.9 | 268.3 | 251.4 |
-| Y self-heating resistance (Ω), pole (MHz) | 9.7, 13.6 | 11.6, 13.6 | 8.5, 13.7 |
+The fitted parameters are written to model_params.json in the run folder. The ohmic resistances are per array, and k is the Vbe change of one instance per watt it dissipates.
+
+| parameter | tt | slow | fast | tt_cold | tt_hot |
+|---|---|---|---|---|---|
+| Ix (mA) | 2.50 | 2.45 | 2.54 | 2.49 | 2.51 |
+| Rx without re (Ω) | 192.9 | 209.1 | 176.5 | 192.0 | 194.5 |
+| Ry without re (Ω) | 299.1 | 329.1 | 271.2 | 298.3 | 301.6 |
+| emission coefficient n | 1.019 | 1.009 | 1.031 | 1.005 | 1.031 |
+| core β | 808 | 875 | 1010 | 1594 | 541 |
+| diode, quad ohmic resistance per array (Ω) | 3.17, 2.76 | 3.70, 3.28 | 2.83, 2.42 | 3.17, 2.77 | 3.21, 2.78 |
+| Rb (Ω) | 17.7 | 15.9 | 18.7 | 14.0 | 21.5 |
+| RL (Ω) | 249.6 | 271.4 | 228.1 | 248.5 | 251.6 |
+| k of the Y pair, diodes, quad A, quad B, X pair, followers (V/W) | −10.0, −11.4, −11.6, −13.3, −12.1, −10.7 | −9.5, −10.8, −11.0, −12.6, −11.6, −10.2 | −10.5, −12.0, −12.2, −13.9, −12.8, −11.3 | −9.8, −11.1, −11.3, −13.1, −11.8, −10.5 | −10.3, −11.8, −12.0, −13.5, −12.5, −11.0 |
 
 ## Use
 
@@ -55,16 +97,21 @@ You load a run's parameters with `model.load(path)`, and every call then takes t
 
 | call | returns |
 |---|---|
-| `output(params, vx, vy, base_shift=None, offsets=NOMINAL)` | DC output, arrays broadcast |
+| `output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None)` | DC output with every array's heating at its static value, arrays broadcast; with `tone_hz`, one period of vy along its last axis with the heating lagged |
 | `gain(params, vx, amplitude)` | large-signal gain from Y between ±amplitude |
 | `offset(params, vx, base_shift, offsets)` | output at Y = 0, the trim's hook: the shift is base_p − base_n in volts, and `params.core.base_ohm` turns a DAC current into it |
-| `thd_dbc(params, vx, amplitude, frequency)` | THD of harmonics 2 to 9 with the self-heating lag and the poles |
-| `waveform(params, vx, vy, time)` | output in time through the fitted poles (uniform steps) |
-| `draw(params, seed)` | the offsets of one die from a fixed seed |
+| `thd_dbc(params, vx, amplitude, frequency)` | THD of harmonics 2 to 9 with the self-heating lag and the poles, about 12 ms a call |
+| `small_signal_gain(params, vx, frequency)` | gain from Y for a 1 mV tone, with the heating lag and the poles |
+| `waveform(params, vx, vy, time, tone_hz=None)` | output in time (uniform steps): input section, static law, large-signal pole and the rest of the response |
+| `draw(params, seed)` | the offsets of one die from a fixed seed (`Offsets`, whose `x_degeneration` and `y_degeneration` scale the whole Rx and Ry) |
 | `at_temperature(params, temp_c)` | the same fit with VT at another temperature |
 
-A draw gives every npn13G2 instance its own 10% Is error, the Y and X tails a threshold error of 7 mV/√(W·L) through the sinks' gm/Id, and the rppd part of each RL an error of 1.5 %·µm/√(W·L). The rppd share of RL comes from the sheet resistance that the Rx fit implies. rsil has no mismatch statistics in the kit, so Rb and the rsil part of RL are drawn as matched. The comparator offset and the DAC steps belong to the trim model.
+A draw gives every npn13G2 instance its own 10% Is error and the Y and X tails a threshold error of 7 mV/√(W·L) through the sinks' gm/Id. Every resistor pair (RL, Rb, Rx and Ry) draws the sheet, width and length terms of the kit's r3_cmc subcircuits (rppd smm_rsh 1.5 %, rsil 1.2 %, smm_w and smm_l 0.01 µm each, at the subcircuit's weff and leff), with the end contacts' share taken out. An Rb error moves the diode-base shift by the drop across that Rb at code 64, so it enters as a diode offset. The halves of Rx and of Ry are in series, so their errors enter the whole resistor through `x_degeneration` and `y_degeneration`. The comparator offset and the DAC steps belong to the trim model.
 
 ## Limits
 
-The model reads 0.5 to 1.7 dB more THD than the transistors, and most of the difference is the third harmonic (0.74 against 0.67 mV at tt). Only the Y pair's self-heating is lagged. The diodes and quads heat themselves too, and their DC share is folded into the fitted ohmic resistances, which a tone at 100 MHz does not see. at_temperature moves VT alone. For another temperature at the same process, run the bench there. The input noise is one .noise point of the top and is not spread over a band.
+The model reads 0.6 to 1.3 dB more THD than the transistors at 20 MHz, while it is within 0.9 dB at 100 MHz. Between the two tones the transistors' THD moves by less than 0.9 dB and the model's by up to 1.3 dB, so the lagged terms give a little more distortion near the thermal pole than the transistors show. The thermal terms assume one pole an instance, as the kit's model has, and no heat shared between instances. Each array's k is measured at its current at +FS X and zero Y, and the Vce of each side moves only as the table above gives, so the terms are least exact at −FS X and for large Y. at_temperature moves VT alone and keeps every thermal term of its corner. For another temperature at the same process, run the bench there. The input noise is one .noise point of the top and is not spread over a band.
+
+The large-signal pole is a describing-function term. It closes the model's eye at full scale and matches the tones' droop, but it acts on the whole record alike, while the transistors close their outer levels more than their inner ones (an RLM of 0.925 against the model's 0.960 at tt). A pole that follows the instantaneous imbalance does lower the RLM, but it gives about 10 dB more third harmonic at 1.5 GHz than the transistors, so the law does not carry one.
+
+The transistors' gain from the AC run with self-heating sits about 4 % below their DC slope at 1 MHz (0.947 against 0.983 at tt), and with selft=0 the two agree, so the model takes its low-frequency gain from the DC sweeps and its response from the run without self-heating.

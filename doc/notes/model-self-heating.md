@@ -11,3 +11,7 @@ The bench now steps Y by 50 mV on the core alone (model_step.sp) and fits the sl
 | fast | −46.6 | −47.1 | 0.46 |
 
 Note that ngspice's AC analysis does not show this. On the analog top at tt its gain at 100 Hz was 0.9997, while the DC sweep's slope at Y = 0 and a 1 MHz, 10 mV transient both gave 1.0365. The AC curve then rises by 1.6% between 1 and 60 MHz. The model's poles are therefore fitted to the AC run from 200 MHz up only, scaled to unit gain there, and the low-frequency gain comes from the DC sweeps.
+
+## Later
+
+This term was the U4 finding of the design review: the DC fits of the arrays held their own self-heating while the whole core step went on Ry, so the agreement held at 100 MHz only. The step deck and its fit were removed. The DC decks now run with selft=0, each array carries its own lagged term from one kit instance at its current and Vce, and the model bench checks THD at 20 MHz as well (row model_thd_low, doc/error_model.md).

@@ -7,13 +7,13 @@ Every figure marked model comes from the model. The transistor figures beside th
 
 | corner | process, supply, temperature | CPU time of the model bench's decks (s) |
 |---|---|---|
-| tt | tt, 3.3 V, 27 °C | 89 |
-| slow | ss, 3 V, −40 °C | 66 |
-| fast | ff, 3.6 V, 95 °C | 217 |
-| tt_cold | tt, 3.3 V, −40 °C | 96 |
-| tt_hot | tt, 3.3 V, 95 °C | 234 |
+| tt | tt, 3.3 V, 27 °C | 184 |
+| slow | ss, 3 V, −40 °C | 161 |
+| fast | ff, 3.6 V, 95 °C | 261 |
+| tt_cold | tt, 3.3 V, −40 °C | 179 |
+| tt_hot | tt, 3.3 V, 95 °C | 281 |
 
-The records themselves took 423 s of CPU.
+The records themselves took 90 s of CPU.
 
 ## Two-tone IM3
 
@@ -21,32 +21,32 @@ Two tones at 95 and 105 MHz of 100 mV peak each, which together reach 400 mVppd,
 
 | corner | IM3, model (dBc) |
 |---|---|
-| tt | −51.3 |
-| slow | −53.5 |
-| fast | −49.3 |
+| tt | −52.4 |
+| slow | −55.9 |
+| fast | −49.8 |
 
 No transistor run gives IM3. For a cubic law, IM3 lies 9.5 dB above the third harmonic of one tone of the same amplitude. The transistor THD at 200 mVppd below (−62.4 dBc) also holds the second harmonic, so for a cubic law the transistors' IM3 at tt would be at most −52.9 dBc.
 
 | Y level (mVppd) | THD at tt, model (dBc) | THD at tt, transistors (dBc) | difference (dB) |
 |---|---|---|---|
-| 50 | −84.4 | −83.8 | −0.7 |
-| 100 | −73.2 | −73.9 | 0.7 |
-| 200 | −61.3 | −62.4 | 1.1 |
-| 300 | −54.0 | −55.1 | 1.1 |
-| 400 | −48.6 | −49.6 | 1.0 |
-| 600 | −40.3 | −40.9 | 0.6 |
+| 50 | −85.8 | −83.8 | −2.0 |
+| 100 | −74.8 | −73.9 | −0.9 |
+| 200 | −62.8 | −62.4 | −0.4 |
+| 300 | −55.5 | −55.1 | −0.3 |
+| 400 | −49.9 | −49.6 | −0.3 |
+| 600 | −41.2 | −40.9 | −0.4 |
 
 The transistor column is the curves run (doc/runs/curves.md), X at +FS and the code at 64.
 
 ## PAM4 eyes
 
-A PRBS9 (x^9 + x^5 + 1, seed state 0x155) is Gray-coded into 511 PAM4 symbols at 400 mVppd on Y (levels ±200 and ±66.7 mV), with X at +FS. The symbols are ideal steps sampled 32 times per symbol. The pattern is repeated twice through the static law with the self-heating lag and through the fitted poles (model.law.waveform), and the second period is read. The model's input noise at each corner (tt 13.0 nV/√Hz, one .noise point at 100 MHz) is added to Y as white noise up to the sampling Nyquist frequency, from a fixed seed. Every eye is read at the one sampling delay that opens the smallest eye most. The inner eye height is the lowest sample of the upper level less the highest sample of the lower level, and a negative height means a closed eye. RLM is the smallest spacing of the four mean levels over their mean spacing, (L3 − L0)/3.
+A PRBS9 (x^9 + x^5 + 1, seed state 0x155) is Gray-coded into 511 PAM4 symbols at 400 mVppd on Y (levels ±200 and ±66.7 mV), with X at +FS. The symbols are ideal steps sampled 32 times per symbol. The pattern is repeated twice through the static law with the self-heating lag and through the fitted poles (model.law.waveform), and the second period is read. The model's input noise at each corner (tt 13.0 nV/√Hz, one .noise point at 100 MHz) is added to Y as white noise up to the sampling Nyquist frequency, from a fixed seed. Every eye is read at the one sampling delay that opens the smallest eye most. The inner eye height is the lowest sample of the upper level less the highest sample of the lower level, and a negative height means a closed eye. RLM is the ratio of level mismatch of IEEE Std 802.3, Annex 120D, 120D.3.1.2, from the four mean levels (1 for equal spacing).
 
 | symbol rate (GBd) | eye height, tt (mV) | RLM, tt | eye height, slow (mV) | RLM, slow | eye height, fast (mV) | RLM, fast |
 |---|---|---|---|---|---|---|
-| 5 | 119.0 | 0.991 | 121.4 | 0.993 | 116.8 | 0.990 |
-| 10 | 107.6 | 0.992 | 120.8 | 0.993 | 87.8 | 0.990 |
-| 20 | −56.7 | 0.991 | −49.4 | 0.993 | −67.7 | 0.989 |
+| 5 | 108.6 | 0.983 | 110.3 | 0.986 | 103.6 | 0.983 |
+| 10 | 54.2 | 0.987 | 64.9 | 0.992 | 39.4 | 0.983 |
+| 20 | −87.8 | 0.985 | −84.1 | 0.988 | −91.5 | 0.982 |
 
 The eye is closed at 20 GBd at tt, slow and fast.
 
@@ -56,22 +56,42 @@ The eye is closed at 20 GBd at tt, slow and fast.
 
 Each of 500 seeds (0 to 499) draws a die's mismatch with model.mismatch. Its trim DAC and comparator offset are drawn by model/trim.py from seed 100000 plus the same number, because both draws start numpy's generator from their seed. The SAR of model/trim.py then runs on the model's output at +FS X with cal high, and the offset and the THD at 100 MHz (400 mVppd on Y, +FS X) are read with cal low at the final code.
 
-The DAC table of model/trim.py gives the output at +FS X and tt at every code, against code 64. The model needs the diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X and tt is computed against the shift, around the shift that the model bench measured at code 64 with cal low, and each code's shift is the one at which that output has moved by the table's value. The cal unit's shift is found the same way from the half step, and is added during the search. The DAC's shift is Rb times its sink current, so at slow and fast every tt shift is scaled by the ratio of the shifts at code 64 that the model bench measured at the two corners. The table's nonlinearity and each die's sink errors are carried over. At tt the model's output falls by 7.001 V per volt of shift at code 64, and one code moves the shift by 135.2 µV on average. As a check, one code moves one LSB sink current of the trim DAC's subcircuit from base_n to base_p, which changes the shift by twice Rb times that current. The fitted Rb times the DAC table's LSB sink current is 64.0 µV, and twice that lies 5.6 % from the converted step.
+Each corner's trim parameters come from its own file, model/trim_CORNER.csv, which benches/trim_params.py wrote from that corner's transistor runs: the DAC table of benches/dac_codes.sp and the comparator's input offset sigma over the comparator bench's 40 mismatch samples. Every die is trimmed twice, with that sigma and with the specification's 2 mV, from the same normal draws.
 
-| figure | limit | tt, model | slow, model | fast, model | transistors |
-|---|---|---|---|---|---|
-| offset before the trim, code 64, sigma (mV) |  | 11.91 | 11.94 | 11.58 |  |
-| offset after the trim, worst (mV) | ≤ 6 | 3.48 | 3.54 | 4.20 | 1.92 worst of 20 (cal bench, 20 samples at tt, CI run of c98a449) |
-| offset after the trim, mean (mV) |  | −0.067 | −0.024 | −0.051 |  |
-| offset after the trim, sigma (mV) |  | 1.045 | 1.031 | 1.027 |  |
-| dies within 6 mV |  | 500 of 500 | 500 of 500 | 500 of 500 |  |
-| THD after the trim, worst (dBc) | ≤ −40 | −42.56 | −44.43 | −40.46 | −45.1 worst of 20 (thd bench, 20 samples at tt, make mismatch of 2026-12-24, doc/runs/mismatch_thd.md) |
-| THD after the trim, mean (dBc) |  | −47.86 | −50.02 | −45.89 |  |
-| THD after the trim, sigma (dB) |  | 0.924 | 0.947 | 0.937 |  |
-| dies within −40 dBc |  | 500 of 500 | 500 of 500 | 500 of 500 |  |
-| yield, both limits |  | 500 of 500 | 500 of 500 | 500 of 500 |  |
+| corner | comparator sigma, transistors (mV) | source |
+|---|---|---|
+| tt | 0.900 | model/trim_tt.csv, `python3 benches/trim_params.py --corner tt --comparator doc/runs/ci_values.csv` |
+| slow | 0.820 | model/trim_slow.csv, `python3 benches/trim_params.py --corner slow --comparator build/work/trim/comp_slow --dac-log build/work/trim/dac_codes_slow/sim/spec/dac_codes/slow/run.log` |
+| fast | 0.975 | model/trim_fast.csv, `python3 benches/trim_params.py --corner fast --comparator build/work/lead/comp_fast --dac-log build/work/trim/dac_codes_fast/sim/spec/dac_codes/fast/run.log` |
+
+The DAC table gives the output at +FS X at every code, against code 64. The model needs the diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X at the corner is computed against the shift, around the shift that the model bench measured at code 64 with cal low, and each code's shift is the one at which that output has moved by the corner's table value. The cal unit's shift is found the same way from the half step, and is added during the search. The table's nonlinearity and each die's sink errors are carried over. At tt the model's output falls by 7.035 V per volt of shift at code 64, and one code moves the shift by 127.3 µV on average. As a check, one code moves one LSB sink current of the trim DAC's subcircuit from base_n to base_p, which changes the shift by twice Rb times that current. The fitted Rb times the DAC table's LSB sink current is 64.1 µV, and twice that lies 0.6 % from the converted step.
+
+| figure | limit | tt, model, 0.90 mV | tt, model, 2 mV | slow, model, 0.82 mV | slow, model, 2 mV | fast, model, 0.98 mV | fast, model, 2 mV | transistors |
+|---|---|---|---|---|---|---|---|---|
+| offset before the trim, code 64, sigma (mV) |  | 11.84 | 11.84 | 11.90 | 11.90 | 11.49 | 11.49 |  |
+| offset after the trim, worst (mV) | ≤ 6 | 3.21 | 7.69 | 3.11 | 8.14 | 3.94 | 7.67 | 1.92 worst of 20 (cal bench, 20 samples at tt, CI run of c98a449) |
+| offset after the trim, mean (mV) |  | −0.040 | −0.082 | −0.060 | −0.103 | −0.057 | −0.093 |  |
+| offset after the trim, sigma (mV) |  | 0.949 | 2.058 | 0.892 | 2.081 | 1.024 | 2.036 |  |
+| dies within 6 mV |  | 500 of 500 | 497 of 500 | 500 of 500 | 497 of 500 | 500 of 500 | 497 of 500 |  |
+| THD after the trim, worst (dBc) | ≤ −40 | −44.92 | −43.86 | −46.26 | −44.95 | −42.60 | −42.28 | −45.1 worst of 20 (thd bench, 20 samples at tt, `make mismatch` of 2026-12-24, exit status 0, doc/runs/mismatch_thd.md) |
+| THD after the trim, mean (dBc) |  | −49.07 | −48.88 | −52.08 | −51.81 | −46.67 | −46.53 |  |
+| THD after the trim, sigma (dB) |  | 1.030 | 1.247 | 1.343 | 1.638 | 0.942 | 1.098 |  |
+| dies within −40 dBc |  | 500 of 500 | 500 of 500 | 500 of 500 | 500 of 500 | 500 of 500 | 500 of 500 |  |
+| yield, both limits |  | 500 of 500 | 497 of 500 | 500 of 500 | 497 of 500 | 500 of 500 | 497 of 500 |  |
 
 ![Offset before and after the trim at tt, model](../plots/trim_histogram.png)
+
+## THD against X after the +FS trim
+
+The code of each trim above (the corner's own comparator sigma) is held, X is set to FS/4, FS/2 or FS, and the THD at 100 MHz is read with 400 mVppd on Y. The quads' mutual mismatch that the +FS trim leaves makes second harmonic that does not fall with X, while the fundamental does. The transistor figures come from the thd bench, which trims at +FS and then steps X to its x_after parameter once done has risen.
+
+| X | worst, tt, model (dBc) | above −40 dBc, tt, model | worst, slow, model (dBc) | above −40 dBc, slow, model | worst, fast, model (dBc) | above −40 dBc, fast, model | transistors, 20 samples at tt |
+|---|---|---|---|---|---|---|---|
+| FS/4 | −26.87 | 235 of 500 | −26.89 | 229 of 500 | −26.77 | 244 of 500 |  |
+| FS/2 | −35.72 | 33 of 500 | −35.53 | 31 of 500 | −35.61 | 39 of 500 | worst −39.85 dBc, 3 of 20 above −40 dBc (thd bench, 20 samples at tt, `make thd-half-x` of 2026-12-24, exit status 1, doc/runs/mismatch_thd_half_x.md) |
+| FS | −44.92 | 0 of 500 | −46.26 | 0 of 500 | −42.60 | 0 of 500 | worst −45.13 dBc, 0 of 20 above −40 dBc (thd bench, 20 samples at tt, `make mismatch` of 2026-12-24, exit status 0, doc/runs/mismatch_thd.md) |
+
+THD at FS/4 is printed only. The plan's limit of −40 dBc after the trim applies at FS/2 and above.
 
 ## Offset against X after the +FS trim
 
@@ -79,11 +99,11 @@ The code of each tt trim above is held and the offset is read at five X points o
 
 | X | worst, model (mV) | mean, model (mV) | sigma, model (mV) | dies within 6 mV, model | transistors, worst of 20 (mV) |
 |---|---|---|---|---|---|
-| −FS | −52.67 | 0.01 | 15.83 | 141 of 500 | 24.52 (12.8 rms, cal bench stretch row, 20 samples at tt, CI run of c98a449) |
-| −FS/2 | −40.27 | −0.01 | 12.07 | 186 of 500 |  |
-| 0 | −26.91 | −0.03 | 8.03 | 277 of 500 | 12.98 (6.4 rms, cal bench stretch row, 20 samples at tt, CI run of c98a449) |
-| +FS/2 | −13.28 | −0.05 | 3.97 | 442 of 500 |  |
-| +FS | 3.48 | −0.07 | 1.05 | 500 of 500 | 1.92 (cal bench, 20 samples at tt, CI run of c98a449) |
+| −FS | −52.21 | −0.07 | 15.55 | 149 of 500 | 24.52 (12.8 rms, cal bench stretch row, 20 samples at tt, CI run of c98a449) |
+| −FS/2 | −40.01 | −0.06 | 11.87 | 200 of 500 |  |
+| 0 | −26.81 | −0.05 | 7.90 | 284 of 500 | 12.98 (6.4 rms, cal bench stretch row, 20 samples at tt, CI run of c98a449) |
+| +FS/2 | −13.34 | −0.05 | 3.90 | 441 of 500 |  |
+| +FS | 3.21 | −0.04 | 0.95 | 500 of 500 | 1.92 (cal bench, 20 samples at tt, CI run of c98a449) |
 
 At X = 0 the quad tails are equal, so the diode-base shift hardly reaches the output and the offset there is nearly the same before and after the trim. The sigma that each group of a die's offsets gives alone at X = 0, over the same dies at tt, is:
 
@@ -91,13 +111,15 @@ At X = 0 the quad tails are equal, so the diode-base shift hardly reaches the ou
 |---|---|
 | y_pair | 0.00 |
 | x_pair | 0.00 |
-| diodes | 0.00 |
-| quad_a | 5.16 |
-| quad_b | 5.19 |
+| diodes | 0.01 |
+| quad_a | 5.18 |
+| quad_b | 5.22 |
 | followers | 1.96 |
 | y_tails | 0.00 |
 | x_tails | 0.00 |
-| loads | 1.66 |
+| loads | 1.74 |
+| x_degeneration | 0.00 |
+| y_degeneration | 0.00 |
 
 ## Trim drift over temperature
 
@@ -105,8 +127,8 @@ The code of each tt trim is held, and the offset at +FS X is read with the param
 
 | figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, worst of 20 |
 |---|---|---|---|---|
-| offset worst (mV) | ≤ 6 | 4.89 | −4.36 | 1.20 cold, 2.07 hot (drift bench, 20 samples, CI run of c98a449) |
-| offset sigma (mV) | | 1.38 | 1.35 | |
+| offset worst (mV) | ≤ 6 | −4.14 | 4.50 | 1.20 cold, 2.07 hot (drift bench, 20 samples, CI run of c98a449) |
+| offset sigma (mV) | | 1.29 | 1.25 | |
 | dies within 6 mV | | 500 of 500 | 500 of 500 | |
 | shift scale against tt | | 0.7821 | 1.2228 | |
 
@@ -114,7 +136,13 @@ The code of each tt trim is held, and the offset at +FS X is read with the param
 
 These records miss a limit and are kept as misses.
 
-- Offset at X = −FS after the +FS trim: 359 of 500 dies beyond 6 mV, worst −52.67 mV (model).
-- Offset at X = −FS/2 after the +FS trim: 314 of 500 dies beyond 6 mV, worst −40.27 mV (model).
-- Offset at X = 0 after the +FS trim: 223 of 500 dies beyond 6 mV, worst −26.91 mV (model).
-- Offset at X = +FS/2 after the +FS trim: 58 of 500 dies beyond 6 mV, worst −13.28 mV (model).
+- Trim yield at tt with a 2.00 mV comparator sigma: 3 of 500 dies miss 6 mV or −40 dBc after the trim (model).
+- THD at X = FS/2 after the +FS trim at tt: 33 of 500 dies above −40 dBc, worst −35.72 dBc (model).
+- Trim yield at slow with a 2.00 mV comparator sigma: 3 of 500 dies miss 6 mV or −40 dBc after the trim (model).
+- THD at X = FS/2 after the +FS trim at slow: 31 of 500 dies above −40 dBc, worst −35.53 dBc (model).
+- Trim yield at fast with a 2.00 mV comparator sigma: 3 of 500 dies miss 6 mV or −40 dBc after the trim (model).
+- THD at X = FS/2 after the +FS trim at fast: 39 of 500 dies above −40 dBc, worst −35.61 dBc (model).
+- Offset at X = −FS after the +FS trim: 351 of 500 dies beyond 6 mV, worst −52.21 mV (model).
+- Offset at X = −FS/2 after the +FS trim: 300 of 500 dies beyond 6 mV, worst −40.01 mV (model).
+- Offset at X = 0 after the +FS trim: 216 of 500 dies beyond 6 mV, worst −26.81 mV (model).
+- Offset at X = +FS/2 after the +FS trim: 59 of 500 dies beyond 6 mV, worst −13.34 mV (model).
