@@ -72,14 +72,15 @@ signoff: deps rtl extracted
 test: rtl pytest signoff
 
 # Runs outside CI, written up in doc/runs/ whether or not every row is met.
-# $(call extra_run,NAME,BENCHES AND OPTIONS,TITLE) runs signoff sim on benches/extra.toml
-# into build/extra/NAME and writes doc/runs/NAME.md with the sim's exit status.
+# $(call extra_run,NAME,BENCHES AND OPTIONS,TITLE,OPTIONS) runs signoff sim on benches/extra.toml
+# into build/extra/NAME and writes doc/runs/NAME.md with the sim's exit status; OPTIONS go to
+# benches/extra_report.py.
 define extra_run
 	mkdir -p build/extra doc/runs
 	signoff sim $(EXTRA) $(2) --out build/extra/$(1); \
 	echo "The signoff sim run ended with exit status $$?." > build/extra/$(1).status
 	$(PYTHON) benches/extra_report.py build/extra/$(1) --title "$(3)" \
-	  --command "make $@" --date $(TODAY) > doc/runs/$(1).md
+	  --command "make $@" --date $(TODAY) $(4) > doc/runs/$(1).md
 	echo >> doc/runs/$(1).md
 	cat build/extra/$(1).status >> doc/runs/$(1).md
 endef
@@ -97,9 +98,9 @@ mismatch: deps rtl extracted
 thd-half-x: deps rtl extracted
 	$(call extra_run,mismatch_thd_half_x,thd --corner tt --at x_after=0.1 -j 3,THD at FS/2 X after the +FS trim over 20 mismatch samples at tt)
 
-# The transistor eye against the model's at slow and fast, which CI runs at tt only
+# The transistor eye against the model's at every corner, which CI judges at tt only
 eye: deps rtl extracted
-	$(call extra_run,eye,eye --corner slow$(comma)fast --samples 0 -j 2,PAM4 eye at 10 GBd after the trim at slow and fast)
+	$(call extra_run,eye,eye --corner tt$(comma)slow$(comma)fast --samples 0 -j 3,PAM4 eye at 10 GBd after the trim,--figures eye)
 
 # Datasheet curves: gain against X, Y response at three corners, THD against the Y level
 curves: deps rtl extracted

@@ -2,6 +2,7 @@
 """Runs outside CI, written up from signoff sim's tables."""
 import argparse
 import csv
+import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
@@ -70,12 +71,50 @@ def per_place(values):
     return ["| row | least | greatest | unit | netlist | each run |", "|---|---|---|---|---|---|"] + lines
 
 
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def printed_figures(folder):
+    """Every 'name = number' line of each run of one bench, {run: {name: value}}, runs in name order."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"{folder} is missing")
+    runs = OrderedDict()
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        logs = [run / name for name in ("command.log", "run.log") if (run / name).is_file()]
+        if not logs:
+            raise ReportError(f"{run} holds no log")
+        figures = OrderedDict()
+        for name, text in FIGURE.findall(logs[0].read_text()):
+            try:
+                figures[name] = float(text)
+            except ValueError:
+                raise ReportError(f"{logs[0]}: {name} is not a number: {text!r}") from None
+        if not figures:
+            raise ReportError(f"{logs[0]} prints no figure")
+        runs[run.name] = figures
+    if not runs:
+        raise ReportError(f"{folder} holds no run")
+    return runs
+
+
+def figure_table(runs):
+    """One column for each run, one line for each figure that any run printed."""
+    names = list(OrderedDict.fromkeys(name for figures in runs.values() for name in figures))
+    lines = ["| figure | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
+    for name in names:
+        cells = [f"{figures[name]:.6g}" if name in figures else "" for figures in runs.values()]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="the --out folder of the signoff sim run")
     parser.add_argument("--title", required=True)
     parser.add_argument("--command", required=True, help="the command that made the run")
     parser.add_argument("--date", required=True)
+    parser.add_argument("--figures", metavar="BENCH", help="also list every figure that each run of BENCH printed")
     arguments = parser.parse_args()
 
     print(f"reading {arguments.out}/spec", file=sys.stderr)
@@ -84,6 +123,7 @@ def main():
         table = read_table(spec / "table.md")
         values = read_values(spec / "values.csv")
         schematic, drawn = netlist_sources(Path(arguments.out) / "netlists")
+        runs = printed_figures(spec / arguments.figures) if arguments.figures else None
     except ReportError as error:
         print(f"extra_report failed: {error}", file=sys.stderr)
         return 1
@@ -98,6 +138,11 @@ def main():
     print("\n".join(table))
     print()
     print("\n".join(per_place(values)))
+    if runs:
+        print()
+        print(f"Every figure that the {arguments.figures} bench printed, one column for each run:")
+        print()
+        print("\n".join(figure_table(runs)))
     return 0
 
 

@@ -57,6 +57,8 @@ MISMATCH_THD_RUN = ROOT / "doc" / "runs" / "mismatch_thd.md"
 HALF_X_THD_RUN = ROOT / "doc" / "runs" / "mismatch_thd_half_x.md"
 THD_ROW = "thd_mismatch"
 CURVES_RUN = ROOT / "doc" / "runs" / "curves.md"
+EYE_RUN = ROOT / "doc" / "runs" / "eye.md"
+EYE_FIGURES = ("transistor_eye_height_mv", "model_eye_height_mv", "transistor_rlm", "model_rlm")
 
 
 class RecordError(Exception):
@@ -141,6 +143,38 @@ def extra_run_samples(path, row=THD_ROW, count=CI_SAMPLES):
         raise RecordError(f"{path}: row {row} holds {len(values)} of its {count} samples")
     return {"values": [values[sample] for sample in sorted(values)], "command": run[0][0], "date": run[0][1],
             "status": int(status[0]), "path": path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}
+
+
+def eye_run(path=EYE_RUN, corners=CORNERS):
+    """The eye bench's figures at every corner from the write-up of make eye, with its command, date and exit status."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    text = path.read_text()
+    run = re.findall(r"^Written by benches/extra_report\.py from the run `([^`]+)` of (\S+)\. ", text, re.MULTILINE)
+    status = re.findall(r"^The signoff sim run ended with exit status (\d+)\.$", text, re.MULTILINE)
+    header = re.findall(r"^\| figure \| (.*) \|$", text, re.MULTILINE)
+    if len(run) != 1 or len(status) != 1 or len(header) != 1:
+        raise RecordError(f"{path}: expected one 'Written by' line, one exit status and one figure table")
+    runs = header[0].split(" | ")
+    missing = [corner for corner in corners if corner not in runs]
+    if missing:
+        raise RecordError(f"{path}: the figure table has no run at {', '.join(missing)}")
+    values = {corner: {} for corner in corners}
+    for name in EYE_FIGURES:
+        found = re.findall(rf"^\| {name} \| (.*) \|$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise RecordError(f"{path}: expected one line of {name}, found {len(found)}")
+        cells = found[0].split(" | ")
+        if len(cells) != len(runs):
+            raise RecordError(f"{path}: the line of {name} has {len(cells)} cells for {len(runs)} runs")
+        for corner in corners:
+            try:
+                values[corner][name] = float(cells[runs.index(corner)])
+            except ValueError:
+                raise RecordError(f"{path}: {name} at {corner} is not a number: {cells[runs.index(corner)]!r}") from None
+    return {"values": values, "command": run[0][0], "date": run[0][1], "status": int(status[0]),
+            "path": path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}
 
 
 def thd_samples(path):
@@ -541,7 +575,29 @@ def write_report(path, figures, date, status, cpu):
         if closed:
             where = closed[0] if len(closed) == 1 else f"{', '.join(closed[:-1])} and {closed[-1]}"
             lines += ["", f"The eye is closed at {rate / 1e9:g} GBd at {where}."]
-    lines += ["", "![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)", ""]
+    eye_bench = figures["eye_bench"]
+    lines += [
+        "",
+        "The eye bench runs the whole circuit on transistors after its trim, with the first 256 symbols of the same "
+        "sequence at 10 GBd and 24 ps edges (20 to 80 %), 100 fF on each output, and reads the model fitted at the "
+        "same corner with the same drive. It starts from rest rather than from a repeating pattern and carries no "
+        "noise, so its model figures differ from the table above. Its figures come from "
+        f"`{eye_bench['command']}` of {eye_bench['date']} (exit status {eye_bench['status']}, {eye_bench['path']}); "
+        "CI judges the two differences at tt as rows of the project's own (10 % and 0.01).",
+        "",
+        "| figure at 10 GBd, eye bench | " + " | ".join(CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+        "| eye height, transistors (mV) | " + " | ".join(
+            mv(eye_bench["values"][corner]["transistor_eye_height_mv"], 1) for corner in CORNERS) + " |",
+        "| eye height, model (mV) | " + " | ".join(
+            mv(eye_bench["values"][corner]["model_eye_height_mv"], 1) for corner in CORNERS) + " |",
+        "| RLM, transistors | " + " | ".join(
+            f"{eye_bench['values'][corner]['transistor_rlm']:.3f}" for corner in CORNERS) + " |",
+        "| RLM, model | " + " | ".join(f"{eye_bench['values'][corner]['model_rlm']:.3f}" for corner in CORNERS) + " |",
+        "",
+        "![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)",
+        "",
+    ]
 
     # Trim
     trim_figures = figures["trim"]
@@ -780,6 +836,7 @@ def main():
         cpu = {"bench": {corner: bench_cpu(args.run, corner) for corner in params}}
         transistor_thd = curves_thd()
         transistor = transistor_figures()
+        eye_bench = eye_run()
         status = "The model bench run's exit status was not given."
         if args.status:
             code = args.status.read_text().strip()
@@ -810,6 +867,7 @@ def main():
         else:
             figures["noise"] = "The parameters carry no input noise, so the eyes are noiseless."
         figures["eyes"] = {}
+        figures["eye_bench"] = eye_bench
         for corner in CORNERS:
             figures["eyes"][corner] = {}
             for rate in SYMBOL_RATES:

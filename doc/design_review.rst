@@ -20,8 +20,9 @@ Most findings are fixed in this build. The following are still open:
 * U13, the THD after the trim at low X.
 * W1 to W5, which belong to the twin-half-cell core. It is planned and not built.
 
-Note also that the top bench's row function_fast_cold misses its limit (V3) and is listed
-in signoff/pending.
+Note also that the top bench's row function_fast_cold misses its limit (V3), and that the
+eye bench's rows eye_height_error and eye_rlm_error, which hold the model's 10 GBd eye
+against the transistors', miss theirs. All three are listed in signoff/pending.
 
 First review
 ------------

@@ -60,3 +60,35 @@ def test_missing_or_empty_netlists_fail(tmp_path):
         extra_report.netlist_sources(tmp_path / "absent")
     with pytest.raises(extra_report.ReportError):
         extra_report.netlist_sources(tmp_path)
+
+
+def test_printed_figures_of_each_run(tmp_path):
+    print("figures printed by two runs, a command log and a deck log")
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "slow").mkdir()
+    write(tmp_path / "tt", "command.log", "running eye.sp\nmodel_eye_height_mv = 46.84\nrlm_error = 0.035\n")
+    write(tmp_path / "slow", "run.log", "model_eye_height_mv = -58.5\nspeed = fast\n")
+    with pytest.raises(extra_report.ReportError):
+        extra_report.printed_figures(tmp_path)
+    write(tmp_path / "slow", "run.log", "model_eye_height_mv = -58.5\n")
+    runs = extra_report.printed_figures(tmp_path)
+    assert list(runs) == ["slow", "tt"]
+    assert runs["tt"] == {"model_eye_height_mv": 46.84, "rlm_error": 0.035}
+    assert runs["slow"]["model_eye_height_mv"] == -58.5
+    table = extra_report.figure_table(runs)
+    assert table[0] == "| figure | slow | tt |"
+    assert "| model_eye_height_mv | -58.5 | 46.84 |" in table
+    assert "| rlm_error |  | 0.035 |" in table
+
+
+def test_printed_figures_need_runs_logs_and_figures(tmp_path):
+    with pytest.raises(extra_report.ReportError):
+        extra_report.printed_figures(tmp_path / "absent")
+    with pytest.raises(extra_report.ReportError):
+        extra_report.printed_figures(tmp_path)
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(extra_report.ReportError):
+        extra_report.printed_figures(tmp_path)
+    write(tmp_path / "tt", "command.log", "running eye.sp\n")
+    with pytest.raises(extra_report.ReportError):
+        extra_report.printed_figures(tmp_path)

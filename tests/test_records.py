@@ -400,3 +400,31 @@ def test_bench_cpu_adds_every_deck_and_refuses_a_missing_time(tmp_path):
         records.bench_cpu(tmp_path, "tt")
     with pytest.raises(records.RecordError):
         records.bench_cpu(tmp_path, "slow")
+
+
+EYE_CASE = ROOT / "tests" / "cases" / "records" / "eye.md"
+
+
+def test_eye_run_reads_each_corner_from_its_column():
+    print("eye bench figures of make eye, columns in another order than the corners")
+    run = records.eye_run(EYE_CASE)
+    assert run["values"]["tt"]["transistor_eye_height_mv"] == 56.5
+    assert run["values"]["fast"]["model_eye_height_mv"] == 34.7
+    assert run["values"]["slow"]["model_rlm"] == 0.958
+    assert (run["command"], run["date"], run["status"]) == ("make eye", "2026-12-24", 1)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("| figure | fast | slow | tt |", "| figure | fast | slow |"),
+    lambda text: text.replace("| model_rlm | 0.961 | 0.958 | 0.96 |\n", ""),
+    lambda text: text.replace("| 46.8 |", "| x |"),
+    lambda text: text.replace("| 0.961 | 0.958 | 0.96 |", "| 0.961 | 0.958 |"),
+    lambda text: text.replace("The signoff sim run ended with exit status 1.", ""),
+])
+def test_eye_run_refuses_a_garbled_write_up(tmp_path, edit):
+    path = tmp_path / "eye.md"
+    path.write_text(edit(EYE_CASE.read_text()))
+    with pytest.raises(records.RecordError):
+        records.eye_run(path)
+    with pytest.raises(records.RecordError):
+        records.eye_run(tmp_path / "absent.md")

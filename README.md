@@ -39,8 +39,10 @@ Every row of signoff/apace_quad.toml simulates these four extracted blocks, with
 | trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted, cal bench |
 | power at 3.3 V after the trim (mW) | ≤ 30 | 22.7 | | | extracted, power bench |
 | input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.0 | 14.2 | 12.2 | extracted, noise bench |
-| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 1.01 | 1.52 | 0.63 | model and extracted, model bench |
-| model against transistors on the DC gain from Y (%) | ≤ 2, own row | 0.00 | 0.11 | 0.13 | model and extracted, model bench |
+| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 0.33 | 0.97 | 0.18 | model and extracted, model bench |
+| model against transistors on THD at 20 MHz (dB) | ≤ 2, own row | 0.80 | 1.22 | 0.59 | model and extracted, model bench |
+| model against transistors on the DC gain from Y (%) | ≤ 2, own row | 0.67 | 0.68 | 0.65 | model and extracted, model bench |
+| model against transistors on the 10 GBd eye after the trim, height (%) and RLM, tt only | ≤ 10 and ≤ 0.01, own rows, not met | 17.4, 0.035 | | | model and extracted, eye bench |
 | controller: route violations, slack at slow and fast with 5% derate (ns) | 0, ≥ 0 | 0, 0.29, 0.12 | | | flow bench |
 | controller: self-checking bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench |
 
@@ -121,14 +123,18 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 | `make mismatch` | offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt (doc/runs/mismatch_cal.md, doc/runs/mismatch_thd.md) |
 | `make crossings` | each block's shortest bench, the THD bench and the whole circuit at the six crossings of the ranges that no corner reaches (doc/runs/crossings.md) |
 | `make curves` | gain against X, the Y response at three corners and THD against the Y level on the extracted core, with their plots (doc/runs/curves.md) |
-| `make records` | the model's two-tone IM3, PAM4 eyes, trim over 500 seeds, offset against X and drift, with their plots (doc/runs/records.md) |
+| `make thd-half-x` | THD after the +FS trim with X stepped to FS/2, over the 20 samples at tt (doc/runs/mismatch_thd_half_x.md) |
+| `make eye` | the eye bench at tt, slow and fast, with every figure it prints (doc/runs/eye.md) |
+| `make trim-params` | each corner's trim DAC table and comparator sigma for the trim model (model/trim_tt.csv, trim_slow.csv, trim_fast.csv) |
+| `make records` | the model's two-tone IM3, PAM4 eyes, trim over 500 seeds with each corner's inputs and at a 2 mV comparator sigma, THD and offset against X after the trim, and drift, with their plots (doc/runs/records.md) |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 
-`make crossings`, `make curves`, `make mismatch` and `make records` were run on 2026-12-24 on the design of this README. `make flow` was not rerun, because the flow bench in CI runs the same flow. Over 500 seeds the model trims every die to within 6 mV with THD within −40 dBc at tt, slow and fast (−40.5 dBc worst, at fast), and the 20 transistor samples give −45.1 dBc worst at tt. The model bench in `make records` also printed the model's gain 11.1% below the 0 dB law at tt with 95 °C, an extra corner of the records that no row of CI judges.
+`make crossings`, `make curves` and `make mismatch` were run on 2026-12-24 on this circuit, before the model's work of this build. `make thd-half-x`, `make eye` and `make records` were run on 2026-12-24 on this build, and `make trim-params` at slow and fast (its tt file reads the CI record). `make flow` was not rerun, because the flow bench in CI runs the same flow. Over 500 seeds the model trims every die to within 6 mV with THD within −40 dBc at tt, slow and fast with each corner's comparator sigma, and 497 of 500 with the specification's 2 mV. At X = FS/2 after the +FS trim the model puts 33 of 500 dies above −40 dBc at tt, and the 20 transistor samples 3 of 20. The model bench in `make records` also printed the model's gain 10.5% below the 0 dB law at tt with 95 °C (the transistors' own gain is 11.2% below it there), an extra corner of the records that no row of CI judges.
 
 ## Open items
 
 signoff/pending lists what is not met:
 
 - The four-quadrant error at ff, bcs, −40 °C, 3.6 V is 10.37% against the 10% function limit (row function_fast_cold, 11.70% at 3.0 V in `make crossings`). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts are recorded in doc/notes/load-gain-at-crossings.md.
+- The model's 10 GBd eye after the trim misses the transistors' by more than the eye rows allow (rows eye_height_error and eye_rlm_error, 17.4% and 0.035 at tt, 24.7% and 0.037 at fast in `make eye`). The transistors close the eye in the core at full scale, which the law's large-signal pole matches only in part. Three attempts on the model are recorded in doc/notes/eye-model-too-open.md.
 - After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most dies (stretch rows offset_zero_x and offset_negative_x, printed, and the model's offset against X), because the trim acts in the log domain and the quads' mutual mismatch, the followers and the load resistors are reached only at the X of the trim. An output trim at X = 0 would move the quads' mismatch into the second harmonic and is not built. The planned twin-half-cell core, with one log-domain trim for each quad, is not built either.

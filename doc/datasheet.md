@@ -57,7 +57,7 @@ RL is rppd, as the specification names the loads, and its length is set for a be
 | four-quadrant error at ss, wcs, 95 °C, 3.0 V (%) | ≤ 10 of the project's own | 9.54 | extracted, top bench, row function_slow_hot |
 | four-quadrant error at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10 of the project's own | 10.37, not met | extracted, top bench, row function_fast_cold, listed in signoff/pending |
 
-At ff, bcs, −40 °C the full-scale gain is about 16% high, past the 15.6% that the function row allows at the (0.8 FS, 0.8 FS) points. Three attempts to meet it are recorded in doc/notes/load-gain-at-crossings.md. A gain-control loop around the block absorbs both the resistor corner and the drift. Note that ngspice's AC analysis gives a small-signal gain from Y about 0.3 dB below the DC and transient gain at low frequency, which is taken to be the transistors' self-heating (doc/notes/benches-ac-gain-below-dc.md), so the ac_y bench's gain at 1 MHz is not quoted as a gain.
+At ff, bcs, −40 °C the full-scale gain is about 16% high, past the 15.6% that the function row allows at the (0.8 FS, 0.8 FS) points. Three attempts to meet it are recorded in doc/notes/load-gain-at-crossings.md. A gain-control loop around the block absorbs both the resistor corner and the drift. Note that ngspice's AC analysis with the npn13G2's self-heating on gives a small-signal gain from Y about 0.3 dB below the DC and transient gain at low frequency, while with self-heating off the two agree, so the AC run mishandles the thermal coupling (doc/notes/benches-ac-gain-below-dc.md). The ac_y bench's gain at 1 MHz is therefore not quoted as a gain.
 
 Against X the gain follows vx/200 mV within 1.7% of unit gain at tt, with the code held at 64 and no trim (`make curves` on 2026-12-24, gain_x bench, extracted).
 
@@ -77,12 +77,17 @@ The THD is set by the Y converter's cubic term at m = 0.5. The ohmic resistances
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| THD at 100 MHz, 400 mVppd Y, +FS X, code 64 (dBc) | −49.6 | −52.3 | −47.3 | extracted, model bench's top deck (printed) |
-| the same THD from the model (dBc) | −48.6 | −50.8 | −46.6 | model, model bench (printed) |
-| model against transistors on that THD (dB) | 1.01 | 1.52 | 0.63 | model bench, row model_thd (≤ 2) |
-| two-tone IM3, 95 and 105 MHz, 200 mVppd each, +FS X (dBc) | −51.3 | −53.5 | −49.3 | model, `make records` |
+| THD at 100 MHz, 400 mVppd Y, +FS X, code 64 (dBc) | −49.6 | −52.3 | −47.3 | extracted, model bench's tone deck (printed) |
+| the same THD from the model (dBc) | −49.9 | −53.3 | −47.4 | model, model bench (printed) |
+| model against transistors on that THD (dB) | 0.33 | 0.97 | 0.18 | model bench, row model_thd (≤ 2) |
+| THD at 20 MHz, the same drive, transistors (dBc) | −49.9 | −53.1 | −47.3 | extracted, model bench's tone deck (printed) |
+| the same THD from the model (dBc) | −49.1 | −51.9 | −46.7 | model, model bench (printed) |
+| model against transistors at 20 MHz (dB) | 0.80 | 1.22 | 0.59 | model bench, row model_thd_low (≤ 2 of the project's own) |
+| gain from Y at 1 MHz, transistors (DC slope) and model | 0.983, 0.991 | 1.010, 1.018 | 0.956, 0.963 | extracted and model, model bench (printed) |
+| gain from Y at 1 GHz, transistors (AC run with self-heating off) and model | 0.931, 0.934 | 0.981, 0.984 | 0.881, 0.884 | extracted and model, model bench (printed) |
+| two-tone IM3, 95 and 105 MHz, 200 mVppd each, +FS X (dBc) | −52.4 | −55.9 | −49.8 | model, `make records` |
 
-The model's THD is 0.6 to 1.5 dB above the transistors', mostly in the third harmonic, because only the Y pair's self-heating is carried with its lag (doc/notes/model-self-heating.md). Against the input level at tt the model lies within 1.1 dB of the transistors from 50 to 600 mVppd (doc/runs/records.md). The THD reaches −40.9 dBc at 600 mVppd, 1.5 times full scale, on transistors (`make curves`).
+The model fits its DC sweeps with self-heating off and carries the self-heating of each array (Y pair, diodes, both quads, X pair, followers) with its own thermal lag, so it is held against the transistors at two tone frequencies where the heating acts differently (doc/error_model.md). At tt with −40 °C and 95 °C, which are not CI corners, the errors are 0.15 and 0.43 dB at 100 MHz and 1.25 and 0.55 dB at 20 MHz (`make records`). Against the input level at tt the model lies within 0.4 dB of the transistors from 200 to 600 mVppd, and within 2.0 dB at 50 mVppd, where the THD is below −83 dBc (doc/runs/records.md). The THD reaches −40.9 dBc at 600 mVppd, 1.5 times full scale, on transistors (`make curves`).
 
 ![THD at 100 MHz against the Y level at tt, extracted](plots/thd_level.png)
 
@@ -130,42 +135,68 @@ With 16 X pair instances a side the feedthrough at fast had been 33.3 dB on one 
 
 ### Trim on the model over 500 seeds
 
-The model draws each die's mismatch with the kit's statistics (one 10% Is draw for each npn13G2 instance, sg13_hv threshold by gate area, rppd by area), runs the controller's search on it with the DAC codes measured on transistors at tt and a comparator offset of 0.99 mV sigma, and reads the offset and THD after the trim (`make records` on 2026-12-24, doc/runs/records.md). The comparator sigma and the DAC table are typed in from earlier runs at tt and used at every corner. The CI run's comparator bench gives 0.90 mV.
+The model draws each die's mismatch with the kit's statistics (one 10% Is draw for each npn13G2 instance, sg13_hv threshold by gate area, and the sheet, width and length terms of every rppd and rsil resistor), runs the controller's search on it, and reads the offset and THD after the trim (`make records` on 2026-12-24, doc/runs/records.md). Each corner uses its own DAC table and comparator sigma, measured on transistors at that corner and written to model/trim_CORNER.csv by `make trim-params` (0.90, 0.82 and 0.98 mV over 40 samples at tt, slow and fast). Every die is trimmed again with the specification's 2 mV comparator sigma.
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| offset after the trim at +FS X, worst (mV) | ≤ 6 | 3.48 | 3.54 | 4.20 | model |
-| offset after the trim, sigma (mV) | | 1.05 | 1.03 | 1.03 | model |
-| THD at 100 MHz after the trim, worst (dBc) | ≤ −40 | −42.6 | −44.4 | −40.5 | model |
-| dies with offset within 6 mV and THD within −40 dBc | | 500 of 500 | 500 of 500 | 500 of 500 | model |
-| offset at −40 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.89 | | | model, parameters fitted at tt and −40 °C |
-| offset at 95 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.36 | | | model, parameters fitted at tt and 95 °C |
+| offset after the trim at +FS X, worst (mV) | ≤ 6 | 3.21 | 3.11 | 3.94 | model, the corner's comparator sigma |
+| offset after the trim, sigma (mV) | | 0.95 | 0.89 | 1.02 | model, the corner's comparator sigma |
+| THD at 100 MHz after the trim, worst (dBc) | ≤ −40 | −44.9 | −46.3 | −42.6 | model, the corner's comparator sigma |
+| dies within 6 mV and −40 dBc | | 500 of 500 | 500 of 500 | 500 of 500 | model, the corner's comparator sigma |
+| offset after the trim, worst (mV) | ≤ 6 | 7.69 | 8.14 | 7.67 | model, 2 mV comparator sigma |
+| dies within 6 mV and −40 dBc | | 497 of 500 | 497 of 500 | 497 of 500 | model, 2 mV comparator sigma |
+| offset at −40 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.14 | | | model, parameters fitted at tt and −40 °C |
+| offset at 95 °C, code of a 27 °C trim held, worst (mV) | ≤ 6 of the project's own | 4.50 | | | model, parameters fitted at tt and 95 °C |
 
-The model's drift figures hold each die's comparator offset, which the drift bench's do not. The model's THD is 0.6 to 1.5 dB pessimistic against the transistors at the nominal die at tt, slow and fast, and 2.0 dB at tt with −40 °C.
+The model's drift figures hold each die's comparator offset, which the drift bench's do not. The worst of the 20 transistor samples after the trim at tt is given in the table above (cal bench).
 
 ![Offset before and after the trim over 500 seeds at tt, model](plots/trim_histogram.png)
 
-After a +FS trim the offset grows as X moves away from +FS, because the quads' own mismatch against each other, the followers and the load resistors are not reached by the diode-base trim there.
+After a +FS trim the offset grows as X moves away from +FS, because the quads' own mismatch against each other, the followers and the load resistors are not reached by the diode-base trim there. At X = 0 the quads give 5.2 mV of sigma each, the followers 2.0 mV and the load resistors 1.7 mV (model, tt).
 
 | X | offset sigma, model (mV) | worst of 500, model (mV) | worst of 20 samples at tt, extracted (mV) |
 |---|---|---|---|
-| −FS | 15.8 | 52.7 | 24.52 (cal bench, CI) |
-| −FS/2 | 12.1 | 40.3 | |
-| 0 | 8.0 | 26.9 | 12.98 (cal bench, CI) |
-| +FS/2 | 4.0 | 13.3 | |
-| +FS | 1.05 | 3.5 | 1.93 (cal bench, CI) |
+| −FS | 15.6 | 52.2 | 24.52 (cal bench, CI) |
+| −FS/2 | 11.9 | 40.0 | |
+| 0 | 7.9 | 26.8 | 12.98 (cal bench, CI) |
+| +FS/2 | 3.9 | 13.3 | |
+| +FS | 0.95 | 3.2 | 1.93 (cal bench, CI) |
 
-The model's sigma at X = 0 (8.0 mV) lies above the 6.4 mV rms of the 20 transistor samples. Its mismatch model still leaves out the size terms of rppd and carries the follower offset with its sign unchecked, so the figures away from +FS are not yet held to the transistors.
+The model's sigma at X = 0 (7.9 mV) lies above the 6.4 mV rms of the 20 transistor samples, which is within the spread that 20 samples allow for a sigma (about ±16 % at one sigma).
+
+The same trim leaves the THD growing as X falls, because the quads' mutual mismatch makes second harmonic that does not shrink with X while the fundamental does (400 mVppd on Y, 100 MHz).
+
+| X after the +FS trim | worst, model, tt (dBc) | dies above −40 dBc, model, tt / slow / fast | 20 samples at tt, extracted |
+|---|---|---|---|
+| FS | −44.9 | 0 / 0 / 0 of 500 | worst −45.1 dBc, 0 of 20 above −40 (`make mismatch`, doc/runs/mismatch_thd.md) |
+| FS/2 | −35.7 | 33 / 31 / 39 of 500 | worst −39.85 dBc, 3 of 20 above −40 (`make thd-half-x`, doc/runs/mismatch_thd_half_x.md) |
+| FS/4 | −26.9 | 235 / 229 / 244 of 500 | not run |
+
+At FS/2 the model puts 6.6 % of dies above −40 dBc and the 20 transistor samples 15 % (3 of 20). The twin-half-cell core is planned to hold the THD at every X.
 
 ## PAM4 eyes
 
-The model carries the fitted Y response and the input noise of the noise bench's .noise point. A PRBS9 in PAM4 at 400 mVppd on Y with X at +FS gives these eyes (`make records`, doc/runs/records.md). The eye height is the smallest of the three eyes at the best sampling phase. The column headed RLM is the smallest level spacing over the mean spacing, which is not the ratio of level mismatch that IEEE 802.3 defines.
+The model carries the fitted Y response, each array's self-heating, a large-signal pole fitted from full-scale tones, and the input noise of the model bench's .noise point. A PRBS9 in PAM4 at 400 mVppd on Y with X at +FS gives these eyes (`make records`, doc/runs/records.md). The eye height is the smallest of the three eyes at the best sampling phase, and RLM is the ratio of level mismatch of IEEE Std 802.3, 120D.3.1.2.
 
-| symbol rate (GBd) | eye height, tt (mV) | eye height, slow (mV) | eye height, fast (mV) | RLM as above, worst corner | source |
+| symbol rate (GBd) | eye height, tt (mV) | eye height, slow (mV) | eye height, fast (mV) | RLM, worst corner | source |
 |---|---|---|---|---|---|
-| 5 | 119.0 | 121.4 | 116.8 | 0.990 | model |
-| 10 | 107.6 | 120.8 | 87.8 | 0.990 | model |
-| 20 | closed (−56.7) | closed (−49.4) | closed (−67.7) | 0.989 | model |
+| 5 | 108.6 | 110.3 | 103.6 | 0.983 | model |
+| 10 | 54.2 | 64.9 | 39.4 | 0.983 | model |
+| 20 | closed (−87.8) | closed (−84.1) | closed (−91.5) | 0.982 | model |
+
+The eye bench runs the whole circuit on transistors after its trim, with the first 256 symbols of the same sequence at 10 GBd, 24 ps edges (20 to 80 %) and 100 fF on each output, and reads the model at the same corner with the same drive (`make eye`, doc/runs/eye.md; CI judges tt).
+
+| figure at 10 GBd | tt | slow | fast | source |
+|---|---|---|---|---|
+| eye height, transistors (mV) | 56.5 | 64.2 | 46.1 | extracted, eye bench |
+| eye height, model (mV) | 46.7 | 58.5 | 34.7 | model, eye bench |
+| model against transistors on the height (%) | 17.4 | 8.9 | 24.7 | eye bench, row eye_height_error (≤ 10 of the project's own), not met |
+| RLM, transistors | 0.925 | 0.928 | 0.924 | extracted, eye bench |
+| RLM, model | 0.960 | 0.958 | 0.961 | model, eye bench |
+| model against transistors on RLM | 0.035 | 0.031 | 0.037 | eye bench, row eye_rlm_error (≤ 0.01 of the project's own), not met |
+| trim code, trim time (ns) | 64, 385.3 | 64, 385.3 | 64, 385.3 | extracted, eye bench |
+
+The transistors close their eye at full scale in the core, which the model matches only in part (doc/notes/eye-model-too-open.md). You should take 10 GBd eye heights from the transistors and read the model's eyes as an estimate within about 25 %. Both eye rows are listed in signoff/pending.
 
 ![PAM4 eye at 10 GBd at tt, model](plots/pam4_eye.png)
 

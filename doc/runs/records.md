@@ -13,7 +13,7 @@ Every figure marked model comes from the model. The transistor figures beside th
 | tt_cold | tt, 3.3 V, −40 °C | 179 |
 | tt_hot | tt, 3.3 V, 95 °C | 281 |
 
-The records themselves took 90 s of CPU.
+The records themselves took 103 s of CPU.
 
 ## Two-tone IM3
 
@@ -49,6 +49,15 @@ A PRBS9 (x^9 + x^5 + 1, seed state 0x155) is Gray-coded into 511 PAM4 symbols at
 | 20 | −87.8 | 0.985 | −84.1 | 0.988 | −91.5 | 0.982 |
 
 The eye is closed at 20 GBd at tt, slow and fast.
+
+The eye bench runs the whole circuit on transistors after its trim, with the first 256 symbols of the same sequence at 10 GBd and 24 ps edges (20 to 80 %), 100 fF on each output, and reads the model fitted at the same corner with the same drive. It starts from rest rather than from a repeating pattern and carries no noise, so its model figures differ from the table above. Its figures come from `make eye` of 2026-12-24 (exit status 1, doc/runs/eye.md); CI judges the two differences at tt as rows of the project's own (10 % and 0.01).
+
+| figure at 10 GBd, eye bench | tt | slow | fast |
+|---|---|---|---|
+| eye height, transistors (mV) | 56.5 | 64.2 | 46.1 |
+| eye height, model (mV) | 46.7 | 58.5 | 34.7 |
+| RLM, transistors | 0.925 | 0.928 | 0.924 |
+| RLM, model | 0.960 | 0.958 | 0.961 |
 
 ![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)
 
