@@ -113,8 +113,8 @@ def curves_thd(path=CURVES_RUN):
     return values
 
 
-def extra_run_samples(path, row=THD_ROW, count=CI_SAMPLES):
-    """Every sample's value of one row in an extra run's write-up, with the run's command, date and exit status."""
+def write_up(path):
+    """Text of an extra run's write-up and its source: the run's command, date, exit status and path."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
@@ -123,6 +123,13 @@ def extra_run_samples(path, row=THD_ROW, count=CI_SAMPLES):
     status = re.findall(r"^The signoff sim run ended with exit status (\d+)\.$", text, re.MULTILINE)
     if len(run) != 1 or len(status) != 1:
         raise RecordError(f"{path}: expected one 'Written by' line and one exit status line")
+    return text, {"command": run[0][0], "date": run[0][1], "status": int(status[0]),
+                  "path": path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}
+
+
+def extra_run_samples(path, row=THD_ROW, count=CI_SAMPLES):
+    """Every sample's value of one row in an extra run's write-up, with the run's command, date and exit status."""
+    text, source = write_up(path)
     found = re.findall(rf"^\| {re.escape(row)} \|[^|]*\|[^|]*\|[^|]*\|[^|]*\| (.*) \|\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise RecordError(f"{path}: expected one '{row}' row in the table of each run, found {len(found)}")
@@ -141,21 +148,15 @@ def extra_run_samples(path, row=THD_ROW, count=CI_SAMPLES):
         values[sample] = value
     if sorted(values) != list(range(1, count + 1)):
         raise RecordError(f"{path}: row {row} holds {len(values)} of its {count} samples")
-    return {"values": [values[sample] for sample in sorted(values)], "command": run[0][0], "date": run[0][1],
-            "status": int(status[0]), "path": path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}
+    return {"values": [values[sample] for sample in sorted(values)], **source}
 
 
 def eye_run(path=EYE_RUN, corners=CORNERS):
     """The eye bench's figures at every corner from the write-up of make eye, with its command, date and exit status."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    text = path.read_text()
-    run = re.findall(r"^Written by benches/extra_report\.py from the run `([^`]+)` of (\S+)\. ", text, re.MULTILINE)
-    status = re.findall(r"^The signoff sim run ended with exit status (\d+)\.$", text, re.MULTILINE)
+    text, source = write_up(path)
     header = re.findall(r"^\| figure \| (.*) \|$", text, re.MULTILINE)
-    if len(run) != 1 or len(status) != 1 or len(header) != 1:
-        raise RecordError(f"{path}: expected one 'Written by' line, one exit status and one figure table")
+    if len(header) != 1:
+        raise RecordError(f"{path}: expected one figure table")
     runs = header[0].split(" | ")
     missing = [corner for corner in corners if corner not in runs]
     if missing:
@@ -173,8 +174,7 @@ def eye_run(path=EYE_RUN, corners=CORNERS):
                 values[corner][name] = float(cells[runs.index(corner)])
             except ValueError:
                 raise RecordError(f"{path}: {name} at {corner} is not a number: {cells[runs.index(corner)]!r}") from None
-    return {"values": values, "command": run[0][0], "date": run[0][1], "status": int(status[0]),
-            "path": path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}
+    return {"values": values, **source}
 
 
 def thd_samples(path):
@@ -587,17 +587,13 @@ def write_report(path, figures, date, status, cpu):
         "",
         "| figure at 10 GBd, eye bench | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
-        "| eye height, transistors (mV) | " + " | ".join(
-            mv(eye_bench["values"][corner]["transistor_eye_height_mv"], 1) for corner in CORNERS) + " |",
-        "| eye height, model (mV) | " + " | ".join(
-            mv(eye_bench["values"][corner]["model_eye_height_mv"], 1) for corner in CORNERS) + " |",
-        "| RLM, transistors | " + " | ".join(
-            f"{eye_bench['values'][corner]['transistor_rlm']:.3f}" for corner in CORNERS) + " |",
-        "| RLM, model | " + " | ".join(f"{eye_bench['values'][corner]['model_rlm']:.3f}" for corner in CORNERS) + " |",
-        "",
-        "![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)",
-        "",
     ]
+    for label, name, digits in (("eye height, transistors (mV)", "transistor_eye_height_mv", 1),
+                                ("eye height, model (mV)", "model_eye_height_mv", 1),
+                                ("RLM, transistors", "transistor_rlm", 3), ("RLM, model", "model_rlm", 3)):
+        lines.append(f"| {label} | " + " | ".join(mv(eye_bench["values"][corner][name], digits) for corner in CORNERS)
+                     + " |")
+    lines += ["", "![PAM4 eye at 10 GBd, tt, model](../plots/pam4_eye.png)", ""]
 
     # Trim
     trim_figures = figures["trim"]

@@ -23,7 +23,7 @@ Four blocks are drawn, each by its own klayout.db script under layout/, and each
 | load (Rcm, RL, followers, sinks) | signoff/load.toml | 4,538 | 266 | 13 devices, 7 ports | bandwidth into 100 fF ≥ 3 GHz | 3.49 GHz (slow) |
 | cal switch | signoff/cal_switch.toml | 1,999 | 134 | 18 devices, 8 ports | series gate resistance at vcc − 1.25 V ≤ 200 Ω | 137 Ω (slow) |
 
-Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DAC, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below come from the clean-clone CI run of commit c98a449 on 2026-12-24 (`.ci/run`, `make test` took 2189 s on 8 cores by its own log, with `make records` running beside it for its first 18 minutes), whose report is doc/runs/ci.md. The run of d410f50 before it, alone on the machine, took 1785 s and printed the same figures but for the model bench's last digits. It ended SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for apace_quad, whose one failing item, the function row at the fast, cold crossing, is listed in signoff/pending (see Open items). The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
+Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DAC, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below come from the clean-clone CI run of commit f6cafd9 on 2026-12-24 (`.ci/run`, `make test` took 2912 s on 8 cores by its own log), whose report is doc/runs/ci.md. Its transistor figures equal those of the earlier run of c98a449. It ended SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for apace_quad, whose three failing items, the function row at the fast, cold crossing and the two rows that hold the model's 10 GBd eye against the transistors', are listed in signoff/pending (see Open items). The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 | command | what it does | time |
 |---|---|---|
 | `make top` | installs the Python packages, builds the controller, draws and extracts the four drawn blocks, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took about 170 s in the CI run above (from its files' times), with other runs sharing the cores |
-| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | 1785 s on 8 cores when run alone (CI run of d410f50), 2189 s in the CI run above |
+| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | 2912 s on 8 cores in the CI run above, over the 30 minutes aimed at; the model bench at three corners, the eye bench at tt and the load_rl_short fault added about 13 minutes to the run of c98a449 |
 
 `.ci/run` installs the apt packages and the pip packages, checks that python3 can import the klayout module, and calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 

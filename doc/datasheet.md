@@ -2,7 +2,7 @@
 
 apace-quad multiplies two differential voltages on a 3.0 to 3.6 V supply. Y carries the signal and X sets the gain, and at full-scale X the gain from Y is 0 dB. A 7-bit trim, run once after reset by the on-chip controller, nulls the output offset at the X that is applied during the trim.
 
-Every figure names its source. "Extracted" means a transistor simulation in which the four drawn blocks (the core with its Y converter, diode pair and quads, the X converter, the load and the cal switch) come from their extracted netlists, with the wire resistance that their layout scripts count added, and the bias, trim DAC, comparator and level shifters from their schematics. "Schematic" means a bench that contains no drawn block (comparator, level shifter). "Model" means the Python error model in model/, whose parameters the model bench fits from block simulations at the same corner. Unless a row says otherwise, the figures below were printed by the clean-clone CI run of commit c98a449 on 2026-12-24 (`.ci/run`, which calls `make test`), whose report is doc/runs/ci.md. Runs outside CI are make targets, recorded in doc/runs/. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures on transistors come from 20 fixed-seed samples, and those of the model from 500 fixed seeds.
+Every figure names its source. "Extracted" means a transistor simulation in which the four drawn blocks (the core with its Y converter, diode pair and quads, the X converter, the load and the cal switch) come from their extracted netlists, with the wire resistance that their layout scripts count added, and the bias, trim DAC, comparator and level shifters from their schematics. "Schematic" means a bench that contains no drawn block (comparator, level shifter). "Model" means the Python error model in model/, whose parameters the model bench fits from block simulations at the same corner. Unless a row says otherwise, the figures below were printed by the clean-clone CI run of commit f6cafd9 on 2026-12-24 (`.ci/run`, which calls `make test`), whose report is doc/runs/ci.md. Runs outside CI are make targets, recorded in doc/runs/. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures on transistors come from 20 fixed-seed samples, and those of the model from 500 fixed seeds.
 
 ## Operating conditions
 

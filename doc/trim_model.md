@@ -51,4 +51,4 @@ For each case the bench holds rst_n low for three cycles, releases it at the cas
 
 ## Results
 
-`python3 benches/logic.py` printed `failures = 0` and `unknown_outputs = 0`. `signoff sim signoff/apace_quad.toml logic --corner tt` took under 2 s. The inverted-decision fault (tests/faults/logic_inverted_decision.patch), applied to a copy of the tree, gave `failures = 6199`.
+`python3 benches/logic.py` printed `failures = 0` and `unknown_outputs = 0`. `signoff sim signoff/apace_quad.toml logic --corner tt` took under 2 s. The inverted-decision fault (tests/faults/logic_inverted_decision.patch), applied to a copy of the tree, gave `failures = 6199` in the CI run of f6cafd9 (doc/runs/ci.md).

@@ -1,6 +1,6 @@
-# CI run of c98a449
+# CI run of f6cafd9
 
-This report was written by benches/ci_report.py from signoff's report.json and spec/values.csv of each configuration, after `.ci/run` on a clean clone of commit c98a449 on 2026-12-24. `make test` took 2189 s. Every value below is also in doc/runs/ci_values.csv, one line each, for the scripts that cite them.
+This report was written by benches/ci_report.py from signoff's report.json and spec/values.csv of each configuration, after `.ci/run` on a clean clone of commit f6cafd9 on 2026-12-24. `make test` took 2912 s. Every value below is also in doc/runs/ci_values.csv, one line each, for the scripts that cite them.
 
 | configuration | verdict | checks passed | failed | open | not applicable | signoff |
 |---|---|---|---|---|---|---|
@@ -14,15 +14,15 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 
 | check | status | seconds | items passed |
 |---|---|---|---|
-| lock | pass | 0.0 | 2 of 2 |
-| drc | pass | 6.1 | 1 of 1 |
-| lvs | pass | 1.5 | 1 of 1 |
-| pex | pass | 1.4 | 1 of 1 |
+| lock | pass | 0.2 | 2 of 2 |
+| drc | pass | 6.5 | 1 of 1 |
+| lvs | pass | 2.0 | 1 of 1 |
+| pex | pass | 1.9 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 3.2 | 2 of 2 |
+| spec | pass | 4.0 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
-| faults | pass | 12.5 | 1 of 1 |
+| faults | pass | 11.8 | 1 of 1 |
 
 | check | item | status | text |
 |---|---|---|---|
@@ -53,15 +53,15 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 
 | check | status | seconds | items passed |
 |---|---|---|---|
-| lock | pass | 0.1 | 2 of 2 |
+| lock | pass | 0.0 | 2 of 2 |
 | logic | n/a | 0.0 | 0 of 0 |
 | liberty | n/a | 0.0 | 0 of 0 |
 | arcs | n/a | 0.0 | 0 of 0 |
 | reference | n/a | 0.0 | 0 of 0 |
-| spec | open | 1727.2 | 45 of 46 |
+| spec | open | 2314.7 | 47 of 50 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
-| faults | pass | 375.9 | 3 of 3 |
+| faults | pass | 503.8 | 3 of 3 |
 
 | check | item | status | text |
 |---|---|---|---|
@@ -86,8 +86,8 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | spec | feedthrough | pass | 89.304 dB (at least 34) at fast; 3 values from 89.304 to 104.62 |
 | spec | feedthrough_mismatch | pass | 43.247 dB (at least 34) at tt sample 14; 20 values from 43.247 to 72.642 |
 | spec | trim_range | pass | 46.7713 mV (at least 30) at fast; 3 values from 46.771 to 64.201 |
-| spec | comparator_offset | pass | 0.8996253 mV (at most 2) at tt, sigma of 40 samples |
-| spec | model_thd | pass | 1.51826 dB (at most 2) at slow; 3 values from 0.63033 to 1.5183 |
+| spec | comparator_offset | pass | 0.8996256 mV (at most 2) at tt, sigma of 40 samples |
+| spec | model_thd | pass | 0.969127 dB (at most 2) at slow; 3 values from 0.17683 to 0.96913 |
 | spec | logic_bench | pass | 0 (at most 0) at tt |
 | spec | logic_reset | pass | 0 (at most 0) at tt |
 | spec | flow_violations | pass | 0 (at most 0) at tt |
@@ -111,12 +111,16 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | spec | trim_residual | pass | 0.511811 mV (at most 0.6) at slow; 3 values from 0.37252 to 0.51181 |
 | spec | trim_drift_cold | pass | 1.20416 mV (at most 6) at tt sample 6; 20 values from 0.097702 to 1.2042 |
 | spec | trim_drift_hot | pass | 2.06512 mV (at most 6) at tt sample 6; 20 values from 0.029148 to 2.0651 |
+| spec | trim_drift_redraw | pass | 0 mV (at most 0.01) at tt sample 1; 20 values from 0 to 0 |
 | spec | comparator_alternating | pass | 0 (at most 0) at tt; 3 values from 0 to 0 |
 | spec | level_up_delay | pass | 2.79351 ns (at most 5) at fast vdd=3.0; 6 values from 2.0348 to 2.7935 |
 | spec | level_up_swing | pass | 2.99999 V (at least 2.9) at fast vdd=3.0; 6 values from 3 to 3.6 |
 | spec | level_up_delay_slow_hot | pass | 3.63353 ns (at most 5) at slow temp=95 vdd=3.0; 2 values from 2.8704 to 3.6335 |
-| spec | model_gain | pass | 0.126065 % (at most 2) at fast; 3 values from 0.00036171 to 0.12607 |
-| spec | model_gain_law | pass | 6.18724 % (at most 10) at fast; 3 values from 0.10256 to 6.1872 |
+| spec | model_gain | pass | 0.67857 % (at most 2) at slow; 3 values from 0.64797 to 0.67857 |
+| spec | model_gain_law | pass | 5.46018 % (at most 10) at fast; 3 values from 0.67073 to 5.4602 |
+| spec | model_thd_low | pass | 1.221 dB (at most 2) at slow; 3 values from 0.59484 to 1.221 |
+| spec | eye_height_error | open | 17.3729 % (at most 10) at tt (pending: the model's 10 GBd eye after the trim is 17.4% smaller than the transistors' at tt (46.7 against 56.5 mV; 8.9% at slow and 24.7% at fast in make eye, doc/runs/eye.md), still missed after three recorded attempts on the model (doc/notes/eye-model-too-open.md): the transistors close the eye in the core at full scale, which the law's static core with one large-signal pole fitted from full-scale tones matches only in part) |
+| spec | eye_rlm_error | open | 0.0346964 (at most 0.01) at tt (pending: the model's ratio of level mismatch at 10 GBd is 0.960 against the transistors' 0.925 at tt (difference 0.035; 0.031 at slow and 0.037 at fast in make eye), still missed after three recorded attempts (doc/notes/eye-model-too-open.md): the transistors compress their outer levels more than their inner ones, and no form of the law's large-signal pole found so far does that while keeping the third harmonic of full-scale tones) |
 | spec |  | note | function_typical: the whole circuit at the typical corner alone, met before the corners are closed |
 | spec |  | note | bias, trim_dac, comparator, level_up, level_down: simulated from the SPICE netlist, with no layout extracted |
 | spec |  | note | power: the specification states power at 3.3 V and the typical corner only |
@@ -141,15 +145,19 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | spec |  | note | power_trim: the specification states power at 3.3 V and the typical corner only |
 | spec |  | note | trim_drift_cold: the bench sets its own temperatures, trimming at 27 C and reading at -40 C and 95 C, so the typical process and supply carry it |
 | spec |  | note | trim_drift_hot: the bench sets its own temperatures, trimming at 27 C and reading at -40 C and 95 C, so the typical process and supply carry it |
+| spec |  | note | trim_drift_redraw: the bench sets its own temperatures, trimming at 27 C and reading at -40 C and 95 C, so the typical process and supply carry it |
+| spec |  | note | trim_drift_redraw is 0 in every sample |
 | spec |  | note | bias, level_up, trim_dac: simulated from the SPICE netlist, with no layout extracted |
 | spec |  | note | level_up_delay_slow_hot: slow devices at 95 C are the shifter's slowest crossing, which none of the three corners reaches |
+| spec |  | note | eye_height_error: the trim, the eye transient and a model fit take several CPU minutes a corner, so CI compares the eye at the typical corner alone; the records give the model's eyes at slow and fast |
+| spec |  | note | eye_rlm_error: the trim, the eye transient and a model fit take several CPU minutes a corner, so CI compares the eye at the typical corner alone; the records give the model's eyes at slow and fast |
 | spec |  | note | commands that simulate no corner: logic (the controller's testbenches are digital and have no analog corner), flow (the flow closes the controller at the standard cells' own slow and fast Liberty corners, which no analog corner moves) |
-| spec |  | note | the project's own commands, whose figures are taken as printed: model, logic, flow |
+| spec |  | note | the project's own commands, whose figures are taken as printed: model, logic, flow, eye |
 | rebuilt |  | note | no [[rebuilt]] view is listed |
 | goals |  | note | no [[goal]] has a bound |
 | faults | logic_inverted_decision | pass | caught by spec:logic_bench: 6199 (at most 0) at tt |
 | faults | dac_msb_both_to_base_p | pass | caught by spec:trim_range: 6.173e-05 mV (at least 30) at fast; 3 values from 6.173e-05 to 0.00014256, 3 outside |
-| faults | load_rl_short | pass | caught by spec:model_gain_law: 30.3723 % (at most 10) at fast; 3 values from 25.726 to 30.372, 3 outside |
+| faults | load_rl_short | pass | caught by spec:model_gain_law: 29.7467 % (at most 10) at fast; 3 values from 25.147 to 29.747, 3 outside |
 
 | row | where | value | unit | netlist |
 |---|---|---|---|---|
@@ -251,13 +259,13 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | trim_range | tt | 56.0275 | mV | schematic |
 | trim_range | slow | 64.2008 | mV | schematic |
 | trim_range | fast | 46.7713 | mV | schematic |
-| comparator_offset | tt, sigma of 40 samples | 0.8996252798151787 | mV | schematic |
+| comparator_offset | tt, sigma of 40 samples | 0.8996256102287956 | mV | schematic |
 | noise | tt | 13.0436 | nV/rtHz | schematic |
 | noise | slow | 14.1608 | nV/rtHz | schematic |
 | noise | fast | 12.1706 | nV/rtHz | schematic |
-| model_thd | tt | 1.00929 | dB | schematic |
-| model_thd | slow | 1.51826 | dB | schematic |
-| model_thd | fast | 0.630334 | dB | schematic |
+| model_thd | tt | 0.327767 | dB | schematic |
+| model_thd | slow | 0.969127 | dB | schematic |
+| model_thd | fast | 0.17683 | dB | schematic |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_reset | tt | 0.0 |  | configured |
 | flow_violations | tt | 0.0 |  | configured |
@@ -398,6 +406,26 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | trim_drift_hot | tt sample 18 | 0.326937 | mV | schematic |
 | trim_drift_hot | tt sample 19 | 0.451489 | mV | schematic |
 | trim_drift_hot | tt sample 20 | 0.497772 | mV | schematic |
+| trim_drift_redraw | tt sample 1 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 2 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 3 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 4 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 5 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 6 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 7 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 8 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 9 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 10 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 11 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 12 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 13 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 14 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 15 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 16 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 17 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 18 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 19 | 0.0 | mV | schematic |
+| trim_drift_redraw | tt sample 20 | 0.0 | mV | schematic |
 | comparator_alternating | tt | 0.0 |  | schematic |
 | comparator_alternating | slow | 0.0 |  | schematic |
 | comparator_alternating | fast | 0.0 |  | schematic |
@@ -415,23 +443,28 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | level_up_swing | fast vdd=3.6 | 3.6 | V | schematic |
 | level_up_delay_slow_hot | slow temp=95 vdd=3.0 | 3.63353 | ns | schematic |
 | level_up_delay_slow_hot | slow temp=95 vdd=3.6 | 2.87037 | ns | schematic |
-| model_gain | tt | 0.000361711 | % | schematic |
-| model_gain | slow | 0.110357 | % | schematic |
-| model_gain | fast | 0.126065 | % | schematic |
-| model_gain_law | tt | 2.98963 | % | schematic |
-| model_gain_law | slow | 0.102559 | % | schematic |
-| model_gain_law | fast | 6.18724 | % | schematic |
+| model_gain | tt | 0.668979 | % | schematic |
+| model_gain | slow | 0.67857 | % | schematic |
+| model_gain | fast | 0.647972 | % | schematic |
+| model_gain_law | tt | 2.3403 | % | schematic |
+| model_gain_law | slow | 0.670728 | % | schematic |
+| model_gain_law | fast | 5.46018 | % | schematic |
+| model_thd_low | tt | 0.798892 | dB | schematic |
+| model_thd_low | slow | 1.221 | dB | schematic |
+| model_thd_low | fast | 0.594836 | dB | schematic |
+| eye_height_error | tt | 17.3729 | % | schematic |
+| eye_rlm_error | tt | 0.0346964 |  | schematic |
 
 ## cal_switch
 
 | check | status | seconds | items passed |
 |---|---|---|---|
-| lock | pass | 0.0 | 1 of 1 |
-| drc | pass | 5.7 | 1 of 1 |
+| lock | pass | 0.1 | 1 of 1 |
+| drc | pass | 5.8 | 1 of 1 |
 | lvs | pass | 0.7 | 1 of 1 |
 | pex | pass | 0.7 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 2.1 | 2 of 2 |
+| spec | pass | 2.7 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
 | faults | n/a | 0.0 | 0 of 0 |
@@ -463,12 +496,12 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 
 | check | status | seconds | items passed |
 |---|---|---|---|
-| lock | pass | 0.0 | 1 of 1 |
-| drc | pass | 5.7 | 1 of 1 |
+| lock | pass | 0.1 | 1 of 1 |
+| drc | pass | 6.1 | 1 of 1 |
 | lvs | pass | 0.6 | 1 of 1 |
 | pex | pass | 0.6 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 1.4 | 2 of 2 |
+| spec | pass | 1.1 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
 | faults | n/a | 0.0 | 0 of 0 |
@@ -502,14 +535,14 @@ This report was written by benches/ci_report.py from signoff's report.json and s
 | check | status | seconds | items passed |
 |---|---|---|---|
 | lock | pass | 0.0 | 1 of 1 |
-| drc | pass | 5.6 | 1 of 1 |
-| lvs | pass | 1.1 | 1 of 1 |
-| pex | pass | 1.0 | 1 of 1 |
+| drc | pass | 5.5 | 1 of 1 |
+| lvs | pass | 1.3 | 1 of 1 |
+| pex | pass | 1.2 | 1 of 1 |
 | lef | n/a | 0.0 | 0 of 0 |
-| spec | pass | 2.3 | 2 of 2 |
+| spec | pass | 2.7 | 2 of 2 |
 | rebuilt | n/a | 0.0 | 0 of 0 |
 | goals | n/a | 0.0 | 0 of 0 |
-| faults | pass | 11.2 | 1 of 1 |
+| faults | pass | 12.7 | 1 of 1 |
 
 | check | item | status | text |
 |---|---|---|---|

@@ -13,7 +13,7 @@ Every figure marked model comes from the model. The transistor figures beside th
 | tt_cold | tt, 3.3 V, −40 °C | 179 |
 | tt_hot | tt, 3.3 V, 95 °C | 281 |
 
-The records themselves took 103 s of CPU.
+The records themselves took 86 s of CPU.
 
 ## Two-tone IM3
 
@@ -78,7 +78,7 @@ The DAC table gives the output at +FS X at every code, against code 64. The mode
 | figure | limit | tt, model, 0.90 mV | tt, model, 2 mV | slow, model, 0.82 mV | slow, model, 2 mV | fast, model, 0.98 mV | fast, model, 2 mV | transistors |
 |---|---|---|---|---|---|---|---|---|
 | offset before the trim, code 64, sigma (mV) |  | 11.84 | 11.84 | 11.90 | 11.90 | 11.49 | 11.49 |  |
-| offset after the trim, worst (mV) | ≤ 6 | 3.21 | 7.69 | 3.11 | 8.14 | 3.94 | 7.67 | 1.92 worst of 20 (cal bench, 20 samples at tt, CI run of c98a449) |
+| offset after the trim, worst (mV) | ≤ 6 | 3.21 | 7.69 | 3.11 | 8.14 | 3.94 | 7.67 | 1.92 worst of 20 (cal bench, 20 samples at tt, CI run of f6cafd9) |
 | offset after the trim, mean (mV) |  | −0.040 | −0.082 | −0.060 | −0.103 | −0.057 | −0.093 |  |
 | offset after the trim, sigma (mV) |  | 0.949 | 2.058 | 0.892 | 2.081 | 1.024 | 2.036 |  |
 | dies within 6 mV |  | 500 of 500 | 497 of 500 | 500 of 500 | 497 of 500 | 500 of 500 | 497 of 500 |  |
@@ -108,11 +108,11 @@ The code of each tt trim above is held and the offset is read at five X points o
 
 | X | worst, model (mV) | mean, model (mV) | sigma, model (mV) | dies within 6 mV, model | transistors, worst of 20 (mV) |
 |---|---|---|---|---|---|
-| −FS | −52.21 | −0.07 | 15.55 | 149 of 500 | 24.52 (12.8 rms, cal bench stretch row, 20 samples at tt, CI run of c98a449) |
+| −FS | −52.21 | −0.07 | 15.55 | 149 of 500 | 24.52 (12.8 rms, cal bench stretch row, 20 samples at tt, CI run of f6cafd9) |
 | −FS/2 | −40.01 | −0.06 | 11.87 | 200 of 500 |  |
-| 0 | −26.81 | −0.05 | 7.90 | 284 of 500 | 12.98 (6.4 rms, cal bench stretch row, 20 samples at tt, CI run of c98a449) |
+| 0 | −26.81 | −0.05 | 7.90 | 284 of 500 | 12.98 (6.4 rms, cal bench stretch row, 20 samples at tt, CI run of f6cafd9) |
 | +FS/2 | −13.34 | −0.05 | 3.90 | 441 of 500 |  |
-| +FS | 3.21 | −0.04 | 0.95 | 500 of 500 | 1.92 (cal bench, 20 samples at tt, CI run of c98a449) |
+| +FS | 3.21 | −0.04 | 0.95 | 500 of 500 | 1.92 (cal bench, 20 samples at tt, CI run of f6cafd9) |
 
 At X = 0 the quad tails are equal, so the diode-base shift hardly reaches the output and the offset there is nearly the same before and after the trim. The sigma that each group of a die's offsets gives alone at X = 0, over the same dies at tt, is:
 
@@ -136,7 +136,7 @@ The code of each tt trim is held, and the offset at +FS X is read with the param
 
 | figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, worst of 20 |
 |---|---|---|---|---|
-| offset worst (mV) | ≤ 6 | −4.14 | 4.50 | 1.20 cold, 2.07 hot (drift bench, 20 samples, CI run of c98a449) |
+| offset worst (mV) | ≤ 6 | −4.14 | 4.50 | 1.20 cold, 2.07 hot (drift bench, 20 samples, CI run of f6cafd9) |
 | offset sigma (mV) | | 1.29 | 1.25 | |
 | dies within 6 mV | | 500 of 500 | 500 of 500 | |
 | shift scale against tt | | 0.7821 | 1.2228 | |
