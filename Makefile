@@ -10,7 +10,7 @@ CROSSINGS = slow_cold_low,fast_hot_low,fast_cold_high,slow_hot_low,res_bcs,res_w
 TODAY = $(shell date -u +%F)
 comma = ,
 
-.PHONY: all deps rtl top test pytest signoff gds layout-png extracted flow crossings mismatch thd-half-x eye curves trim-params records clean
+.PHONY: all deps rtl top test pytest signoff gds layout-png extracted flow crossings mismatch mismatch-cal mismatch-thd thd-half-x thd-quarter-x against-x eye curves trim-params records clean
 
 all: rtl
 
@@ -72,12 +72,12 @@ signoff: deps rtl extracted
 test: rtl pytest signoff
 
 # Runs outside CI, written up in doc/runs/ whether or not every row is met.
-# $(call extra_run,NAME,BENCHES AND OPTIONS,TITLE,OPTIONS) runs signoff sim on benches/extra.toml
-# into build/extra/NAME and writes doc/runs/NAME.md with the sim's exit status; OPTIONS go to
-# benches/extra_report.py.
+# $(call extra_run,NAME,BENCHES AND OPTIONS,TITLE,OPTIONS,CONFIG) runs signoff sim on CONFIG
+# (benches/extra.toml if not given) into build/extra/NAME and writes doc/runs/NAME.md with the
+# sim's exit status; OPTIONS go to benches/extra_report.py.
 define extra_run
 	mkdir -p build/extra doc/runs
-	signoff sim $(EXTRA) $(2) --out build/extra/$(1); \
+	signoff sim $(or $(5),$(EXTRA)) $(2) --out build/extra/$(1); \
 	echo "The signoff sim run ended with exit status $$?." > build/extra/$(1).status
 	$(PYTHON) benches/extra_report.py build/extra/$(1) --title "$(3)" \
 	  --command "make $@" --date $(TODAY) $(4) > doc/runs/$(1).md
@@ -90,15 +90,28 @@ crossings: deps rtl extracted
 	$(call extra_run,crossings,ac_y dac alternating power level_up cal thd top --corner $(CROSSINGS) --samples 0,Crossings outside CI)
 
 # Offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt
-mismatch: deps rtl extracted
+mismatch: mismatch-cal mismatch-thd
+
+mismatch-cal: deps rtl extracted
 	$(call extra_run,mismatch_cal,cal --corner slow$(comma)fast,Offset and feedthrough over 20 mismatch samples at slow and fast)
+
+mismatch-thd: deps rtl extracted
 	$(call extra_run,mismatch_thd,thd --corner tt,THD after the trim over 20 mismatch samples at tt)
 
-# THD over the 20 samples at tt with X stepped to FS/2 after the +FS trim
+# THD over the 20 samples at tt with X stepped to FS/2 and to FS/4 after the trim
 thd-half-x: deps rtl extracted
-	$(call extra_run,mismatch_thd_half_x,thd --corner tt --at x_after=0.1 -j 3,THD at FS/2 X after the +FS trim over 20 mismatch samples at tt)
+	$(call extra_run,mismatch_thd_half_x,thd --corner tt,THD at FS/2 X after the trim over 20 mismatch samples at tt,,benches/thd_half_x.toml)
 
-# The transistor eye against the model's at every corner, which CI judges at tt only
+thd-quarter-x: deps rtl extracted
+	$(call extra_run,mismatch_thd_quarter_x,thd --corner tt,THD at FS/4 X after the trim over 20 mismatch samples at tt,,benches/thd_quarter_x.toml)
+
+# Offset and THD after the trim against X over the 20 samples, from CI's cal run at tt and the runs above
+against-x: deps
+	$(PYTHON) benches/plot_against_x.py --cal tt=build/signoff/apace_quad --cal slow=build/extra/mismatch_cal \
+	  --cal fast=build/extra/mismatch_cal --thd-half build/extra/mismatch_thd_half_x \
+	  --thd-quarter build/extra/mismatch_thd_quarter_x --out doc/plots
+
+# The transistor eye against the model's at every corner
 eye: deps rtl extracted
 	$(call extra_run,eye,eye --corner tt$(comma)slow$(comma)fast --samples 0 -j 3,PAM4 eye at 10 GBd after the trim,--figures eye)
 

@@ -26,9 +26,11 @@ Vhigh hi 0 {vlogic}
 Rhigh hi code6 100
 Rlow code_lo 0 100
 Rcal cal 0 100
+Rxcal xcal 0 100
 Rstrobe strobe 0 100
 
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal xcal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6
++ code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 
@@ -58,5 +60,11 @@ let peaking = peak_db - low_db
 echo "gain_db = $&low_db"
 echo "bw_ghz = $&bw"
 echo "peaking_db = $&peaking"
+
+* differential Y input capacitance at 100 MHz, seen at the pins
+let y_admittance = i(vbasep) / (v(yp) - v(yn))
+let y_input_ff_wave = imag(y_admittance) / (2 * pi * real(frequency)) * 1e15
+meas ac y_input_ff find y_input_ff_wave at=1e8
+echo "y_input_ff = $&y_input_ff"
 .endc
 .end

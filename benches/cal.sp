@@ -19,10 +19,10 @@ Rrst rst_src rst_n 50
 
 * X at +FS through the trim, then 0 and -FS with Y quiet, then +FS and 0
 * again under the tone
-Vxd xd 0 pwl(0 {fs} 1110n {fs} 1111n 0 1135n 0 1136n {-fs} 1160n {-fs} 1161n {fs}
-+ 1220n {fs} 1221n 0)
-* Y quiet through the trim, then 400 mVppd at 100 MHz from 1160 ns
-Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1160n)
+Vxd xd 0 pwl(0 {fs} 1470n {fs} 1471n 0 1495n 0 1496n {-fs} 1520n {-fs} 1521n {fs}
++ 1580n {fs} 1581n 0)
+* Y quiet through the trim, then 400 mVppd at 100 MHz from 1520 ns
+Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1520n)
 
 * balanced drives, 50 ohm per side
 Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
@@ -49,7 +49,7 @@ option numdgt=7
 * the truncation-error control add points where the tone needs them.
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
-tran 100p 1311n 0 500p uic
+tran 100p 1671n 0 500p uic
 wrdata cal_wave.txt v(outp) v(outn)
 let vout = v(outp) - v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n
@@ -60,9 +60,9 @@ let trim_ns = (done_at - 700.1e-9) * 1e9
 
 * offsets before and after the trim, and at X = 0 and -FS after it
 meas tran before avg vout from=670n to=698n
-meas tran after avg vout from=1095n to=1110n
-meas tran at_x0 avg vout from=1125n to=1135n
-meas tran at_xneg avg vout from=1150n to=1160n
+meas tran after avg vout from=1455n to=1470n
+meas tran at_x0 avg vout from=1485n to=1495n
+meas tran at_xneg avg vout from=1510n to=1520n
 let offset_before_mv = abs(before) * 1000
 let offset_mv = abs(after) * 1000
 let offset_x0_mv = abs(at_x0) * 1000
@@ -75,8 +75,8 @@ let offset_xneg_mv = abs(at_xneg) * 1000
 let deviation = abs(vout - after)
 let outside = (deviation gt 1e-3) * time + (deviation le 1e-3) * exit_at
 let glitch_from = exit_at - 2e-9
-meas tran glitch max deviation from=$&glitch_from to=1108n
-meas tran last_outside max outside from=$&glitch_from to=1108n
+meas tran glitch max deviation from=$&glitch_from to=1468n
+meas tran last_outside max outside from=$&glitch_from to=1468n
 let glitch_mv = glitch * 1000
 let settle_ns = (last_outside - exit_at) * 1e9
 let exit_lead_ns = (done_at - exit_at) * 1e9

@@ -25,7 +25,7 @@ Vxd xd 0 dc {fs}
 * slow the power-up, which this row does not judge.
 Vmsb msb 0 pulse(0 1 600n 100p 100p 6.55n 13.3n)
 Vlsb lsb 0 pulse(0 1 600n 100p 100p 2.25n 4.7n)
-Vgate gate 0 pwl(0 0 600n 0 600.1n 1 1100n 1 1101n 0)
+Vgate gate 0 pwl(0 0 600n 0 600.1n 1 1460n 1 1461n 0)
 Byd yd 0 v = v(gate) * {fs} * ((4 * v(msb) + 2 * v(lsb)) / 3 - 1)
 
 * balanced drives, 50 ohm per side
@@ -49,14 +49,14 @@ option method=gear klu
 * Let the step grow to 500 ps between edges, because only the settled offset is read.
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
-tran 100p 1160n 0 500p uic
+tran 100p 1520n 0 500p uic
 let vout = v(outp) - v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n
 let half = logic_level / 2
 meas tran done_at when v(done)=$&half rise=1
 let trim_ns = (done_at - 700.1e-9) * 1e9
 meas tran drive_pp pp v(yd) from=800n to=900n
-meas tran after avg vout from=1130n to=1160n
+meas tran after avg vout from=1490n to=1520n
 let drive_mvpp = drive_pp * 1000
 let offset_mv = abs(after) * 1000
 echo "trim_ns = $&trim_ns"

@@ -1,6 +1,6 @@
 Core alone, Y to output response at +FS X
 .include blocks/load.spice
-.param ycm={vdd-1.3} iy=2.5m ix=2.5m mx=0.5 itrim=230u
+.param ycm={vdd-1.3} iy=2.5m ix=2.5m mx=0.5 itrim=460u
 
 * supply and bias unit
 Vcc vcc 0 {vdd}
@@ -19,13 +19,19 @@ Rtw tail_w 0 20k
 Itz tail_z 0 {ix*(1-mx)/2}
 Rtz tail_z 0 20k
 
-* trim DAC at mid code, both bases
-Itp base_p 0 {itrim}
-Rtp base_p 0 100k
-Itn base_n 0 {itrim}
-Rtn base_n 0 100k
+* both trim DACs at mid code on every diode base
+* Each base takes about 64 units of 3.6 uA from the common section and 64 from
+* the difference section.
+Itpa base_pa 0 {itrim}
+Rtpa base_pa 0 100k
+Itna base_na 0 {itrim}
+Rtna base_na 0 100k
+Itpb base_pb 0 {itrim}
+Rtpb base_pb 0 100k
+Itnb base_nb 0 {itrim}
+Rtnb base_nb 0 100k
 
-Xdut vcc 0 ycp ycn nbias base_p base_n tail_w tail_z coll_p coll_n core
+Xdut vcc 0 ycp ycn nbias base_pa base_na base_pb base_nb tail_w tail_z coll_p coll_n core
 Xload vcc 0 nbias coll_p coll_n outp outn load
 Cloadp outp 0 100f
 Cloadn outn 0 100f

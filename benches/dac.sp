@@ -18,7 +18,8 @@ Vxn xsn 0 {xcm-fs/2}
 Rxp xsp xp 50
 Rxn xsn xn 50
 
-* codes 64, 0, 127 and 63 with cal high, then 64 with cal low, 1 ns edges
+* common codes 64, 0, 127 and 63 with cal high, then 64 with cal low, 1 ns edges
+* The difference code stays at 64 and xcal low.
 Vcal calsrc 0 pwl(0 {vlogic} 200n {vlogic} 201n 0)
 Rcal calsrc cal 100
 Rstrobe strobe 0 100
@@ -26,8 +27,13 @@ Vlow lowsrc 0 pwl(0 0 100n 0 101n {vlogic} 200n {vlogic} 201n 0)
 Vmsb msbsrc 0 pwl(0 {vlogic} 50n {vlogic} 51n 0 100n 0 101n {vlogic} 150n {vlogic} 151n 0 200n 0 201n {vlogic})
 Rlow lowsrc code_lo 100
 Rmsb msbsrc code6 100
+Vhold hold_src 0 {vlogic}
+Rhold_hi hold_src hold_hi 100
+Rhold_lo hold_lo 0 100
+Rxcal xcal 0 100
 
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal xcal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6
++ hold_lo hold_lo hold_lo hold_lo hold_lo hold_lo hold_hi comp apace_quad
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 

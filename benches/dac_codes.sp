@@ -1,4 +1,4 @@
-Trim DAC output at every code and the sinks' gm/Id
+Trim DAC output at every common code and the sinks' gm/Id
 .include blocks/apace_quad.spice
 .param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2
 
@@ -18,7 +18,8 @@ Vxn xsn 0 {xcm-fs/2}
 Rxp xsp xp 50
 Rxn xsn xn 50
 
-* code 64 with cal high, then low from 41 ns to 80 ns for the half step
+* common code 64 with cal high, then low from 41 ns to 80 ns for the half step
+* The difference code stays at 64 and xcal low.
 * Code 0 then settles for 120 ns, because the output was still 0.2 mV short
 * 20 ns after the 60 mV step from code 64. From 200 ns the bits count codes
 * 0 to 127 with cal high, 25 ns each.
@@ -40,14 +41,20 @@ Rcode6 codesrc6 code6 100
 Rcal calsrc cal 100
 Rstrobe strobe 0 100
 
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code0 code1 code2 code3 code4 code5 code6 comp apace_quad
+Vhold hold_src 0 {vlogic}
+Rhold_hi hold_src hold_hi 100
+Rhold_lo hold_lo 0 100
+Rxcal xcal 0 100
+
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal xcal strobe code0 code1 code2 code3 code4 code5 code6
++ hold_lo hold_lo hold_lo hold_lo hold_lo hold_lo hold_hi comp apace_quad
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 
-* replicas of the LSB sink, gate at nbias and at nbias + 1 mV, drain at tail0
+* replicas of the LSB sink, gate at nbias and at nbias + 1 mV, drain at ctail0
 * They give the sinks' gm/Id, which turns a threshold draw into a current error.
 Vshift gate_shift xdut.nbias 1m
-Edrain replica_drain 0 xdut.xdac.tail0 0 1
+Edrain replica_drain 0 xdut.xdaca.ctail0 0 1
 Vsense_a replica_drain drain_a 0
 Vsense_b replica_drain drain_b 0
 Xreplica_a drain_a xdut.nbias 0 0 sg13_hv_nmos w=2.8u l=4u ng=1

@@ -18,26 +18,43 @@ Vxn xsn 0 {xcm-fs/2}
 Rxp xsp xp 50
 Rxn xsn xn 50
 
-* code bits, cal and strobe from bench sources through 100 ohm
-Vcode0 codesrc0 0 0
-Vcode1 codesrc1 0 0
-Vcode2 codesrc2 0 0
-Vcode3 codesrc3 0 0
-Vcode4 codesrc4 0 0
-Vcode5 codesrc5 0 0
-Vcode6 codesrc6 0 {vlogic}
-Rcode0 codesrc0 code0 100
-Rcode1 codesrc1 code1 100
-Rcode2 codesrc2 code2 100
-Rcode3 codesrc3 code3 100
-Rcode4 codesrc4 code4 100
-Rcode5 codesrc5 code5 100
-Rcode6 codesrc6 code6 100
+* code bits, cal, xcal and strobe from bench sources through 100 ohm
+Vc0 csrc0 0 0
+Vc1 csrc1 0 0
+Vc2 csrc2 0 0
+Vc3 csrc3 0 0
+Vc4 csrc4 0 0
+Vc5 csrc5 0 0
+Vc6 csrc6 0 {vlogic}
+Vd0 dsrc0 0 0
+Vd1 dsrc1 0 0
+Vd2 dsrc2 0 0
+Vd3 dsrc3 0 0
+Vd4 dsrc4 0 0
+Vd5 dsrc5 0 0
+Vd6 dsrc6 0 {vlogic}
+Rc0 csrc0 c0 100
+Rc1 csrc1 c1 100
+Rc2 csrc2 c2 100
+Rc3 csrc3 c3 100
+Rc4 csrc4 c4 100
+Rc5 csrc5 c5 100
+Rc6 csrc6 c6 100
+Rd0 dsrc0 d0 100
+Rd1 dsrc1 d1 100
+Rd2 dsrc2 d2 100
+Rd3 dsrc3 d3 100
+Rd4 dsrc4 d4 100
+Rd5 dsrc5 d5 100
+Rd6 dsrc6 d6 100
 Vcal calsrc 0 0
 Rcal calsrc cal 100
+Vxcal xcalsrc 0 0
+Rxcal xcalsrc xcal 100
 Rstrobe strobe 0 100
 
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code0 code1 code2 code3 code4 code5 code6 comp apace_quad
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal xcal strobe
++ c0 c1 c2 c3 c4 c5 c6 d0 d1 d2 d3 d4 d5 d6 comp apace_quad
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 
@@ -46,7 +63,8 @@ Cloadn outn 0 100f
 let high = 0
 let level = 0
 let trial = 0
-let code = 0
+let code_c = 0
+let code_d = 0
 let offset_before_mv = 0
 let offset_mv = 0
 let drift_cold_mv = 0
@@ -55,7 +73,6 @@ let offset_return_mv = 0
 let held_mv = 0
 let redraw_mv = 0
 let bits = vector(7) * 0
-let k = 6
 
 * offset before trim, code 64 and cal low
 * Every op here fails its direct Newton attempt on the extracted core and
@@ -66,26 +83,29 @@ let const.high = v(vlogic)
 let const.offset_before_mv = abs(v(outp) - v(outn)) * 1000
 destroy all
 
-* successive approximation at 27 C with cal high
+* orthogonal search at 27 C
 * The sign of the output stands in for the comparator, so the search sees the
-* analog top alone and the figures hold no comparator offset.
+* analog top alone and the figures hold no comparator offset. The difference
+* code is resolved at X = 0 (cal and xcal high), then the common code at +FS X.
 alter vcal dc = $&high
+alter vxcal dc = $&high
+let k = 6
 while k ge 0
   let bits[k] = 1
   let level = bits[0] * high
-  alter vcode0 dc = $&level
+  alter vd0 dc = $&level
   let level = bits[1] * high
-  alter vcode1 dc = $&level
+  alter vd1 dc = $&level
   let level = bits[2] * high
-  alter vcode2 dc = $&level
+  alter vd2 dc = $&level
   let level = bits[3] * high
-  alter vcode3 dc = $&level
+  alter vd3 dc = $&level
   let level = bits[4] * high
-  alter vcode4 dc = $&level
+  alter vd4 dc = $&level
   let level = bits[5] * high
-  alter vcode5 dc = $&level
+  alter vd5 dc = $&level
   let level = bits[6] * high
-  alter vcode6 dc = $&level
+  alter vd6 dc = $&level
   op
   let const.trial = v(outp) - v(outn)
   destroy all
@@ -94,11 +114,44 @@ while k ge 0
   end
   let k = k - 1
 end
-let code = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3] + 16 * bits[4] + 32 * bits[5] + 64 * bits[6]
-
-* hold the final code, cleared bit 0 included, with cal low
+let code_d = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3] + 16 * bits[4] + 32 * bits[5] + 64 * bits[6]
 let level = bits[0] * high
-alter vcode0 dc = $&level
+alter vd0 dc = $&level
+
+* common code at the applied X, difference code held
+alter vxcal dc = 0
+let bits = vector(7) * 0
+let bits[6] = 1
+let k = 6
+while k ge 0
+  let bits[k] = 1
+  let level = bits[0] * high
+  alter vc0 dc = $&level
+  let level = bits[1] * high
+  alter vc1 dc = $&level
+  let level = bits[2] * high
+  alter vc2 dc = $&level
+  let level = bits[3] * high
+  alter vc3 dc = $&level
+  let level = bits[4] * high
+  alter vc4 dc = $&level
+  let level = bits[5] * high
+  alter vc5 dc = $&level
+  let level = bits[6] * high
+  alter vc6 dc = $&level
+  op
+  let const.trial = v(outp) - v(outn)
+  destroy all
+  if trial gt 0
+    let bits[k] = 0
+  end
+  let k = k - 1
+end
+let code_c = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3] + 16 * bits[4] + 32 * bits[5] + 64 * bits[6]
+let level = bits[0] * high
+alter vc0 dc = $&level
+
+* hold both codes with cal low
 alter vcal dc = 0
 
 * offset with the code held at 27 C, -40 C and 95 C
@@ -124,7 +177,8 @@ let const.offset_return_mv = abs(v(outp) - v(outn)) * 1000
 let const.redraw_mv = abs((v(outp) - v(outn)) * 1000 - held_mv)
 destroy all
 
-echo "code = $&code"
+echo "code_c = $&code_c"
+echo "code_d = $&code_d"
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_mv = $&offset_mv"
 echo "drift_cold_mv = $&drift_cold_mv"

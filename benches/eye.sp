@@ -48,8 +48,8 @@ option method=gear klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(outp) v(outn) v(done) v(vlogic) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3)
-+ v(xdut.code4) v(xdut.code5) v(xdut.code6)
+save v(outp) v(outn) v(done) v(vlogic) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5)
++ v(xdut.c6) v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6)
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
 tran 100p @STOP@ 0 500p uic
@@ -60,16 +60,26 @@ meas tran done_at when v(done)=$&half rise=1
 let trim_ns = (done_at - 700.1e-9) * 1e9
 echo "trim_ns = $&trim_ns"
 
-* trim code at the first symbol
-meas tran code0_v find v(xdut.code0) at=@START@
-meas tran code1_v find v(xdut.code1) at=@START@
-meas tran code2_v find v(xdut.code2) at=@START@
-meas tran code3_v find v(xdut.code3) at=@START@
-meas tran code4_v find v(xdut.code4) at=@START@
-meas tran code5_v find v(xdut.code5) at=@START@
-meas tran code6_v find v(xdut.code6) at=@START@
-let trim_code = (code0_v gt half) + 2 * (code1_v gt half) + 4 * (code2_v gt half) + 8 * (code3_v gt half)
-let trim_code = trim_code + 16 * (code4_v gt half) + 32 * (code5_v gt half) + 64 * (code6_v gt half)
-echo "trim_code = $&trim_code"
+* both trim codes at the first symbol, after done
+meas tran c0_v find v(xdut.c0) at=@START@
+meas tran c1_v find v(xdut.c1) at=@START@
+meas tran c2_v find v(xdut.c2) at=@START@
+meas tran c3_v find v(xdut.c3) at=@START@
+meas tran c4_v find v(xdut.c4) at=@START@
+meas tran c5_v find v(xdut.c5) at=@START@
+meas tran c6_v find v(xdut.c6) at=@START@
+meas tran d0_v find v(xdut.d0) at=@START@
+meas tran d1_v find v(xdut.d1) at=@START@
+meas tran d2_v find v(xdut.d2) at=@START@
+meas tran d3_v find v(xdut.d3) at=@START@
+meas tran d4_v find v(xdut.d4) at=@START@
+meas tran d5_v find v(xdut.d5) at=@START@
+meas tran d6_v find v(xdut.d6) at=@START@
+let trim_common = (c0_v gt half) + 2 * (c1_v gt half) + 4 * (c2_v gt half) + 8 * (c3_v gt half)
+let trim_common = trim_common + 16 * (c4_v gt half) + 32 * (c5_v gt half) + 64 * (c6_v gt half)
+let trim_difference = (d0_v gt half) + 2 * (d1_v gt half) + 4 * (d2_v gt half) + 8 * (d3_v gt half)
+let trim_difference = trim_difference + 16 * (d4_v gt half) + 32 * (d5_v gt half) + 64 * (d6_v gt half)
+echo "trim_common = $&trim_common"
+echo "trim_difference = $&trim_difference"
 .endc
 .end

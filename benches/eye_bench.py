@@ -31,8 +31,10 @@ MAX_DELAY_SYMBOLS = 2
 EDGE_20_80 = 24e-12
 RAMP = EDGE_20_80 / 0.6
 
-# The trim ends near 1085 ns at every corner and the output has settled by 1095 ns.
-START = 1100e-9
+# The reset is released at 700 ns and the two searches take 36 clock cycles, so
+# done rises near 1420 ns; the symbols start 20 ns later, once the output has settled.
+START = 1440e-9
+RELEASE = 700.1e-9
 STEP_GRID = 10e-12
 MODEL_REST = 40e-9
 
@@ -157,6 +159,17 @@ def transistor_wave(folder, time):
     return np.interp(time, run_time, wave)
 
 
+def trim_codes(log):
+    """Common and difference codes that the deck read after done."""
+    codes = []
+    for name in ("trim_common", "trim_difference"):
+        value = measure.printed_number(log, name)
+        if value != int(value) or not 0 <= value < law.CODES:
+            raise BenchError(f"{name} = {value:g} is not a 7-bit code")
+        codes.append(int(value))
+    return tuple(codes)
+
+
 def main():
     try:
         env = environment()
@@ -173,14 +186,18 @@ def main():
         params, model_cpu = fit_model(folder)
         log, deck_cpu = run_transistors(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], corners)
         trim_ns = measure.printed_number(log, "trim_ns")
-        trim_code = measure.printed_number(log, "trim_code")
+        codes = trim_codes(log)
+        if trim_ns > (START - RELEASE) * 1e9:
+            raise BenchError(f"done rose {trim_ns:.1f} ns after the reset release, after the first symbol")
 
         # Read both eyes with the same function
         print("reading the eyes", flush=True)
         transistor = eye.eye_figures(transistor_wave(folder, time), symbols, SAMPLES_PER_SYMBOL, SKIP,
                                      MAX_DELAY_SYMBOLS)
-        model = eye.eye_figures(eye.model_wave(params, FULL_SCALE, corners, time, MODEL_REST), symbols,
-                                SAMPLES_PER_SYMBOL, SKIP, MAX_DELAY_SYMBOLS)
+        # Run the model at the codes that the transistors' trim chose
+        shifts = law.base_shifts(params, *codes)
+        model = eye.eye_figures(eye.model_wave(params, FULL_SCALE, corners, time, MODEL_REST, base_shift=shifts),
+                                symbols, SAMPLES_PER_SYMBOL, SKIP, MAX_DELAY_SYMBOLS)
         if transistor.polarity != model.polarity:
             raise BenchError("the model and the transistors have opposite polarity")
         for name, reading in (("transistors", transistor), ("model", model)):
@@ -201,7 +218,8 @@ def main():
         "transistor_rlm": transistor.rlm,
         "model_rlm": model.rlm,
         "rlm_error": abs(model.rlm - transistor.rlm),
-        "trim_code": trim_code,
+        "trim_common": codes[0],
+        "trim_difference": codes[1],
         "trim_ns": trim_ns,
     }
     for name, value in figures.items():

@@ -25,9 +25,11 @@ Vhigh hi 0 {vlogic}
 Rhigh hi code6 100
 Rlow code_lo 0 100
 Rcal cal 0 100
+Rxcal xcal 0 100
 Rstrobe strobe 0 100
 
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal xcal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6
++ code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 

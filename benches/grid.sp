@@ -19,27 +19,27 @@ Rrst rst_src rst_n 50
 * self-heating settles before each sample)
 * X at +FS while trimming, then five levels within 80% of FS
 Vxd xd 0 pwl(
-+ 0n 0.2 1120n 0.2 1121n -0.16 1160n -0.16 1161n -0.16 1200n -0.16
-+ 1201n -0.16 1240n -0.16 1241n -0.16 1280n -0.16 1281n -0.16 1320n -0.16
-+ 1321n -0.08 1360n -0.08 1361n -0.08 1400n -0.08 1401n -0.08 1440n -0.08
-+ 1441n -0.08 1480n -0.08 1481n -0.08 1520n -0.08 1521n 0 1560n 0
-+ 1561n 0 1600n 0 1601n 0 1640n 0 1641n 0 1680n 0
-+ 1681n 0 1720n 0 1721n 0.08 1760n 0.08 1761n 0.08 1800n 0.08
-+ 1801n 0.08 1840n 0.08 1841n 0.08 1880n 0.08 1881n 0.08 1920n 0.08
-+ 1921n 0.16 1960n 0.16 1961n 0.16 2000n 0.16 2001n 0.16 2040n 0.16
-+ 2041n 0.16 2080n 0.16 2081n 0.16 2120n 0.16
++ 0n 0.2 1480n 0.2 1481n -0.16 1520n -0.16 1521n -0.16 1560n -0.16
++ 1561n -0.16 1600n -0.16 1601n -0.16 1640n -0.16 1641n -0.16 1680n -0.16
++ 1681n -0.08 1720n -0.08 1721n -0.08 1760n -0.08 1761n -0.08 1800n -0.08
++ 1801n -0.08 1840n -0.08 1841n -0.08 1880n -0.08 1881n 0 1920n 0
++ 1921n 0 1960n 0 1961n 0 2000n 0 2001n 0 2040n 0
++ 2041n 0 2080n 0 2081n 0.08 2120n 0.08 2121n 0.08 2160n 0.08
++ 2161n 0.08 2200n 0.08 2201n 0.08 2240n 0.08 2241n 0.08 2280n 0.08
++ 2281n 0.16 2320n 0.16 2321n 0.16 2360n 0.16 2361n 0.16 2400n 0.16
++ 2401n 0.16 2440n 0.16 2441n 0.16 2480n 0.16
 + )
 * Y quiet while trimming, then five levels at each X level
 Vyd yd 0 pwl(
-+ 0n 0 1120n 0 1121n -0.16 1160n -0.16 1161n -0.08 1200n -0.08
-+ 1201n 0 1240n 0 1241n 0.08 1280n 0.08 1281n 0.16 1320n 0.16
-+ 1321n -0.16 1360n -0.16 1361n -0.08 1400n -0.08 1401n 0 1440n 0
-+ 1441n 0.08 1480n 0.08 1481n 0.16 1520n 0.16 1521n -0.16 1560n -0.16
-+ 1561n -0.08 1600n -0.08 1601n 0 1640n 0 1641n 0.08 1680n 0.08
-+ 1681n 0.16 1720n 0.16 1721n -0.16 1760n -0.16 1761n -0.08 1800n -0.08
-+ 1801n 0 1840n 0 1841n 0.08 1880n 0.08 1881n 0.16 1920n 0.16
-+ 1921n -0.16 1960n -0.16 1961n -0.08 2000n -0.08 2001n 0 2040n 0
-+ 2041n 0.08 2080n 0.08 2081n 0.16 2120n 0.16
++ 0n 0 1480n 0 1481n -0.16 1520n -0.16 1521n -0.08 1560n -0.08
++ 1561n 0 1600n 0 1601n 0.08 1640n 0.08 1641n 0.16 1680n 0.16
++ 1681n -0.16 1720n -0.16 1721n -0.08 1760n -0.08 1761n 0 1800n 0
++ 1801n 0.08 1840n 0.08 1841n 0.16 1880n 0.16 1881n -0.16 1920n -0.16
++ 1921n -0.08 1960n -0.08 1961n 0 2000n 0 2001n 0.08 2040n 0.08
++ 2041n 0.16 2080n 0.16 2081n -0.16 2120n -0.16 2121n -0.08 2160n -0.08
++ 2161n 0 2200n 0 2201n 0.08 2240n 0.08 2241n 0.16 2280n 0.16
++ 2281n -0.16 2320n -0.16 2321n -0.08 2360n -0.08 2361n 0 2400n 0
++ 2401n 0.08 2440n 0.08 2441n 0.16 2480n 0.16
 + )
 
 * balanced drives, 50 ohm per side
@@ -66,7 +66,7 @@ option numdgt=7
 * Let the step grow to 500 ps between edges, because the grid points are flat levels.
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
-tran 100p 2120n 0 500p uic
+tran 100p 2480n 0 500p uic
 wrdata grid_wave.txt v(outp) v(outn) v(xp) v(xn) v(yp) v(yn)
 .endc
 .end

@@ -22,7 +22,7 @@ def staircase(name, start, dwell, edge, values, hold):
 
 def parser():
     options = argparse.ArgumentParser(description=__doc__)
-    options.add_argument("--start", type=float, default=1120e-9)
+    options.add_argument("--start", type=float, default=1480e-9)
     options.add_argument("--dwell", type=float, default=40e-9)
     options.add_argument("--edge", type=float, default=1e-9)
     return options

@@ -14,11 +14,14 @@ Cwire in 0 10f
 
 Xdut vcc vlogic 0 in b6 b6n level_up
 
-* load: the DAC with its MSB steered by the shifter, other bits held at code 64
+* load: both DACs with their common MSB steered by the shifter, other bits held low
 Vbase vbase 0 {vdd-1.3}
 Rbasep vbase base_p 25
 Rbasen vbase base_n 25
-Xdac vcc 0 nbias base_p base_n 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc b6 b6n 0 vcc trim_dac
+Xdaca vcc 0 nbias base_p base_n base_p base_n 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc b6 b6n
++ 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc trim_dac
+Xdacb vcc 0 nbias base_p base_n base_n base_p 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc b6 b6n
++ 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc 0 vcc trim_dac
 
 .control
 option method=gear

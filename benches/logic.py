@@ -159,11 +159,17 @@ def main():
         figures["failures"] += len(findings)
 
         # Draw the cases from the trim model
+        dac = trim.read_dac()
+        if dac.single_table:
+            print("the tt trim file holds only the +FS table, read for both the common and the difference code")
         print("drawing trim cases", flush=True)
-        cases = trim.bench_cases()
+        cases = trim.bench_cases(dac)
         print(f"running {TRIM_BENCH[0]} on {len(cases)} cases", flush=True)
         value, log = run_trim_bench(cases)
         show_failures(log)
+        for line in log.splitlines():
+            if line.startswith("longest trim"):
+                print(f"  {line}")
         figures["failures"] += value
     except (BenchError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

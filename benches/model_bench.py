@@ -20,6 +20,7 @@ import measure  # noqa: E402
 from model import fit, law, mismatch  # noqa: E402
 
 UNHEATED_DECKS = ["bias_x", "core", "load", "ac"]
+BASE_OHM_MATCH = 0.01
 OFFSET_SEEDS = 200
 FULL_SCALE = 0.2
 TONE_HZ = 100e6
@@ -28,6 +29,7 @@ SWING_TONES = {"model_tone_0g5.txt": 0.5e9, "model_tone_1g5.txt": 1.5e9, "model_
 SWING_REFERENCE_HZ = 0.5e9
 SWING_CYCLES = 2
 ARRAYS = ["y_pair", "diodes", "quad_a", "quad_b", "x_pair", "followers"]
+HEATING_ARRAYS = {"y_pair": "y_pair_a", "diodes": "diodes_a"}
 SETTLE_CYCLES = 3
 MEASURE_CYCLES = 4
 LOW_SETTLE_CYCLES = 2
@@ -105,7 +107,7 @@ def run_deck(name, folder, header, netlist, values=None):
     return log
 
 
-ROWS = {"model_bias.txt": 3, "model_xconv.txt": 25, "model_core.txt": 39, "model_trim.txt": 3,
+ROWS = {"model_bias.txt": 3, "model_xconv.txt": 25, "model_core.txt": 39, "model_trim_a.txt": 3, "model_trim_b.txt": 3,
         "model_swing.txt": 3, "model_load.txt": 13, "model_top_dc.txt": 9,
         "model_top_slope.txt": 3}
 
@@ -130,18 +132,27 @@ def fit_params(folder, corner, temp_c, top_log):
     folder = Path(folder)
     x = fit.fit_xconv(table(folder, "model_xconv.txt", ["i(vcw)", "i(vcz)", "i(vbxp)", "i(vbxn)", "v(xp)", "v(xn)"]), temp_c)
     sink = fit.fit_sink(table(folder, "model_bias.txt", ["i-sweep", "v(nbias0)"]))
-    core_table = table(folder, "model_core.txt", ["i(vtw)", "i(vtz)", "i(vcp)", "i(vcn)", "i(vbyp)", "i(vbyn)", "v(ycp)", "v(ycn)"])
+    core_table = table(folder, "model_core.txt", ["i(vtw)", "i(vtz)", "i(vcp)", "i(vcn)", "i(vbyp)", "i(vbyn)", "v(ycp)",
+                                                  "v(ycn)", "i(vyt)"])
     y, core, core_rms = fit.fit_core(core_table, x, temp_c)
     load = fit.fit_load(table(folder, "model_load.txt", ["v(id)", "v(coll_p)", "v(coll_n)", "v(outp)", "v(outn)"]))
     load.conductance = fit.fit_conductance(table(folder, "model_swing.txt", ["v-sweep", "i(vcp)", "i(vcn)"]))
-    printed = {name: measure.printed_number(top_log, name) for name in ("gate_ohm", "base_shift", "input_nv")}
+    printed = {name: measure.printed_number(top_log, name)
+               for name in ("gate_ohm", "x_gate_ohm", "base_shift_a", "base_shift_b", "input_nv")}
     params = law.Params(corner=corner, temp_c=temp_c, x=x, y=y, core=core, load=load,
-                        gate_ohm=printed["gate_ohm"], base_shift=printed["base_shift"],
+                        gate_ohm=printed["gate_ohm"], x_gate_ohm=printed["x_gate_ohm"],
+                        base_shift=(printed["base_shift_a"], printed["base_shift_b"]),
                         input_noise_nv=printed["input_nv"], sink_gm_over_id=sink)
+    params.dac_step = dac_step(*params.base_shift)
     # The Rx fit also holds the pair's own ohmic share, a few ohm in 190.
     params.sheet_ohm = x.resistance / mismatch.rx_squares()
-    params.core.base_ohm = fit.fit_base_ohm(table(folder, "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"]),
-                                            params)
+
+    # Fit Rb on each half's own sweep; the halves are one drawing, so they must agree
+    base_ohm = {half: fit.fit_base_ohm(table(folder, f"model_trim_{half}.txt", ["i-sweep", "i(vcp)", "i(vcn)"]),
+                                       params, half) for half in fit.HALVES}
+    if abs(base_ohm["a"] / base_ohm["b"] - 1) > BASE_OHM_MATCH:
+        raise BenchError(f"Rb of the halves differs: {base_ohm['a']:.3f} and {base_ohm['b']:.3f} ohm")
+    params.core.base_ohm = (base_ohm["a"] + base_ohm["b"]) / 2
 
     ac = table(folder, "model_top_ac.txt", ["frequency", "vr(outp,outn)", "vi(outp,outn)"])
     response = ac["vr(outp,outn)"] + 1j * ac["vi(outp,outn)"]
@@ -157,7 +168,20 @@ def fit_params(folder, corner, temp_c, top_log):
     rest = response / law.rational(params.input_poles_hz, params.input_zeros_hz, ac["frequency"])
     params.rest_poles_hz, params.rest_zeros_hz, rest_error = fit.fit_band(ac["frequency"], rest)
     params.response_error = max(params.response_error, input_error, rest_error)
-    return params, core_rms, bandwidth
+    return params, core_rms, bandwidth, base_ohm
+
+
+def dac_step(shift_a, shift_b):
+    """Rb times one LSB sink current from the base shifts at codes 64, cal low.
+
+    Half A then sinks 128 LSB on base_pa and 126 on base_na, and half B 127
+    on each, so A reads twice the step below B.
+    """
+    step = (shift_b - shift_a) / 2
+    if not step > 0 or abs(shift_b) > 0.2 * step:
+        raise BenchError(f"the base shifts at codes 64 ({shift_a * 1e6:.1f} and {shift_b * 1e6:.1f} uV) do not "
+                         "show one DAC step between the halves")
+    return step
 
 
 def swing_tones(folder):
@@ -172,15 +196,20 @@ def swing_tones(folder):
 
 
 def instance_bias(params, follower_current, layout):
-    """Current (A) of one instance of each array at +FS X and zero Y, and the instances on a side."""
+    """Current (A) of one instance of each array at +FS X and zero Y, and the instances on a side.
+
+    The Y pairs and the diodes of both halves share one heating term, read
+    on half A's arrays; each diode carries the mean of both quads' base
+    currents.
+    """
     counts = {}
     for name in ARRAYS:
-        count_p, count_n = layout.counts[name]
+        count_p, count_n = layout.counts[HEATING_ARRAYS.get(name, name)]
         if count_p != count_n:
             raise BenchError(f"the {name} sides hold {count_p} and {count_n} instances")
         counts[name] = count_p
     tail_w, tail_z = params.x.collector_currents(FULL_SCALE, params.vt, source_ohm=params.source_ohm)
-    quad_base = (tail_w + tail_z) / (2 * (params.core.beta + 1))
+    quad_base = (tail_w + tail_z) / (4 * (params.core.beta + 1))
     currents = {
         "y_pair": params.y.current / 2,
         "diodes": params.y.alpha * params.y.current / 2 + quad_base,
@@ -274,9 +303,10 @@ def main(arguments=None):
         logs["top"] = run_deck("top", folder, header, env["SIGNOFF_NETLIST"])
 
         print("fitting the model", flush=True)
-        params, core_rms, bandwidth = fit_params(folder, env["SIGNOFF_CORNER"], temp_c, logs["top"])
+        params, core_rms, bandwidth, base_ohm = fit_params(folder, env["SIGNOFF_CORNER"], temp_c, logs["top"])
         layout = mismatch.Layout.read()
-        currents, counts = instance_bias(params, measure.printed_number(logs["load"], "follower_current"), layout)
+        params.load.follower_current = measure.printed_number(logs["load"], "follower_current")
+        currents, counts = instance_bias(params, params.load.follower_current, layout)
         vces = {name: measure.printed_number(logs["top"], f"{name}_vce") for name in ARRAYS}
         values = {f"{name.upper()}_{kind}": source[name] for name in ARRAYS
                   for kind, source in (("AMPS", currents), ("VCE", vces))}
@@ -343,6 +373,9 @@ def main(arguments=None):
         "transistor_tone_2g5_over_0g5": droops[2.5e9][1],
         "x_resistance_ohm": params.x.resistance,
         "y_resistance_ohm": params.y.resistance,
+        "base_ohm_a": base_ohm["a"],
+        "base_ohm_b": base_ohm["b"],
+        "dac_step_uv": params.dac_step * 1e6,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

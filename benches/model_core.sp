@@ -1,4 +1,4 @@
-Model fit: core fed by its own X converter
+Model fit: twin half-cell core fed by its own X converter
 .include @HEADER@
 .include @NETLIST@
 
@@ -25,14 +25,17 @@ Ryn ysn ymn 50
 Vbyp ymp ycp 0
 Vbyn ymn ycn 0
 
-* bench sink on one diode base, and collectors held at the load level
-Itrim base_n 0 0
+* bench sink on each half's base_n, and collectors held at the load level
+Itrima base_na 0 0
+Itrimb base_nb 0 0
 Vcd cd 0 0
 Blevelp level_p 0 v = v(vcc) - 0.41 + v(cd)/2
 Bleveln level_n 0 v = v(vcc) - 0.41 - v(cd)/2
 Vcp level_p coll_p 0
 Vcn level_n coll_n 0
-Xc vcc 0 ycp ycn nbias base_p base_n tail_w tail_z coll_p coll_n core
+* meter on the core's vss, which carries the four Y tails
+Vyt vss_core 0 0
+Xc vcc vss_core ycp ycn nbias base_pa base_na base_pb base_nb tail_w tail_z coll_p coll_n core
 
 .control
 set wr_singlescale
@@ -43,15 +46,18 @@ option numdgt=9
 option rshunt=1e12
 
 dc vyd -0.3 0.3 0.05 vxd -0.2 0.2 0.2
-wrdata model_core.txt v(yd) v(xd) i(vtw) i(vtz) i(vcp) i(vcn) i(vbyp) i(vbyn) v(ycp) v(ycn)
+wrdata model_core.txt v(yd) v(xd) i(vtw) i(vtz) i(vcp) i(vcn) i(vbyp) i(vbyn) v(ycp) v(ycn) i(vyt)
 
-* diode-base shift at +FS X
+* diode-base shift of each half at +FS X
 alter vxd dc = 0.2
-dc itrim 0 0.2m 0.1m
-wrdata model_trim.txt i(vcp) i(vcn)
+dc itrima 0 0.2m 0.1m
+wrdata model_trim_a.txt i(vcp) i(vcn)
+alter itrima dc = 0
+dc itrimb 0 0.2m 0.1m
+wrdata model_trim_b.txt i(vcp) i(vcn)
 
 * collector swing, for the core's output conductance
-alter itrim dc = 0
+alter itrimb dc = 0
 dc vcd -0.2 0.2 0.2
 wrdata model_swing.txt i(vcp) i(vcn)
 .endc

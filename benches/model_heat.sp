@@ -27,6 +27,12 @@ Xb0 b b0 probe amps=@QUAD_B_AMPS@ vce=@QUAD_B_VCE@ selft=0
 Xx0 b x0 probe amps=@X_PAIR_AMPS@ vce=@X_PAIR_VCE@ selft=0
 Xf0 b f0 probe amps=@FOLLOWERS_AMPS@ vce=@FOLLOWERS_VCE@ selft=0
 
+* Start every emitter 0.8 V below the base.
+* From 0 V the twelve probes together failed every operating-point method at
+* fast (95 C), though each converged alone.
+.nodeset v(y1)=1.2 v(d1)=1.2 v(a1)=1.2 v(b1)=1.2 v(x1)=1.2 v(f1)=1.2
+.nodeset v(y0)=1.2 v(d0)=1.2 v(a0)=1.2 v(b0)=1.2 v(x0)=1.2 v(f0)=1.2
+
 .control
 option numdgt=9
 op

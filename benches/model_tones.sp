@@ -1,4 +1,4 @@
-Model check: tones on the analog top at +FS X, code 64
+Model check: tones on the analog top at +FS X, both trim codes at 64
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/blocks/apace_quad.spice

@@ -1,4 +1,4 @@
-Model fit: analog top at +FS X, code 64, with self-heating
+Model fit: analog top at +FS X, both trim codes at 64, with self-heating
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/blocks/apace_quad.spice
@@ -8,20 +8,31 @@ Model fit: analog top at +FS X, code 64, with self-heating
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+* At tt with 95 C every point of the DC sweeps needed gmin stepping, and the
+* last one ran out of the default 50 iterations.
+option itl2=400
 
-* cal gate resistance and diode-base shift at code 64
+* cal gate resistances and each half's diode-base shift at codes 64
 op
 let gate_p = (v(yp) - v(xdut.ycp)) / i(vbasep)
 let gate_n = (v(yn) - v(xdut.ycn)) / i(vbasen)
 let gate_ohm = (gate_p + gate_n) / 2
-let base_shift = v(xdut.base_p) - v(xdut.base_n)
+let x_gate_p = (v(xp) - v(xdut.xcp)) / i(vxbasep)
+let x_gate_n = (v(xn) - v(xdut.xcn)) / i(vxbasen)
+let x_gate_ohm = (x_gate_p + x_gate_n) / 2
+let base_shift_a = v(xdut.base_pa) - v(xdut.base_na)
+let base_shift_b = v(xdut.base_pb) - v(xdut.base_nb)
 echo "gate_ohm = $&gate_ohm"
-echo "base_shift = $&base_shift"
+echo "x_gate_ohm = $&x_gate_ohm"
+echo "base_shift_a = $&base_shift_a"
+echo "base_shift_b = $&base_shift_b"
 
 * Vce of every npn13G2 array, both sides averaged, for its self-heating
+* The halves are one drawing at the same currents, so half A stands for both
+* where an array has one of each.
 let coll_mid = (v(xdut.coll_p) + v(xdut.coll_n)) / 2
-let y_pair_vce = (v(xdut.xcore.emit_p) - v(xdut.xcore.ydeg_p) + v(xdut.xcore.emit_n) - v(xdut.xcore.ydeg_n)) / 2
-let diodes_vce = v(vcc) - (v(xdut.xcore.emit_p) + v(xdut.xcore.emit_n)) / 2
+let y_pair_vce = (v(xdut.xcore.emit_pa) - v(xdut.xcore.ydeg_pa) + v(xdut.xcore.emit_na) - v(xdut.xcore.ydeg_na)) / 2
+let diodes_vce = v(vcc) - (v(xdut.xcore.emit_pa) + v(xdut.xcore.emit_na)) / 2
 let quad_a_vce = coll_mid - v(xdut.tail_w)
 let quad_b_vce = coll_mid - v(xdut.tail_z)
 let x_pair_vce = (v(xdut.tail_w) - v(xdut.xxconv.xdeg_p) + v(xdut.tail_z) - v(xdut.xxconv.xdeg_n)) / 2

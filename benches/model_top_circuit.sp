@@ -1,4 +1,4 @@
-* Analog top at +FS X and code 64, with its drives and loads
+* Analog top at +FS X and both trim codes at 64, with its drives and loads
 .param ycm={vdd-1.3} xcm={vdd-1.6} fs=0.2 ftone=100e6
 
 Vcc vcc 0 {vdd}
@@ -20,19 +20,23 @@ Ryn ysn ynm 50
 Vbasep ypm yp 0
 Vbasen ynm yn 0
 
-* X at +FS
+* X at +FS, with meters for the base currents
 Vxp xsp 0 {xcm+fs/2}
 Vxn xsn 0 {xcm-fs/2}
-Rxp xsp xp 50
-Rxn xsn xn 50
+Rxp xsp xpm 50
+Rxn xsn xnm 50
+Vxbasep xpm xp 0
+Vxbasen xnm xn 0
 
-* code 64, no calibration
+* codes c and d at 64, no calibration
 Vhigh hi 0 {vlogic}
 Rhigh hi code6 100
 Rlow code_lo 0 100
 Rcal cal 0 100
+Rxcal xcal 0 100
 Rstrobe strobe 0 100
 
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal xcal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6
++ code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
 Cloadp outp 0 100f
 Cloadn outn 0 100f

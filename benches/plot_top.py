@@ -21,17 +21,21 @@ def main():
     if level <= 0:
         sys.exit("plot_top: cal never rose in this run")
 
-    # rebuild the code from its bits
-    code = sum((columns[f"v(xdut.code{bit})"] > level / 2).astype(int) << bit for bit in range(7))
+    # rebuild both codes from their bits
+    codes = {}
+    for section in ("c", "d"):
+        codes[section] = sum((columns[f"v(xdut.{section}{bit})"] > level / 2).astype(int) << bit
+                             for bit in range(7))
     out = 1000 * (columns["v(outp)"] - columns["v(outn)"])
-    print(f"plotting {len(time)} samples, final code {code[-1]}")
+    print(f"plotting {len(time)} samples, final codes c = {codes['c'][-1]}, d = {codes['d'][-1]}")
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    upper.step(time, code, where="post", color="tab:blue")
-    upper.set_ylabel("trim code")
+    upper.step(time, codes["d"], where="post", color="tab:purple", label="difference code")
+    upper.step(time, codes["c"], where="post", color="tab:blue", label="common code")
+    upper.set_ylabel("trim codes")
     upper.set_ylim(-4, 131)
     upper.grid(alpha=0.3)
-    for name, colour in (("cal", "tab:orange"), ("strobe", "tab:green")):
+    for name, colour in (("cal", "tab:orange"), ("xcal", "tab:brown"), ("strobe", "tab:green")):
         upper.plot(time, 127 * columns[f"v(xdut.{name})"] / level, color=colour, lw=0.8, label=name)
     upper.legend(loc="upper right", fontsize=8)
     lower.plot(time, out, color="tab:red")

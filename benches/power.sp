@@ -18,7 +18,7 @@ Vxn xsn 0 {xcm-fs/2}
 Rxp xsp xp 50
 Rxn xsn xn 50
 
-* code 64, then the search's cal and strobe
+* code 64, then the difference search's cal, xcal and strobe
 * Until 100 ns the top sits as after done (cal and strobe low, code held),
 * which is the state of power_mw. From 100 ns cal is high and strobe is high
 * for one 20 ns clock cycle in every two, as while the controller resolves a bit.
@@ -27,10 +27,12 @@ Rhigh hi code6 100
 Rlow code_lo 0 100
 Vcal calsrc 0 pwl(0 0 100n 0 100.2n {vlogic})
 Rcal calsrc cal 100
+Rxcal calsrc xcal 100
 Vstrobe strobesrc 0 pulse(0 {vlogic} 120n 200p 200p 19.8n 40n)
 Rstrobe strobesrc strobe 100
 
-Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
+Xdut vcc 0 vlogic iref yp yn xp xn outp outn cal xcal strobe code_lo code_lo code_lo code_lo code_lo code_lo code6
++ code_lo code_lo code_lo code_lo code_lo code_lo code6 comp apace_quad
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 

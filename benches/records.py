@@ -21,6 +21,8 @@ import ci_report  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLD, HOT = "tt_cold", "tt_hot"
+BENCH_COMMAND = ("signoff sim benches/extra.toml model --corner tt,slow,fast,tt_cold,tt_hot --samples 0 -j 2 "
+                 "--out build/extra/model")
 FULL_SCALE = 0.2
 TONE_HZ = 100e6
 OFFSET_LIMIT_MV = 6.0
@@ -28,14 +30,14 @@ THD_LIMIT_DBC = -40.0
 SEEDS = range(500)
 SPEC_COMPARATOR_SIGMA_MV = 2.0
 
-# X after the +FS trim for THD against X, as fractions of FS; FS/4 is printed and not judged
+# X after the trim at +FS, as fractions of FS; THD at FS/4 is printed and not judged
+OFFSET_X_LEVELS = (-1.0, -0.5, 0.0, 0.25, 0.5, 1.0)
 THD_X_LEVELS = (0.25, 0.5, 1.0)
-THD_X_LABELS = {0.25: "FS/4", 0.5: "FS/2", 1.0: "FS"}
 THD_X_JUDGED = (0.5, 1.0)
 
-# The trim model starts numpy's generator from the seed just as the mismatch draw does, so
-# its DAC and comparator draws take seeds from here up to keep the two sets of numbers apart.
-DAC_SEED_BASE = 100000
+# The mismatch draw starts numpy's generator from the seed, so the comparator
+# draws take seeds from here up to keep the two sets of numbers apart.
+COMPARATOR_SEED_BASE = 100000
 
 TWO_TONE_HZ = (95e6, 105e6)
 TWO_TONE_POINTS = 4000
@@ -44,8 +46,7 @@ SAMPLES_PER_SYMBOL = 32
 EYE_DELAY_SYMBOLS = 4
 LEVELS_V = pam4.pam4_levels(FULL_SCALE)
 NOISE_SEED = 1
-X_POINTS = (-1.0, -0.5, 0.0, 0.5, 1.0)
-X_LABELS = {-1.0: "−FS", -0.5: "−FS/2", 0.0: "0", 0.5: "+FS/2", 1.0: "+FS"}
+X_LABELS = {-1.0: "−FS", -0.5: "−FS/2", 0.0: "0", 0.25: "FS/4", 0.5: "FS/2", 1.0: "FS"}
 THD_LEVELS_MVPPD = (50, 100, 200, 300, 400, 600)
 
 # Transistor figures from committed runs, not rerun here
@@ -55,7 +56,11 @@ CI_CONFIGURATION = "apace_quad"
 CI_SAMPLES = 20
 MISMATCH_THD_RUN = ROOT / "doc" / "runs" / "mismatch_thd.md"
 HALF_X_THD_RUN = ROOT / "doc" / "runs" / "mismatch_thd_half_x.md"
+QUARTER_X_THD_RUN = ROOT / "doc" / "runs" / "mismatch_thd_quarter_x.md"
 THD_ROW = "thd_mismatch"
+# THD write-ups over the samples at each X after the trim: path, row, and whether the records need it
+THD_RUNS = {1.0: (MISMATCH_THD_RUN, THD_ROW, True), 0.5: (HALF_X_THD_RUN, "thd_half_x", True),
+            0.25: (QUARTER_X_THD_RUN, "thd_quarter_x", False)}
 CURVES_RUN = ROOT / "doc" / "runs" / "curves.md"
 EYE_RUN = ROOT / "doc" / "runs" / "eye.md"
 EYE_FIGURES = ("transistor_eye_height_mv", "model_eye_height_mv", "transistor_rlm", "model_rlm")
@@ -177,9 +182,9 @@ def eye_run(path=EYE_RUN, corners=CORNERS):
     return {"values": values, **source}
 
 
-def thd_samples(path):
+def thd_samples(path, row=THD_ROW):
     """Worst THD, its count above the limit and its source from a THD write-up over the samples."""
-    run = extra_run_samples(path)
+    run = extra_run_samples(path, row)
     values = np.array(run["values"])
     source = (f"thd bench, {values.size} samples at tt, `{run['command']}` of {run['date']}, exit status "
               f"{run['status']}, {run['path']}")
@@ -187,8 +192,13 @@ def thd_samples(path):
             "source": source}
 
 
-def transistor_figures(values=CI_VALUES, report=CI_RUN, thd_full=MISMATCH_THD_RUN, thd_half=HALF_X_THD_RUN):
-    """Worst (and rms) over the mismatch samples at tt of the committed CI run, each with its source."""
+def transistor_figures(values=CI_VALUES, report=CI_RUN, thd_runs=None):
+    """Worst (and rms) over the mismatch samples at tt of the committed runs, each with its source.
+
+    thd_runs maps each X level to its THD write-up, its row and whether it
+    must be there; a write-up that may be missing gives None.
+    """
+    thd_runs = THD_RUNS if thd_runs is None else thd_runs
     try:
         run = f"CI run of {ci_report.read_commit(report)}"
         records = ci_report.read_ci_values(values)
@@ -203,13 +213,12 @@ def transistor_figures(values=CI_VALUES, report=CI_RUN, thd_full=MISMATCH_THD_RU
         hot, _ = worst("trim_drift_hot")
     except ci_report.ReportError as error:
         raise RecordError(str(error)) from None
-    thd = thd_samples(thd_full)
+    thd_x = {level: thd_samples(path, row) if required or Path(path).is_file() else None
+             for level, (path, row, required) in thd_runs.items()}
     samples = f"{CI_SAMPLES} samples"
     return {
         "offset_after_trim_mv": (after, f"cal bench, {samples} at tt, {run}"),
-        "thd_after_trim_dbc": (thd["worst"], thd["source"]),
-        "thd_full_x": thd,
-        "thd_half_x": thd_samples(thd_half),
+        "thd_x": thd_x,
         "offset_x0_mv": (zero, f"{mv(zero_rms, 1)} rms, cal bench stretch row, {samples} at tt, {run}"),
         "offset_minus_fs_mv": (minus, f"{mv(minus_rms, 1)} rms, cal bench stretch row, {samples} at tt, {run}"),
         "drift_cold_mv": (cold, f"drift bench, {samples}, {run}"),
@@ -297,98 +306,91 @@ def record_eye(params, symbol_rate, symbols):
 
 # Trim
 
-class Transfer:
-    """The nominal die's output at +FS X against the diode-base shift, and its inverse."""
-
-    def __init__(self, params, span=0.015, points=6001):
-        self.params = params
-        self.middle = params.base_shift
-        self.shifts = self.middle + np.linspace(-span, span, points)
-        self.outputs = np.asarray(law.offset(params, FULL_SCALE, base_shift=self.shifts))
-        if not np.all(np.diff(self.outputs) < 0):
-            raise RecordError("the output does not fall steadily with the base shift")
-        self.at_middle = float(law.offset(params, FULL_SCALE, base_shift=self.middle))
-
-    def shift_for(self, change_v):
-        """Shift that moves the nominal output by change_v from its value at code 64."""
-        target = self.at_middle + np.asarray(change_v, dtype=float)
-        if np.any(target > self.outputs[0]) or np.any(target < self.outputs[-1]):
-            raise RecordError("a DAC output lies outside the shift grid")
-        return np.interp(target, self.outputs[::-1], self.shifts[::-1])
-
-    def slope(self, step=1e-4):
-        """Output change per volt of shift at code 64."""
-        ends = law.offset(self.params, FULL_SCALE, base_shift=self.middle + np.array([-step, step]))
-        return float((ends[1] - ends[0]) / (2 * step))
+def comparator_draws(seeds):
+    """One standard normal draw for each seed's comparator offset, which each sigma then scales."""
+    return {seed: float(np.random.default_rng(COMPARATOR_SEED_BASE + seed).standard_normal()) for seed in seeds}
 
 
-def dac_shifts(transfer, die):
-    """Base shift at every code after the trim (cal low), and the shift that the cal unit adds."""
-    after = transfer.shift_for(np.asarray(die.shift_mv) * 1e-3)
-    unit = float(transfer.shift_for(-die.half_step_mv * 1e-3)) - transfer.middle
-    return after, unit
+def search_levels(params, offsets, comparator_mv, vx=FULL_SCALE):
+    """Comparator inputs (mV) of the two searches on the law, as the controller sees them.
+
+    level_zero(d) is the input at X = 0 with cal and xcal high and the common
+    code at 64, and level_full(c, d) the input at the applied X once xcal has
+    fallen. Every code of a search is solved at once and kept.
+    """
+    codes = np.arange(law.CODES)
+    zero = law.base_shifts(params, law.MIDSCALE, codes, cal=True, xcal=True, offsets=offsets)
+    zero_mv = np.asarray(law.offset(params, 0.0, base_shift=zero, offsets=offsets)) * 1e3 + comparator_mv
+    full_mv = {}
+
+    def level_full(common, difference):
+        if difference not in full_mv:
+            shifts = law.base_shifts(params, codes, difference, cal=True, xcal=False, offsets=offsets)
+            full_mv[difference] = np.asarray(law.offset(params, vx, base_shift=shifts, offsets=offsets)) * 1e3 \
+                + comparator_mv
+        return float(full_mv[difference][common])
+
+    return (lambda difference: float(zero_mv[difference])), level_full
 
 
-def trim_one(params, shifts, seed, layout):
-    """Trim one die on the model and read it after the trim; shifts holds each die's DAC shifts and cal unit."""
-    offsets = mismatch.draw(params, seed, layout)
-    after, unit, comparator_mv = shifts
-    levels = np.asarray(law.offset(params, FULL_SCALE, base_shift=after + unit, offsets=offsets)) * 1e3 + comparator_mv
-    code = trim.run_sar(levels)
-    shift = float(after[code])
+def trim_one(params, seed, offsets, comparator_mv):
+    """Trim one die on the law at +FS X and read its offset at every X after the trim (cal and xcal low)."""
+    common, difference = trim.orthogonal_search(*search_levels(params, offsets, comparator_mv))
+    shifts = law.base_shifts(params, common, difference, offsets=offsets)
+    points = np.array(OFFSET_X_LEVELS) * FULL_SCALE
+    after = np.asarray(law.offset(params, points, base_shift=shifts, offsets=offsets)) * 1e3
     return {
-        "seed": seed, "code": code, "shift": shift, "offsets": offsets,
-        "before_mv": float(law.offset(params, FULL_SCALE, base_shift=params.base_shift, offsets=offsets)) * 1e3,
-        "after_mv": float(law.offset(params, FULL_SCALE, base_shift=shift, offsets=offsets)) * 1e3,
+        "seed": seed, "common": common, "difference": difference, "shifts": shifts, "offsets": offsets,
+        "comparator_mv": comparator_mv,
+        "before_mv": float(law.offset(params, FULL_SCALE, offsets=offsets)) * 1e3,
+        "x_mv": {level: float(value) for level, value in zip(OFFSET_X_LEVELS, after)},
     }
 
 
-def die_shifts(transfer, dac, seeds, comparator_sigma_mv):
-    """DAC shifts of every seed's drawn DAC on one corner's transfer, with its comparator offset."""
-    values = {}
-    for seed in seeds:
-        die = trim.draw_die(DAC_SEED_BASE + seed, dac, comparator_sigma_mv)
-        after, unit = dac_shifts(transfer, die)
-        values[seed] = (after, unit, die.comparator_mv)
-    return values
+def record_trim(params, draws, comparator_mv, levels=THD_X_LEVELS, known=None):
+    """Trim every seed at one corner, with the THD at each X level after it.
 
-
-def record_trim(params, shifts, layout, levels=(1.0,), against_x=False, known=None):
-    """Trim every seed at one corner on that corner's own DAC shifts, with THD at each X level after it.
-
-    known maps (seed, code, level) to a THD already computed on the same
-    parameters, because a die that ends on the same code has the same THD.
+    draws maps each seed to its offsets and comparator_mv to its comparator
+    offset. known maps (seed, c, d, level) to a THD already computed on the
+    same parameters, because a die that ends on the same codes has the same
+    THD.
     """
     known = {} if known is None else known
     dies = []
-    for index, (seed, die_shift) in enumerate(shifts.items()):
-        die = trim_one(params, die_shift, seed, layout)
+    for index, (seed, offsets) in enumerate(draws.items()):
+        die = trim_one(params, seed, offsets, comparator_mv[seed])
         die["thd_x"] = {}
         for level in levels:
-            key = (seed, die["code"], level)
+            key = (seed, die["common"], die["difference"], level)
             if key not in known:
-                known[key] = law.thd_dbc(params, level * FULL_SCALE, FULL_SCALE, TONE_HZ, base_shift=die["shift"],
-                                         offsets=die["offsets"])
+                known[key] = law.thd_dbc(params, level * FULL_SCALE, FULL_SCALE, TONE_HZ, base_shift=die["shifts"],
+                                         offsets=offsets)
             die["thd_x"][level] = known[key]
-        if 1.0 in die["thd_x"]:
-            die["thd_dbc"] = die["thd_x"][1.0]
-        if against_x:
-            vx = np.array(X_POINTS) * FULL_SCALE
-            die["x_mv"] = np.asarray(law.offset(params, vx, base_shift=die["shift"], offsets=die["offsets"])) * 1e3
         dies.append(die)
         if (index + 1) % 100 == 0:
             print(f"  {params.corner}: {index + 1} dies trimmed", flush=True)
     return dies
 
 
+def worst_offset(die):
+    """A die's offset after the trim at the X where its magnitude is largest, with its sign."""
+    values = list(die["x_mv"].values())
+    return values[int(np.argmax(np.abs(values)))]
+
+
 def trim_results(dies):
-    offsets = summary([die["after_mv"] for die in dies], OFFSET_LIMIT_MV, magnitude=True)
-    before = summary([die["before_mv"] for die in dies], OFFSET_LIMIT_MV, magnitude=True)
-    result = {"offset": offsets, "before": before, "count": len(dies)}
-    if "thd_dbc" in dies[0]:
-        result["thd"] = summary([die["thd_dbc"] for die in dies], THD_LIMIT_DBC)
-        good = [abs(die["after_mv"]) <= OFFSET_LIMIT_MV and die["thd_dbc"] <= THD_LIMIT_DBC for die in dies]
-        result["yield"] = int(sum(good))
+    """Offset before the trim, offset and THD at every X after it, and the dies within both limits."""
+    result = {"before": summary([die["before_mv"] for die in dies], OFFSET_LIMIT_MV, magnitude=True),
+              "offset": summary([worst_offset(die) for die in dies], OFFSET_LIMIT_MV, magnitude=True),
+              "offset_x": {level: summary([die["x_mv"][level] for die in dies], OFFSET_LIMIT_MV, magnitude=True)
+                           for level in OFFSET_X_LEVELS},
+              "thd_x": thd_against_x(dies), "count": len(dies)}
+    judged = [level for level in THD_X_JUDGED if level in dies[0]["thd_x"]]
+    good = [abs(worst_offset(die)) <= OFFSET_LIMIT_MV and all(die["thd_x"][level] <= THD_LIMIT_DBC for level in judged)
+            for die in dies]
+    result["yield"] = int(sum(good))
+    ends = (0, law.CODES - 1)
+    result["railed"] = int(sum(die["common"] in ends or die["difference"] in ends for die in dies))
     return result
 
 
@@ -398,7 +400,7 @@ def thd_against_x(dies):
 
 
 def offset_sources(params, dies):
-    """Offset sigma (mV) at X = 0 from each group of a die's offsets alone; the trim has no hold there."""
+    """Offset sigma (mV) at X = 0 from each group of a die's offsets alone, both codes at 64."""
     from dataclasses import fields
 
     sigmas = {}
@@ -409,12 +411,19 @@ def offset_sources(params, dies):
     return sigmas
 
 
-def record_drift(params_tt, params_t, dies, layout):
-    """Offset at another temperature with the tt code held; the DAC's shift scales as Rb times its current."""
-    scale = params_t.base_shift / params_tt.base_shift
-    values = [float(law.offset(params_t, FULL_SCALE, base_shift=die["shift"] * scale,
-                               offsets=mismatch.draw(params_t, die["seed"], layout))) * 1e3 for die in dies]
-    return summary(values, OFFSET_LIMIT_MV, magnitude=True), scale
+def record_drift(params_t, dies, layout):
+    """Offset at +FS and at X = 0 at another temperature with the tt codes held.
+
+    The same seeds draw the same dies there, and the DAC's shift is its own
+    step (Rb times the LSB current) at that temperature.
+    """
+    values = {1.0: [], 0.0: []}
+    for die in dies:
+        offsets = mismatch.draw(params_t, die["seed"], layout)
+        shifts = law.base_shifts(params_t, die["common"], die["difference"], offsets=offsets)
+        for level in values:
+            values[level].append(float(law.offset(params_t, level * FULL_SCALE, base_shift=shifts, offsets=offsets)) * 1e3)
+    return {level: summary(found, OFFSET_LIMIT_MV, magnitude=True) for level, found in values.items()}
 
 
 def trim_source(corner):
@@ -426,54 +435,59 @@ def trim_source(corner):
     return f"{path.relative_to(ROOT)}, `{found[1]}`"
 
 
-def record_trims(params, layout, figures, seeds=SEEDS):
-    """Trim the seeds at every corner with its own DAC table, once with its comparator sigma and once with 2 mV.
-
-    Fills figures with the DAC figures at tt, the trim results and the THD
-    against X, and returns the dies of the corner's own sigma.
-    """
-    tables = {corner: trim.params_path(corner) for corner in CORNERS}
-    transfer = Transfer(params["tt"])
-    dac = trim.read_dac(tables["tt"])
-    nominal = dac_shifts(transfer, trim.Die(0, 0.0, dac.shift_mv, dac.half_step_mv, 0.0))[0]
-    sink_ua = trim.read_values(tables["tt"]).get("sink_current_ua", math.nan)
+def dac_figures(params, table):
+    """Trim steps of the nominal die: DAC step against Rb times the table's LSB current, and each code's output step."""
+    sink_ua = trim.read_values(table).get("sink_current_ua", math.nan)
     if not sink_ua > 0:
-        raise RecordError(f"{tables['tt']} holds no LSB sink current")
-    figures["dac"] = {"slope": transfer.slope(), "code_uv": float(nominal[0] - nominal[-1]) / 127 * 1e6,
-                      "unit_uv": params["tt"].core.base_ohm * sink_ua}
-    figures["trim"], figures["thd_x"], figures["comparator"] = {}, {}, {}
+        raise RecordError(f"{table} holds no LSB sink current")
+    codes = np.array([law.MIDSCALE - 1, law.MIDSCALE])
+    common = law.offset(params, FULL_SCALE, base_shift=law.base_shifts(params, codes, law.MIDSCALE))
+    difference = law.offset(params, 0.0, base_shift=law.base_shifts(params, law.MIDSCALE, codes))
+    return {"step_uv": params.dac_step * 1e6, "unit_uv": params.core.base_ohm * sink_ua,
+            "common_mv": float(common[1] - common[0]) * 1e3, "difference_mv": float(difference[1] - difference[0]) * 1e3}
+
+
+def record_trims(params, layout, figures, seeds=SEEDS):
+    """Trim the seeds at every corner on the law, once with its comparator sigma and once with 2 mV.
+
+    Fills figures with the DAC figures at every corner and the results of
+    both sigmas, and returns the dies of the corner's own sigma.
+    """
+    normals = comparator_draws(seeds)
+    figures["trim"], figures["comparator"], figures["dac"] = {}, {}, {}
     dies = {}
     for corner in CORNERS:
-        dac = trim.read_dac(tables[corner])
-        own = trim.read_comparator_sigma(tables[corner])
+        table = trim.params_path(corner)
+        own = trim.read_comparator_sigma(table)
         figures["comparator"][corner] = own
-        transfer = Transfer(params[corner])
-        known = {}
-        results = {}
+        figures["dac"][corner] = dac_figures(params[corner], table)
+        draws = {seed: mismatch.draw(params[corner], seed, layout) for seed in seeds}
+        known, results = {}, {}
         for name, sigma in (("own", own), ("spec", SPEC_COMPARATOR_SIGMA_MV)):
-            shifts = die_shifts(transfer, dac, seeds, sigma)
-            levels = THD_X_LEVELS if name == "own" else (1.0,)
-            trimmed = record_trim(params[corner], shifts, layout, levels, against_x=corner == "tt" and name == "own",
-                                  known=known)
+            trimmed = record_trim(params[corner], draws, {seed: sigma * normals[seed] for seed in seeds}, known=known)
             if name == "own":
                 dies[corner] = trimmed
-                figures["thd_x"][corner] = thd_against_x(trimmed)
             result = results[name] = trim_results(trimmed)
             print(f"  {corner}, comparator sigma {sigma:.2f} mV: offset after {result['offset']['worst']:.2f} mV "
-                  f"worst, sigma {result['offset']['sigma']:.3f} mV; THD {result['thd']['worst']:.2f} dBc worst; "
-                  f"yield {result['yield']} of {result['count']}", flush=True)
-            if result["yield"] < result["count"]:
-                figures["misses"].append(f"Trim yield at {corner} with a {mv(sigma)} mV comparator sigma: "
-                                         f"{result['count'] - result['yield']} of {result['count']} dies miss 6 mV "
-                                         "or −40 dBc after the trim (model).")
+                  f"worst over X, yield {result['yield']} of {result['count']}, {result['railed']} with a code at "
+                  "its end", flush=True)
+            for level in OFFSET_X_LEVELS:
+                found = result["offset_x"][level]
+                above = found["count"] - found["passed"]
+                print(f"    X = {X_LABELS[level]}: offset worst {found['worst']:.2f} mV, {above} above 6 mV", flush=True)
+                if above:
+                    figures["misses"].append(f"Offset at X = {X_LABELS[level]} after the trim at {corner} with a "
+                                             f"{mv(sigma)} mV comparator sigma: {above} of {found['count']} dies "
+                                             f"beyond 6 mV, worst {mv(found['worst'])} mV (model).")
+            for level, found in result["thd_x"].items():
+                above = found["count"] - found["passed"]
+                print(f"    X = {X_LABELS[level]}: THD worst {found['worst']:.2f} dBc, {above} above −40 dBc",
+                      flush=True)
+                if above and level in THD_X_JUDGED:
+                    figures["misses"].append(f"THD at X = {X_LABELS[level]} after the trim at {corner} with a "
+                                             f"{mv(sigma)} mV comparator sigma: {above} of {found['count']} dies "
+                                             f"above −40 dBc, worst {mv(found['worst'])} dBc (model).")
         figures["trim"][corner] = results
-        for level, result in figures["thd_x"][corner].items():
-            above = result["count"] - result["passed"]
-            print(f"  {corner}, X = {THD_X_LABELS[level]}: THD worst {result['worst']:.2f} dBc, "
-                  f"{above} of {result['count']} above −40 dBc", flush=True)
-            if above and level in THD_X_JUDGED:
-                figures["misses"].append(f"THD at X = {THD_X_LABELS[level]} after the +FS trim at {corner}: {above} of "
-                                         f"{result['count']} dies above −40 dBc, worst {mv(result['worst'])} dBc (model).")
     return dies
 
 
@@ -498,17 +512,15 @@ def count(result, what="passed"):
     return f"{result[what]} of {result['count']}"
 
 
-def write_report(path, figures, date, status, cpu):
+def write_report(path, figures, date, status, cpu, command=None):
     corners = corner_names()
     lines = [
         "<!-- Generated by benches/records.py through make records. -->",
         "# Records on the error model",
         "",
         "These records run on the Python error model in model/ alone, with no transistor simulation over "
-        f"seeds. The model bench fitted the parameters at each corner from block simulations (`signoff sim "
-        f"benches/extra.toml model --corner {','.join(CORNERS + (COLD, HOT))} --samples 0 -j 2 --out "
-        f"build/extra/model`), and benches/records.py then read model_params.json of each run. `make records` "
-        f"was run on {date}. {status}",
+        f"seeds. The model bench fitted the parameters at each corner from block simulations (`{command or BENCH_COMMAND}`), "
+        f"and benches/records.py then read model_params.json of each run on {date}. {status}",
         "",
         "Every figure marked model comes from the model. The transistor figures beside them come from "
         "committed runs and were not rerun. Full scale (FS) is 400 mVppd, and the seeds are fixed.",
@@ -516,8 +528,8 @@ def write_report(path, figures, date, status, cpu):
         "| corner | process, supply, temperature | CPU time of the model bench's decks (s) |",
         "|---|---|---|",
     ]
-    for corner in CORNERS + (COLD, HOT):
-        lines.append(f"| {corner} | {corners.get(corner, 'not in the configuration')} | {cpu['bench'][corner]:.0f} |")
+    for corner, seconds in cpu["bench"].items():
+        lines.append(f"| {corner} | {corners.get(corner, 'not in the configuration')} | {seconds:.0f} |")
     lines += ["", f"The records themselves took {cpu['records']:.0f} s of CPU.", ""]
 
     # IM3 and THD against level
@@ -525,7 +537,7 @@ def write_report(path, figures, date, status, cpu):
         "## Two-tone IM3",
         "",
         f"Two tones at {TWO_TONE_HZ[0] / 1e6:g} and {TWO_TONE_HZ[1] / 1e6:g} MHz of {FULL_SCALE * 1e3 / 2:g} mV peak "
-        "each, which together reach 400 mVppd, drive Y with X at +FS and the code at 64. The model solves one "
+        "each, which together reach 400 mVppd, drive Y with X at +FS and both codes at 64. The model solves one "
         "common period with the Y pair's self-heating lag and applies its poles to every line. IM3 is the larger "
         "product at 2f1 − f2 or 2f2 − f1 against the smaller tone.",
         "",
@@ -597,129 +609,134 @@ def write_report(path, figures, date, status, cpu):
 
     # Trim
     trim_figures = figures["trim"]
-    dac = figures["dac"]
+    transistor = figures["transistor"]
     lines += [
         "## Offset and THD after the trim",
         "",
-        f"Each of {len(SEEDS)} seeds (0 to {len(SEEDS) - 1}) draws a die's mismatch with model.mismatch. Its trim "
-        f"DAC and comparator offset are drawn by model/trim.py from seed {DAC_SEED_BASE} plus the same number, "
-        "because both draws start numpy's generator from their seed. The SAR of model/trim.py then runs on the "
-        "model's output at +FS X with cal high, and the offset and the THD at 100 MHz (400 mVppd on Y, +FS X) "
-        "are read with cal low at the final code.",
+        f"Each of {figures['seeds']} seeds (0 to {figures['seeds'] - 1}) draws a die's mismatch with model.mismatch: every "
+        "array, tail, Ry and Rb of each half cell apart, and the sinks of each half's trim DAC. Its comparator "
+        f"offset is one normal draw from seed {COMPARATOR_SEED_BASE} plus the same number, scaled by the sigma. "
+        "The orthogonal search of model/trim.py (orthogonal_search) then runs on the law as the controller "
+        "does: with cal and xcal high and X at 0 it resolves the difference code d, moving half A's diode "
+        "bases one way and half B's the other, and then, with xcal low and X at +FS, it resolves the common "
+        "code c, moving both halves together. comp is high when the output plus the comparator offset is above "
+        "zero. The offset and the THD at 100 MHz (400 mVppd on Y) are then read with cal and xcal low at the "
+        "final codes, with X moved to each level of the tables below.",
         "",
-        "Each corner's trim parameters come from its own file, model/trim_CORNER.csv, which "
-        "benches/trim_params.py wrote from that corner's transistor runs: the DAC table of benches/dac_codes.sp "
-        "and the comparator's input offset sigma over the comparator bench's 40 mismatch samples. Every die is "
-        "trimmed twice, with that sigma and with the specification's 2 mV, from the same normal draws.",
+        "The law turns the codes into each half's diode-base shift through the sink currents that each "
+        "section steers to base_p or base_n, with the half-step units while cal and xcal are high. One LSB "
+        "of sink current drops the DAC step across Rb, and the shift at codes 64 is the one the model bench "
+        "measured on the top. Every sink carries its own kit threshold mismatch, and each Rb its own error.",
+        "",
+        "| corner | DAC step, Rb times one LSB, model bench (µV) | fitted Rb times the table's LSB current (µV) | "
+        "output step of one common code at +FS (mV) | output step of one difference code at X = 0 (mV) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner, dac in figures["dac"].items():
+        lines.append(f"| {corner} | {mv(dac['step_uv'], 1)} | {mv(dac['unit_uv'], 1)} | {mv(dac['common_mv'], 3)} | "
+                     f"{mv(dac['difference_mv'], 3)} |")
+    lines += [
+        "",
+        "Each corner's comparator sigma comes from its own trim parameter file, model/trim_CORNER.csv, which "
+        "benches/trim_params.py wrote from the comparator bench's 40 mismatch samples at that corner. Every die "
+        "is trimmed twice, with that sigma and with the specification's 2 mV, from the same normal draws.",
         "",
         "| corner | comparator sigma, transistors (mV) | source |",
         "|---|---|---|",
     ]
     for corner in trim_figures:
         lines.append(f"| {corner} | {mv(figures['comparator'][corner], 3)} | {trim_source(corner)} |")
-    lines += [
-        "",
-        "The DAC table gives the output at +FS X at every code, against code 64. The model needs the "
-        "diode-base shift (base_p − base_n) instead. The nominal die's output at +FS X at the corner is "
-        "computed against the shift, around the shift that the model bench measured at code 64 with cal low, "
-        "and each code's shift is the one at which that output has moved by the corner's table value. The cal "
-        "unit's shift is found the same way from the half step, and is added during the search. The table's "
-        "nonlinearity and each die's sink errors are carried over. At tt the model's output falls by "
-        f"{mv(-dac['slope'], 3)} V per volt of shift at code 64, and one code moves the shift by "
-        f"{mv(dac['code_uv'], 1)} µV on average. As a check, one code moves one LSB sink current of the trim "
-        "DAC's subcircuit from base_n to base_p, which changes the shift by twice Rb times that current. The "
-        f"fitted Rb times the DAC table's LSB sink current is {mv(dac['unit_uv'], 1)} µV, and twice that lies "
-        f"{mv(abs(dac['code_uv'] / (2 * dac['unit_uv']) - 1) * 100, 1)} % "
-        "from the converted step.",
-        "",
-    ]
     header = []
     for corner in trim_figures:
-        header += [f"{corner}, model, {mv(figures['comparator'][corner], 2)} mV",
-                   f"{corner}, model, {mv(SPEC_COMPARATOR_SIGMA_MV, 0)} mV"]
+        header += [f"{corner}, {mv(figures['comparator'][corner], 2)} mV", f"{corner}, "
+                   f"{mv(SPEC_COMPARATOR_SIGMA_MV, 0)} mV"]
     lines += [
-        "| figure | limit | " + " | ".join(header) + " | transistors |",
-        "|---|---|" + "---|" * len(header) + "---|",
+        "",
+        "| figure | limit | " + " | ".join(header) + " |",
+        "|---|---|" + "---|" * len(header),
     ]
 
-    def row(name, limit, cell, reference=""):
+    def row(name, limit, cell):
         cells = [cell(trim_figures[corner][sigma]) for corner in trim_figures for sigma in ("own", "spec")]
-        return f"| {name} | {limit} | " + " | ".join(cells) + f" | {reference} |"
+        return f"| {name} | {limit} | " + " | ".join(cells) + " |"
 
-    transistor = figures["transistor"]
-    offset_reference, offset_source = transistor["offset_after_trim_mv"]
-    thd_reference, thd_source = transistor["thd_after_trim_dbc"]
     lines += [
-        row("offset before the trim, code 64, sigma (mV)", "", lambda result: mv(result["before"]["sigma"])),
-        row("offset after the trim, worst (mV)", "≤ 6", lambda result: mv(result["offset"]["worst"]),
-            f"{mv(offset_reference)} worst of 20 ({offset_source})"),
-        row("offset after the trim, mean (mV)", "", lambda result: mv(result["offset"]["mean"], 3)),
-        row("offset after the trim, sigma (mV)", "", lambda result: mv(result["offset"]["sigma"], 3)),
-        row("dies within 6 mV", "", lambda result: count(result["offset"])),
-        row("THD after the trim, worst (dBc)", "≤ −40", lambda result: mv(result["thd"]["worst"]),
-            f"{mv(thd_reference, 1)} worst of 20 ({thd_source})"),
-        row("THD after the trim, mean (dBc)", "", lambda result: mv(result["thd"]["mean"])),
-        row("THD after the trim, sigma (dB)", "", lambda result: mv(result["thd"]["sigma"], 3)),
-        row("dies within −40 dBc", "", lambda result: count(result["thd"])),
-        row("yield, both limits", "", lambda result: f"{result['yield']} of {result['count']}"),
+        row("offset before the trim at +FS, codes 64, sigma (mV)", "", lambda result: mv(result["before"]["sigma"])),
+        row("offset after the trim, worst over X (mV)", "≤ 6", lambda result: mv(result["offset"]["worst"])),
+        row("offset after the trim, sigma of each die's worst (mV)", "", lambda result: mv(result["offset"]["sigma"], 3)),
+        row("dies within 6 mV at every X", "", lambda result: count(result["offset"])),
+    ]
+    for level in THD_X_LEVELS:
+        judged = "≤ −40" if level in THD_X_JUDGED else ""
+        lines.append(row(f"THD after the trim at X = {X_LABELS[level]}, worst (dBc)", judged,
+                         lambda result, level=level: mv(result["thd_x"][level]["worst"])))
+    lines += [
+        row("yield, offset at every X and THD at FS/2 and FS", "", lambda result: f"{result['yield']} of "
+            f"{result['count']}"),
+        row("dies with c or d at 0 or 127", "", lambda result: f"{result['railed']} of {result['count']}"),
         "",
         "![Offset before and after the trim at tt, model](../plots/trim_histogram.png)",
         "",
     ]
 
-    # THD against X
-    half = figures["transistor"]["thd_half_x"]
+    # Against X
     lines += [
-        "## THD against X after the +FS trim",
+        "## Offset and THD against X after the trim",
         "",
-        "The code of each trim above (the corner's own comparator sigma) is held, X is set to FS/4, FS/2 or FS, "
-        "and the THD at 100 MHz is read with 400 mVppd on Y. The quads' mutual mismatch that the +FS trim "
-        "leaves makes second harmonic that does not fall with X, while the fundamental does. The transistor "
-        "figures come from the thd bench, which trims at +FS and then steps X to its x_after parameter once "
-        "done has risen.",
+        "The codes of each trim above are held and X is set to each level. The first table holds the corner's "
+        "own comparator sigma, the second the specification's 2 mV. Each cell gives the worst die and the count "
+        "of dies beyond the limit (6 mV, −40 dBc).",
         "",
-        "| X | " + " | ".join(f"worst, {corner}, model (dBc) | above −40 dBc, {corner}, model" for corner in
-                              figures["thd_x"]) + " | transistors, 20 samples at tt |",
-        "|---|" + "---|---|" * len(figures["thd_x"]) + "---|",
     ]
-    references = {0.5: half, 1.0: transistor["thd_full_x"]}
+    for sigma_name, title in (("own", "the corner's own comparator sigma"),
+                              ("spec", f"a {mv(SPEC_COMPARATOR_SIGMA_MV, 0)} mV comparator sigma")):
+        lines += [
+            f"With {title}:",
+            "",
+            "| X | " + " | ".join(f"offset, {corner} (mV) | THD, {corner} (dBc)" for corner in trim_figures) + " |",
+            "|---|" + "---|---|" * len(trim_figures),
+        ]
+        for level in OFFSET_X_LEVELS:
+            cells = []
+            for corner in trim_figures:
+                result = trim_figures[corner][sigma_name]
+                found = result["offset_x"][level]
+                cells.append(f"{mv(found['worst'])}, {found['count'] - found['passed']} above")
+                if level in result["thd_x"]:
+                    found = result["thd_x"][level]
+                    cells.append(f"{mv(found['worst'])}, {found['count'] - found['passed']} above")
+                else:
+                    cells.append("")
+            lines.append(f"| {X_LABELS[level]} | " + " | ".join(cells) + " |")
+        lines.append("")
+    lines += [
+        "THD at FS/4 is printed only. The plan's limit of −40 dBc after the trim applies at FS/2 and above. "
+        "What the trim leaves in the second harmonic is constant in X: each Y pair half's current-domain "
+        "offset, the output side's offset and the comparator's, so the THD grows as X falls and the fundamental "
+        "with it.",
+        "",
+        "The transistor figures come from the committed write-ups of the thd bench over the 20 mismatch samples "
+        "at tt, which trims and then steps X to its x_after parameter once done has risen. Each write-up names "
+        "its run and the blocks it simulated.",
+        "",
+        "| X | THD after the trim, transistors, worst of 20 (dBc) | above −40 dBc | source |",
+        "|---|---|---|---|",
+    ]
     for level in THD_X_LEVELS:
-        cells = []
-        for corner, results in figures["thd_x"].items():
-            result = results[level]
-            cells += [mv(result["worst"]), f"{result['count'] - result['passed']} of {result['count']}"]
-        reference = references.get(level)
-        text = (f"worst {mv(reference['worst'])} dBc, {reference['above']} of {reference['count']} above −40 dBc "
-                f"({reference['source']})") if reference else ""
-        lines.append(f"| {THD_X_LABELS[level]} | " + " | ".join(cells) + f" | {text} |")
+        found = transistor["thd_x"].get(level)
+        if found:
+            lines.append(f"| {X_LABELS[level]} | {mv(found['worst'])} | {found['above']} of {found['count']} | "
+                         f"{found['source']} |")
+        else:
+            lines.append(f"| {X_LABELS[level]} | | | no committed run |")
     lines += [
         "",
-        "THD at FS/4 is printed only. The plan's limit of −40 dBc after the trim applies at FS/2 and above.",
+        "The offset rows of the committed CI run predate the twin half cells and its single trim at +FS: "
+        f"{mv(transistor['offset_after_trim_mv'][0])} mV worst at +FS ({transistor['offset_after_trim_mv'][1]}), "
+        f"{mv(transistor['offset_x0_mv'][0])} mV at X = 0 and {mv(transistor['offset_minus_fs_mv'][0])} mV at −FS.",
         "",
-    ]
-
-    # Offset against X
-    lines += [
-        "## Offset against X after the +FS trim",
-        "",
-        "The code of each tt trim above is held and the offset is read at five X points over the same dies.",
-        "",
-        "| X | worst, model (mV) | mean, model (mV) | sigma, model (mV) | dies within 6 mV, model | "
-        "transistors, worst of 20 (mV) |",
-        "|---|---|---|---|---|---|",
-    ]
-    references = {-1.0: transistor["offset_minus_fs_mv"], 0.0: transistor["offset_x0_mv"],
-                  1.0: transistor["offset_after_trim_mv"]}
-    for point, result in zip(X_POINTS, figures["against_x"]):
-        reference = references.get(point)
-        text = f"{mv(reference[0])} ({reference[1]})" if reference else ""
-        lines.append(f"| {X_LABELS[point]} | {mv(result['worst'])} | {mv(result['mean'])} | {mv(result['sigma'])} | "
-                     f"{count(result)} | {text} |")
-    lines += [
-        "",
-        "At X = 0 the quad tails are equal, so the diode-base shift hardly reaches the output and the offset "
-        "there is nearly the same before and after the trim. The sigma that each group of a die's offsets gives alone "
-        "at X = 0, over the same dies at tt, is:",
+        "The sigma that each group of a die's offsets gives alone at X = 0 with both codes at 64, over the "
+        "same dies at tt, is:",
         "",
         "| offset group | sigma at X = 0, model (mV) |",
         "|---|---|",
@@ -729,26 +746,29 @@ def write_report(path, figures, date, status, cpu):
 
     # Drift
     drift = figures["drift"]
-    lines += [
-        "## Trim drift over temperature",
-        "",
-        "The code of each tt trim is held, and the offset at +FS X is read with the parameters fitted at "
-        f"{COLD} and {HOT}. The same seeds draw the same dies there. The DAC's shift is Rb times its sink "
-        "current, so each code's tt shift is scaled by the ratio of the shifts at code 64 that the model bench "
-        "measured at the two temperatures. The drift bench uses the sign of the output in place of the "
-        "comparator, so its figures hold no comparator offset, while these hold the one that each die was "
-        "trimmed with.",
-        "",
-        "| figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, worst of 20 |",
-        "|---|---|---|---|---|",
-        f"| offset worst (mV) | ≤ 6 | {mv(drift[COLD][0]['worst'])} | {mv(drift[HOT][0]['worst'])} | "
-        f"{mv(transistor['drift_cold_mv'][0])} cold, {mv(transistor['drift_hot_mv'][0])} hot "
-        f"({transistor['drift_cold_mv'][1]}) |",
-        f"| offset sigma (mV) | | {mv(drift[COLD][0]['sigma'])} | {mv(drift[HOT][0]['sigma'])} | |",
-        f"| dies within 6 mV | | {count(drift[COLD][0])} | {count(drift[HOT][0])} | |",
-        f"| shift scale against tt | | {drift[COLD][1]:.4f} | {drift[HOT][1]:.4f} | |",
-        "",
-    ]
+    lines += ["## Trim drift over temperature", ""]
+    if drift:
+        lines += [
+            "The codes of each tt trim are held, and the offset at +FS and at X = 0 is read with the parameters "
+            f"fitted at {COLD} and {HOT}. The same seeds draw the same dies there, and the DAC's shift is the "
+            "step that the model bench measured at that temperature. The drift bench uses the sign of the output "
+            "in place of the comparator, so its figures hold no comparator offset, while these hold the one "
+            "that each die was trimmed with.",
+            "",
+            "| figure | limit | cold (−40 °C), model | hot (95 °C), model | transistors, single core, worst of 20 |",
+            "|---|---|---|---|---|",
+            f"| offset at +FS, worst (mV) | ≤ 6 | {mv(drift[COLD][1.0]['worst'])} | {mv(drift[HOT][1.0]['worst'])} | "
+            f"{mv(transistor['drift_cold_mv'][0])} cold, {mv(transistor['drift_hot_mv'][0])} hot "
+            f"({transistor['drift_cold_mv'][1]}) |",
+            f"| offset at X = 0, worst (mV) | ≤ 6 | {mv(drift[COLD][0.0]['worst'])} | {mv(drift[HOT][0.0]['worst'])} "
+            "| |",
+            f"| offset at +FS, sigma (mV) | | {mv(drift[COLD][1.0]['sigma'])} | {mv(drift[HOT][1.0]['sigma'])} | |",
+            f"| dies within 6 mV at +FS | | {count(drift[COLD][1.0])} | {count(drift[HOT][1.0])} | |",
+            f"| dies within 6 mV at X = 0 | | {count(drift[COLD][0.0])} | {count(drift[HOT][0.0])} | |",
+            "",
+        ]
+    else:
+        lines += [f"The run holds no parameters at {COLD} and {HOT}, so the drift was not recorded.", ""]
 
     # Misses
     misses = figures["misses"]
@@ -781,12 +801,14 @@ def plot_histogram(dies, path):
     import matplotlib.pyplot as plt
 
     before = np.array([die["before_mv"] for die in dies])
-    after = np.array([die["after_mv"] for die in dies])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE)
     top.hist(before, bins=40, color="tab:gray")
-    top.set_title(f"Offset at +FS X, code 64, before the trim ({len(dies)} dies, tt, model)")
-    bottom.hist(after, bins=40, color="tab:blue")
-    bottom.set_title("Offset at +FS X after the trim")
+    top.set_title(f"Offset at +FS X, codes 64, before the trim ({len(dies)} dies, tt, model)")
+    for level, colour in ((1.0, "tab:blue"), (0.0, "tab:orange"), (-1.0, "tab:green")):
+        bottom.hist([die["x_mv"][level] for die in dies], bins=40, color=colour, alpha=0.6,
+                    label=f"X = {X_LABELS[level]}")
+    bottom.set_title("Offset after the trim")
+    bottom.legend()
     for axes in (top, bottom):
         for edge in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
             axes.axvline(edge, color="tab:red", ls="--", lw=1)
@@ -821,6 +843,10 @@ def main():
     parser.add_argument("--status", type=Path, help="file holding the exit status of the model bench run")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "runs" / "records.md")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--command", default=BENCH_COMMAND, help="the signoff sim command that ran the model bench")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="dies to trim, seeds from 0 up")
+    parser.add_argument("--no-drift", action="store_true",
+                        help=f"run without the parameters at {COLD} and {HOT} and leave out the drift")
     args = parser.parse_args()
 
     import matplotlib
@@ -828,7 +854,7 @@ def main():
     matplotlib.use("Agg")
     try:
         # Load every corner's parameters and the committed transistor figures
-        params = {corner: find_params(args.run, corner) for corner in CORNERS + (COLD, HOT)}
+        params = {corner: find_params(args.run, corner) for corner in CORNERS + (() if args.no_drift else (COLD, HOT))}
         cpu = {"bench": {corner: bench_cpu(args.run, corner) for corner in params}}
         transistor_thd = curves_thd()
         transistor = transistor_figures()
@@ -873,39 +899,31 @@ def main():
                       flush=True)
         plot_eye(figures["eyes"]["tt"][10e9], 10e9, args.plots / "pam4_eye.png")
 
-        print(f"trim over {len(SEEDS)} seeds", flush=True)
+        print(f"trim over {args.seeds} seeds", flush=True)
         layout = mismatch.Layout.read()
-        dies = record_trims(params, layout, figures)
+        figures["seeds"] = args.seeds
+        dies = record_trims(params, layout, figures, range(args.seeds))
         plot_histogram(dies["tt"], args.plots / "trim_histogram.png")
-
-        print("offset against X after the +FS trim at tt", flush=True)
-        values = np.array([die["x_mv"] for die in dies["tt"]])
-        figures["against_x"] = [summary(values[:, index], OFFSET_LIMIT_MV, magnitude=True)
-                                for index in range(len(X_POINTS))]
-        for point, result in zip(X_POINTS, figures["against_x"]):
-            print(f"  X = {X_LABELS[point]}: worst {result['worst']:.2f} mV, sigma {result['sigma']:.2f} mV", flush=True)
-            if result["passed"] < result["count"]:
-                figures["misses"].append(f"Offset at X = {X_LABELS[point]} after the +FS trim: "
-                                         f"{result['count'] - result['passed']} of {result['count']} dies beyond "
-                                         f"6 mV, worst {mv(result['worst'])} mV (model).")
 
         figures["sources"] = offset_sources(params["tt"], dies["tt"])
         for name, value in figures["sources"].items():
             print(f"  X = 0, {name} alone: sigma {value:.2f} mV", flush=True)
 
-        print("trim drift over temperature", flush=True)
         figures["drift"] = {}
-        for corner in (COLD, HOT):
-            result, scale = record_drift(params["tt"], params[corner], dies["tt"], layout)
-            figures["drift"][corner] = (result, scale)
-            print(f"  {corner}: worst {result['worst']:.2f} mV, sigma {result['sigma']:.2f} mV", flush=True)
-            if result["passed"] < result["count"]:
-                figures["misses"].append(f"Offset at {corner} with the tt code held: "
-                                         f"{result['count'] - result['passed']} of {result['count']} dies beyond "
-                                         f"6 mV, worst {mv(result['worst'])} mV (model).")
+        if COLD in params and HOT in params:
+            print("trim drift over temperature", flush=True)
+            for corner in (COLD, HOT):
+                result = figures["drift"][corner] = record_drift(params[corner], dies["tt"], layout)
+                for level, found in result.items():
+                    print(f"  {corner}, X = {X_LABELS[level]}: worst {found['worst']:.2f} mV, "
+                          f"sigma {found['sigma']:.2f} mV", flush=True)
+                    if found["passed"] < found["count"]:
+                        figures["misses"].append(f"Offset at {corner}, X = {X_LABELS[level]}, with the tt codes "
+                                                 f"held: {found['count'] - found['passed']} of {found['count']} dies "
+                                                 f"beyond 6 mV, worst {mv(found['worst'])} mV (model).")
 
         cpu["records"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
-        write_report(args.out, figures, args.date, status, cpu)
+        write_report(args.out, figures, args.date, status, cpu, args.command)
     except (RecordError, law.ModelError, pam4.EyeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

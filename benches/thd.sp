@@ -20,8 +20,8 @@ Rrst rst_src rst_n 50
 * X at +FS through the trim, then at x_after while done is high
 * It follows done's edge, so X cannot move before the trim has ended.
 Bxd xd 0 v = {fs} + ({x_after} - {fs}) * min(max(v(done) / {vlogic}, 0), 1)
-* Y quiet through the trim, then 400 mVppd at 100 MHz from 1100 ns
-Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1100n)
+* Y quiet through the trim, then 400 mVppd at 100 MHz from 1460 ns
+Vyd yd 0 dc 0 sin(0 {fs} {ftone} 1460n)
 
 * balanced drives, 50 ohm per side
 Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
@@ -42,7 +42,7 @@ Cdone done 0 5f
 * Its corners are breakpoints 100 ps apart, so the tone is sampled finely
 * enough for the harmonics while the trim before it runs with steps up to
 * 500 ps. It drives nothing.
-Vstep step 0 pulse(0 1 1100n 100p 100p 100p 400p)
+Vstep step 0 pulse(0 1 1460n 100p 100p 100p 400p)
 Rstep step 0 1k
 
 .control
@@ -53,7 +53,7 @@ set wr_vecnames
 option numdgt=9
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
-tran 100p 1171n 0 500p uic
+tran 100p 1531n 0 500p uic
 wrdata thd_wave.txt v(outp) v(outn)
 meas tran logic_level avg v(vlogic) from=650n to=700n
 let half = logic_level / 2

@@ -16,10 +16,10 @@ Vrst rst_src 0 pwl(0 0 700n 0 700.2n {vlogic})
 Rrst rst_src rst_n 50
 
 * X: +FS while trimming, then the quadrant points
-Vxd xd 0 pwl(0 {fs} 1120n {fs} 1121n {point} 1200n {point} 1201n {-point} 1280n {-point} 1281n 0)
+Vxd xd 0 pwl(0 {fs} 1480n {fs} 1481n {point} 1560n {point} 1561n {-point} 1640n {-point} 1641n 0)
 * Y: quiet while trimming, then the quadrant points
-Vyd yd 0 pwl(0 0 1120n 0 1121n {point} 1160n {point} 1161n {-point} 1200n {-point}
-+ 1201n {point} 1240n {point} 1241n {-point} 1280n {-point} 1281n 0)
+Vyd yd 0 pwl(0 0 1480n 0 1481n {point} 1520n {point} 1521n {-point} 1560n {-point}
++ 1561n {point} 1600n {point} 1601n {-point} 1640n {-point} 1641n 0)
 
 * balanced drives, 50 ohm per side
 Bxp xsp 0 v = v(vcc) - 1.6 + v(xd)/2
@@ -46,8 +46,9 @@ option numdgt=7
 * CPU time and the quadrant points are flat levels.
 * Start from rest (uic): every supply is 0 V at t = 0, which is the true
 * operating point, and ngspice's own search for it fails on the extracted core.
-tran 100p 1320n 0 500p uic
-wrdata top_wave.txt v(outp) v(outn) v(done) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5) v(xdut.code6) v(xdut.cal) v(xdut.strobe) v(xdut.comp)
+tran 100p 1680n 0 500p uic
+wrdata top_wave.txt v(outp) v(outn) v(done) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6)
++ v(xdut.d0) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.cal) v(xdut.xcal) v(xdut.strobe) v(xdut.comp)
 let vout = v(outp) - v(outn)
 let vx = v(xp) - v(xn)
 let vy = v(yp) - v(yn)
@@ -57,21 +58,21 @@ meas tran done_at when v(done)=$&half rise=1
 let trim_ns = (done_at - 700.1e-9) * 1e9
 echo "trim_ns = $&trim_ns"
 
-meas tran out1 avg vout from=1148n to=1158n
-meas tran out2 avg vout from=1188n to=1198n
-meas tran out3 avg vout from=1228n to=1238n
-meas tran out4 avg vout from=1268n to=1278n
-meas tran out5 avg vout from=1308n to=1318n
-meas tran x1 avg vx from=1148n to=1158n
-meas tran x2 avg vx from=1188n to=1198n
-meas tran x3 avg vx from=1228n to=1238n
-meas tran x4 avg vx from=1268n to=1278n
-meas tran x5 avg vx from=1308n to=1318n
-meas tran y1 avg vy from=1148n to=1158n
-meas tran y2 avg vy from=1188n to=1198n
-meas tran y3 avg vy from=1228n to=1238n
-meas tran y4 avg vy from=1268n to=1278n
-meas tran y5 avg vy from=1308n to=1318n
+meas tran out1 avg vout from=1508n to=1518n
+meas tran out2 avg vout from=1548n to=1558n
+meas tran out3 avg vout from=1588n to=1598n
+meas tran out4 avg vout from=1628n to=1638n
+meas tran out5 avg vout from=1668n to=1678n
+meas tran x1 avg vx from=1508n to=1518n
+meas tran x2 avg vx from=1548n to=1558n
+meas tran x3 avg vx from=1588n to=1598n
+meas tran x4 avg vx from=1628n to=1638n
+meas tran x5 avg vx from=1668n to=1678n
+meas tran y1 avg vy from=1508n to=1518n
+meas tran y2 avg vy from=1548n to=1558n
+meas tran y3 avg vy from=1588n to=1598n
+meas tran y4 avg vy from=1628n to=1638n
+meas tran y5 avg vy from=1668n to=1678n
 
 let error = abs(vector(5))
 let error[0] = abs(out1 - x1 * y1 / 0.2)

@@ -11,7 +11,7 @@ from kit import SHEET, Drawing, Network, ladder, load_npn, pcell, segment_ohms, 
 # device sizes, as in blocks/load.spice; each sink is drawn as four quarters
 SIZES = {
     'rcm': {'w': '20u', 'l': '3.58u', 'b': '0'},
-    'rl': {'w': '4u', 'l': '3.58u', 'b': '0'},
+    'rl': {'w': '10u', 'l': '9.35u', 'b': '0'},
     'sink': {'w': '60u', 'l': '2u', 'ng': '12'},
 }
 SINK_ROWS = 4
@@ -21,20 +21,26 @@ IMBALANCE_LIMIT = 0.05
 
 # floorplan in um, with the block's axis at x = 0 and the follower row at y = 0
 PITCH_X = 7.2
-FOLLOWERS = 4
+FOLLOWERS = 8
 EMITTER = (-0.925, -0.78, 0.925, 0.77)
 TRACK = (-0.785, 3.4)
 VCC_BUS = (4.2, 5.0)
-BASE_BUS = (-5.0, -4.2)
 SPINE = 1.0
 RISER_HALF = 1.0
-RL_X = 1.6
-RL_Y = -9.6
+RL_Y = -13.6
+JUMPER_HALF = 0.25
 HEAD_GAP = 2.0
 SINK_X = 2.0
 SINK_Y = 8.5
 SINK_PITCH = 9.62
 STRAP_HALF = 0.5
+
+# The base buses run on Metal2 straight over the cells' base pins, so coll_p and
+# coll_n carry no stubs. The bus stops 5 nm short of the pin's top edge to keep
+# the 0.24 um Metal2 space to the emitter plate.
+BASE_PIN = (-1.26, -1.02)
+BASE_PIN_HALF = 0.975
+BASE_BUS = (-1.26, -1.025)
 
 
 def both(function, layer, x1, y1, x2, y2):
@@ -47,6 +53,11 @@ def follower_xs(sign):
     return [sign * (PITCH_X / 2 + index * PITCH_X) for index in range(FOLLOWERS)]
 
 
+def riser_x():
+    xs = follower_xs(+1)
+    return (xs[0] + xs[-1]) / 2
+
+
 def build():
     drawing = Drawing('load')
     npn = load_npn(drawing)
@@ -55,9 +66,9 @@ def build():
     xs = follower_xs(+1)
     x_dummy = xs[-1] + PITCH_X
     x_tap = x_dummy + 4.2
-    x_riser = (xs[0] + xs[-1]) / 2
+    x_riser = riser_x()
 
-    # followers, emitter vias to the Metal3 track, collector and base stubs
+    # place the followers with emitter vias to the Metal3 track, collector stubs and base pins onto the bus
     emitter_vias = 0
     for x in xs:
         drawing.place(npn, x, 0.0)
@@ -65,14 +76,14 @@ def build():
         emitter_vias = both(vias, 'Via2', x + EMITTER[0], EMITTER[1], x + EMITTER[2], EMITTER[3])
         both(box, 'Metal1', x - 0.4, 1.01, x + 0.4, VCC_BUS[1])
         both(vias, 'Via1', x - 0.4, VCC_BUS[0], x + 0.4, VCC_BUS[1])
-        both(box, 'Metal1', x - 0.4, BASE_BUS[0], x + 0.4, -1.02)
-        both(vias, 'Via1', x - 0.4, BASE_BUS[0], x + 0.4, BASE_BUS[1])
+        both(vias, 'Via1', x - BASE_PIN_HALF + 0.075, BASE_PIN[0], x + BASE_PIN_HALF - 0.075, BASE_PIN[1])
     track = (xs[0] + EMITTER[0], xs[-1] + EMITTER[2])
     both(box, 'Metal3', track[0], TRACK[0], track[1], TRACK[1])
     box('Metal2', -xs[-1] - 0.4, VCC_BUS[0], xs[-1] + 0.4, VCC_BUS[1])
-    both(box, 'Metal2', xs[0] - 0.4, BASE_BUS[0], xs[-1] + 0.4, BASE_BUS[1])
+    bus = (xs[0] - BASE_PIN_HALF, xs[-1] + BASE_PIN_HALF)
+    both(box, 'Metal2', bus[0], BASE_BUS[0], bus[1], BASE_BUS[1])
 
-    # dummies at the row ends, tied to their substrate taps
+    # place dummies at the row ends, tied to their substrate taps
     for sign in (-1, +1):
         x = sign * x_dummy
         drawing.place(npn, x, 0.0)
@@ -80,32 +91,38 @@ def build():
         drawing.place(ptap, sign * x_tap - 0.39, -1.0)
         box('Metal1', x, -0.15, sign * x_tap, 0.15)
 
-    # RL halves under the base buses, coll_p and coll_n where they meet
+    # place the RL halves just under the row, each head centred on the gap after the first follower
     rl = pcell(drawing, 'rppd', SIZES['rl'])
     rl_box = rl.dbbox()
     rl_width = rl_box.right - 0.2
-    drawing.place(rl, RL_X, RL_Y)
-    drawing.place(rl, -RL_X, RL_Y, mirror=True)
+    x_jumper = xs[0] + PITCH_X / 2
+    rl_x = x_jumper - rl_width / 2
+    drawing.place(rl, rl_x, RL_Y)
+    drawing.place(rl, -rl_x, RL_Y, mirror=True)
     rl_top = (RL_Y + rl_box.top - 0.48, RL_Y + rl_box.top - 0.18)
     rl_bottom = (RL_Y - 0.43, RL_Y - 0.13)
-    both(box, 'Metal1', RL_X + 0.02, rl_top[0], RL_X + rl_width - 0.02, BASE_BUS[1])
-    rl_center = RL_X + rl_width / 2
-    drawing.label('Metal1', 'coll_n', rl_center, rl_top[1] + 0.3)
-    drawing.label('Metal1', 'coll_p', -rl_center, rl_top[1] + 0.3)
 
-    # Rcm on the axis below, its upper contacts joined to the RL bottoms by one Metal1 plate
+    # join each head to its base bus with one narrow Metal1 jumper between two cells
+    both(box, 'Metal1', x_jumper - JUMPER_HALF, rl_top[0], x_jumper + JUMPER_HALF, BASE_PIN[1])
+    both(vias, 'Via1', x_jumper - JUMPER_HALF, BASE_PIN[0], x_jumper + JUMPER_HALF, BASE_PIN[1])
+    y_head = (rl_top[0] + rl_top[1]) / 2
+    drawing.label('Metal1', 'coll_n', x_jumper, y_head)
+    drawing.label('Metal1', 'coll_p', -x_jumper, y_head)
+
+    # place Rcm on the axis below and join its upper contacts to the RL bottoms with one Metal1 plate
     rcm = pcell(drawing, 'rppd', SIZES['rcm'])
     rcm_box = rcm.dbbox()
     rcm_width = rcm_box.right - 0.2
-    y_rcm = RL_Y - 0.43 - HEAD_GAP - (rcm_box.top - 0.18)
+    y_rcm = rl_bottom[0] - HEAD_GAP - (rcm_box.top - 0.18)
     drawing.place(rcm, -rcm_width / 2, y_rcm)
     rcm_top = (y_rcm + rcm_box.top - 0.48, y_rcm + rcm_box.top - 0.18)
-    plate = (-rcm_width / 2 + 0.02, rcm_top[0], rcm_width / 2 - 0.02, rl_bottom[1])
+    plate = (-rl_x - rl_width + 0.02, rcm_top[0], rl_x + rl_width - 0.02, rl_bottom[1])
+    contacts = (-rcm_width / 2 + 0.02, rcm_width / 2 - 0.02)
     box('Metal1', *plate)
 
-    # vcc spine on the axis from Rcm's lower contacts to the collector bus
+    # run the vcc spine on the axis from Rcm's lower contacts to the collector bus
     rcm_bottom = (y_rcm - 0.43, y_rcm - 0.13)
-    vias('Via1', plate[0], rcm_bottom[0], plate[2], rcm_bottom[1])
+    vias('Via1', contacts[0], rcm_bottom[0], contacts[1], rcm_bottom[1])
     pad = (y_rcm - 2.0, rcm_bottom[1] + 0.2)
     box('Metal2', -rcm_width / 2, pad[0], rcm_width / 2, pad[1])
     vias('Via2', -SPINE, pad[0], SPINE, rcm_bottom[0] - 0.3)
@@ -115,7 +132,7 @@ def build():
 
     y_top, drains = draw_sinks(drawing, x_tap)
 
-    # output risers from the track middle to every drain bus
+    # run the output risers from the track middle to every drain bus
     both(box, 'Metal3', x_riser - RISER_HALF, TRACK[0], x_riser + RISER_HALF, drains[-1][1])
     for drain in drains:
         both(vias, 'Via2', x_riser - RISER_HALF, drain[0], x_riser + RISER_HALF, drain[1])
@@ -123,7 +140,7 @@ def build():
     drawing.label('Metal3', 'outn', x_riser, y_label)
     drawing.label('Metal3', 'outp', -x_riser, y_label)
 
-    # substrate rails from the dummy taps to the sink taps
+    # join the dummy taps to the sink taps with substrate rails
     both(box, 'Metal1', x_tap - 0.3, -1.0, x_tap + 0.3, y_top)
 
     geometry = {
@@ -132,7 +149,8 @@ def build():
         'followers': {'outp': follower_xs(-1), 'outn': xs},
         'taps': {'outp': -x_riser, 'outn': x_riser},
         'plate': plate,
-        'rl': {'top/coll_p': -rl_center, 'top/coll_n': rl_center},
+        'contacts': contacts,
+        'rl': {'top/coll_p': -x_jumper, 'top/coll_n': x_jumper},
         'rl_width': rl_width,
     }
     return drawing, geometry
@@ -155,12 +173,12 @@ def draw_sinks(drawing, x_rail):
         drawing.place(sink, SINK_X, y)
         drawing.place(sink, -SINK_X, y, mirror=True)
 
-        # one substrate strip under both halves, out to the rails
+        # lay one substrate strip under both halves, out to the rails
         drawing.place(strip, -x_end, y - 1.6)
         tap_y = y - 1.35
         both(box, 'Metal1', x_end - 0.3, tap_y - 0.13, x_rail + 0.3, tap_y + 0.13)
 
-        # sources down to the strip, drains up to a narrow Metal2 bus
+        # take the sources down to the strip and the drains up to a narrow Metal2 bus
         drain = (y + finger_width / 2 - 0.5, y + finger_width / 2 + 0.5)
         for index in range(fingers + 1):
             x = SINK_X + 0.15 + index * pitch
@@ -172,7 +190,7 @@ def draw_sinks(drawing, x_rail):
         both(box, 'Metal2', SINK_X, drain[0], x_end, drain[1])
         drains.append(drain)
 
-        # gate bar across the finger ends, Metal1 across the axis
+        # cross the finger ends with a gate bar, strapped in Metal1 across the axis
         bar = (y + finger_width + 0.18, y + finger_width + 0.62)
         both(box, 'GatPoly', SINK_X + 0.34, bar[0], x_end - 0.34, bar[1])
         both(box, 'ThickGateOx', SINK_X - 0.27, y - 0.52, x_end + 0.27, bar[1] + 0.27)
@@ -183,15 +201,15 @@ def draw_sinks(drawing, x_rail):
         vias('Via1', -STRAP_HALF, bar[0] + 0.07, STRAP_HALF, bar[1] - 0.07)
         bars.append(bar)
 
-    # nbias strap on the axis joins the gate bars
-    drawing.box('Metal2', -STRAP_HALF, bars[0][0] + 0.07, STRAP_HALF, bars[-1][1] - 0.07)
+    # join the gate bars with the nbias strap on the axis
+    box('Metal2', -STRAP_HALF, bars[0][0] + 0.07, STRAP_HALF, bars[-1][1] - 0.07)
     drawing.label('Metal2', 'nbias', 0.0, (bars[0][0] + bars[0][1]) / 2)
     drawing.label('Metal1', 'vss', 0.0, SINK_Y - 1.35)
     return SINK_Y + (SINK_ROWS - 1) * SINK_PITCH - 1.35 + 0.13, drains
 
 
 def emitter_ohms(sheet, xs, tap, vias, width):
-    """Mean drop from the emitters of one side to its tap, 1 A shared by the instances."""
+    """Mean drop from the emitters of one side to its riser, 1 A shared by the instances."""
     network = Network()
     points = [('tap', tap)]
     for index, x in enumerate(xs):
@@ -202,19 +220,21 @@ def emitter_ohms(sheet, xs, tap, vias, width):
     return float(numpy.mean([volts[f'emitter{index}'] for index in range(len(xs))]))
 
 
-def plate_ohms(sheet, plate, ends, end_width, slices=20):
+def plate_ohms(sheet, plate, ends, end_width, slices=20, contacts=None):
     """Drop from each RL end to the mean of Rcm's contact row across the Metal1 plate.
 
-    Every end carries 1 A and Rcm takes the sum evenly along its width, so each
-    value holds the end's own path and its share of the spreading.
+    Every end carries 1 A and Rcm takes the sum evenly along its contact row
+    (the plate's width unless given), so each value holds the end's own path and
+    its share of the spreading.
     """
     x1, y1, x2, y2 = plate
+    first, last = contacts or (x1, x2)
     height = y2 - y1
-    pitch = (x2 - x1) / slices
+    pitch = (last - first) / slices
     network = Network()
     points = []
     for index in range(slices):
-        x = x1 + (index + 0.5) * pitch
+        x = first + (index + 0.5) * pitch
         network.add(f'rcm{index}', f'row{index}', segment_ohms(sheet, 'Metal1', height / 2, pitch))
         points.append((f'row{index}', x))
     for name, x in ends.items():
@@ -224,8 +244,8 @@ def plate_ohms(sheet, plate, ends, end_width, slices=20):
     currents = {name: 1.0 for name in ends}
     currents.update({f'rcm{index}': -len(ends) / slices for index in range(slices)})
     volts = network.solve('rcm0', currents)
-    contacts = numpy.mean([volts[f'rcm{index}'] for index in range(slices)])
-    return {name: float(volts[name] - contacts) for name in ends}
+    contact = numpy.mean([volts[f'rcm{index}'] for index in range(slices)])
+    return {name: float(volts[name] - contact) for name in ends}
 
 
 def wire_resistances(geometry):
@@ -233,8 +253,10 @@ def wire_resistances(geometry):
     for sheet in SHEET:
         values = {}
         for net, xs in geometry['followers'].items():
-            values[net] = emitter_ohms(sheet, xs, geometry['taps'][net], geometry['emitter_vias'], geometry['track_width'])
-        values.update(plate_ohms(sheet, geometry['plate'], geometry['rl'], geometry['rl_width']))
+            values[net] = emitter_ohms(sheet, xs, geometry['taps'][net], geometry['emitter_vias'],
+                                       geometry['track_width'])
+        values.update(plate_ohms(sheet, geometry['plate'], geometry['rl'], geometry['rl_width'],
+                                 contacts=geometry['contacts']))
         results[sheet] = values
     return results
 

@@ -2,8 +2,8 @@
 import json
 from pathlib import Path
 
-from .law import (ModelError, NOMINAL, Heating, Offsets, Params, gain, offset, output, response, small_signal_gain,
-                  spectrum, thd_dbc, waveform)
+from .law import (MIDSCALE, ModelError, NOMINAL, Heating, Offsets, Params, Sinks, base_shifts, gain, offset, output,
+                  response, small_signal_gain, spectrum, thd_dbc, waveform)
 from .mismatch import Layout, draw, offset_sigma
 
 

@@ -66,13 +66,14 @@ def drive_corners(symbols, symbol_rate, ramp, full_scale):
     return times, values
 
 
-def model_wave(params, vx, corners, time, lead):
+def model_wave(params, vx, corners, time, lead, **options):
     """Model output at uniform times for the drive's corners, after lead seconds of rest.
 
     The model treats its input as one period, so the drive is preceded by a
     stretch at rest that lets the Y pair's self-heating and the large-signal
     pole's power average forget the wrap from the end of the record, as the
-    transistors rest through their trim.
+    transistors rest through their trim. options go to the law, for example
+    the base shifts of a trim.
     """
     from . import law
 
@@ -83,7 +84,7 @@ def model_wave(params, vx, corners, time, lead):
         raise EyeError("the rest ahead of the drive must span one step or more")
     grid = time[0] + np.arange(-ahead, time.size) * step
     vy = np.interp(grid, *corners, left=0.0)
-    wave = law.waveform(params, vx, vy, grid - grid[0], tone_hz=1 / (grid.size * step))
+    wave = law.waveform(params, vx, vy, grid - grid[0], tone_hz=1 / (grid.size * step), **options)
     return np.asarray(wave)[ahead:]
 
 

@@ -1,13 +1,12 @@
 """Parameter fits from block sweeps"""
 import math
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
 from . import law
-from .law import Converter, Core, Heating, Load, ModelError, core_currents, solve_loop, thermal_voltage
+from .law import Converter, Core, Heating, Load, ModelError, core_currents, thermal_voltage
 
 
 class FitError(ModelError):
@@ -67,26 +66,33 @@ def fit_sink(table):
 
 
 def fit_core(table, xconv, temp_c, initial_ohm=(1.0, 4.0)):
-    """Y converter and core from the core's sweep over Y at several X.
+    """Y converter halves and core from the core's sweep over Y at several X.
 
-    The quad tails are read at the meters, so only the Y pair and the core are
-    fitted: Y resistance, and the diode and quad ohmic resistances, each per
-    array. The sweep must run without self-heating, which the law adds apart.
+    The quad tails are read at their meters and the Y tails at the core's
+    vss, so only the Y pairs and the core are fitted: Ry of a half, and the
+    diode and quad ohmic resistances, each per array. The halves are one
+    drawing, so both are fitted together with the same figures. The sweep
+    must run without self-heating, which the law adds apart.
     """
     vt = thermal_voltage(temp_c)
     tail_w, tail_z = -table["i(vtw)"], -table["i(vtz)"]
     coll_p, coll_n = table["i(vcp)"], table["i(vcn)"]
     base_p, base_n = table["i(vbyp)"], table["i(vbyn)"]
-    if np.any(tail_w <= 0) or np.any(tail_z <= 0) or np.any(coll_p <= 0) or np.any(coll_n <= 0):
+    y_tails = table["i(vyt)"]
+    if np.any(tail_w <= 0) or np.any(tail_z <= 0) or np.any(coll_p <= 0) or np.any(coll_n <= 0) or \
+            np.any(y_tails <= 0):
         raise FitError("core currents flow the wrong way")
     v = table["v(ycp)"] - table["v(ycn)"]
     alpha = float(np.sum(coll_p + coll_n) / np.sum(tail_w + tail_z))
     if not 0.9 < alpha < 1:
         raise FitError(f"core alpha out of range: {alpha:g}")
     beta = alpha / (1 - alpha)
-    # The Y tails are the same sinks as the X tails on the same bias.
-    current = xconv.current
-    y_beta = float(np.sum(current) * len(v) / np.sum(base_p + base_n)) - 1
+    current = float(np.mean(y_tails)) / 2
+    if np.ptp(y_tails) > 0.02 * current:
+        raise FitError("the Y tails move by more than 1 % over the sweep")
+    y_beta = float(np.sum(y_tails) / np.sum(base_p + base_n)) - 1
+    if not y_beta > 10:
+        raise FitError(f"Y pair beta out of range: {y_beta:g}")
     measured = coll_p - coll_n
 
     def build(values):
@@ -98,12 +104,11 @@ def fit_core(table, xconv, temp_c, initial_ohm=(1.0, 4.0)):
 
     def residual(values):
         y, core = build(values)
-        loop = solve_loop(v, y.resistance, y.ideality * vt, current / 2, current / 2)
-        y_currents = (y.alpha * (current / 2 + loop), y.alpha * (current / 2 - loop))
-        model_p, model_n = core_currents(core, vt, y_currents, (tail_w, tail_z))
-        return (model_p - model_n - measured) / current
+        half = y.collector_currents(v, vt)
+        model_p, model_n = core_currents(core, vt, (half, half), (tail_w, tail_z))
+        return (model_p - model_n - measured) / (2 * current)
 
-    # Start the Y resistance from the small-signal slope at the largest X.
+    # Start Ry from the small-signal slope at the largest X, where (Icp - Icn)/(alpha*(Iw - Iz)) = 2i/I of a half
     largest = np.abs(tail_w - tail_z) >= np.max(np.abs(tail_w - tail_z)) * 0.99
     slope = np.polyfit(v[largest], measured[largest] / (alpha * (tail_w - tail_z)[largest]), 1)[0]
     start = max(2 / (current * abs(slope)) - 4 * xconv.ideality * vt / current, 10.0)
@@ -119,8 +124,17 @@ def fit_core(table, xconv, temp_c, initial_ohm=(1.0, 4.0)):
     return y, core, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def fit_base_ohm(table, params):
-    """Diode base resistance from the output change under a bench sink on base_n, +FS X, Y at zero."""
+HALVES = ("a", "b")
+
+
+def fit_base_ohm(table, params, half):
+    """Diode base resistance of half a or b from the output change under a bench sink on its base_n.
+
+    The sweep runs at +FS X with Y at zero. The sink lowers base_n, which
+    raises that half's base shift by Rb times its current.
+    """
+    if half not in HALVES:
+        raise FitError(f"no half cell {half!r}")
     current, coll_p, coll_n = columns(table, ["i-sweep", "i(vcp)", "i(vcn)"])
     measured = coll_p - coll_n
     if current.size < 2 or np.ptp(current) <= 0:
@@ -134,13 +148,15 @@ def fit_base_ohm(table, params):
     y_currents = y.collector_currents(0.0, vt)
 
     def residual(values):
-        model_p, model_n = core_currents(core, vt, y_currents, x_currents, base_shift=values[0] * current)
+        moved = values[0] * current
+        shift = (moved, 0.0 * moved) if half == "a" else (0.0 * moved, moved)
+        model_p, model_n = core_currents(core, vt, (y_currents, y_currents), x_currents, base_shift=shift)
         return ((model_p - model_n) - (model_p[0] - model_n[0]) - (measured - measured[0])) / params.x.current
 
-    result = optimize.least_squares(residual, [20.0], bounds=([0.0], [1e3]))
+    result = optimize.least_squares(residual, [20.0], bounds=([0.0], [1e3]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
     spread = np.ptp(measured) / params.x.current
     if not result.success or result.x[0] <= 0 or np.sqrt(np.mean(result.fun ** 2)) > 0.1 * spread:
-        raise FitError("no diode base resistance fits the trim sweep")
+        raise FitError(f"no diode base resistance of half {half} fits the trim sweep")
     return float(result.x[0])
 
 

@@ -161,11 +161,13 @@ class Converter:
 
 @dataclass
 class Core:
-    """Diode pair and quads.
+    """Diode pairs and quads of the twin half cells.
 
-    diode_ohm and quad_ohm are per array (emitter plus base/beta), so a pair
-    of arrays obeys v = n*VT*ln(Ip/In) + r*(Ip - In). Each array pair has its
-    own self-heating.
+    Both halves are the same drawing and share these figures. diode_ohm and
+    quad_ohm are per array (emitter plus base/beta), so a pair of arrays
+    obeys v = n*VT*ln(Ip/In) + r*(Ip - In). base_ohm is Rb from vcc to each
+    diode base. Each array pair has its own self-heating, and the diode
+    pairs of both halves share theirs.
     """
     beta: float
     diode_ohm: float
@@ -207,6 +209,11 @@ ROOT_LISTS = ("poles_hz", "zeros_hz", "input_poles_hz", "input_zeros_hz", "rest_
 class Params:
     """Every figure the law needs, fitted at one corner.
 
+    y is one Y converter half (its own tail pair and Ry); both halves are the
+    same drawing. base_shift holds base_p - base_n of halves A and B with
+    both trim codes at 64 and cal low, as the top measured them, and
+    dac_step is Rb times the current of one LSB sink.
+
     poles_hz and zeros_hz are the whole Y response. When the input section
     is fitted, the drive passes through it (source, cal gates and Y bases)
     before the static law, and through the rest after it. swing_tau sets
@@ -221,7 +228,9 @@ class Params:
     load: Load
     source_ohm: float = 50.0
     gate_ohm: float = 0.0
-    base_shift: float = 0.0
+    x_gate_ohm: float = 0.0
+    base_shift: tuple = (0.0, 0.0)
+    dac_step: float = 0.0
     poles_hz: list = field(default_factory=list)
     zeros_hz: list = field(default_factory=list)
     input_poles_hz: list = field(default_factory=list)
@@ -235,12 +244,19 @@ class Params:
     sink_gm_over_id: float = float("nan")
     sheet_ohm: float = float("nan")
 
+    def __post_init__(self):
+        shift = self.base_shift
+        if np.ndim(shift) != 1 or len(shift) != 2:
+            raise ModelError(f"base_shift must give halves A and B, not {shift!r}")
+        self.base_shift = tuple(float(value) for value in shift)
+
     @property
     def vt(self):
         return thermal_voltage(self.temp_c)
 
     def to_dict(self):
         data = asdict(self)
+        data["base_shift"] = list(self.base_shift)
         for name in ROOT_LISTS:
             data[name] = [[complex(root).real, complex(root).imag] for root in getattr(self, name)]
         return data
@@ -258,109 +274,211 @@ class Params:
         return cls(**data)
 
 
+# Trim DACs
+
+BITS = 7
+CODES = 1 << BITS
+MIDSCALE = CODES // 2
+
+
+@dataclass
+class Sinks:
+    """Relative current errors of one trim DAC's sinks: bits 0 to 6 of each section and each half-step unit."""
+    common: tuple = (0.0,) * BITS
+    difference: tuple = (0.0,) * BITS
+    common_unit: float = 0.0
+    difference_unit: float = 0.0
+
+
+def section_currents(code, errors):
+    """Sink current (in LSB) that one 7-bit section steers to its p and its n output at code."""
+    code = np.asarray(code)
+    if not np.issubdtype(code.dtype, np.integer) or np.any((code < 0) | (code >= CODES)):
+        raise ModelError(f"a trim code must be an integer from 0 to {CODES - 1}")
+    weights = 2.0 ** np.arange(BITS) * (1 + np.asarray(errors, dtype=float))
+    to_p = ((code[..., None] >> np.arange(BITS)) & 1) @ weights
+    return to_p, weights.sum() - to_p
+
+
+def base_currents(common, difference, cal, xcal, sinks):
+    """Trim sink current (in LSB) into the bases of both halves: ((base_pa, base_na), (base_pb, base_nb)).
+
+    Each half's DAC takes the common section straight. Half A takes the
+    difference section straight and half B crossed, so d moves the halves
+    apart. The common section's unit sinks into base_n while cal is high,
+    the difference section's into that section's n output while xcal is.
+    """
+    cal, xcal = np.asarray(cal, dtype=float), np.asarray(xcal, dtype=float)
+    halves = []
+    for index, errors in enumerate(sinks):
+        common_p, common_n = section_currents(common, errors.common)
+        difference_p, difference_n = section_currents(difference, errors.difference)
+        difference_n = difference_n + xcal * (1 + errors.difference_unit)
+        if index == 1:
+            difference_p, difference_n = difference_n, difference_p
+        halves.append((common_p + difference_p, common_n + cal * (1 + errors.common_unit) + difference_n))
+    return tuple(halves)
+
+
+def base_shifts(params, common=MIDSCALE, difference=MIDSCALE, cal=False, xcal=False, offsets=None):
+    """Diode-base shift (base_p - base_n, V) of halves A and B at trim codes c and d.
+
+    Every LSB of sink current on a base drops dac_step across its Rb, so
+    shift = -dac_step*((1 + e_p)*I_p - (1 + e_n)*I_n) with each Rb's error e.
+    The shift is anchored to the one the top measured at codes 64 with cal
+    low, which holds any part the currents alone do not give.
+    """
+    offsets = NOMINAL if offsets is None else offsets
+    nominal = base_currents(MIDSCALE, MIDSCALE, 0.0, 0.0, (Sinks(), Sinks()))
+    drawn = base_currents(common, difference, cal, xcal, (offsets.sinks_a, offsets.sinks_b))
+    shifts = []
+    for measured, (nominal_p, nominal_n), (current_p, current_n), (error_p, error_n) in zip(
+            params.base_shift, nominal, drawn, (offsets.bases_a, offsets.bases_b)):
+        anchor = measured + params.dac_step * (nominal_p - nominal_n)
+        shifts.append(anchor - params.dac_step * ((1 + error_p) * current_p - (1 + error_n) * current_n))
+    return tuple(shifts)
+
+
 @dataclass
 class Offsets:
     """Errors of one die; zero is nominal.
 
-    The pair entries are Vbe offsets in volts, p side minus n side. The tail,
-    load and degeneration entries are fractional errors, the degeneration
-    ones of the whole emitter-to-emitter Rx and Ry.
+    The pair entries are Vbe offsets in volts, p side minus n side, and the
+    ones ending in _a and _b belong to half cells A and B. The tail, load,
+    base and degeneration entries are fractional errors, the degeneration
+    ones of the whole emitter-to-emitter Rx and of each half's Ry, the base
+    ones of each half's Rb on base_p and base_n. The sinks are each half's
+    trim DAC.
     """
-    y_pair: float = 0.0
+    y_pair_a: float = 0.0
+    y_pair_b: float = 0.0
     x_pair: float = 0.0
-    diodes: float = 0.0
+    diodes_a: float = 0.0
+    diodes_b: float = 0.0
     quad_a: float = 0.0
     quad_b: float = 0.0
     followers: float = 0.0
-    y_tails: tuple = (0.0, 0.0)
+    y_tails_a: tuple = (0.0, 0.0)
+    y_tails_b: tuple = (0.0, 0.0)
     x_tails: tuple = (0.0, 0.0)
     loads: tuple = (0.0, 0.0)
+    bases_a: tuple = (0.0, 0.0)
+    bases_b: tuple = (0.0, 0.0)
     x_degeneration: float = 0.0
-    y_degeneration: float = 0.0
+    y_degeneration_a: float = 0.0
+    y_degeneration_b: float = 0.0
+    sinks_a: Sinks = field(default_factory=Sinks)
+    sinks_b: Sinks = field(default_factory=Sinks)
 
 
 NOMINAL = Offsets()
 
 
-def core_currents(core, vt, y_currents, x_currents, base_shift=0.0, offsets=NOMINAL, iterations=HEAT_PASSES,
+def half_errors(offsets):
+    """Each half's Y pair, tails, Ry error, diode, quad and Rb errors, A first."""
+    return ((offsets.y_pair_a, offsets.y_tails_a, offsets.y_degeneration_a, offsets.diodes_a, offsets.quad_a,
+             offsets.bases_a),
+            (offsets.y_pair_b, offsets.y_tails_b, offsets.y_degeneration_b, offsets.diodes_b, offsets.quad_b,
+             offsets.bases_b))
+
+
+def core_currents(core, vt, y_currents, x_currents, base_shift=(0.0, 0.0), offsets=NOMINAL, iterations=HEAT_PASSES,
                   collector_ohm=(0.0, 0.0), frequency=None):
-    """Collector currents (coll_p, coll_n) from the Y collector currents and the quad tails.
+    """Collector currents (coll_p, coll_n) from each half's Y collector currents and the quad tails.
 
-    The quad base currents are drawn from the diode emitters, so each diode
-    carries its Y current plus them (Traa, "Effects of Base Currents"); the
-    loop is iterated until that sharing and the self-heating settle.
-    collector_ohm is the resistance from each collector to a fixed level,
-    which moves the quads' Vce with the output (zero when the collectors are
-    held). With frequency, the inputs are one period along the last axis and
-    every array's heating lags through its pole.
+    y_currents holds (I1, I2) of halves A and B. Each diode pair carries its
+    own half's Y currents and the base currents of its own quad, which
+    gives each half Traa's correction ("Effects of Base Currents") with its
+    own tail; the loop is iterated until that sharing and the self-heating
+    settle. Quad A sits on tail_w and feeds coll_p from its p side, quad B
+    on tail_z with its collectors crossed. collector_ohm is the resistance
+    from each collector to a fixed level, which moves the quads' Vce with
+    the output (zero when the collectors are held). With frequency, the
+    inputs are one period along the last axis and every array's heating
+    lags through its pole.
     """
-    current_1, current_2 = (np.asarray(value, dtype=float) for value in y_currents)
-    tail_w, tail_z = (np.asarray(value, dtype=float) for value in x_currents)
+    tails = tuple(np.asarray(value, dtype=float) for value in x_currents)
+    supplies = [tuple(np.asarray(value, dtype=float) for value in pair) for pair in y_currents]
+    if len(supplies) != 2 or len(base_shift) != 2:
+        raise ModelError("the core takes the Y currents and the base shift of two halves")
     nvt = core.ideality * vt
-    quad_ap = quad_an = tail_w / 2
-    quad_bp = quad_bn = tail_z / 2
-    quad_base_p = quad_base_n = (tail_w + tail_z) / (2 * (core.beta + 1))
+    quads = [(tail / 2, tail / 2) for tail in tails]
+    diode_shifts, quad_shifts = [0.0, 0.0], [0.0, 0.0]
     collector = 0.0
-    shift_d = shift_a = shift_b = 0.0
+    errors = half_errors(offsets)
+    quad_heating = (core.quad_a_heating, core.quad_b_heating)
     for _ in range(iterations):
-        diode_p = current_1 + quad_base_p
-        diode_n = current_2 + quad_base_n
-        if np.any(diode_p <= 0) or np.any(diode_n <= 0):
-            raise ModelError("a diode carries no current")
+        for half in (0, 1):
+            (current_1, current_2), (quad_p, quad_n), tail = supplies[half], quads[half], tails[half]
+            _, _, _, diode_offset, quad_offset, (base_error_p, base_error_n) = errors[half]
 
-        # self-heating from the last pass's currents
-        heat = core.diode_heating
-        if heat.active:
-            shift_d = heat.shift(diode_p, diode_n, heat.vce, heat.vce, frequency)
-        heat = core.quad_a_heating
-        if heat.active:
-            shift_a = heat.shift(quad_ap, quad_an, heat.vce + collector / 2, heat.vce - collector / 2, frequency)
-        heat = core.quad_b_heating
-        if heat.active:
-            shift_b = heat.shift(quad_bp, quad_bn, heat.vce - collector / 2, heat.vce + collector / 2, frequency)
+            # diode pair with its own quad's base currents
+            diode_p = current_1 + quad_p / (core.beta + 1)
+            diode_n = current_2 + quad_n / (core.beta + 1)
+            if np.any(diode_p <= 0) or np.any(diode_n <= 0):
+                raise ModelError("a diode carries no current")
 
-        # diodes, then both quads on their log voltage
-        base_drop = core.base_ohm * (diode_p - diode_n) / (core.beta + 1)
-        log_voltage = (base_shift - base_drop - pair_voltage(diode_p, diode_n, core.diode_ohm, nvt)
-                       - offsets.diodes - shift_d)
-        quad_ap, quad_an = pair_split(log_voltage - offsets.quad_a - shift_a, core.quad_ohm, nvt, tail_w,
-                                      start=(quad_ap - quad_an) / 2)
-        quad_bp, quad_bn = pair_split(log_voltage - offsets.quad_b - shift_b, core.quad_ohm, nvt, tail_z,
-                                      start=(quad_bp - quad_bn) / 2)
-        quad_base_p = (quad_ap + quad_bp) / (core.beta + 1)
-        quad_base_n = (quad_an + quad_bn) / (core.beta + 1)
+            # self-heating from the last pass's currents; quad A's p side is on coll_p, quad B's on coll_n
+            heat = core.diode_heating
+            if heat.active:
+                diode_shifts[half] = heat.shift(diode_p, diode_n, heat.vce, heat.vce, frequency)
+            heat = quad_heating[half]
+            if heat.active:
+                swing = collector / 2 if half == 0 else -collector / 2
+                quad_shifts[half] = heat.shift(quad_p, quad_n, heat.vce + swing, heat.vce - swing, frequency)
+
+            # log voltage of the half, then its quad
+            base_drop = core.base_ohm * ((1 + base_error_p) * diode_p - (1 + base_error_n) * diode_n) / (core.beta + 1)
+            log_voltage = (base_shift[half] - base_drop - pair_voltage(diode_p, diode_n, core.diode_ohm, nvt)
+                           - diode_offset - diode_shifts[half])
+            quads[half] = pair_split(log_voltage - quad_offset - quad_shifts[half], core.quad_ohm, nvt, tail,
+                                     start=(quad_p - quad_n) / 2)
+        (quad_ap, quad_an), (quad_bp, quad_bn) = quads
         coll_p, coll_n = core.alpha * (quad_ap + quad_bn), core.alpha * (quad_an + quad_bp)
         collector = collector_ohm[1] * coll_n - collector_ohm[0] * coll_p
     return coll_p, coll_n
 
 
+def y_halves(params, vy, offsets=NOMINAL, drive_ohm=None, tone_hz=None):
+    """Collector currents (I1, I2) of Y converter halves A and B at source voltage vy.
+
+    Both halves draw their base current through the same source and cal
+    gate, so each loop sees twice their resistance.
+    """
+    vt = params.vt
+    source = 2 * ((params.source_ohm if drive_ohm is None else drive_ohm) + params.gate_ohm)
+    currents = []
+    for y_pair, tails, degeneration, *_ in half_errors(offsets):
+        y = replace(params.y, resistance=params.y.resistance * (1 + degeneration)) if degeneration else params.y
+        if tone_hz is None:
+            currents.append(y.collector_currents(vy, vt, y_pair, tails, source))
+        else:
+            currents.append(y.periodic_collector_currents(vy, tone_hz, vt, y_pair, tails, source))
+    return currents
+
+
 def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None):
     """DC differential output (V) at source voltages vx and vy (V, differential).
 
-    drive_ohm is the source resistance of each input side; by default the
-    bench's 50 ohm, plus the cal gate on Y. Every array's self-heating acts
-    at its static value. With tone_hz, vy is one period of a periodic input
-    along its last axis, and the heating of the Y pair, the diodes, the
-    quads and the followers lags it. X is DC, so the X pair's heating stays
-    static.
+    base_shift gives base_p - base_n of halves A and B; by default both trim
+    codes sit at 64 with cal low. drive_ohm is the source resistance of each
+    input side; by default the bench's 50 ohm, plus the cal gate on Y and
+    on X. Every array's self-heating acts at its static value. With
+    tone_hz, vy is one period of a periodic input along its last axis, and
+    the heating of the Y pairs, the diodes, the quads and the followers
+    lags it. X is DC, so the X pair's heating stays static.
     """
     vt = params.vt
     source = params.source_ohm if drive_ohm is None else drive_ohm
-    shift = params.base_shift if base_shift is None else base_shift
+    shift = base_shifts(params, offsets=offsets) if base_shift is None else base_shift
     vx, vy = np.broadcast_arrays(np.asarray(vx, dtype=float), np.asarray(vy, dtype=float))
-    x, y = params.x, params.y
+    x = params.x
     if offsets.x_degeneration:
         x = replace(x, resistance=x.resistance * (1 + offsets.x_degeneration))
-    if offsets.y_degeneration:
-        y = replace(y, resistance=y.resistance * (1 + offsets.y_degeneration))
 
     # converters
-    x_currents = x.collector_currents(vx, vt, offsets.x_pair, offsets.x_tails, source)
-    if tone_hz is None:
-        y_currents = y.collector_currents(vy, vt, offsets.y_pair, offsets.y_tails, source + params.gate_ohm)
-    else:
-        y_currents = y.periodic_collector_currents(vy, tone_hz, vt, offsets.y_pair, offsets.y_tails,
-                                                   source + params.gate_ohm)
+    x_currents = x.collector_currents(vx, vt, offsets.x_pair, offsets.x_tails, source + params.x_gate_ohm)
+    y_currents = y_halves(params, vy, offsets, drive_ohm, tone_hz)
 
     # core into the loads
     load = params.load
@@ -418,9 +536,9 @@ def sections(params):
 
 
 def imbalance(params, vy, drive_ohm=None, **options):
-    """Y pair loop current over half its tail (0 at balance, 1 with one side off) at source voltage vy."""
-    source = params.source_ohm if drive_ohm is None else drive_ohm
-    loop, current_p, current_n = params.y.loop_current(vy, params.vt, source_ohm=source + params.gate_ohm)
+    """Y pair loop current of a nominal half over half its tail (0 at balance, 1 with one side off) at source voltage vy."""
+    source = 2 * ((params.source_ohm if drive_ohm is None else drive_ohm) + params.gate_ohm)
+    loop, current_p, current_n = params.y.loop_current(vy, params.vt, source_ohm=source)
     return loop / ((current_p + current_n) / 2)
 
 

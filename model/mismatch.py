@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .law import ModelError, Offsets, offset
+from .law import BITS, ModelError, Offsets, Sinks, offset
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -40,21 +40,33 @@ RESISTORS = {
 }
 
 ARRAYS = {
-    "y_pair": ("core", "XQyp", "XQyn"),
+    "y_pair_a": ("core", "XQypa", "XQyna"),
+    "y_pair_b": ("core", "XQypb", "XQynb"),
     "x_pair": ("xconv", "XQxp", "XQxn"),
-    "diodes": ("core", "XQdp", "XQdn"),
+    "diodes_a": ("core", "XQdpa", "XQdna"),
+    "diodes_b": ("core", "XQdpb", "XQdnb"),
     "quad_a": ("core", "XQap", "XQan"),
     "quad_b": ("core", "XQbp", "XQbn"),
     "followers": ("load", "XQfp", "XQfn"),
 }
-TAILS = {"y_tails": ("core", "Xtyp", "Xtyn"), "x_tails": ("xconv", "Xtxp", "Xtxn")}
+TAILS = {"y_tails_a": ("core", "Xtypa", "Xtyna"), "y_tails_b": ("core", "Xtypb", "Xtynb"),
+         "x_tails": ("xconv", "Xtxp", "Xtxn")}
 RESISTOR_PAIRS = {
     "loads": ("load", "Xrlp", "Xrln"),
-    "bases": ("core", "Xrbp", "Xrbn"),
-    "y_degeneration": ("core", "Xryp", "Xryn"),
+    "bases_a": ("core", "Xrbpa", "Xrbna"),
+    "bases_b": ("core", "Xrbpb", "Xrbnb"),
+    "y_degeneration_a": ("core", "Xrypa", "Xryna"),
+    "y_degeneration_b": ("core", "Xrypb", "Xrynb"),
     "x_degeneration": ("xconv", "Xrxp", "Xrxn"),
 }
-DEGENERATIONS = ("x_degeneration", "y_degeneration")
+DEGENERATIONS = ("x_degeneration", "y_degeneration_a", "y_degeneration_b")
+BASES = ("bases_a", "bases_b")
+
+# trim DAC sinks, bits 0 to 6 and the half-step unit of each section
+SINKS = {
+    "common": [f"Xcsink{bit}" for bit in range(BITS)] + ["Xcsinkfix"],
+    "difference": [f"Xdsink{bit}" for bit in range(BITS)] + ["Xdsinkfix"],
+}
 
 
 def nmos_vt_sigma(width_um, length_um):
@@ -144,10 +156,11 @@ class Layout:
     counts: dict
     tails: dict
     resistors: dict
+    sinks: dict
 
     @classmethod
     def read(cls, folder=ROOT / "blocks"):
-        counts, tails, resistors = {}, {}, {}
+        counts, tails, resistors, sinks = {}, {}, {}, {}
         for name, (block, prefix_p, prefix_n) in ARRAYS.items():
             lines = _block_lines(block, folder)
             sides = [sum(1 for words in lines if re.fullmatch(rf"{prefix}\d+", words[0])) for prefix in (prefix_p, prefix_n)]
@@ -155,16 +168,23 @@ class Layout:
                 raise ModelError(f"no {prefix_p} or {prefix_n} instances in {block}")
             counts[name] = tuple(sides)
         for name, (block, name_p, name_n) in TAILS.items():
-            lines = {words[0]: words for words in _block_lines(block, folder)}
-            if name_p not in lines or name_n not in lines:
-                raise ModelError(f"{block} has no {name_p} or {name_n}")
+            lines = _named_lines(block, folder, (name_p, name_n))
             tails[name] = tuple((_size(lines[item], "w"), _size(lines[item], "l")) for item in (name_p, name_n))
         for name, (block, name_p, name_n) in RESISTOR_PAIRS.items():
-            lines = {words[0]: words for words in _block_lines(block, folder)}
-            if name_p not in lines or name_n not in lines:
-                raise ModelError(f"{block} has no {name_p} or {name_n}")
+            lines = _named_lines(block, folder, (name_p, name_n))
             resistors[name] = tuple(_resistor(lines[item]) for item in (name_p, name_n))
-        return cls(counts=counts, tails=tails, resistors=resistors)
+        for name, names in SINKS.items():
+            lines = _named_lines("trim_dac", folder, names)
+            sinks[name] = tuple((_size(lines[item], "w"), _size(lines[item], "l")) for item in names)
+        return cls(counts=counts, tails=tails, resistors=resistors, sinks=sinks)
+
+
+def _named_lines(block, folder, names):
+    lines = {words[0]: words for words in _block_lines(block, folder)}
+    missing = [name for name in names if name not in lines]
+    if missing:
+        raise ModelError(f"{block} has no {', '.join(missing)}")
+    return lines
 
 
 def _resistor(words):
@@ -176,26 +196,14 @@ def _resistor(words):
     return Resistor(words[4], _size(words, "w"), _size(words, "l"))
 
 
-def base_drops(params):
-    """Nominal drop (V) across Rbp and Rbn at code 64 with cal low.
-
-    Bit 6 (64 LSB) sinks through Rbp and bits 0 to 5 (63 LSB) through Rbn,
-    and the measured base shift at code 64 is Rb times one LSB. Each diode's
-    base current flows through its Rb as well.
-    """
-    one_lsb = -params.base_shift
-    diode_emitter = params.y.current / 2 + params.x.current / (2 * (params.core.beta + 1))
-    base = params.core.base_ohm * diode_emitter / (params.core.beta + 1)
-    return 64 * one_lsb + base, 63 * one_lsb + base
-
-
 def draw(params, seed, layout=None):
     """Offsets of one die from a fixed seed.
 
     Every npn13G2 instance gets its own 10% saturation-current error, so an
-    array's Vbe offset follows from the sum over its instances. Tail errors
-    come from the threshold sigma through the sinks' gm/Id, and every
-    resistor's from its kit statistics.
+    array's Vbe offset follows from the sum over its instances. Tail and
+    DAC sink errors come from the threshold sigma through the sinks' gm/Id,
+    and every resistor's from its kit statistics. Each half's arrays, tails,
+    Ry and Rb are drawn apart, and so is each half's DAC.
     """
     layout = layout or Layout.read()
     generator = np.random.default_rng(seed)
@@ -209,19 +217,29 @@ def draw(params, seed, layout=None):
     if not math.isfinite(params.sink_gm_over_id):
         raise ModelError("the parameters hold no sink gm/Id")
     for name, sizes in layout.tails.items():
-        values[name] = tuple(float(params.sink_gm_over_id * nmos_vt_sigma(*size) * generator.standard_normal())
-                             for size in sizes)
+        values[name] = current_errors(params, sizes, generator)
 
     # Draw every resistor pair
-    errors = {name: tuple(item.draw(generator) for item in pair) for name, pair in layout.resistors.items()}
-    values["loads"] = tuple(float(value) for value in errors["loads"])
+    errors = {name: tuple(float(item.draw(generator)) for item in pair) for name, pair in layout.resistors.items()}
+    values["loads"] = errors["loads"]
+    for name in BASES:
+        values[name] = errors[name]
     for name in DEGENERATIONS:
         values[name] = float(whole_error(layout.resistors[name], errors[name]))
 
-    # An Rb error moves the diode-base shift, which acts as a diode offset of the opposite sign.
-    drop_p, drop_n = base_drops(params)
-    values["diodes"] += float(drop_p * errors["bases"][0] - drop_n * errors["bases"][1])
+    # Draw each half's trim DAC
+    for name in ("sinks_a", "sinks_b"):
+        common = current_errors(params, layout.sinks["common"], generator)
+        difference = current_errors(params, layout.sinks["difference"], generator)
+        values[name] = Sinks(common[:BITS], difference[:BITS], common[BITS], difference[BITS])
     return Offsets(**values)
+
+
+def current_errors(params, sizes, generator):
+    """Relative current errors of NMOS sinks of the given (W, L) in um, from one normal draw each."""
+    # A higher threshold passes less current.
+    return tuple(float(-params.sink_gm_over_id * nmos_vt_sigma(*size) * generator.standard_normal())
+                 for size in sizes)
 
 
 def whole_error(halves, errors):
@@ -240,7 +258,7 @@ def rx_squares(folder=ROOT / "blocks"):
 
 
 def offset_sigma(params, vx, seeds, layout=None):
-    """Output offset sigma (V) at gain control vx over the given seeds, code held at the measured base shift."""
+    """Output offset sigma (V) at gain control vx over the given seeds, both trim codes at 64."""
     layout = layout or Layout.read()
     values = [float(offset(params, vx, offsets=draw(params, seed, layout))) for seed in seeds]
     if len(values) < 2:

@@ -1,6 +1,7 @@
 """Offset trim model."""
 
 import csv
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,12 +13,23 @@ MIDSCALE = CODES // 2
 
 CORNERS = ("tt", "slow", "fast")
 
-# Pre-trim output offset sigma of the 20 mismatch samples of the cal bench at tt
-OFFSET_SIGMA_MV = 11.8
+# Output offset sigmas of the single core's 20 mismatch samples at tt
+# The offset at X = 0 comes from the samples after the +FS trim, which does not
+# act at X = 0. The slope takes the rest of the 11.8 mV at +FS before the trim,
+# drawn apart from the offset at X = 0.
+FULL_SCALE_SIGMA_MV = 11.8
+ZERO_SIGMA_MV = 8.1
+SLOPE_SIGMA_MV = math.sqrt(FULL_SCALE_SIGMA_MV ** 2 - ZERO_SIGMA_MV ** 2)
 
 # sg13_hv NMOS threshold mismatch, and the area of one sink finger (w=2.8u l=4u)
 NMOS_AVT_MV_UM = 7.0
 FINGER_AREA_UM2 = 2.8 * 4.0
+
+# Sections of a trim parameter file
+# The two-table file holds the common code at +FS and the difference code at
+# X = 0. A file with only the single core's table at +FS is read as both.
+TWO_TABLE_FIELDS = ("half_step_c_mv", "half_step_d_mv", "common_code_{code}_mv", "difference_code_{code}_mv")
+SINGLE_TABLE_FIELDS = ("half_step_mv", "output_code_{code}_mv")
 
 
 def code_bits(codes=None):
@@ -31,36 +43,74 @@ def binary_shift(steps_mv):
     return code_bits() @ np.asarray(steps_mv, dtype=float) - steps_mv[BITS - 1]
 
 
+def table_steps(shift_mv):
+    """Step of each bit alone against code 0."""
+    shift = np.asarray(shift_mv)
+    return tuple(float(shift[1 << bit] - shift[0]) for bit in range(BITS))
+
+
 @dataclass(frozen=True)
 class Dac:
-    """Nominal trim DAC at +FS X, in mV.
+    """Nominal pair of trim DACs, in mV at the output.
 
-    shift_mv[c] is the output at code c during the search, less the output at
-    code 64. half_step_mv is the rise of the output when cal falls and the
-    unit sink leaves base_n. gm_over_id (1/V) turns a sink's threshold error
-    into a relative current error.
+    shift_c_mv[k] is the output at +FS X with common code k, less that at
+    code 64, and shift_d_mv[k] the output at X = 0 with difference code k,
+    less that at code 64. The half steps are the output's rise when cal
+    (common) and xcal (difference) fall and their half-LSB units leave.
+    gm_over_id (1/V) turns a sink's threshold error into a relative current
+    error. single_table is set when the file held only the +FS table, which
+    then stands for both sections.
     """
 
-    shift_mv: tuple
-    half_step_mv: float
+    shift_c_mv: tuple
+    shift_d_mv: tuple
+    half_step_c_mv: float
+    half_step_d_mv: float
     gm_over_id: float
+    single_table: bool = False
 
     @property
-    def steps_mv(self):
-        """Step of each bit alone against code 0."""
-        shift = np.asarray(self.shift_mv)
-        return tuple(float(shift[1 << bit] - shift[0]) for bit in range(BITS))
+    def steps_c_mv(self):
+        return table_steps(self.shift_c_mv)
+
+    @property
+    def steps_d_mv(self):
+        return table_steps(self.shift_d_mv)
 
 
 @dataclass(frozen=True)
 class Die:
-    """One drawn die: offset at code 64 during the search, DAC and comparator."""
+    """One drawn die in mV: offsets, its own DAC tables and the comparator.
+
+    During the search the output is zero_mv + shift_d_mv[d] - half_step_d_mv
+    at X = 0, and zero_mv + slope_mv + shift_d_mv[d] + shift_c_mv[c] -
+    half_step_c_mv at +FS once xcal has fallen.
+    """
 
     seed: int
-    offset_mv: float
-    shift_mv: tuple
-    half_step_mv: float
+    zero_mv: float
+    slope_mv: float
+    shift_c_mv: tuple
+    shift_d_mv: tuple
+    half_step_c_mv: float
+    half_step_d_mv: float
     comparator_mv: float
+
+
+@dataclass(frozen=True)
+class Trimmed:
+    """Codes that the search ends on and the output after the trim, in mV."""
+
+    common: int
+    difference: int
+    zero_mv: float
+    full_mv: float
+    negative_mv: float
+
+    @property
+    def worst_mv(self):
+        """Largest magnitude of the output at X = 0, +FS and -FS."""
+        return max(abs(self.zero_mv), abs(self.full_mv), abs(self.negative_mv))
 
 
 def params_path(corner):
@@ -92,25 +142,55 @@ def read_values(path):
     return values
 
 
+def field_names(fields):
+    """Every row name of a set of fields, with {code} run over the codes."""
+    names = []
+    for field in fields:
+        names += [field.format(code=code) for code in range(CODES)] if "{code}" in field else [field]
+    return names
+
+
+def read_table(path, values, field):
+    """Output at every code of one table, less the output at code 64."""
+    outputs = np.array([values[field.format(code=code)] for code in range(CODES)])
+    if not np.all(np.isfinite(outputs)):
+        raise ValueError(f"{path}: every output of {field.format(code='K')} must be finite")
+    shift = tuple(float(value) for value in outputs - outputs[MIDSCALE])
+    if min(table_steps(shift)) <= 0:
+        raise ValueError(f"{path}: every bit of {field.format(code='K')} must raise the output")
+    return shift
+
+
 def read_dac(path=None):
-    """Read the nominal DAC of a trim parameter file (tt by default)."""
+    """Read the nominal DACs of a trim parameter file (tt by default).
+
+    A file with any field of the two-table set must hold all of them. Only a
+    file with none of them is read as the single core's table.
+    """
     path = params_path("tt") if path is None else Path(path)
     values = read_values(path)
+    two_tables = field_names(TWO_TABLE_FIELDS)
+    single = not any(name in values for name in two_tables)
 
     # Check every figure the model needs
-    needed = ["half_step_mv", "gm_over_id"] + [f"output_code_{code}_mv" for code in range(CODES)]
+    needed = ["gm_over_id"] + (field_names(SINGLE_TABLE_FIELDS) if single else two_tables)
     missing = [name for name in needed if name not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing[:3])}")
-    outputs = np.array([values[f"output_code_{code}_mv"] for code in range(CODES)])
-    if not np.all(np.isfinite(outputs)):
-        raise ValueError(f"{path}: every output must be finite")
-    if not values["half_step_mv"] > 0 or not values["gm_over_id"] > 0:
-        raise ValueError(f"{path}: half step and gm/Id must be positive")
-    dac = Dac(tuple(float(value) for value in outputs - outputs[MIDSCALE]),
-              values["half_step_mv"], values["gm_over_id"])
-    if min(dac.steps_mv) <= 0:
-        raise ValueError(f"{path}: every bit must raise the output")
+    if not values["gm_over_id"] > 0:
+        raise ValueError(f"{path}: gm/Id must be positive")
+
+    if single:
+        shift = read_table(path, values, "output_code_{code}_mv")
+        halves = (values["half_step_mv"],) * 2
+        dac = Dac(shift, shift, *halves, values["gm_over_id"], single_table=True)
+    else:
+        common = read_table(path, values, "common_code_{code}_mv")
+        difference = read_table(path, values, "difference_code_{code}_mv")
+        halves = (values["half_step_c_mv"], values["half_step_d_mv"])
+        dac = Dac(common, difference, *halves, values["gm_over_id"])
+    if not all(half > 0 and math.isfinite(half) for half in halves):
+        raise ValueError(f"{path}: every half step must be positive")
     return dac
 
 
@@ -129,68 +209,116 @@ def read_comparator_sigma(path=None):
     return float(sigma)
 
 
-def draw_die(seed, dac, comparator_sigma_mv, offset_sigma_mv=OFFSET_SIGMA_MV):
-    """Draw the offset, each sink's current error and the comparator offset."""
-    rng = np.random.default_rng(seed)
-    offset = rng.normal(0.0, offset_sigma_mv)
-
-    # Scale each binary sink and the unit sink by its own threshold draw
+def sink_errors(rng, gm_over_id):
+    """Relative current error of each binary sink and of the half-LSB unit of one section."""
     fingers = np.array([1 << bit for bit in range(BITS)] + [1])
     vt_sigma_mv = NMOS_AVT_MV_UM / np.sqrt(FINGER_AREA_UM2 * fingers)
-    vt_error_v = rng.normal(0.0, vt_sigma_mv) * 1e-3
-    current_error = -dac.gm_over_id * vt_error_v
+    return -gm_over_id * rng.normal(0.0, vt_sigma_mv) * 1e-3
 
-    # Move each bit's step by its sink's error, against code 64
+
+def moved_shift(shift_mv, errors):
+    """A table with each bit's step moved by its relative error, against code 64."""
     moved = code_bits() - code_bits([MIDSCALE])
-    shift = np.asarray(dac.shift_mv) + moved @ (np.array(dac.steps_mv) * current_error[:BITS])
-    half_step = dac.half_step_mv * (1.0 + current_error[BITS])
+    return np.asarray(shift_mv) + moved @ (np.array(table_steps(shift_mv)) * errors)
+
+
+def draw_die(seed, dac, comparator_sigma_mv, zero_sigma_mv=ZERO_SIGMA_MV, slope_sigma_mv=SLOPE_SIGMA_MV):
+    """Draw the offsets, each sink's current error and the comparator offset.
+
+    Each section's bit is the same sink in both DACs, so its step error is
+    the mean of the two. A half-LSB unit is one sink.
+    """
+    rng = np.random.default_rng(seed)
+    zero = rng.normal(0.0, zero_sigma_mv)
+    slope = rng.normal(0.0, slope_sigma_mv)
+
+    # Draw both DACs' sinks for each section
+    common = (sink_errors(rng, dac.gm_over_id) + sink_errors(rng, dac.gm_over_id)) / 2
+    difference = (sink_errors(rng, dac.gm_over_id) + sink_errors(rng, dac.gm_over_id)) / 2
+    half_c = dac.half_step_c_mv * (1.0 + sink_errors(rng, dac.gm_over_id)[BITS])
+    half_d = dac.half_step_d_mv * (1.0 + sink_errors(rng, dac.gm_over_id)[BITS])
 
     comparator = rng.normal(0.0, comparator_sigma_mv)
-    return Die(seed, float(offset), tuple(float(value) for value in shift), float(half_step),
-               float(comparator))
+    return Die(seed, float(zero), float(slope),
+               tuple(float(value) for value in moved_shift(dac.shift_c_mv, common[:BITS])),
+               tuple(float(value) for value in moved_shift(dac.shift_d_mv, difference[:BITS])),
+               float(half_c), float(half_d), float(comparator))
 
 
-def output_table(die):
-    """Output after the trim (cal low) at every code, in mV.
+def search_code(level):
+    """Run the controller's search for one code and return it.
 
-    The output during the search is this less the half step, and equals the
-    drawn offset at code 64.
+    level(code) is the comparator input at a trial code, and comp is high
+    when it is above zero, which clears the trial bit. Bits run from 6 down
+    to 0 on the code so far, as calibration_logic does.
     """
-    return die.offset_mv + np.asarray(die.shift_mv) + die.half_step_mv
-
-
-def decision_levels(outputs, half_step, comparator):
-    """Comparator input at every code during the search, where comp is high above zero."""
-    return np.asarray(outputs) - half_step + comparator
-
-
-def ideal_code(outputs, half_step):
-    """Highest code whose output less the half step is not above zero, else 0."""
-    below = np.flatnonzero(np.asarray(outputs) - half_step <= 0)
-    return int(below[-1]) if below.size else 0
-
-
-def run_sar(levels):
-    """Run the controller's search on the decision levels and return the code.
-
-    Each trial bit is set on the code so far and cleared when comp is high,
-    from bit 6 down to bit 0, as calibration_logic does.
-    """
-    levels = np.asarray(levels)
-    if levels.shape != (CODES,):
-        raise ValueError(f"expected {CODES} decision levels, got shape {levels.shape}")
     code = 0
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        code = trial if levels[trial] <= 0 else code
+        code = trial if level(trial) <= 0 else code
     return code
 
 
+def orthogonal_search(level_zero, level_full):
+    """Run the two-step search and return (common, difference) as the controller decides them.
+
+    level_zero(d) is the comparator input at X = 0 during the difference
+    search, with the common code at 64, and level_full(c, d) the input at the
+    applied X during the common search.
+    """
+    difference = search_code(level_zero)
+    common = search_code(lambda code: level_full(code, difference))
+    return common, difference
+
+
+def run_sar(levels):
+    """Search one table of decision levels, indexed by code."""
+    levels = np.asarray(levels)
+    if levels.shape != (CODES,):
+        raise ValueError(f"expected {CODES} decision levels, got shape {levels.shape}")
+    return search_code(lambda code: levels[code])
+
+
+def level_zero(die, difference):
+    """Comparator input at X = 0 during the difference search, in mV."""
+    return die.zero_mv + die.shift_d_mv[difference] - die.half_step_d_mv + die.comparator_mv
+
+
+def level_full(die, common, difference):
+    """Comparator input at +FS during the common search, in mV."""
+    return (die.zero_mv + die.slope_mv + die.shift_d_mv[difference] + die.shift_c_mv[common]
+            - die.half_step_c_mv + die.comparator_mv)
+
+
+def output_after(die, common, difference, x):
+    """Output after the trim (cal and xcal low) at X = x times FS, in mV."""
+    return die.zero_mv + die.shift_d_mv[difference] + x * (die.slope_mv + die.shift_c_mv[common])
+
+
+def highest_not_above(levels):
+    """Highest code whose level is not above zero, else 0."""
+    below = np.flatnonzero(np.asarray(levels) <= 0)
+    return int(below[-1]) if below.size else 0
+
+
+def ideal_codes(die, difference=None):
+    """Codes that null the output less each half step with no comparator offset.
+
+    The common code is found on the given difference code (the search's, by
+    default the ideal one), because the controller fixes d before it starts c.
+    """
+    fair = Die(die.seed, die.zero_mv, die.slope_mv, die.shift_c_mv, die.shift_d_mv, die.half_step_c_mv,
+               die.half_step_d_mv, 0.0)
+    ideal_difference = highest_not_above([level_zero(fair, code) for code in range(CODES)])
+    difference = ideal_difference if difference is None else difference
+    common = highest_not_above([level_full(fair, code, difference) for code in range(CODES)])
+    return common, ideal_difference
+
+
 def trim_die(die):
-    """Trim one die and return its code and its output after the trim, in mV."""
-    outputs = output_table(die)
-    code = run_sar(decision_levels(outputs, die.half_step_mv, die.comparator_mv))
-    return code, float(outputs[code])
+    """Trim one die on its tables and read its output after the trim."""
+    common, difference = orthogonal_search(lambda d: level_zero(die, d), lambda c, d: level_full(die, c, d))
+    return Trimmed(common, difference, *(float(output_after(die, common, difference, x)) for x in (0.0, 1.0, -1.0)))
 
 
 def brackets_zero(levels, code):
@@ -207,21 +335,39 @@ class Case:
 
     seed: int
     phase_ps: int
-    outputs_uv: tuple
-    half_step_uv: int
+    zero_uv: int
+    slope_uv: int
+    half_step_c_uv: int
+    half_step_d_uv: int
     comparator_uv: int
-    sar_code: int
-    ideal_code: int
+    common: int
+    difference: int
+    ideal_common: int
+    ideal_difference: int
+    shift_c_uv: tuple
+    shift_d_uv: tuple
+
+    def die(self):
+        """The case's rounded values as a die, still in microvolts."""
+        return Die(self.seed, self.zero_uv, self.slope_uv, self.shift_c_uv, self.shift_d_uv, self.half_step_c_uv,
+                   self.half_step_d_uv, self.comparator_uv)
+
+
+def microvolts(value_mv):
+    return int(round(value_mv * 1000))
 
 
 def make_case(die, phase_ps):
-    """Round a die to microvolts and find its SAR and ideal codes on the rounded values."""
-    outputs = np.rint(output_table(die) * 1000).astype(int)
-    half_step = int(round(die.half_step_mv * 1000))
-    comparator = int(round(die.comparator_mv * 1000))
-    levels = decision_levels(outputs, half_step, comparator)
-    return Case(die.seed, int(phase_ps), tuple(int(value) for value in outputs), half_step,
-                comparator, run_sar(levels), ideal_code(outputs, half_step))
+    """Round a die to microvolts and find its codes on the rounded values."""
+    rounded = Die(die.seed, microvolts(die.zero_mv), microvolts(die.slope_mv),
+                  tuple(microvolts(value) for value in die.shift_c_mv),
+                  tuple(microvolts(value) for value in die.shift_d_mv),
+                  microvolts(die.half_step_c_mv), microvolts(die.half_step_d_mv), microvolts(die.comparator_mv))
+    trimmed = trim_die(rounded)
+    ideal_common, ideal_difference = ideal_codes(rounded, trimmed.difference)
+    return Case(die.seed, int(phase_ps), rounded.zero_mv, rounded.slope_mv, rounded.half_step_c_mv,
+                rounded.half_step_d_mv, rounded.comparator_mv, trimmed.common, trimmed.difference, ideal_common,
+                ideal_difference, rounded.shift_c_mv, rounded.shift_d_mv)
 
 
 CLOCK_PERIOD_PS = 20000
@@ -241,52 +387,68 @@ def release_phase(index):
     return EDGE_WINDOW_PS + 1 + int(index * 0.6180339887 % 1.0 * span)
 
 
+HEADER_FIELDS = 12
+CASE_FIELDS = HEADER_FIELDS + 2 * CODES
+
+
 def write_cases(path, cases):
     """Write cases as whitespace-separated integers for the SystemVerilog bench.
 
-    A header line 'cases N', then for each case one line of seed, release
-    phase (ps), half step, comparator offset (uV), SAR code and ideal code,
-    and one line of the 128 outputs (uV).
+    A header line 'cases N', then for each case one line of 'case', seed,
+    release phase (ps), offset at X = 0, slope, common and difference half
+    steps, comparator offset (uV), the search's common and difference codes
+    and the ideal ones, then one line of the 128 common shifts and one of
+    the 128 difference shifts (uV).
     """
     lines = [f"cases {len(cases)}"]
     for case in cases:
-        lines.append(f"case {case.seed} {case.phase_ps} {case.half_step_uv} "
-                     f"{case.comparator_uv} {case.sar_code} {case.ideal_code}")
-        lines.append(" ".join(str(value) for value in case.outputs_uv))
+        lines.append(f"case {case.seed} {case.phase_ps} {case.zero_uv} {case.slope_uv} {case.half_step_c_uv} "
+                     f"{case.half_step_d_uv} {case.comparator_uv} {case.common} {case.difference} "
+                     f"{case.ideal_common} {case.ideal_difference}")
+        lines.append(" ".join(str(value) for value in case.shift_c_uv))
+        lines.append(" ".join(str(value) for value in case.shift_d_uv))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read_cases(path):
-    """Read a case file back, failing on anything missing or garbled."""
+    """Read a case file back, failing on anything missing, garbled or out of range."""
     tokens = Path(path).read_text().split()
     if len(tokens) < 2 or tokens[0] != "cases":
         raise ValueError(f"{path}: expected 'cases N' first")
     count = int(tokens[1])
-    width = 7 + CODES
-    if len(tokens) != 2 + count * width:
-        raise ValueError(f"{path}: expected {count} cases of {width} fields")
+    if len(tokens) != 2 + count * CASE_FIELDS:
+        raise ValueError(f"{path}: expected {count} cases of {CASE_FIELDS} fields")
     cases = []
     for index in range(count):
-        fields = tokens[2 + index * width: 2 + (index + 1) * width]
+        fields = tokens[2 + index * CASE_FIELDS: 2 + (index + 1) * CASE_FIELDS]
         if fields[0] != "case":
             raise ValueError(f"{path}: case {index} does not start with 'case'")
         numbers = [int(field) for field in fields[1:]]
-        cases.append(Case(numbers[0], numbers[1], tuple(numbers[6:]), numbers[2], numbers[3],
-                          numbers[4], numbers[5]))
+        header, tables = numbers[:HEADER_FIELDS - 1], numbers[HEADER_FIELDS - 1:]
+        if not 0 <= header[1] < CLOCK_PERIOD_PS or not all(0 <= code < CODES for code in header[7:11]):
+            raise ValueError(f"{path}: case {index} has a phase or code out of range")
+        cases.append(Case(*header, tuple(tables[:CODES]), tuple(tables[CODES:])))
     return cases
 
 
-# Seeds of the logic bench, and directed offsets out to beyond the trim range
+# Seeds of the logic bench
 BENCH_SEEDS = range(512)
-DIRECTED_OFFSETS_MV = (0.0, 0.2, -0.2, 40.0, -40.0, 80.0, -80.0, 150.0, -150.0)
+
+# Directed offsets at X = 0 and slopes (mV), out to beyond each code's range
+DIRECTED_OFFSETS_MV = (
+    (0.0, 0.0), (0.2, -0.2), (-0.2, 0.2), (40.0, -40.0), (-40.0, 40.0),
+    (80.0, 0.0), (-80.0, 0.0), (0.0, 80.0), (0.0, -80.0),
+    (150.0, -150.0), (-150.0, 150.0), (150.0, 150.0), (-150.0, -150.0),
+)
 
 
 def bench_cases(dac=None, seeds=BENCH_SEEDS, directed=DIRECTED_OFFSETS_MV, **sigmas):
-    """Cases for the logic bench at tt: drawn dies, then directed offsets on seed 0's DAC."""
+    """Cases for the logic bench at tt: drawn dies, then directed offsets on seed 0's DACs."""
     dac = dac or read_dac()
     if "comparator_sigma_mv" not in sigmas:
         sigmas["comparator_sigma_mv"] = read_comparator_sigma()
     dies = [draw_die(seed, dac, **sigmas) for seed in seeds]
     base = draw_die(0, dac, **sigmas)
-    dies += [Die(base.seed, offset, base.shift_mv, base.half_step_mv, 0.0) for offset in directed]
+    dies += [Die(base.seed, zero, slope, base.shift_c_mv, base.shift_d_mv, base.half_step_c_mv, base.half_step_d_mv,
+                 0.0) for zero, slope in directed]
     return [make_case(die, release_phase(index)) for index, die in enumerate(dies)]

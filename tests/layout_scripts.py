@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 
+import klayout.db
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -29,3 +31,30 @@ def draw(name):
 def imbalances(output):
     """Every `imbalance = N ohm` figure that a script printed."""
     return [float(value) for value in re.findall(r'imbalance = ([0-9.]+) ohm', output)]
+
+
+def labels(path):
+    """Read the top cell's name and the position of every text on the metal label layers."""
+    layout = klayout.db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25 or info.layer not in (8, 10, 30, 50, 67):
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (shape.text_dtrans.disp.x, shape.text_dtrans.disp.y)
+    return top.name, found
+
+
+def schematic_instances(block):
+    """Instance name and nets of every npn13G2 in blocks/BLOCK.spice."""
+    instances = {}
+    with open(os.path.join(ROOT, 'blocks', f'{block}.spice')) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 6 and fields[0].startswith('X') and fields[5] == 'npn13G2':
+                instances[fields[0]] = tuple(fields[1:4])
+    return instances

@@ -24,7 +24,7 @@ def test_grid_staircase_has_25_points_per_input():
     x_source = generated.split("Vyd")[0]
     # two corners per level plus the two of the trim hold
     assert len(re.findall(r"[\d.]+n -?[\d.]+", x_source)) == 2 * 25 + 2
-    assert "2120n 0.16" in x_source
+    assert "2480n 0.16" in x_source
 
 
 def test_grid_post_step_reads_the_generated_timing():
@@ -43,9 +43,15 @@ def stand_in(tmp_path, deck, drop, lines, must_run=True):
     """Run a bench deck with its cells and the named lines replaced by ideal stand-ins."""
     text = (ROOT / "benches" / deck).read_text().splitlines()
     kept = [text[0], ".param vdd=3.3 vlogic=1.2"]
+    dropping = False
     for line in text[1:]:
         word = line.split()[0].lower() if line.split() else ""
-        if word == ".include" or word.startswith("x") or word in drop:
+        if word == "+" or word.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = word == ".include" or word.startswith("x") or word in drop
+        if dropping:
             continue
         if word == ".control":
             kept += lines
@@ -86,14 +92,19 @@ def test_dac_bench_reads_range_steps_and_residual(tmp_path, carry, range_mv, low
 
 
 def test_drift_bench_search_and_temperatures(tmp_path):
-    # 1 mV per code, zero at code 77.3, half a step lower with cal, outn rising 1 mV/K
-    code = " + ".join(f"{2 ** bit} * v(code{bit}) / 1.2" for bit in range(7))
+    # 1 mV per code of either section; the common code acts only with xcal low (X at +FS)
+    # Zero at d = 70.3 at X = 0, then at c = 74.3 with d = 70, each half a step lower
+    # while its cal line is high; outn rising 1 mV/K.
+    common = " + ".join(f"{2 ** bit} * v(c{bit}) / 1.2" for bit in range(7))
+    difference = " + ".join(f"{2 ** bit} * v(d{bit}) / 1.2" for bit in range(7))
     figures = stand_in(tmp_path, "drift.sp", ["iref"], [
-        f"Bout outp 0 v = 1 + 1m * ({code} - 77.3 - 0.5 * v(cal) / 1.2)",
+        f"Bout outp 0 v = 1 + 1m * ({difference} - 70.3 + (1 - v(xcal) / 1.2) * ({common} - 74)"
+        " - 0.5 * v(cal) / 1.2)",
         "Iout 0 outn 1m",
         "Rtemp outn 0 1k tc1=1e-3"])
-    assert figures["code"] == 77
-    assert figures["offset_before_mv"] == pytest.approx(13.3, abs=1e-3)
+    assert figures["code_d"] == 70
+    assert figures["code_c"] == 74
+    assert figures["offset_before_mv"] == pytest.approx(16.3, abs=1e-3)
     assert figures["offset_mv"] == pytest.approx(0.3, abs=1e-3)
     assert figures["drift_cold_mv"] == pytest.approx(66.7, abs=1e-3)
     assert figures["drift_hot_mv"] == pytest.approx(68.3, abs=1e-3)

@@ -41,16 +41,16 @@ def cal_deck(step_mv, done_rises=True):
     """Known waveforms on the cal bench's timeline.
 
     The output sits 3 mV high before the trim and 0.5 mV high after it,
-    reads 2 mV at X = 0 and -4 mV at -FS. cal falls at 1065.1 ns, done rises
-    at 1085.1 ns, and the exit step peaks at step_mv at 1066.5 ns and falls
-    back linearly to the trimmed level at 1071 ns.
+    reads 2 mV at X = 0 and -4 mV at -FS. cal falls at 1425.1 ns, done rises
+    at 1445.1 ns, and the exit step peaks at step_mv at 1426.5 ns and falls
+    back linearly to the trimmed level at 1431 ns.
     """
     after = 0.5e-3
-    out = [(0, 3e-3), (699, 3e-3), (700, after), (1066, after), (1066.5, after + step_mv * 1e-3),
-           (1071, after), (1111, after), (1112, 2e-3), (1136, 2e-3), (1137, -4e-3), (1161, -4e-3),
-           (1311, -4e-3)]
-    done = [(0, 0), (1085, 0), (1085.2, 1.2)] if done_rises else [(0, 0), (1311, 0)]
-    cal = [(0, 0), (705, 0), (705.2, 1.2), (1065, 1.2), (1065.2, 0)]
+    out = [(0, 3e-3), (699, 3e-3), (700, after), (1426, after), (1426.5, after + step_mv * 1e-3),
+           (1431, after), (1471, after), (1472, 2e-3), (1496, 2e-3), (1497, -4e-3), (1521, -4e-3),
+           (1671, -4e-3)]
+    done = [(0, 0), (1445, 0), (1445.2, 1.2)] if done_rises else [(0, 0), (1671, 0)]
+    cal = [(0, 0), (705, 0), (705.2, 1.2), (1425, 1.2), (1425.2, 0)]
     lines = ["cal measurement test",
              f"Voutp outp 0 {pwl(out)}",
              "Voutn outn 0 0",
@@ -62,7 +62,7 @@ def cal_deck(step_mv, done_rises=True):
              "Rcal cal 0 1k",
              ".ends logic",
              ".control",
-             "tran 1n 1311n 0 50p"]
+             "tran 1n 1671n 0 50p"]
     lines += control_lines("cal.sp", "let vout")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -72,14 +72,14 @@ def cal_deck(step_mv, done_rises=True):
 def test_cal_exit_step_and_settling(tmp_path, step_mv):
     print(f"running the cal measurements on a {step_mv} mV exit step")
     figures = run_deck(tmp_path, cal_deck(step_mv))
-    assert figures["trim_ns"] == pytest.approx(385.0, abs=0.05)
+    assert figures["trim_ns"] == pytest.approx(745.0, abs=0.05)
     assert figures["offset_before_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["offset_mv"] == pytest.approx(0.5, abs=0.01)
     assert figures["offset_x0_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["offset_xneg_mv"] == pytest.approx(4.0, abs=0.01)
     assert figures["exit_lead_ns"] == pytest.approx(20.0, abs=0.05)
     assert figures["glitch_mv"] == pytest.approx(12.0, abs=0.05)
-    # 1 mV is left at 1071 - 4.5/12 ns, 5.525 ns after cal crosses half its swing
+    # 1 mV is left at 1431 - 4.5/12 ns, 5.525 ns after cal crosses half its swing
     assert figures["settle_ns"] == pytest.approx(5.525, abs=0.06)
 
 

@@ -216,6 +216,19 @@ def test_model_wave_follows_the_static_law():
         eye.model_wave(params, 0.2, corners, time ** 1.01, 5e-9)
 
 
+def test_model_wave_at_trimmed_codes():
+    print("the model's wave at the codes of a trim: its DC output at those base shifts")
+    params = ideal_params(dac_step=64e-6, base_shift=(-128e-6, 0.0))
+    symbols = eye.pam4_symbols(eye.prbs9(count=64))
+    corners = eye.drive_corners(symbols, 10e9, 40e-12, 0.2)
+    time = np.arange(symbols.size * SAMPLES) * 1e-10 / SAMPLES
+    shifts = law.base_shifts(params, 40, 90)
+    wave = eye.model_wave(params, 0.2, corners, time, 5e-9, base_shift=shifts)
+    expected = law.output(params, 0.2, np.interp(time, *corners), base_shift=shifts)
+    assert wave == pytest.approx(expected, abs=1e-9)
+    assert np.max(np.abs(wave - eye.model_wave(params, 0.2, corners, time, 5e-9))) > 1e-3
+
+
 def test_model_wave_closes_with_the_large_signal_pole_at_full_scale_only():
     print("the large-signal pole closes the full-scale eye and leaves the eye at FS/8 alone")
     symbols = eye.pam4_symbols(eye.prbs9(count=128))
@@ -254,6 +267,17 @@ def test_transistor_wave_on_a_known_record(tmp_path):
                                        for k in range(-10, 300)]
     (tmp_path / "eye_wave.txt").write_text("\n".join(rows) + "\n")
     assert eye_bench.transistor_wave(tmp_path, time) == pytest.approx(time / 4e-12 * 1e-3, abs=1e-9)
+
+
+def test_trim_codes_read_from_the_log():
+    print("both codes read after done, and codes that are not 7-bit integers")
+    log = "trim_ns = 718.2\ntrim_common = 61\ntrim_difference = 70\n"
+    assert eye_bench.trim_codes(log) == (61, 70)
+    for bad in ("trim_common = 61\n", "trim_common = 61\ntrim_difference = 70.5\n",
+                "trim_common = 128\ntrim_difference = 70\n", "trim_common = -1\ntrim_difference = 70\n",
+                "trim_common = 61\ntrim_difference = 70\ntrim_difference = 71\n"):
+        with pytest.raises((eye_bench.BenchError, eye_bench.measure.MeasureError)):
+            eye_bench.trim_codes(bad)
 
 
 def test_bench_fails_without_its_environment(tmp_path):

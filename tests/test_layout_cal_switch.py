@@ -3,29 +3,10 @@
 import os
 import time
 
-import klayout.db
-
-from layout_scripts import ROOT, draw
+from layout_scripts import ROOT, draw, labels
 
 GDS = os.path.join(ROOT, 'build', 'gds', 'cal_switch.gds')
 PORTS = ['vcc', 'vss', 'yp', 'yn', 'ycp', 'ycn', 'cal', 'calb']
-TEXT_LAYERS = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
-
-
-def labels(path):
-    """Read the top cell's name and the text on the metal label layers."""
-    layout = klayout.db.Layout()
-    layout.read(path)
-    top = layout.top_cell()
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) not in TEXT_LAYERS:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.text_string] = (shape.text_dtrans.disp.x, shape.text_dtrans.disp.y)
-    return top.name, found
 
 
 def test_drawn_cal_switch():

@@ -1,14 +1,18 @@
 # Load layout script and its wires
 
+import collections
 import os
 
 import pytest
 
-from layout_scripts import ROOT, draw, imbalances, load
+from layout_scripts import ROOT, draw, imbalances, labels, load, schematic_instances
 
 
 drawn = load('load')
 wires = load('wires')
+
+GDS = os.path.join(ROOT, 'build', 'gds', 'load.gds')
+PORTS = ['vcc', 'vss', 'nbias', 'coll_p', 'coll_n', 'outp', 'outn']
 
 NETLIST = """* load, extracted
 .subckt load vcc vss nbias coll_p coll_n outp outn
@@ -27,8 +31,32 @@ def test_emitter_ohms():
     # 1 ohm of vias each, 1 um steps of 1 um wide Metal3, 0.5 A an emitter
     ohms = drawn.emitter_ohms('typical', [2.0, 1.0], 0.0, 9, 1.0)
     near = 0.5 + 1.0 * 0.088
-    far = 0.5 + 1.0 * 0.088 + 0.5 * 0.088
+    far = near + 0.5 * 0.088
     assert ohms == pytest.approx((near + far) / 2)
+
+
+def test_emitter_ohms_mirrored():
+    # the outp half and its mirror image give the same drop to their risers
+    outp = drawn.emitter_ohms('high', drawn.follower_xs(-1), -drawn.riser_x(), 12, 4.2)
+    outn = drawn.emitter_ohms('high', drawn.follower_xs(+1), drawn.riser_x(), 12, 4.2)
+    assert outp == pytest.approx(outn) and outp > 0
+
+
+def test_followers_match_schematic():
+    # each half holds one output's followers, all on that output's collector node
+    instances = schematic_instances('load')
+    wanted = collections.Counter(nets[2] for nets in instances.values())
+    assert wanted == {'outp': drawn.FOLLOWERS, 'outn': drawn.FOLLOWERS}
+    for net, base in (('outp', 'coll_p'), ('outn', 'coll_n')):
+        assert all(nets == ('vcc', base, net) for nets in instances.values() if nets[2] == net)
+    assert drawn.follower_xs(-1) == [-x for x in drawn.follower_xs(+1)]
+
+
+def test_plate_contacts_inside():
+    # Rcm's contacts narrower than the plate leave the mirrored ends balanced
+    plate = (-12.0, 0.0, 12.0, 2.6)
+    ohms = drawn.plate_ohms('typical', plate, {'a': -7.2, 'b': 7.2}, 10.0, contacts=(-10.0, 10.0))
+    assert ohms['a'] == pytest.approx(ohms['b'], abs=1e-9) and ohms['a'] > 0
 
 
 def test_plate_one_square():
@@ -88,3 +116,13 @@ def test_drawn_load():
     values = wires.read_wires(os.path.join(ROOT, 'build', 'gds', 'load_wires.txt'))
     assert sorted(values) == ['outn', 'outp', 'top/coll_n', 'top/coll_p']
     assert values['outp'] > values['top/coll_p'] > 0
+
+    # every port labelled, the collectors mirrored and each output at its riser
+    name, found = labels(GDS)
+    print(f'load labels: {found}')
+    assert name == 'load'
+    assert sorted(found) == sorted(PORTS)
+    assert found['coll_p'][0] == pytest.approx(-found['coll_n'][0], abs=1e-3)
+    assert found['coll_p'][1] == pytest.approx(found['coll_n'][1], abs=1e-3)
+    assert found['outp'][0] == pytest.approx(-drawn.riser_x(), abs=1e-3)
+    assert found['outn'][0] == pytest.approx(drawn.riser_x(), abs=1e-3)

@@ -19,11 +19,12 @@ SEEDS = 4000
 
 
 def params(**changes):
-    converter = dict(current=2.5e-3, resistance=300.0, ideality=1.0, alpha=1.0, beta=1e12)
+    converter = dict(current=2.5e-3, resistance=200.0, ideality=1.0, alpha=1.0, beta=1e12)
+    y = law.Converter(**{**converter, "current": 1.25e-3, "resistance": 600.0})
     core = law.Core(beta=1e12, diode_ohm=0.0, quad_ohm=0.0, ideality=1.0, base_ohm=17.7)
     load = law.Load(resistance=250.0, follower_gain=1.0, out_common=2.0)
-    result = law.Params(corner="tt", temp_c=27.0, x=law.Converter(**converter), y=law.Converter(**converter),
-                        core=core, load=load, source_ohm=0.0, sink_gm_over_id=6.0)
+    result = law.Params(corner="tt", temp_c=27.0, x=law.Converter(**converter), y=y, core=core, load=load,
+                        source_ohm=0.0, sink_gm_over_id=6.0, dac_step=64e-6, base_shift=(-128e-6, 0.0))
     for name, value in changes.items():
         setattr(result, name, value)
     return result
@@ -78,7 +79,8 @@ def test_base_resistor_sigma_by_hand():
     assert base.sigma() == pytest.approx(0.965e-3, rel=0.01)
 
 
-@pytest.mark.parametrize("name", ["loads", "bases", "y_degeneration", "x_degeneration"])
+@pytest.mark.parametrize("name", ["loads", "bases_a", "bases_b", "y_degeneration_a", "y_degeneration_b",
+                                  "x_degeneration"])
 def test_drawn_sigma_follows_the_kit(name):
     resistor = mismatch.Layout.read().resistors[name][0]
     drawn = spread(resistor)
@@ -111,18 +113,34 @@ def test_layout_reads_every_resistor_pair():
     layout = mismatch.Layout.read()
     kinds = {name: (pair[0].kind, pair[0].width_um, pair[0].length_um) for name, pair in layout.resistors.items()}
     print(kinds)
-    assert kinds == {"loads": ("rppd", 4.0, 3.58), "bases": ("rsil", 8.0, 19.0),
-                     "y_degeneration": ("rppd", 10.0, 5.1), "x_degeneration": ("rppd", 10.0, 3.38)}
+    assert kinds == {"loads": ("rppd", 10.0, 9.35), "bases_a": ("rsil", 8.0, 19.0), "bases_b": ("rsil", 8.0, 19.0),
+                     "y_degeneration_a": ("rppd", 10.0, 10.6), "y_degeneration_b": ("rppd", 10.0, 10.6),
+                     "x_degeneration": ("rppd", 10.0, 3.38)}
+
+
+def test_layout_counts_each_half_apart():
+    layout = mismatch.Layout.read()
+    print(layout.counts)
+    assert sorted(layout.counts) == sorted(["y_pair_a", "y_pair_b", "x_pair", "diodes_a", "diodes_b", "quad_a",
+                                            "quad_b", "followers"])
+    for name, count in (("y_pair", 8), ("diodes", 8), ("quad", 16)):
+        assert layout.counts[f"{name}_a"] == layout.counts[f"{name}_b"] == (count, count)
+    assert layout.tails["y_tails_a"] == layout.tails["y_tails_b"] == ((250.0, 2.0), (250.0, 2.0))
+    assert [width for width, _ in layout.sinks["common"]] == [2.8 * 2 ** bit for bit in range(7)] + [2.8]
+    assert layout.sinks["difference"] == layout.sinks["common"]
 
 
 def test_missing_pair_fails(tmp_path):
-    for block in ("core", "xconv", "load"):
-        text = (ROOT / "blocks" / f"{block}.spice").read_text()
-        if block == "core":
-            text = text.replace("Xrbn ", "Xrbq ")
-        (tmp_path / f"{block}.spice").write_text(text)
-    with pytest.raises(law.ModelError):
-        mismatch.Layout.read(tmp_path)
+    print("a core without half B's Rb on base_n, and a DAC without its difference unit, both fail")
+    for edit in (("core", "Xrbnb ", "Xrbqb "), ("trim_dac", "Xdsinkfix ", "Xdsinkfixed ")):
+        for block in ("core", "xconv", "load", "trim_dac"):
+            text = (ROOT / "blocks" / f"{block}.spice").read_text()
+            if block == edit[0]:
+                assert edit[1] in text
+                text = text.replace(edit[1], edit[2])
+            (tmp_path / f"{block}.spice").write_text(text)
+        with pytest.raises(law.ModelError):
+            mismatch.Layout.read(tmp_path)
 
 
 # Draws
@@ -150,28 +168,59 @@ def test_drawn_offsets_follow_the_kit():
         assert values.std(ddof=1) == pytest.approx(expected, rel=0.06)
 
 
-def test_base_resistors_move_the_diode_offset():
-    print("Rb errors times the drops at code 64 add to the diode offset")
+def test_halves_are_drawn_apart_with_the_kit_sigma():
     layout = mismatch.Layout.read()
-    lsb = 3.6e-6 * 17.7
-    loaded = params(base_shift=-lsb)
-    drop_p, drop_n = mismatch.base_drops(loaded)
-    assert drop_p == pytest.approx(64 * lsb + 17.7 * 1.25e-3 / 1e12, rel=1e-6)
-    assert drop_p - drop_n == pytest.approx(lsb, rel=1e-6)
+    dies = [mismatch.draw(params(), seed, layout) for seed in range(2000)]
+    for name_a, name_b, count in (("y_pair_a", "y_pair_b", 8), ("diodes_a", "diodes_b", 8), ("quad_a", "quad_b", 16)):
+        values = np.array([[getattr(die, name_a), getattr(die, name_b)] for die in dies])
+        expected = mismatch.pair_vbe_sigma(count, params().vt)
+        correlation = np.corrcoef(values.T)[0, 1]
+        print(f"{name_a}, {name_b}: sigma {values.std(axis=0, ddof=1) * 1e3} mV against {expected * 1e3:.3f} mV, "
+              f"correlation {correlation:.3f}")
+        assert values.std(axis=0, ddof=1) == pytest.approx([expected, expected], rel=0.06)
+        assert abs(correlation) < 0.08
+    tails = np.array([die.y_tails_a + die.y_tails_b for die in dies])
+    expected = 6.0 * mismatch.nmos_vt_sigma(250.0, 2.0)
+    print(f"Y tails: sigma {tails.std(axis=0, ddof=1)} against {expected:.3e}")
+    assert tails.std(axis=0, ddof=1) == pytest.approx([expected] * 4, rel=0.06)
 
-    # Same seeds with and without the drops differ by the Rb term alone
-    difference = np.array([mismatch.draw(loaded, seed, layout).diodes - mismatch.draw(params(), seed, layout).diodes
-                           for seed in range(2000)])
-    expected = math.hypot(drop_p, drop_n) * layout.resistors["bases"][0].sigma()
-    print(f"diode offset from Rb: sigma {difference.std(ddof=1) * 1e6:.2f} uV against {expected * 1e6:.2f} uV")
-    assert difference.std(ddof=1) == pytest.approx(expected, rel=0.06)
+
+def test_dac_sinks_follow_the_kit():
+    print("each DAC sink's current error: gm/Id times 7 mV over the root of its gate area")
+    layout = mismatch.Layout.read()
+    dies = [mismatch.draw(params(), seed, layout) for seed in range(2000)]
+    for half in ("sinks_a", "sinks_b"):
+        for section in ("common", "difference"):
+            values = np.array([getattr(getattr(die, half), section) for die in dies])
+            expected = [6.0 * mismatch.nmos_vt_sigma(2.8 * 2 ** bit, 4.0) for bit in range(7)]
+            assert values.std(axis=0, ddof=1) == pytest.approx(expected, rel=0.06)
+    units = np.array([[die.sinks_a.common_unit, die.sinks_b.difference_unit] for die in dies])
+    assert units.std(axis=0, ddof=1) == pytest.approx([6.0 * mismatch.nmos_vt_sigma(2.8, 4.0)] * 2, rel=0.06)
+    assert abs(np.corrcoef([die.sinks_a.common[0] for die in dies], [die.sinks_b.common[0] for die in dies])[0, 1]) < 0.08
+
+
+def test_base_resistors_move_the_base_shift():
+    print("Rb errors times each base's DAC current at codes 64 move each half's shift")
+    layout = mismatch.Layout.read()
+    die = params()
+    step = die.dac_step
+    shifts = np.array([law.base_shifts(die, offsets=mismatch.draw(die, seed, layout)) for seed in range(2000)])
+    bare = np.array([law.base_shifts(die, offsets=law.Offsets(sinks_a=drawn.sinks_a, sinks_b=drawn.sinks_b))
+                     for drawn in (mismatch.draw(die, seed, layout) for seed in range(2000))])
+    moved = shifts - bare
+    sigma = layout.resistors["bases_a"][0].sigma()
+    # half A carries 128 LSB on base_pa and 126 on base_na, half B 127 on each
+    expected = [step * math.hypot(128, 126) * sigma, step * math.hypot(127, 127) * sigma]
+    print(f"shift from Rb: sigma {moved.std(axis=0, ddof=1) * 1e9} nV against {np.array(expected) * 1e9} nV")
+    assert moved.std(axis=0, ddof=1) == pytest.approx(expected, rel=0.06)
 
 
 def test_diode_offset_acts_as_a_lower_base_shift():
-    print("a larger Rbp lowers base_p, which the law reads as a positive diode offset")
-    die = params(base_shift=-6e-5)
+    print("a diode A offset reads as half A's base shift lowered by the same amount")
+    die = params()
     drop = 4e-3 * 1e-3
-    lowered = law.offset(die, 0.2, base_shift=die.base_shift - drop)
-    folded = law.offset(die, 0.2, offsets=law.Offsets(diodes=drop))
+    shift_a, shift_b = law.base_shifts(die)
+    lowered = law.offset(die, 0.2, base_shift=(shift_a - drop, shift_b))
+    folded = law.offset(die, 0.2, offsets=law.Offsets(diodes_a=drop))
     assert float(folded) == pytest.approx(float(lowered), rel=1e-9)
     assert float(folded) != pytest.approx(float(law.offset(die, 0.2)), rel=1e-6)

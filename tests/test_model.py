@@ -18,9 +18,10 @@ VT = law.thermal_voltage(27)
 
 
 def ideal_params(**changes):
-    converter = dict(current=2.5e-3, resistance=300.0, ideality=1.0, alpha=1.0, beta=1e12)
-    x = law.Converter(**{**converter, "resistance": 200.0})
-    y = law.Converter(**converter)
+    """Ideal twin half cells: X converter of 2.5 mA, Y halves of 1.25 mA on 600 ohm each."""
+    converter = dict(current=2.5e-3, resistance=200.0, ideality=1.0, alpha=1.0, beta=1e12)
+    x = law.Converter(**converter)
+    y = law.Converter(**{**converter, "current": 1.25e-3, "resistance": 600.0})
     core = law.Core(beta=1e12, diode_ohm=0.0, quad_ohm=0.0, ideality=1.0, base_ohm=0.0)
     load = law.Load(resistance=250.0, follower_gain=1.0, out_common=2.0)
     params = law.Params(corner="tt", temp_c=27.0, x=x, y=y, core=core, load=load, source_ohm=0.0)
@@ -69,7 +70,7 @@ def test_loop_refuses_dead_tail():
 # gain law
 
 def test_ideal_core_gives_product():
-    print("ideal core against 4*vx*vy/(Rx*Ry*Iy) at small signal")
+    print("ideal core against 4*vx*vy/(Rx*Ry*Iy) at small signal, with one half's Ry and Iy")
     params = ideal_params()
     vx, vy = 1e-3, 1e-3
     rx = params.x.resistance + 4 * VT / params.x.current
@@ -81,30 +82,39 @@ def test_ideal_core_gives_product():
 
 
 def test_base_currents_lower_gain_as_traa_gives():
-    print("base-current loss against (1 - e)/(1 + e), e = Ix/(beta*Iy)")
+    print("base-current loss of twin halves against alpha/((1 + 2*Iw/((beta+1)*Ih))*(1 + 2*Iz/((beta+1)*Ih)))")
+    # Each diode pair carries its own quad's base currents, so each half's split
+    # is its Y split over 1 + 2*I_tail/((beta + 1)*I_half) (Traa's argument, one half at a time).
     beta = 100.0
     params = ideal_params()
     params.core.beta = beta
     reference = ideal_params()
-    ratio = law.output(params, 1e-3, 1e-3) / law.output(reference, 1e-3, 1e-3)
-    error = 1 / beta
-    expected = beta / (beta + 1) * (1 - error) / (1 + error)
-    assert ratio == pytest.approx(expected, rel=2e-3)
-    assert ratio < 1
+    for vx in (1e-3, 0.15):
+        ratio = law.output(params, vx, 1e-3) / law.output(reference, vx, 1e-3)
+        tail_w, tail_z = params.x.collector_currents(vx, VT)
+        half = params.y.current
+        expected = beta / (beta + 1) / ((1 + 2 * tail_w / ((beta + 1) * half)) * (1 + 2 * tail_z / ((beta + 1) * half)))
+        assert ratio == pytest.approx(expected, rel=1e-5)
+        assert ratio < 1
 
 
 def test_base_shift_moves_offset_with_sign():
-    print("diode-base shift against the tanh of the log voltage")
+    print("each half's diode-base shift against the tanh of its log voltage")
     params = ideal_params()
     shift = 2e-3
-    high = law.offset(params, 0.2, base_shift=shift)
-    low = law.offset(params, 0.2, base_shift=-shift)
-    # A higher base_p feeds more of quad A's larger tail into coll_p, so the output falls.
-    tails = params.x.collector_currents(0.2, VT)
-    expected = -params.load.resistance * (tails[0] - tails[1]) * math.tanh(shift / (2 * VT))
-    assert expected < 0
-    assert high == pytest.approx(expected, rel=1e-6)
-    assert low == pytest.approx(-expected, rel=1e-6)
+    tail_w, tail_z = params.x.collector_currents(0.2, VT)
+    # A higher base_pa feeds more of quad A's tail into coll_p, so the output falls.
+    expected_a = -params.load.resistance * tail_w * math.tanh(shift / (2 * VT))
+    # Quad B's collectors are crossed, so a higher base_pb raises the output.
+    expected_b = params.load.resistance * tail_z * math.tanh(shift / (2 * VT))
+    assert expected_a < 0 < expected_b
+    assert law.offset(params, 0.2, base_shift=(shift, 0.0)) == pytest.approx(expected_a, rel=1e-6)
+    assert law.offset(params, 0.2, base_shift=(-shift, 0.0)) == pytest.approx(-expected_a, rel=1e-6)
+    assert law.offset(params, 0.2, base_shift=(0.0, shift)) == pytest.approx(expected_b, rel=1e-6)
+
+    # Both halves together give the product's share, (Iw - Iz)
+    both = law.offset(params, 0.2, base_shift=(shift, shift))
+    assert both == pytest.approx(-params.load.resistance * (tail_w - tail_z) * math.tanh(shift / (2 * VT)), rel=1e-6)
 
 
 # distortion
@@ -125,7 +135,7 @@ def test_thd_falls_with_more_degeneration():
     print("model THD falls as the Y resistance grows")
     low = law.thd_dbc(ideal_params(), amplitude=0.2)
     params = ideal_params()
-    params.y.resistance = 600.0
+    params.y.resistance = 1200.0
     assert law.thd_dbc(params, amplitude=0.2) < low - 3
 
 
@@ -180,12 +190,12 @@ def test_core_heating_at_dc_is_an_ohmic_term():
     params.core.diode_heating = heated(-10.0, 16, 0.9)
     params.core.quad_a_heating = heated(-10.0, 16, 1.3)
     params.core.quad_b_heating = heated(-10.0, 16, 1.3)
-    y_currents = params.y.collector_currents(np.linspace(-0.2, 0.2, 5), VT)
+    half = params.y.collector_currents(np.linspace(-0.2, 0.2, 5), VT)
     x_currents = params.x.collector_currents(0.2, VT)
-    found = law.core_currents(params.core, VT, y_currents, x_currents, iterations=30)
+    found = law.core_currents(params.core, VT, (half, half), x_currents, iterations=30)
     reference.core.diode_ohm += -10.0 * 0.9 / 16
     reference.core.quad_ohm += -10.0 * 1.3 / 16
-    expected = law.core_currents(reference.core, VT, y_currents, x_currents, iterations=30)
+    expected = law.core_currents(reference.core, VT, (half, half), x_currents, iterations=30)
     assert np.allclose(found[0] - found[1], expected[0] - expected[1], rtol=1e-9, atol=1e-15)
 
 
@@ -254,9 +264,13 @@ def test_diode_pair_in_the_core_against_its_law():
     diode_p, diode_n = 1.8e-3, 0.7e-3
     v = -(VT * math.log(diode_p / diode_n) + 3.0 * (diode_p - diode_n))
     tail_w, tail_z = 2.0e-3, 0.5e-3
-    coll_p, coll_n = law.core_currents(params.core, VT, (diode_p, diode_n), (tail_w, tail_z))
+    coll_p, coll_n = law.core_currents(params.core, VT, ((diode_p, diode_n), (diode_p, diode_n)), (tail_w, tail_z))
     split = math.tanh(v / (2 * VT))
     assert coll_p - coll_n == pytest.approx((tail_w - tail_z) * split, rel=1e-9)
+
+    # The same diode currents in half A alone reach coll_p - coll_n through quad A alone
+    coll_p, coll_n = law.core_currents(params.core, VT, ((diode_p, diode_n), (1.25e-3, 1.25e-3)), (tail_w, tail_z))
+    assert coll_p - coll_n == pytest.approx(tail_w * split, rel=1e-9)
 
 
 # offsets
@@ -273,13 +287,187 @@ def test_follower_offset_comes_off_the_output():
 def test_degeneration_errors_scale_the_converters():
     print("Rx and Ry errors of the die against converters of scaled resistance")
     params = ideal_params()
-    for name, error in (("x", 0.02), ("y", -0.03)):
+    for name, error, names in (("x", 0.02, ["x_degeneration"]), ("y", -0.03, ["y_degeneration_a", "y_degeneration_b"])):
         scaled = ideal_params()
         getattr(scaled, name).resistance *= 1 + error
-        offsets = law.Offsets(**{f"{name}_degeneration": error})
+        offsets = law.Offsets(**{item: error for item in names})
         assert law.output(params, 0.13, 0.07, offsets=offsets) == pytest.approx(law.output(scaled, 0.13, 0.07),
                                                                                   rel=1e-12)
-    assert law.output(params, 0.13, 0.07, offsets=law.Offsets(y_degeneration=0.05)) < law.output(params, 0.13, 0.07)
+    assert law.output(params, 0.13, 0.07, offsets=law.Offsets(y_degeneration_a=0.05)) < law.output(params, 0.13, 0.07)
+
+
+# twin half cells
+
+def trimmed_params():
+    """Ideal halves with a DAC step of 64 uV and the shifts that codes 64 give: 128 LSB against 126 on half A."""
+    return ideal_params(dac_step=64e-6, base_shift=(-128e-6, 0.0))
+
+
+def exact_null(params, offsets, vx=0.2):
+    """Base shifts (gamma + delta, gamma - delta) that null the output at X = 0 and at vx exactly."""
+    from scipy import optimize
+
+    def residual(values):
+        shift = (values[1] + values[0], values[1] - values[0])
+        return [law.offset(params, 0.0, base_shift=shift, offsets=offsets) * 1e3,
+                law.offset(params, vx, base_shift=shift, offsets=offsets) * 1e3]
+
+    # Judge the root by its residual, because hybr reports slow progress once it sits at rounding level.
+    found = optimize.root(residual, [0.0, 0.0], tol=1e-14)
+    assert np.max(np.abs(found.fun)) < 1e-9
+    delta, gamma = found.x
+    return gamma + delta, gamma - delta
+
+
+def second_harmonic(params, vx, **options):
+    lines = law.spectrum(params, vx, 0.2, 100e6, **options)
+    return abs(lines[1]) / abs(lines[0])
+
+
+def test_ideal_die_has_no_offset_at_any_x():
+    print("nominal halves with ohmic terms, finite beta and heating: zero output at Y = 0 for every X")
+    params = ideal_params()
+    params.core = law.Core(beta=300.0, diode_ohm=5.0, quad_ohm=2.5, ideality=1.02, base_ohm=17.7,
+                           diode_heating=heated(-11.0, 8, 0.8), quad_a_heating=heated(-11.5, 16, 1.1),
+                           quad_b_heating=heated(-13.0, 16, 1.1))
+    params.y.heating = heated(-10.0, 8, 1.3)
+    vx = np.linspace(-0.2, 0.2, 9)
+    assert np.max(np.abs(law.offset(params, vx))) < 1e-12
+    assert np.max(np.abs(law.offset(params, vx, base_shift=(0.0, 0.0)))) < 1e-12
+
+
+def test_y_offset_of_half_a_shows_at_zero_x():
+    print("Y pair A offset of 1 mV at X = 0: RL*Iw*2i/Ih with i the half's loop current at -1 mV")
+    params = ideal_params()
+    planted = 1e-3
+    found = law.offset(params, 0.0, offsets=law.Offsets(y_pair_a=planted))
+    loop = law.solve_loop(-planted, params.y.resistance, VT, params.y.current / 2, params.y.current / 2)
+    tail_w, _ = params.x.collector_currents(0.0, VT)
+    expected = params.load.resistance * tail_w * 2 * loop / params.y.current
+    assert expected < 0
+    assert found == pytest.approx(expected, rel=1e-9)
+
+    # The same offset in both halves is an input offset, which a multiplier at X = 0 does not pass.
+    assert law.offset(params, 0.0, offsets=law.Offsets(y_pair_a=planted, y_pair_b=planted)) == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("name_a, name_b, planted", [("y_pair_a", "y_pair_b", 1e-3), ("diodes_a", "diodes_b", 1e-3),
+                                                     ("quad_a", "quad_b", -2e-3), ("y_tails_a", "y_tails_b", (0.01, 0))])
+def test_swapping_halves_flips_the_sign_at_zero_x(name_a, name_b, planted):
+    print(f"{name_a} against {name_b} at X = 0")
+    params = ideal_params()
+    in_a = law.offset(params, 0.0, offsets=law.Offsets(**{name_a: planted}))
+    in_b = law.offset(params, 0.0, offsets=law.Offsets(**{name_b: planted}))
+    assert abs(in_a) > 1e-5
+    assert in_b == pytest.approx(-in_a, rel=1e-9)
+
+
+def test_base_shifts_follow_the_codes():
+    print("each half's base shift against c, d, cal and xcal, LSB by LSB")
+    params = trimmed_params()
+    step = params.dac_step
+    assert law.base_shifts(params) == pytest.approx((-128e-6, 0.0), abs=1e-15)
+    for common, difference in ((65, 64), (64, 65), (0, 127), (127, 0), (100, 31)):
+        shift_a, shift_b = law.base_shifts(params, common, difference)
+        # One code moves one LSB from base_n to base_p, two LSB of difference.
+        assert shift_a == pytest.approx(-128e-6 - 2 * step * ((common - 64) + (difference - 64)), abs=1e-15)
+        assert shift_b == pytest.approx(-2 * step * ((common - 64) - (difference - 64)), abs=1e-15)
+    cal = np.subtract(law.base_shifts(params, cal=True), law.base_shifts(params))
+    xcal = np.subtract(law.base_shifts(params, xcal=True), law.base_shifts(params))
+    assert cal == pytest.approx((step, step), abs=1e-15)
+    assert xcal == pytest.approx((step, -step), abs=1e-15)
+
+    # arrays of codes
+    shifts = law.base_shifts(params, np.arange(128), 64)
+    assert np.diff(shifts[0]) == pytest.approx(np.full(127, -2 * step))
+
+
+def test_difference_code_raises_the_output_at_every_x_and_common_code_with_x():
+    print("a higher d raises the output by the same amount at every X; a higher c in proportion to X")
+    params = trimmed_params()
+    vx = np.array([-0.2, 0.0, 0.2])
+    base = law.offset(params, vx)
+    difference = law.offset(params, vx, base_shift=law.base_shifts(params, 64, 65)) - base
+    common = law.offset(params, vx, base_shift=law.base_shifts(params, 65, 64)) - base
+    assert np.all(difference > 0)
+    assert difference == pytest.approx(np.full(3, difference[1]), rel=0.03)
+    assert common[2] > 0 > common[0]
+    assert abs(common[1]) < 0.01 * common[2]
+
+
+def test_sink_and_rb_errors_move_the_base_shift():
+    print("a 1 % error on half A's bit 6 or on its Rb of base_p, at codes 64")
+    params = trimmed_params()
+    step = params.dac_step
+    nominal = law.base_shifts(params)
+    sinks = law.Sinks(common=(0.0,) * 6 + (0.01,))
+    moved = law.base_shifts(params, offsets=law.Offsets(sinks_a=sinks))
+    assert np.subtract(moved, nominal) == pytest.approx((-step * 64 * 0.01, 0.0), abs=1e-15)
+    moved = law.base_shifts(params, offsets=law.Offsets(bases_b=(0.01, 0.0)))
+    # base_pb carries 64 LSB of the common section and 63 of the crossed difference section
+    assert np.subtract(moved, nominal) == pytest.approx((0.0, -step * 127 * 0.01), abs=1e-15)
+
+
+def test_bad_codes_and_shifts_fail():
+    params = trimmed_params()
+    for common in (128, -1, 64.5):
+        with pytest.raises(law.ModelError):
+            law.base_shifts(params, common, 64)
+    with pytest.raises(law.ModelError):
+        law.Params(corner="tt", temp_c=27.0, x=params.x, y=params.y, core=params.core, load=params.load,
+                   base_shift=0.001)
+
+
+def test_difference_code_nulls_a_y_offset_at_zero_x_but_not_its_second_harmonic():
+    print("the orthogonal search on a planted Y pair A offset: offset nulled at X = 0, HD2 left")
+    from model import trim
+
+    params = trimmed_params()
+    codes = np.arange(128)
+    offsets = law.Offsets(y_pair_a=4e-3)
+    before = law.offset(params, 0.0, offsets=offsets)
+    zero = law.offset(params, 0.0, base_shift=law.base_shifts(params, 64, codes, True, True, offsets), offsets=offsets)
+
+    def level_full(common, difference):
+        shift = law.base_shifts(params, common, difference, True, False, offsets)
+        return float(law.offset(params, 0.2, base_shift=shift, offsets=offsets))
+
+    common, difference = trim.orthogonal_search(lambda code: float(zero[code]), level_full)
+    after = law.offset(params, 0.0, base_shift=law.base_shifts(params, common, difference, offsets=offsets),
+                       offsets=offsets)
+    half_step = (law.offset(params, 0.0, base_shift=law.base_shifts(params, 64, 65)) - law.offset(params, 0.0)) / 2
+    print(f"codes c = {common}, d = {difference}; X = 0: {before * 1e3:.3f} mV before, {after * 1e3:.3f} mV after")
+    assert before < -2 * half_step
+    assert difference > 64
+    assert abs(after) <= half_step * 1.01
+
+    # With the null exact, HD2 is left in proportion to the half's tail, and gone for a log-domain offset
+    offsets = law.Offsets(y_pair_a=2e-3)
+    shift = exact_null(params, offsets)
+    left_a = second_harmonic(params, 0.05, base_shift=shift, offsets=offsets)
+    offsets_b = law.Offsets(y_pair_b=2e-3)
+    left_b = second_harmonic(params, 0.05, base_shift=exact_null(params, offsets_b), offsets=offsets_b)
+    tail_w, tail_z = params.x.collector_currents(0.05, VT)
+    loop = law.solve_loop(-2e-3, params.y.resistance, VT, params.y.current / 2, params.y.current / 2)
+    swing = law.solve_loop(0.2, params.y.resistance, VT, params.y.current / 2, params.y.current / 2)
+    # small-signal estimate: Iw*x0*A/(2*(Iw - Iz)), x0 and A the offset's and the tone's 2i/I
+    estimate = tail_w * abs(2 * loop) * (2 * swing) / (2 * (tail_w - tail_z) * params.y.current ** 2)
+    print(f"HD2 left at FS/4: {20 * math.log10(left_a):.1f} dBc (A), {20 * math.log10(left_b):.1f} dBc (B), "
+          f"estimate {20 * math.log10(estimate):.1f} dBc")
+    assert left_a == pytest.approx(estimate, rel=0.25)
+    assert left_a / left_b == pytest.approx(tail_w / tail_z, rel=0.03)
+    offsets = law.Offsets(quad_a=2e-3)
+    assert second_harmonic(params, 0.05, offsets=offsets) > 0.01
+    assert second_harmonic(params, 0.05, base_shift=exact_null(params, offsets), offsets=offsets) < 1e-9
+
+
+def test_dac_step_from_the_shifts_at_codes_64():
+    print("the DAC step is half the shift between the halves, and garbled shifts fail")
+    assert model_bench.dac_step(-128.4e-6, 0.0) == pytest.approx(64.2e-6)
+    assert model_bench.dac_step(-120e-6, 8e-6) == pytest.approx(64e-6)
+    for shifts in ((128e-6, 0.0), (-128e-6, 30e-6), (0.0, 0.0)):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.dac_step(*shifts)
 
 
 # fits
@@ -360,29 +548,49 @@ def test_fit_load_recovers_resistance(tmp_path):
     assert load.follower_gain == pytest.approx(0.99, rel=1e-9)
 
 
-def test_fit_core_recovers_ohmic_terms(tmp_path):
-    print("core fit on a sweep made by the law itself")
-    truth = ideal_params()
-    truth.y = law.Converter(current=2.5e-3, resistance=290.0, ideality=1.0, alpha=0.998, beta=500.0)
-    truth.core = law.Core(beta=500.0, diode_ohm=2.0, quad_ohm=4.0, ideality=1.0, base_ohm=0.0)
+def core_sweep(path, truth):
+    """A core sweep over Y at three X made by the law, both halves alike, the Y tails read at the core's vss."""
     rows = []
     for vx in (-0.2, 0.0, 0.2):
         tails = truth.x.collector_currents(vx, VT)
         for vy in np.linspace(-0.3, 0.3, 13):
-            y_currents = truth.y.collector_currents(vy, VT)
-            coll_p, coll_n = law.core_currents(truth.core, VT, y_currents, tails)
-            loop = y_currents[0] / truth.y.alpha - truth.y.current / 2
-            base = (truth.y.current / 2 + loop) / (truth.y.beta + 1), (truth.y.current / 2 - loop) / (truth.y.beta + 1)
-            rows.append([vy, vy, vx, -tails[0], -tails[1], coll_p, coll_n, base[0], base[1], 1.9 + vy / 2, 1.9 - vy / 2])
-    path = tmp_path / "core.txt"
-    names = ["v-sweep", "v(yd)", "v(xd)", "i(vtw)", "i(vtz)", "i(vcp)", "i(vcn)", "i(vbyp)", "i(vbyn)", "v(ycp)", "v(ycn)"]
+            half = truth.y.collector_currents(vy, VT)
+            coll_p, coll_n = law.core_currents(truth.core, VT, (half, half), tails)
+            loop = half[0] / truth.y.alpha - truth.y.current / 2
+            base = [2 * (truth.y.current / 2 + sign * loop) / (truth.y.beta + 1) for sign in (1, -1)]
+            rows.append([vy, vy, vx, -tails[0], -tails[1], coll_p, coll_n, base[0], base[1], 1.9 + vy / 2, 1.9 - vy / 2,
+                         2 * truth.y.current])
+    names = ["v-sweep", "v(yd)", "v(xd)", "i(vtw)", "i(vtz)", "i(vcp)", "i(vcn)", "i(vbyp)", "i(vbyn)", "v(ycp)", "v(ycn)",
+             "i(vyt)"]
     write_table(path, names, rows)
+    return measure.read_columns(path)
+
+
+def test_fit_core_recovers_ohmic_terms(tmp_path):
+    print("core fit on a sweep made by the law itself, both halves fitted together")
+    truth = ideal_params()
+    truth.y = law.Converter(current=1.2e-3, resistance=570.0, ideality=1.0, alpha=500 / 501, beta=500.0)
+    truth.core = law.Core(beta=500.0, diode_ohm=5.0, quad_ohm=2.5, ideality=1.0, base_ohm=0.0)
     xconv = law.Converter(current=2.5e-3, resistance=200.0, ideality=1.0, alpha=1.0, beta=1e12)
-    y, core, rms = fit.fit_core(measure.read_columns(path), xconv, 27)
-    assert y.resistance == pytest.approx(290.0, rel=1e-3)
-    assert core.diode_ohm == pytest.approx(2.0, abs=0.1)
-    assert core.quad_ohm == pytest.approx(4.0, abs=0.1)
+    y, core, rms = fit.fit_core(core_sweep(tmp_path / "core.txt", truth), xconv, 27)
+    assert y.current == pytest.approx(1.2e-3, rel=1e-9)
+    assert y.beta == pytest.approx(500.0, rel=1e-6)
+    assert y.resistance == pytest.approx(570.0, rel=1e-3)
+    assert core.diode_ohm == pytest.approx(5.0, abs=0.1)
+    assert core.quad_ohm == pytest.approx(2.5, abs=0.1)
     assert rms < 1e-6
+
+
+def test_fit_core_refuses_a_sweep_without_y_tails(tmp_path):
+    print("a core sweep whose Y tail meter reads nothing or the wrong way fails")
+    truth = ideal_params()
+    table = core_sweep(tmp_path / "core.txt", truth)
+    xconv = law.Converter(current=2.5e-3, resistance=200.0, ideality=1.0, alpha=1.0, beta=1e12)
+    for bad in ({**table, "i(vyt)": -table["i(vyt)"]}, {**table, "i(vyt)": table["i(vyt)"] * np.linspace(1, 1.1, 39)}):
+        with pytest.raises(fit.FitError):
+            fit.fit_core(bad, xconv, 27)
+    with pytest.raises(KeyError):
+        fit.fit_core({key: value for key, value in table.items() if key != "i(vyt)"}, xconv, 27)
 
 
 def test_fit_sink_recovers_gm_over_id():
@@ -403,32 +611,42 @@ def test_fit_sink_refuses_bad_sweeps():
             fit.fit_sink(table)
 
 
-def trim_table(params, base_ohm, current):
+def trim_table(params, base_ohm, current, half):
+    """A sink of current on one half's base_n raises that half's base shift by Rb times it."""
     vt = params.vt
     x_currents = params.x.collector_currents(0.2, vt, source_ohm=params.source_ohm)
     y_currents = params.y.collector_currents(0.0, vt)
-    coll_p, coll_n = law.core_currents(params.core, vt, y_currents, x_currents, base_shift=base_ohm * current)
+    moved = base_ohm * current
+    shift = (moved, 0 * moved) if half == "a" else (0 * moved, moved)
+    coll_p, coll_n = law.core_currents(params.core, vt, (y_currents, y_currents), x_currents, base_shift=shift)
     return {"i-sweep": current, "i(vcp)": coll_p + 1e-3, "i(vcn)": coll_n + 1e-3}
 
 
-def test_fit_base_ohm_recovers_rb():
-    print("Rb from a synthetic trim sweep, 9 and 18 ohm")
+@pytest.mark.parametrize("half", ["a", "b"])
+def test_fit_base_ohm_recovers_rb(half):
+    print(f"Rb of half {half} from a synthetic trim sweep, 9 and 18 ohm")
     params = ideal_params()
     params.core.beta = 500.0
     current = np.array([0.0, 0.1e-3, 0.2e-3])
     for base_ohm in (9.0, 18.0):
-        assert fit.fit_base_ohm(trim_table(params, base_ohm, current), params) == pytest.approx(base_ohm, rel=1e-5)
+        table = trim_table(params, base_ohm, current, half)
+        assert fit.fit_base_ohm(table, params, half) == pytest.approx(base_ohm, rel=1e-5)
 
 
 def test_fit_base_ohm_refuses_bad_sweeps():
     params = ideal_params()
-    table = trim_table(params, 18.0, np.array([0.0, 0.1e-3, 0.2e-3]))
+    table = trim_table(params, 18.0, np.array([0.0, 0.1e-3, 0.2e-3]), "a")
     # A sink that raised the output instead would need a negative Rb.
     flipped = dict(table, **{"i(vcp)": table["i(vcn)"], "i(vcn)": table["i(vcp)"]})
     for bad in (flipped, {key: value[:1] for key, value in table.items()},
                 {key: value for key, value in table.items() if key != "i(vcn)"}):
         with pytest.raises(fit.FitError):
-            fit.fit_base_ohm(bad, params)
+            fit.fit_base_ohm(bad, params, "a")
+    # Half A's sweep read as half B's moves the output the wrong way for B
+    with pytest.raises(fit.FitError):
+        fit.fit_base_ohm(table, params, "b")
+    with pytest.raises(fit.FitError):
+        fit.fit_base_ohm(table, params, "c")
 
 
 def test_fit_conductance_recovers_slope():
@@ -542,8 +760,8 @@ def test_draws_repeat_by_seed_and_follow_sigma():
     layout = mismatch.Layout.read()
     assert mismatch.draw(params, 7, layout) == mismatch.draw(params, 7, layout)
     assert mismatch.draw(params, 7, layout) != mismatch.draw(params, 8, layout)
-    values = [mismatch.draw(params, seed, layout).y_pair for seed in range(2000)]
-    count = layout.counts["y_pair"][0]
+    values = [mismatch.draw(params, seed, layout).y_pair_a for seed in range(2000)]
+    count = layout.counts["y_pair_a"][0]
     assert np.std(values) == pytest.approx(mismatch.pair_vbe_sigma(count, VT), rel=0.08)
 
 
@@ -588,9 +806,9 @@ def test_waveform_settles_to_static_output():
 
 def test_short_trim_sweep_fails(tmp_path):
     print("a trim sweep cut short must fail")
-    write_table(tmp_path / "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"], [[0, 1e-3, 1e-3], [1e-4, 1.1e-3, 0.9e-3]])
+    write_table(tmp_path / "model_trim_b.txt", ["i-sweep", "i(vcp)", "i(vcn)"], [[0, 1e-3, 1e-3], [1e-4, 1.1e-3, 0.9e-3]])
     with pytest.raises(model_bench.BenchError):
-        model_bench.table(tmp_path, "model_trim.txt", ["i-sweep", "i(vcp)", "i(vcn)"])
+        model_bench.table(tmp_path, "model_trim_b.txt", ["i-sweep", "i(vcp)", "i(vcn)"])
 
 
 # input section and large-signal pole

@@ -16,13 +16,14 @@ from model import law  # noqa: E402
 
 
 def ideal_params():
-    converter = dict(current=2.5e-3, resistance=300.0, ideality=1.0, alpha=1.0, beta=1e12)
-    x = law.Converter(**{**converter, "resistance": 200.0})
-    y = law.Converter(**converter)
+    """Ideal twin half cells with a DAC step of 64 uV, 128 LSB against 126 on half A at codes 64."""
+    converter = dict(current=2.5e-3, resistance=200.0, ideality=1.0, alpha=1.0, beta=1e12)
+    x = law.Converter(**converter)
+    y = law.Converter(**{**converter, "current": 1.25e-3, "resistance": 600.0})
     core = law.Core(beta=1e12, diode_ohm=0.0, quad_ohm=0.0, ideality=1.0, base_ohm=17.7)
     load = law.Load(resistance=250.0, follower_gain=1.0, out_common=2.0)
     return law.Params(corner="tt", temp_c=27.0, x=x, y=y, core=core, load=load, source_ohm=0.0,
-                      base_shift=-64e-6)
+                      base_shift=(-128e-6, 0.0), dac_step=64e-6, sink_gm_over_id=6.0)
 
 
 # two-tone IM3
@@ -166,19 +167,138 @@ def test_summary_refuses_garbled_values():
         records.summary([1.0, float("nan")], 6.0)
 
 
-# DAC table to base shift
+# trim on the law
 
-def test_transfer_reproduces_the_table():
-    print("the converted shift moves the nominal output by the table's value")
+def half_steps(params):
+    """Half the output step of one difference code at X = 0 and of one common code at +FS, in mV."""
+    figures = records.dac_figures(params, records.trim.params_path("tt"))
+    return figures["difference_mv"] / 2, figures["common_mv"] / 2
+
+
+def test_ideal_die_trims_within_half_a_step_at_every_x():
+    print("a die with no mismatch and no comparator offset: within half a step at X = 0 and +FS, and between")
     params = ideal_params()
-    transfer = records.Transfer(params)
-    for change in (-0.06, -0.0005, 0.0, 0.03):
-        shift = transfer.shift_for(change)
-        moved = law.offset(params, records.FULL_SCALE, base_shift=shift) - transfer.at_middle
-        assert moved == pytest.approx(change, abs=1e-7)
-    assert transfer.shift_for(0.001) < params.base_shift
+    die = records.trim_one(params, 0, law.NOMINAL, 0.0)
+    difference, common = half_steps(params)
+    print(die["common"], die["difference"], die["x_mv"], difference, common)
+    assert abs(die["x_mv"][0.0]) <= difference * 1.001
+    assert abs(die["x_mv"][1.0]) <= difference * 1.001 + common
+    assert die["before_mv"] == pytest.approx(float(law.offset(params, 0.2)) * 1e3, rel=1e-12)
+    # The offset after the trim is a straight line in X
+    values = [die["x_mv"][level] for level in records.OFFSET_X_LEVELS]
+    assert np.polyfit(records.OFFSET_X_LEVELS, values, 1, full=True)[1][0] < 1e-4
+
+
+@pytest.mark.parametrize("comparator_mv", [3.0, -2.2])
+def test_comparator_offset_moves_the_trimmed_output_by_minus_itself(comparator_mv):
+    print(f"comparator offset {comparator_mv} mV: the trim ends near -{comparator_mv} mV at X = 0 and +FS")
+    params = ideal_params()
+    die = records.trim_one(params, 0, law.NOMINAL, comparator_mv)
+    difference, common = half_steps(params)
+    assert die["x_mv"][0.0] == pytest.approx(-comparator_mv, abs=difference * 1.001)
+    assert die["x_mv"][1.0] == pytest.approx(-comparator_mv, abs=difference * 1.001 + common)
+
+
+def test_planted_offsets_are_trimmed_at_zero_x_and_full_scale():
+    print("Y pair A, quad B and the followers planted: the trim nulls each at X = 0 and +FS")
+    params = ideal_params()
+    difference, common = half_steps(params)
+    for name, planted in (("y_pair_a", 3e-3), ("quad_b", -4e-3), ("followers", 5e-3)):
+        die = records.trim_one(params, 0, law.Offsets(**{name: planted}), 0.0)
+        print(f"{name} {planted * 1e3:g} mV: c = {die['common']}, d = {die['difference']}, after "
+              f"{ {key: round(value, 3) for key, value in die['x_mv'].items()} } mV")
+        assert abs(die["before_mv"]) > 2 * difference
+        assert abs(die["x_mv"][0.0]) <= difference * 1.001
+        assert abs(die["x_mv"][1.0]) <= difference * 1.001 + common
+
+
+def test_search_levels_read_as_the_controller_sees_them():
+    print("level_zero at X = 0 with cal, xcal and c = 64; level_full at +FS with cal alone")
+    params = ideal_params()
+    offsets = law.Offsets(quad_a=1e-3)
+    level_zero, level_full = records.search_levels(params, offsets, 0.5)
+    shift = law.base_shifts(params, 64, 70, cal=True, xcal=True, offsets=offsets)
+    assert level_zero(70) == pytest.approx(float(law.offset(params, 0.0, base_shift=shift, offsets=offsets)) * 1e3 + 0.5)
+    shift = law.base_shifts(params, 40, 70, cal=True, xcal=False, offsets=offsets)
+    assert level_full(40, 70) == pytest.approx(float(law.offset(params, 0.2, base_shift=shift, offsets=offsets)) * 1e3
+                                               + 0.5)
+    assert level_zero(65) > level_zero(64)
+    assert level_full(65, 64) > level_full(64, 64)
+
+
+def test_drift_at_the_same_parameters_is_the_trimmed_offset():
+    print("the drift record on the tt parameters themselves reads the offsets after the trim")
+    params = ideal_params()
+    layout = records.mismatch.Layout.read()
+    dies = [records.trim_one(params, seed, records.mismatch.draw(params, seed, layout), 0.0) for seed in range(4)]
+    result = records.record_drift(params, dies, layout)
+    for level in (0.0, 1.0):
+        worst = max((die["x_mv"][level] for die in dies), key=abs)
+        assert result[level]["worst"] == pytest.approx(worst, rel=1e-9)
+
+
+# counts after the trim
+
+def synthetic_dies():
+    """Three dies: one clean, one 6.5 mV off at -FS with c at 127, one above -40 dBc at FS/4 and FS/2 with d at 0."""
+    levels = records.OFFSET_X_LEVELS
+    clean = {level: 0.5 for level in levels}
+    off = {**clean, -1.0: -6.5}
+    return [
+        {"before_mv": 10.0, "x_mv": clean, "thd_x": {0.25: -45.0, 0.5: -48.0, 1.0: -50.0}, "common": 64,
+         "difference": 70},
+        {"before_mv": -20.0, "x_mv": off, "thd_x": {0.25: -41.0, 0.5: -47.0, 1.0: -49.0}, "common": 127,
+         "difference": 12},
+        {"before_mv": 5.0, "x_mv": clean, "thd_x": {0.25: -35.0, 0.5: -39.0, 1.0: -48.0}, "common": 1,
+         "difference": 0},
+    ]
+
+
+def test_trim_counts_of_known_dies():
+    print("counts above 6 mV and above -40 dBc at each X, and the yield, in both orders")
+    for dies in (synthetic_dies(), synthetic_dies()[::-1]):
+        result = records.trim_results(dies)
+        assert result["count"] == 3
+        assert result["offset"]["worst"] == -6.5 and result["offset"]["passed"] == 2
+        assert result["offset_x"][-1.0]["passed"] == 2 and result["offset_x"][0.0]["passed"] == 3
+        assert result["thd_x"][0.25]["passed"] == 2 and result["thd_x"][0.5]["passed"] == 2
+        assert result["thd_x"][1.0]["worst"] == -48.0
+        assert result["before"]["worst"] == -20.0
+        # The second die misses on its offset and the third on its THD at FS/2
+        assert result["yield"] == 1
+        assert result["railed"] == 2
+
+
+def test_trim_counts_refuse_garbled_dies():
+    print("a die whose THD is not a number, and a single die")
+    dies = synthetic_dies()
+    dies[1]["thd_x"][0.5] = float("nan")
     with pytest.raises(records.RecordError):
-        transfer.shift_for(1.0)
+        records.trim_results(dies)
+    with pytest.raises(records.RecordError):
+        records.trim_results(synthetic_dies()[:1])
+    dies = synthetic_dies()
+    del dies[2]["x_mv"][0.0]
+    with pytest.raises(KeyError):
+        records.trim_results(dies)
+
+
+def test_worst_offset_keeps_its_sign():
+    assert records.worst_offset({"x_mv": {0.0: 1.0, 1.0: -3.0, -1.0: 2.9}}) == -3.0
+
+
+def test_dac_figures_of_the_ideal_die():
+    print("DAC step against Rb times the table's LSB current, and the output step of each code")
+    params = ideal_params()
+    figures = records.dac_figures(params, records.trim.params_path("tt"))
+    sink_ua = records.trim.read_values(records.trim.params_path("tt"))["sink_current_ua"]
+    assert figures["step_uv"] == pytest.approx(64.0)
+    assert figures["unit_uv"] == pytest.approx(17.7 * sink_ua)
+    # A d step moves both halves apart by 128 uV, a c step moves them together, at X = 0 against (Iw - Iz) at +FS
+    tail_w, tail_z = params.x.collector_currents(0.2, params.vt)
+    slope = params.load.resistance / (2 * params.vt)
+    assert figures["difference_mv"] == pytest.approx(slope * (tail_w + tail_z) * 128e-6 * 1e3, rel=0.01)
+    assert figures["common_mv"] == pytest.approx(slope * (tail_w - tail_z) * 128e-6 * 1e3, rel=0.01)
 
 
 # missing inputs
@@ -253,15 +373,23 @@ def write_ci_run(folder, rows=CI_ROWS, samples=20, reverse=False):
 def test_transistor_figures_from_the_ci_values(tmp_path, reverse):
     print(f"worst and rms of each row over 20 samples at tt, lines reversed = {reverse}")
     write_ci_run(tmp_path, reverse=reverse)
-    figures = records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md", THD_CASE, THD_CASE)
+    runs = {1.0: (THD_CASE, "thd_mismatch", True), 0.5: (THD_CASE, "thd_mismatch", True),
+            0.25: (tmp_path / "absent.md", "thd_quarter_x", False)}
+    figures = records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md", runs)
     assert figures["offset_after_trim_mv"][0] == -2.0
     assert figures["offset_x0_mv"][0] == -3.0
     assert figures["offset_minus_fs_mv"][0] == -4.0
     assert figures["drift_cold_mv"][0] == -5.0
     assert figures["drift_hot_mv"][0] == -6.0
-    assert figures["thd_after_trim_dbc"][0] == pytest.approx(-35.25)
-    assert "`make thd-half-x` of 2026-01-02, exit status 1" in figures["thd_after_trim_dbc"][1]
-    assert figures["thd_half_x"]["above"] == 2
+    assert figures["thd_x"][1.0]["worst"] == pytest.approx(-35.25)
+    assert "`make thd-half-x` of 2026-01-02, exit status 1" in figures["thd_x"][1.0]["source"]
+    assert figures["thd_x"][0.5]["above"] == 2
+    assert figures["thd_x"][0.25] is None
+
+    print("a write-up that the records need must be there")
+    runs[0.5] = (tmp_path / "absent.md", "thd_half_x", True)
+    with pytest.raises(records.RecordError):
+        records.transistor_figures(tmp_path / "ci_values.csv", tmp_path / "ci.md", runs)
     rms_x0 = records.mv(math.sqrt((19 + 9) / 20), 1)
     assert figures["offset_x0_mv"][1] == f"{rms_x0} rms, cal bench stretch row, 20 samples at tt, CI run of 4e5f6a7"
     assert figures["drift_hot_mv"][1] == "drift bench, 20 samples, CI run of 4e5f6a7"
@@ -343,9 +471,11 @@ def test_committed_thd_runs_read():
     full = records.thd_samples(records.MISMATCH_THD_RUN)
     assert full["worst"] == pytest.approx(-45.13)
     assert full["above"] == 0 and full["count"] == 20
-    half = records.thd_samples(records.HALF_X_THD_RUN)
+    half = records.thd_samples(records.HALF_X_THD_RUN, "thd_half_x")
     assert half["count"] == 20
     assert "make thd-half-x" in half["source"]
+    with pytest.raises(records.RecordError):
+        records.thd_samples(records.HALF_X_THD_RUN, "thd_mismatch")
 
 
 # THD against X and the trim at each corner
@@ -369,22 +499,25 @@ def test_trim_source_names_the_command():
 
 
 def test_trims_at_every_corner_with_both_sigmas():
-    print("three seeds trimmed at each corner's own table, with its sigma and with 2 mV")
+    print("three seeds trimmed at each corner, with its own comparator sigma and with 2 mV")
     params = {corner: ideal_params() for corner in records.CORNERS}
-    for item in params.values():
-        item.sink_gm_over_id = 6.0
     figures = {"misses": []}
     layout = records.mismatch.Layout.read()
     dies = records.record_trims(params, layout, figures, seeds=range(3))
     assert sorted(dies) == sorted(records.CORNERS)
+    normals = records.comparator_draws(range(3))
     for corner in records.CORNERS:
-        assert figures["comparator"][corner] == records.trim.read_comparator_sigma(records.trim.params_path(corner))
+        own_sigma = records.trim.read_comparator_sigma(records.trim.params_path(corner))
+        assert figures["comparator"][corner] == own_sigma
         own, spec = figures["trim"][corner]["own"], figures["trim"][corner]["spec"]
         assert own["count"] == spec["count"] == 3
-        assert sorted(figures["thd_x"][corner]) == [0.25, 0.5, 1.0]
+        assert sorted(own["thd_x"]) == sorted(spec["thd_x"]) == [0.25, 0.5, 1.0]
+        assert sorted(own["offset_x"]) == sorted(records.OFFSET_X_LEVELS)
         assert [die["seed"] for die in dies[corner]] == [0, 1, 2]
-        assert all(abs(die["after_mv"]) < 2.0 for die in dies[corner])
-    assert figures["dac"]["code_uv"] > 0
+        assert [die["comparator_mv"] for die in dies[corner]] == pytest.approx([own_sigma * normals[seed]
+                                                                                for seed in range(3)])
+        assert all(abs(value) < 4.0 for die in dies[corner] for value in die["x_mv"].values())
+        assert figures["dac"][corner]["step_uv"] == pytest.approx(64.0)
 
 
 def test_bench_cpu_adds_every_deck_and_refuses_a_missing_time(tmp_path):

@@ -1,14 +1,18 @@
 # apace-quad
 
-apace-quad is a four-quadrant translinear multiplier for IHP SG13G2, built as the linear variable-gain stage of a PAM4 receiver. The signal enters at Y and the gain is set at X. The core is Traa's gain cell (An Integrated Analog Multiplier Circuit, section "Basic Principle"): a degenerated Y pair drives a diode-connected npn13G2 pair, whose log-compressed voltage drives two cross-coupled quads fed from the X converter. At start-up a 7-bit successive-approximation controller, written in SystemVerilog and run inside ngspice through d_cosim, nulls the output offset by moving the diode pair's base voltages, so that the trim acts in the core's log domain.
+apace-quad is a four-quadrant translinear multiplier for IHP SG13G2, built as the linear variable-gain stage of a PAM4 receiver. The signal enters at Y and the gain is set at X. The core is Traa's gain cell (An Integrated Analog Multiplier Circuit, section "Basic Principle") split into twin half cells: in each half a degenerated Y pair drives its own diode-connected npn13G2 pair, whose log-compressed voltage drives one quad fed from the X converter, and the two quads' collectors are crossed onto one load. At start-up a SystemVerilog controller, run inside ngspice through d_cosim, trims each half's diode bases in two orthogonal 7-bit searches: a difference code at X = 0, then a common code at the applied X. The offset then stays within the comparator's offset at every X, and the second harmonic that the log-domain offsets would cause at low gain is removed with it.
 
 ```
-yp,yn ─┬─[Y converter]── I1,I2 ──[diode pair]── log ──[quads A,B]──[load: Rcm, RL, followers]──┬── outp,outn
-       │                          │ base_p,base_n         │ tail_w,tail_z                      │ (isolation R)
-  [cal_switch]               [trim_dac]            [X converter]── xp,xn                 [comparator]
-       │ cal                      │ code[6:0]                                                 │ comp
-       └── level_up ──────────────┴── level_up ──[calibration_logic, d_cosim]── level_down ────┘
-                                                      │ clk, rst_n, done
+                       half cell A
+yp,yn ─[cal_switch]─┬─[Y pair A, Ry A]── diode pair A ── log ──[quad A]──┐
+          cal       │                     │ base_pa,base_na     │ tail_w │
+                    │               [trim_dac A]                │        ├─[load: Rcm, RL, followers]──┬── outp,outn
+                    └─[Y pair B, Ry B]── diode pair B ── log ──[quad B]──┘                             │
+                       half cell B        │ base_pb,base_nb     │ tail_z                          [comparator]
+                                    [trim_dac B]          [X converter]──[cal_switch]── xp,xn          │ comp
+                                          │ code_c, code_d          xcal                               │
+              level_up ×17 ───────────────┴──────────[calibration_logic, d_cosim]── level_down ────────┘
+                                                          │ clk, rst_n, done
 iref ──[bias]── nbias to every sink
 ```
 
@@ -73,7 +77,7 @@ Each configuration plants its own faults in a copy of the project (tests/faults/
 
 ## Using the block
 
-The ports of apace_quad_system are given below. apace_quad has the same analog ports and takes code[6:0], cal and strobe at vlogic levels and gives comp, so that a testbench can drive it without the controller (code = 64, cal = 0, strobe = 0).
+The ports of apace_quad_system are given below. apace_quad has the same analog ports and takes the common code c[6:0], the difference code d[6:0], cal, xcal and strobe at vlogic levels and gives comp, so that a testbench can drive it without the controller (both codes at 64, cal = xcal = strobe = 0).
 
 | port | direction | level | use |
 |---|---|---|---|
@@ -93,10 +97,20 @@ The Y common mode may lie anywhere from vcc − 1.35 V to vcc − 1.25 V, centre
 The trim runs once after rst_n rises:
 
 1. Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up. The bias net is charged by iref alone and needs that long to settle (see doc/notes/bias-start-up-slew.md).
-2. Set X to +FS. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
-3. The reset release passes a two-flop synchroniser, so the controller raises cal on the third rising clock edge after it, holds code = 64 for 2 cycles and resolves bits 6 to 0 in 2 cycles each. It lowers cal after the last bit and raises done one cycle later (385 ns after reset at 50 MHz), so the output has settled from the cal edge when done rises. The code and the comparator stay still after done.
+2. Set X to the gain you will use, normally +FS. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
+3. The reset release passes a two-flop synchroniser. On the third rising edge after it the controller raises cal and xcal (the X cal switch ties both X bases to xn, so X is zero whatever the source holds), waits 2 cycles, and resolves the difference code bits 6 to 0 in 2 cycles each. The difference code moves half A up and half B down, so it nulls the offset at X = 0.
+4. It then lowers xcal, waits 3 cycles for X and the output to settle, and resolves the common code at the applied X. The common code moves both halves together, so its effect is proportional to X and it leaves the offset at X = 0 where the first search put it.
+5. It lowers cal with the last bit and raises done one cycle later, 34 cycles after cal rose and about 725 ns after the release at 50 MHz (cal bench). The codes and the comparator stay still after done.
 
-The trim nulls the offset at the X where it ran. When the offset lies beyond the trim range (about ±58 mV at the output at tt), the search ends at code 0 or 127 and still raises done, so done does not mean that the offset is within the offset limit.
+| cycle after cal rises | cal | xcal | action |
+|---|---|---|---|
+| 0 to 1 | 1 | 1 | settle at X = 0 with Y shorted, both codes at 64 |
+| 2 to 16 | 1 | 1 | difference code, 2 cycles a bit; xcal falls with the last bit |
+| 16 to 18 | 1 | 0 | X and the output settle to the applied X |
+| 19 to 33 | 1 | 0 | common code, 2 cycles a bit; cal falls with the last bit |
+| 34 | 0 | 0 | done rises |
+
+After the trim the offset is close to the comparator's offset at every X, because the offset is a straight line in X and the two codes null it at two points. When the offset lies beyond the trim range (about ±57 mV at the output at +FS at tt for the common code), a search ends at code 0 or 127 and still raises done, so done does not mean that the offset is within the offset limit.
 
 The level shifters are sg13_hv cross-coupled stages, but their input inverter on the vlogic side uses sg13_lv devices, because an sg13_hv PMOS threshold near 1 V at −40 °C leaves no drive from 1.08 V.
 
