@@ -22,37 +22,39 @@ Four blocks are drawn, each by its own klayout.db script under layout/, and each
 
 | block | configuration | area (µm²) | extracted wiring (fF) | LVS | own row | worst corner |
 |---|---|---|---|---|---|---|
-| core (Y converter, diode pair, quads) | signoff/apace_core.toml | 41,939 | 1218 | 111 devices, 11 ports | bandwidth of the core into its load ≥ 4 GHz | 10.3 GHz (fast) |
+| core (two half cells: Y converter halves, diode pairs, quads) | signoff/apace_core.toml | 55,051 | 1825 | 142 devices, 13 ports | bandwidth of the core into its load ≥ 4 GHz | 8.38 GHz (fast) |
 | X converter | signoff/xconv.toml | 13,494 | 866 | 68 devices, 7 ports | tail-current difference per volt of X, 7.8 to 9.6 mA/V | 8.08 mA/V (slow) |
-| load (Rcm, RL, followers, sinks) | signoff/load.toml | 4,538 | 266 | 13 devices, 7 ports | bandwidth into 100 fF ≥ 3 GHz | 3.49 GHz (slow) |
-| cal switch | signoff/cal_switch.toml | 1,999 | 134 | 18 devices, 8 ports | series gate resistance at vcc − 1.25 V ≤ 200 Ω | 137 Ω (slow) |
+| load (Rcm, RL, 8 followers a side, sinks) | signoff/load.toml | 8,595 | 314 | 21 devices, 7 ports | bandwidth into 100 fF ≥ 3 GHz | 3.30 GHz (slow) |
+| cal switch (placed in Y and in X) | signoff/cal_switch.toml | 1,999 | 134 | 18 devices, 8 ports | series gate resistance at vcc − 1.25 V ≤ 200 Ω | 137 Ω (slow) |
 
-Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DAC, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below come from the clean-clone CI run of commit f6cafd9 on 2026-12-24 (`.ci/run`, `make test` took 2912 s on 8 cores by its own log), whose report is doc/runs/ci.md. Its transistor figures equal those of the earlier run of c98a449. It ended SIGNOFF PASS for the four drawn blocks and SIGNOFF OPEN for apace_quad, whose three failing items, the function row at the fast, cold crossing and the two rows that hold the model's 10 GBd eye against the transistors', are listed in signoff/pending (see Open items). The stretch rows are printed and gate nothing. Full scale (FS) is 400 mVppd on each input.
+Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DACs, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below were to come from the clean-clone CI run of commit ebbebe3 on 2026-12-24 (`.ci/run`). That run had not finished when this page was written: the drawn blocks' configurations had passed (the block table above is theirs), and the cells marked "open" are not yet measured on the twin-half-cell build. doc/runs/ci.md is still the write-up of the single core's run of f6cafd9. Figures given with a make target or a design run name that run.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.6 | −52.3 | −47.3 | extracted, thd bench |
-| −3 dB bandwidth from Y (GHz) | ≥ 2 | 4.75 | 5.09 | 4.32 | extracted, ac_y bench |
-| peaking (dB) | ≤ 1 | 0.11 | 0.14 | 0.11 | extracted, ac_y bench |
-| four-quadrant error (% of 200 mV) | ≤ 10 | 0.85 | 1.15 | 2.51 | extracted, top bench |
-| four-quadrant error at ss, wcs, 95 °C, 3.0 V and at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10, own rows | | 9.54 | 10.37, not met | extracted, top bench |
-| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.49 | 0.43 | 0.55 | extracted, grid bench |
-| offset after trim, worst of 20 samples at tt (mV) | ≤ 6 | 1.93 | | | extracted, cal bench |
-| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | 43.3 | | | extracted, cal bench |
-| trim range (mV) | ≥ 30, own row ≥ 42 | 56.0 | 64.2 | 46.8 | extracted, dac bench |
-| trim time from reset release (ns) | ≤ 1000 | 385 | 385 | 385 | extracted, cal bench |
-| power at 3.3 V after the trim (mW) | ≤ 30 | 22.7 | | | extracted, power bench |
-| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch | 13.0 | 14.2 | 12.2 | extracted, noise bench |
-| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 0.33 | 0.97 | 0.18 | model and extracted, model bench |
-| model against transistors on THD at 20 MHz (dB) | ≤ 2, own row | 0.80 | 1.22 | 0.59 | model and extracted, model bench |
-| model against transistors on the DC gain from Y (%) | ≤ 2, own row | 0.67 | 0.68 | 0.65 | model and extracted, model bench |
-| model against transistors on the 10 GBd eye after the trim, height (%) and RLM, tt only | ≤ 10 and ≤ 0.01, own rows, not met | 17.4, 0.035 | | | model and extracted, eye bench |
-| controller: route violations, slack at slow and fast with 5% derate (ns) | 0, ≥ 0 | 0, 0.29, 0.12 | | | flow bench |
-| controller: self-checking bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | open | open | open | extracted, thd bench |
+| −3 dB bandwidth from Y (GHz) | ≥ 2 | open | open | open | extracted, ac_y bench |
+| peaking (dB) | ≤ 1 | open | open | open | extracted, ac_y bench |
+| four-quadrant error (% of 200 mV) | ≤ 10 | open | open | open | extracted, top bench |
+| four-quadrant error at ss, wcs, 95 °C, 3.0 V and at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10, own rows | | open | open, not met | extracted, top bench |
+| grid nonlinearity after trim (% of FS) | ≤ 1 | open | open | open | extracted, grid bench |
+| offset after trim at +FS, worst of 20 samples at tt (mV) | ≤ 6 | open | | | extracted, cal bench |
+| offset after trim at X = 0 and at −FS, worst of 20 samples at tt (mV) | ≤ 6, own rows | open, open | | | extracted, cal bench |
+| THD after the trim at FS/2 X, worst of 20 samples at tt (dBc) | ≤ −40, own row | −44.3 | | | extracted, thd bench, `make thd-half-x` |
+| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | open | | | extracted, cal bench |
+| common-code trim range (mV) | ≥ 30, own row ≥ 42 | open | open | open | extracted, dac bench |
+| trim time from reset release (ns) | ≤ 1000 | open | open | open | extracted, cal bench |
+| comparator offset sigma, 40 samples (mV) | ≤ 2, own row ≤ 1 | open | | | schematic, comparator bench |
+| power at 3.3 V after the trim (mW) | ≤ 30 | open | | | extracted, power bench |
+| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch, not met | open | open | open | extracted, noise bench |
+| model against transistors on THD at 100 MHz (dB) | ≤ 2 | open | open | open | model and extracted, model bench |
+| model against transistors on THD at 20 MHz (dB) | ≤ 2, own row | open | open | open | model and extracted, model bench |
+| model against transistors on the DC gain from Y (%) | ≤ 2, own row | open | open | open | model and extracted, model bench |
+| controller: route violations, slack at slow and fast with 5% derate (ns) | 0, ≥ 0 | open, open, open | | | flow bench |
+| controller: self-checking bench failures, unknown outputs after reset | 0, 0 | open, open | | | logic bench |
 
-"Extracted" means the four drawn blocks from their extracted netlists and the other blocks on the schematic. doc/datasheet.md gives every other figure with its source. Over the 20 samples the offset at X = 0 and at −FS after the +FS trim is 12.98 and 24.52 mV worst (stretch rows, unmet, see Open items).
+"Extracted" means the four drawn blocks from their extracted netlists and the other blocks on the schematic. doc/datasheet.md gives every other figure with its source, and the offset and THD against X as curves.
 
-![Trim search and four-quadrant product at tt](doc/top_tt.png)
+![Trim searches and four-quadrant product at tt](doc/top_tt.png)
 
 ## Quick start
 
@@ -60,8 +62,8 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 
 | command | what it does | time |
 |---|---|---|
-| `make top` | installs the Python packages, builds the controller, draws and extracts the four drawn blocks, runs the whole circuit at tt (power-up, trim, four quadrant points) and plots the trim search and the product to doc/top_tt.png | one transient; the top run at tt took about 170 s in the CI run above (from its files' times), with other runs sharing the cores |
-| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | 2912 s on 8 cores in the CI run above, over the 30 minutes aimed at; the model bench at three corners, the eye bench at tt and the load_rl_short fault added about 13 minutes to the run of c98a449 |
+| `make top` | installs the Python packages, builds the controller, draws and extracts the four drawn blocks, runs the whole circuit at tt (power-up, both trim searches, four quadrant points) and plots the trims and the product to doc/top_tt.png | one transient of about 1.7 µs, several CPU minutes |
+| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | more than the 30 minutes aimed at: the run of ebbebe3 was still running after 75 minutes (see Open items) |
 
 `.ci/run` installs the apt packages and the pip packages, checks that python3 can import the klayout module, and calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -69,7 +71,7 @@ Each configuration plants its own faults in a copy of the project (tests/faults/
 
 | fault | planted in | caught by |
 |---|---|---|
-| dac_msb_both_to_base_p | trim DAC schematic | row trim_range |
+| dac_msb_both_to_base_p | trim DAC schematic (the common section's MSB) | row trim_range |
 | load_rl_short | load schematic and layout/load.py alike | row model_gain_law (the model's gain against the law) |
 | logic_inverted_decision | controller | row logic_bench |
 | layout_quad_b_collector_on_coll_n | layout/core.py | LVS of apace_core |
@@ -90,9 +92,9 @@ The ports of apace_quad_system are given below. apace_quad has the same analog p
 | clk, rst_n | input | vlogic | 50 MHz clock, active-low reset |
 | done | output | vlogic | trim finished |
 
-The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y at tt. RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so the gain moves with the resistor corner and falls with temperature through the converters' re share: the DC gain from Y between ±FS at +FS X is 1.061 at −40 °C and 0.887 at 95 °C at tt (rows gain_cold and gain_hot, CI run above). A gain-control loop around the block absorbs both.
+The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y at tt. RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so the gain moves with the resistor corner and falls with temperature through the converters' re share: the DC gain from Y between ±FS at +FS X is open at −40 °C and open at 95 °C at tt (rows gain_cold and gain_hot, CI run above). A gain-control loop around the block absorbs both.
 
-The Y common mode may lie anywhere from vcc − 1.35 V to vcc − 1.25 V, centred on vcc − 1.3 V. The lower edge is set by the Y pair's Vce with twice full-scale Y at 3.6 V (1.591 V against 1.6 V at fast, 95 °C), and the upper edge by the cal gates, whose NMOS halves lose gate drive (181 Ω against 200 Ω at ss, 95 °C, 3.0 V).
+The Y common mode may lie anywhere from vcc − 1.35 V to vcc − 1.25 V, centred on vcc − 1.3 V. The lower edge is set by the Y pair's Vce with twice full-scale Y at 3.6 V (open V against 1.6 V at fast, 95 °C), and the upper edge by the cal gates, whose NMOS halves lose gate drive (open Ω against 200 Ω at ss, 95 °C, 3.0 V).
 
 The trim runs once after rst_n rises:
 
@@ -134,21 +136,26 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 
 | command | what it records |
 |---|---|
-| `make mismatch` | offset and feedthrough over the 20 samples at slow and fast, THD after the trim over the 20 samples at tt (doc/runs/mismatch_cal.md, doc/runs/mismatch_thd.md) |
+| `make mismatch-cal` | offset and feedthrough over the 20 samples at slow and fast (doc/runs/mismatch_cal.md) |
+| `make mismatch-thd` | THD after the trim at +FS over the 20 samples at tt (doc/runs/mismatch_thd.md); `make mismatch` runs both |
+| `make thd-half-x` | THD after the trim with X stepped to FS/2, over the 20 samples at tt, row thd_half_x (doc/runs/mismatch_thd_half_x.md) |
+| `make thd-quarter-x` | the same at FS/4, stretch row thd_quarter_x (doc/runs/mismatch_thd_quarter_x.md) |
+| `make against-x` | the datasheet's plots of the offset and THD against X, from CI's cal run and the runs above (doc/plots/) |
 | `make crossings` | each block's shortest bench, the THD bench and the whole circuit at the six crossings of the ranges that no corner reaches (doc/runs/crossings.md) |
 | `make curves` | gain against X, the Y response at three corners and THD against the Y level on the extracted core, with their plots (doc/runs/curves.md) |
-| `make thd-half-x` | THD after the +FS trim with X stepped to FS/2, over the 20 samples at tt (doc/runs/mismatch_thd_half_x.md) |
-| `make eye` | the eye bench at tt, slow and fast, with every figure it prints (doc/runs/eye.md) |
-| `make trim-params` | each corner's trim DAC table and comparator sigma for the trim model (model/trim_tt.csv, trim_slow.csv, trim_fast.csv) |
-| `make records` | the model's two-tone IM3, PAM4 eyes, trim over 500 seeds with each corner's inputs and at a 2 mV comparator sigma, THD and offset against X after the trim, and drift, with their plots (doc/runs/records.md) |
+| `make eye` | the eye bench at tt, slow and fast, with its rows eye_height_error and eye_rlm_error (doc/runs/eye.md) |
+| `make trim-params` | each corner's common and difference DAC tables and comparator sigma for the trim model (model/trim_tt.csv, trim_slow.csv, trim_fast.csv) |
+| `make records` | the model's two-tone IM3, PAM4 eyes, both trims over 500 seeds with each corner's comparator sigma and at 2 mV, offset and THD against X after the trim, and drift, with their plots (doc/runs/records.md) |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 
-`make crossings`, `make curves` and `make mismatch` were run on 2026-12-24 on this circuit, before the model's work of this build. `make thd-half-x`, `make eye` and `make records` were run on 2026-12-24 on this build, and `make trim-params` at slow and fast (its tt file reads the CI record). `make flow` was not rerun, because the flow bench in CI runs the same flow. Over 500 seeds the model trims every die to within 6 mV with THD within −40 dBc at tt, slow and fast with each corner's comparator sigma, and 497 of 500 with the specification's 2 mV. At X = FS/2 after the +FS trim the model puts 33 of 500 dies above −40 dBc at tt, and the 20 transistor samples 3 of 20. The model bench in `make records` also printed the model's gain 10.5% below the 0 dB law at tt with 95 °C (the transistors' own gain is 11.2% below it there), an extra corner of the records that no row of CI judges.
+`make thd-half-x` and `make thd-quarter-x` were run on 2026-12-24 on this build. The records (doc/runs/records.md) were written on this build by benches/records.py from model bench fits of the schematic core, and the plots against X were drawn by benches/plot_against_x.py from CI's cal run at tt alone, because the slow and fast inputs of `make against-x` need `make mismatch-cal`. `make mismatch-cal`, `make mismatch-thd`, `make crossings`, `make curves`, `make eye` and `make trim-params` were not rerun on the twin-half-cell core: their committed records and the trim files are those of the single core, and the trim files hold one DAC table, which model/trim.py reads for both codes (it says so when it does). `make flow` was not rerun, because the flow bench in CI runs the same flow.
 
 ## Open items
 
 signoff/pending lists what is not met:
 
-- The four-quadrant error at ff, bcs, −40 °C, 3.6 V is 10.37% against the 10% function limit (row function_fast_cold, 11.70% at 3.0 V in `make crossings`). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts are recorded in doc/notes/load-gain-at-crossings.md.
-- The model's 10 GBd eye after the trim misses the transistors' by more than the eye rows allow (rows eye_height_error and eye_rlm_error, 17.4% and 0.035 at tt, 24.7% and 0.037 at fast in `make eye`). The transistors close the eye in the core at full scale, which the law's large-signal pole matches only in part. Three attempts on the model are recorded in doc/notes/eye-model-too-open.md.
-- After a +FS trim the offset at X = 0 and at −FS exceeds 6 mV on most dies (stretch rows offset_zero_x and offset_negative_x, printed, and the model's offset against X), because the trim acts in the log domain and the quads' mutual mismatch, the followers and the load resistors are reached only at the X of the trim. An output trim at X = 0 would move the quads' mismatch into the second harmonic and is not built. The planned twin-half-cell core, with one log-domain trim for each quad, is not built either.
+- The four-quadrant error at ff, bcs, −40 °C, 3.6 V is open% against the 10% function limit (row function_fast_cold). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts on the single core are recorded in doc/notes/load-gain-at-crossings.md.
+- The model's 10 GBd eye after the trim misses the transistors' by more than the eye rows allow. The eye bench no longer runs in CI (its one long run does not fit 30 minutes) and runs in `make eye`. One run at tt on this core gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01), on the schematic core (doc/notes/eye-model-too-open.md).
+- CI takes more than the 30 minutes it aims at: the clean-clone run of ebbebe3 was still in its drift bench after 75 minutes, where two mismatch samples' operating points at −40 °C failed every stepping method. The twin half cells lengthen every trimming transient by about 360 ns (two searches), and the cal bench with its 20 samples, the comparator's 40 samples and cal_live's four long runs take most of the CPU.
+
+Not met but not gating: the input noise is open nV/√Hz at tt against the 15 nV/√Hz stretch row (the twin halves' noise adds in quadrature, W1 in doc/design_review.rst), and the THD at FS/4 after the trim is above −40 dBc on 1 of the 20 samples (stretch row thd_quarter_x, below the guaranteed gain range).

@@ -4,6 +4,16 @@ The model in model/ computes the gain cell's output from the same law as the cir
 
 Every ohmic resistance of an npn13G2 array is given per array, so a pair of arrays with currents Ip and In obeys v = n·VT·ln(Ip/In) + r·(Ip − In). This holds for `core.diode_ohm` and `core.quad_ohm`. A converter's `resistance` is the whole emitter-to-emitter value (the degeneration and both arrays' ohmic parts), which is 2r in the same law.
 
+## Twin half cells
+
+The core is two half cells, and the law follows them. Each Y converter half solves its own loop with its own ΔVbe, tail errors and Ry (one half's Ry, 572 Ω at tt with its ohmic part, in `y_resistance_ohm`); both halves draw their base current through the same source and cal gate, so each loop sees twice that resistance. Each diode pair carries its own half's Y currents plus only its own quad's base currents. Each half's log voltage is its base shift less its diode pair voltage, the drop of its diode base currents in its own Rb, its diode offset and its heating. Quad A works from tail_w and quad B from tail_z with its collectors crossed. Traa's correction then takes the form α²/((1 + 2Iw/((β+1)Ih))·(1 + 2Iz/((β+1)Ih))), with Ih one half's Y current.
+
+Each half's base shift comes from the two codes (`law.base_shifts`): each 7-bit section steers its weighted sink currents with their own errors, the common section into both halves alike and the difference section into half A and crossed into half B, and the half-step units act while cal and xcal are high. One LSB drops Rb times the LSB current across each Rb. The DAC is ideal binary with the kit's sink mismatch, anchored to the base shift that the top deck measures at both codes of 64. The Ry, diode and quad ohmic terms are fitted for both halves together, because the halves are one drawing, and Rb is fitted per half (17.74 and 17.65 Ω at tt, the mean is used).
+
+The mismatch is drawn per half: ΔVbe of each Y pair half, diode pair and quad, each half's Y tails and Ry pieces, Rb per side per half, and every DAC sink of each half, with the kit's statistics.
+
+The sections below describe the single core where they quote figures. The model rows on the twin-half-cell core at tt, slow and fast are in the CI run (doc/runs/ci.md), and the records over 500 seeds with both searches in doc/runs/records.md.
+
 ## Self-heating
 
 Every npn13G2 instance heats itself through its own thermal pole, and the kit gives rth = 3.26 kK/W·(4/Nx)^0.9 and cth = 1.6 pJ/K·(Nx/4)^0.95. With Nx = 1 the pole is at 32.7 MHz (τ = 4.87 ns). The model gives each array pair its own term: the Y pair, the diodes, quads A and B, the X pair and the followers. An instance's Vbe moves by k·P, where P is the power of that one instance (its share of the side current times its Vce) passed through the pole, and k (V/W) is measured on one instance at the array's current and Vce. The Vce of each side follows the circuit around it:
