@@ -132,11 +132,14 @@ def read_commit(path):
 
 
 def sampled(records, configuration, row, corner, count):
-    """Values of one row's mismatch samples at a corner with no other condition, by sample number."""
+    """Values of one row's mismatch samples at a corner with no other condition, by sample number.
+
+    configuration None reads a run's own spec/values.csv, whose records name none.
+    """
     place = re.compile(rf"{re.escape(corner)} sample (\d+)")
     values = {}
     for record in records:
-        if record["configuration"] != configuration or record["row"] != row:
+        if record["row"] != row or configuration not in (None, record.get("configuration")):
             continue
         found = place.fullmatch(record["where"])
         if not found:

@@ -2,7 +2,6 @@
 """Plot the offset and THD after the trim against X over the mismatch samples."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -22,18 +21,10 @@ THD_ROWS = {0.25: "thd_quarter_x", 0.5: "thd_half_x"}
 
 def samples(records, row, corner, count=SAMPLES):
     """The values of one row's mismatch samples at one corner, in sample order."""
-    pattern = re.compile(rf"{re.escape(corner)}( \S+)* sample (\d+)")
-    found = {}
-    for record in records:
-        match = pattern.fullmatch(record["where"]) if record["row"] == row else None
-        if match:
-            index = int(match[2])
-            if index in found:
-                raise ValueError(f"{row}: sample {index} at {corner} appears twice")
-            found[index] = float(record["value"])
-    if sorted(found) != list(range(1, count + 1)):
-        raise ValueError(f"{row}: expected samples 1 to {count} at {corner}, found {len(found)}")
-    return [found[index] for index in range(1, count + 1)]
+    try:
+        return ci_report.sampled(records, None, row, corner, count)
+    except ci_report.ReportError as error:
+        raise ValueError(str(error)) from None
 
 
 def offsets_against_x(records, corner):
