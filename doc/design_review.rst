@@ -22,7 +22,7 @@ are now held by rows. The following are still open:
   signoff/pending.
 
 The eye bench's rows eye_height_error and eye_rlm_error, which hold the model's 10 GBd eye
-against the transistors', run outside CI in ``make eye`` and are listed in signoff/pending.
+against the transistors', run outside CI in ``make eye``; the height row is missed and listed in signoff/pending.
 
 First review
 ------------

@@ -155,7 +155,7 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 signoff/pending lists what is not met:
 
 - The four-quadrant error at ff, bcs, −40 °C, 3.6 V is open% against the 10% function limit (row function_fast_cold). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts on the single core are recorded in doc/notes/load-gain-at-crossings.md.
-- The model's 10 GBd eye after the trim misses the transistors' by more than the eye rows allow. The eye bench no longer runs in CI (its one long run does not fit 30 minutes) and runs in `make eye`. One run at tt on this core gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01), on the schematic core (doc/notes/eye-model-too-open.md).
+- The model's 10 GBd eye height after the trim misses the transistors' by more than the eye_height_error row allows. The eye bench no longer runs in CI (its one long run does not fit 30 minutes) and runs in `make eye`. One run at tt on this core gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01), on the schematic core (doc/notes/eye-model-too-open.md).
 - CI takes more than the 30 minutes it aims at: the clean-clone run of ebbebe3 was still in its drift bench after 75 minutes, where two mismatch samples' operating points at −40 °C failed every stepping method. The twin half cells lengthen every trimming transient by about 360 ns (two searches), and the cal bench with its 20 samples, the comparator's 40 samples and cal_live's four long runs take most of the CPU.
 
 Not met but not gating: the input noise is open nV/√Hz at tt against the 15 nV/√Hz stretch row (the twin halves' noise adds in quadrature, W1 in doc/design_review.rst), and the THD at FS/4 after the trim is above −40 dBc on 1 of the 20 samples (stretch row thd_quarter_x, below the guaranteed gain range).
