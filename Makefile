@@ -120,14 +120,12 @@ curves: deps rtl extracted
 	$(call extra_run,curves,gain_x ac_curve thd_level --samples 0 -j 2,Datasheet curves at tt$(comma) slow and fast)
 	$(PYTHON) benches/plot_curves.py build/extra/curves doc/plots
 
-# Trim model inputs at each corner: the DAC table, and the comparator sigma over its 40 samples
-# (at tt from the committed CI record, at slow and fast from their own runs)
+# Trim model inputs at each corner: the DAC tables of both codes, and the comparator sigma over its 40 samples
 trim-params: deps extracted
-	for corner in slow fast; do \
-	  signoff sim $(CONFIG) comparator --corner $$corner -j 2 --out build/extra/comparator_$$corner || exit 1; \
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) comparator --corner $$corner --out build/extra/comparator_$$corner || exit 1; \
 	done
-	$(PYTHON) benches/trim_params.py --corner tt --comparator doc/runs/ci_values.csv
-	for corner in slow fast; do \
+	for corner in tt slow fast; do \
 	  $(PYTHON) benches/trim_params.py --corner $$corner --comparator build/extra/comparator_$$corner || exit 1; \
 	done
 

@@ -73,6 +73,10 @@ let offset_return_mv = 0
 let held_mv = 0
 let redraw_mv = 0
 let bits = vector(7) * 0
+let cold_temp = 0
+let hot_temp = 0
+let cold_reached = 0
+let hot_reached = 0
 
 * offset before trim, code 64 and cal low
 * Every op here fails its direct Newton attempt on the extracted core and
@@ -155,19 +159,30 @@ alter vc0 dc = $&level
 alter vcal dc = 0
 
 * offset with the code held at 27 C, -40 C and 95 C
-* option temp re-evaluates every model. At tt with code 64, an op reached this
-* way matched a run started at -40 C or 95 C to ten digits.
+* A DC sweep of temperature from 27 C carries each point on from the last,
+* ten steps each way. An op started from scratch at -40 C failed gmin and
+* source stepping on 8 of the 20 dies of the twin-half-cell core
+* (doc/notes/drift-cold-operating-point.md). A sweep that stops short of its
+* end gives no figure, so the row fails.
 op
 let const.held_mv = (v(outp) - v(outn)) * 1000
 let const.offset_mv = abs(held_mv)
 destroy all
-option temp=-40
-op
-let const.drift_cold_mv = abs(v(outp) - v(outn)) * 1000
+dc temp 27 -40 -6.7
+let last = length(v(outp)) - 1
+let const.cold_temp = "temp-sweep"[last]
+if abs(cold_temp + 40) lt 1e-6
+  let const.drift_cold_mv = abs(v(outp)[last] - v(outn)[last]) * 1000
+  let const.cold_reached = 1
+end
 destroy all
-option temp=95
-op
-let const.drift_hot_mv = abs(v(outp) - v(outn)) * 1000
+dc temp 27 95 6.8
+let last = length(v(outp)) - 1
+let const.hot_temp = "temp-sweep"[last]
+if abs(hot_temp - 95) lt 1e-6
+  let const.drift_hot_mv = abs(v(outp)[last] - v(outn)[last]) * 1000
+  let const.hot_reached = 1
+end
 destroy all
 
 * back at 27 C, which must repeat offset_mv if the mismatch draw was kept
@@ -181,8 +196,14 @@ echo "code_c = $&code_c"
 echo "code_d = $&code_d"
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_mv = $&offset_mv"
-echo "drift_cold_mv = $&drift_cold_mv"
-echo "drift_hot_mv = $&drift_hot_mv"
+echo "cold_temp = $&cold_temp"
+echo "hot_temp = $&hot_temp"
+if cold_reached
+  echo "drift_cold_mv = $&drift_cold_mv"
+end
+if hot_reached
+  echo "drift_hot_mv = $&drift_hot_mv"
+end
 echo "offset_return_mv = $&offset_return_mv"
 echo "redraw_mv = $&redraw_mv"
 .endc

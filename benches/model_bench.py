@@ -20,6 +20,7 @@ import measure  # noqa: E402
 from model import fit, law, mismatch  # noqa: E402
 
 UNHEATED_DECKS = ["bias_x", "core", "load", "ac"]
+LOG_NODES = ("pa", "na", "pb", "nb")
 BASE_OHM_MATCH = 0.01
 OFFSET_SEEDS = 200
 FULL_SCALE = 0.2
@@ -109,7 +110,8 @@ def run_deck(name, folder, header, netlist, values=None):
 
 ROWS = {"model_bias.txt": 3, "model_xconv.txt": 25, "model_core.txt": 39, "model_trim_a.txt": 3, "model_trim_b.txt": 3,
         "model_swing.txt": 3, "model_load.txt": 13, "model_top_dc.txt": 9,
-        "model_top_slope.txt": 3}
+        "model_top_slope.txt": 3, "model_log_pa.txt": 3, "model_log_na.txt": 3, "model_log_pb.txt": 3,
+        "model_log_nb.txt": 3}
 
 
 def table(folder, name, columns):
@@ -168,7 +170,18 @@ def fit_params(folder, corner, temp_c, top_log):
     rest = response / law.rational(params.input_poles_hz, params.input_zeros_hz, ac["frequency"])
     params.rest_poles_hz, params.rest_zeros_hz, rest_error = fit.fit_band(ac["frequency"], rest)
     params.response_error = max(params.response_error, input_error, rest_error)
+    params.core.log_capacitance = log_capacitance(folder)
     return params, core_rms, bandwidth, base_ohm
+
+
+def log_capacitance(folder):
+    """Mean capacitance (F) of the four log nodes from their AC probes."""
+    values = []
+    for side in LOG_NODES:
+        node = f"xdut.xcore.emit_{side}"
+        probe = table(folder, f"model_log_{side}.txt", ["frequency", f"vr({node})", f"vi({node})"])
+        values.append(fit.fit_log_capacitance(probe["frequency"], probe[f"vr({node})"] + 1j * probe[f"vi({node})"]))
+    return float(np.mean(values))
 
 
 def dac_step(shift_a, shift_b):
@@ -193,6 +206,14 @@ def swing_tones(folder):
         found[frequency] = measure.amplitude(tran["time"], tran["v(outp)"] - tran["v(outn)"], frequency, start,
                                              SWING_CYCLES)
     return found
+
+
+def swing_thd(folder, name="model_tone_0g5.txt"):
+    """Transistor THD (dBc) of one full-scale tone over its last cycles."""
+    frequency = SWING_TONES[name]
+    tran = table(folder, name, ["time", "v(outp)", "v(outn)"])
+    start = tran["time"][-1] - SWING_CYCLES / frequency
+    return measure.thd_dbc(tran["time"], tran["v(outp)"] - tran["v(outn)"], frequency, start, SWING_CYCLES)
 
 
 def instance_bias(params, follower_current, layout):
@@ -326,6 +347,8 @@ def main(arguments=None):
         model_gain = float(law.gain(params, FULL_SCALE, FULL_SCALE))
         model_thd = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, TONE_HZ))
         model_thd_low = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, TONE_LOW_HZ))
+        model_thd_fast = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, SWING_REFERENCE_HZ))
+        transistor_thd_fast = swing_thd(folder)
         model_fundamental = float(np.abs(law.spectrum(params, FULL_SCALE, FULL_SCALE, TONE_HZ)[0]))
         model_gain_1mhz = law.small_signal_gain(params, FULL_SCALE, 1e6)
         model_gain_1ghz = law.small_signal_gain(params, FULL_SCALE, 1e9)
@@ -375,6 +398,9 @@ def main(arguments=None):
         "y_resistance_ohm": params.y.resistance,
         "base_ohm_a": base_ohm["a"],
         "base_ohm_b": base_ohm["b"],
+        "log_capacitance_ff": params.core.log_capacitance * 1e15,
+        "model_thd_0g5_dbc": model_thd_fast,
+        "transistor_thd_0g5_dbc": transistor_thd_fast,
         "dac_step_uv": params.dac_step * 1e6,
     }
     for name, value in figures.items():

@@ -285,6 +285,27 @@ def band_edge(frequency, value):
     return float(math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1]))))
 
 
+def fit_log_capacitance(frequency, voltage):
+    """Capacitance (F) of a node from its voltage for one ampere in: C = Im(1/V) / (2*pi*f), averaged.
+
+    frequency (Hz) and the complex voltage are one AC sweep. The node's
+    admittance is the diode's conductance and this capacitance; a sweep
+    whose susceptance is not positive at every point is refused.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    voltage = np.asarray(voltage, dtype=complex)
+    if frequency.ndim != 1 or frequency.size == 0 or frequency.shape != voltage.shape:
+        raise FitError("the node's AC sweep is empty or its columns differ in length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(voltage))) or np.any(frequency <= 0):
+        raise FitError("the node's AC sweep holds a value that is not finite or a frequency that is not positive")
+    if np.any(voltage == 0):
+        raise FitError("the node's AC sweep holds a zero voltage")
+    capacitance = np.imag(1 / voltage) / (2 * np.pi * frequency)
+    if np.any(capacitance <= 0):
+        raise FitError("the node's susceptance is not capacitive across the sweep")
+    return float(np.mean(capacitance))
+
+
 def fit_swing(params, fundamentals, reference_hz, vx=0.2, amplitude=0.2):
     """Large-signal pole (swing_tau, s per unit mean-square imbalance) from full-scale tones on Y.
 

@@ -9,6 +9,8 @@ HARMONICS = 9
 HEAT_PASSES = 8
 SWING_AVERAGE_S = 1e-9
 SWING_SUBSTEPS = 4
+LOG_SUBSTEPS = 4
+LOG_PASSES = 2
 
 
 class ModelError(Exception):
@@ -167,7 +169,10 @@ class Core:
     quad_ohm are per array (emitter plus base/beta), so a pair of arrays
     obeys v = n*VT*ln(Ip/In) + r*(Ip - In). base_ohm is Rb from vcc to each
     diode base. Each array pair has its own self-heating, and the diode
-    pairs of both halves share theirs.
+    pairs of both halves share theirs. log_capacitance is the capacitance
+    from each log node (a diode array's emitter, with its Y collectors and
+    quad bases) to AC ground, which the diode's current charges as the node
+    follows its Vbe.
     """
     beta: float
     diode_ohm: float
@@ -177,6 +182,7 @@ class Core:
     diode_heating: Heating = field(default_factory=Heating)
     quad_a_heating: Heating = field(default_factory=Heating)
     quad_b_heating: Heating = field(default_factory=Heating)
+    log_capacitance: float = 0.0
 
     @property
     def alpha(self):
@@ -382,8 +388,62 @@ def half_errors(offsets):
              offsets.bases_b))
 
 
+def log_node(supply, capacitance, ideality_vt, ohm, step, periodic=False, substeps=LOG_SUBSTEPS):
+    """Diode current out of a log node whose capacitance the supply also charges.
+
+    The node sits a diode's Vbe, f(I) = n*VT*ln(I) + r*I, below a fixed base,
+    so C * df(I)/dt = supply - I. supply holds samples step apart along the
+    last axis. Each substep is a trapezoidal step, f(I1) + h/2C*I1 =
+    f(I0) - h/2C*I0 + h/2C*(S0 + S1), solved in closed form with the Wright
+    omega function. A record starts from rest at its first sample; a
+    periodic one runs LOG_PASSES periods and returns the last.
+    """
+    from scipy.special import wrightomega
+
+    supply = np.asarray(supply, dtype=float)
+    if not capacitance > 0 or step is None:
+        return supply
+    if not step > 0:
+        raise ModelError(f"the log node needs a positive time step, not {step:g} s")
+    if np.any(supply <= 0):
+        raise ModelError("a diode carries no current")
+    small = step / substeps
+    conductance = small / (2 * capacitance)
+    slope = ohm + conductance
+    result = np.empty_like(supply)
+    now = supply[..., 0]
+    for _ in range(LOG_PASSES if periodic else 1):
+        before = supply[..., -1] if periodic else supply[..., 0]
+        for index in range(supply.shape[-1]):
+            after = supply[..., index]
+            for part in range(substeps):
+                start = before + (after - before) * part / substeps
+                end = before + (after - before) * (part + 1) / substeps
+                target = ideality_vt * np.log(now) + (ohm - conductance) * now + conductance * (start + end)
+                now = ideality_vt / slope * np.real(wrightomega(target / ideality_vt + np.log(slope / ideality_vt)))
+            result[..., index] = now
+            before = after
+    return result
+
+
+def log_zero_hz(params):
+    """Zero (Hz) that takes the log nodes' small-signal pole back out of the fitted response.
+
+    The fitted poles already hold the pole that the log nodes' capacitance
+    sets at the balanced diode current, tau = C * (n*VT/I + r), and the law
+    adds it again through log_node; this zero cancels it for small signals,
+    so only the large-signal part remains.
+    """
+    core = params.core
+    if not core.log_capacitance > 0:
+        return None
+    current = params.y.alpha * params.y.current / 2
+    tau = core.log_capacitance * (core.ideality * params.vt / current + core.diode_ohm)
+    return -1 / (2 * np.pi * tau)
+
+
 def core_currents(core, vt, y_currents, x_currents, base_shift=(0.0, 0.0), offsets=NOMINAL, iterations=HEAT_PASSES,
-                  collector_ohm=(0.0, 0.0), frequency=None):
+                  collector_ohm=(0.0, 0.0), frequency=None, step=None):
     """Collector currents (coll_p, coll_n) from each half's Y collector currents and the quad tails.
 
     y_currents holds (I1, I2) of halves A and B. Each diode pair carries its
@@ -395,7 +455,9 @@ def core_currents(core, vt, y_currents, x_currents, base_shift=(0.0, 0.0), offse
     from each collector to a fixed level, which moves the quads' Vce with
     the output (zero when the collectors are held). With frequency, the
     inputs are one period along the last axis and every array's heating
-    lags through its pole.
+    lags through its pole. With step (s between samples along the last
+    axis), each diode's current also charges its log node (log_node),
+    periodic when frequency is given.
     """
     tails = tuple(np.asarray(value, dtype=float) for value in x_currents)
     supplies = [tuple(np.asarray(value, dtype=float) for value in pair) for pair in y_currents]
@@ -408,15 +470,18 @@ def core_currents(core, vt, y_currents, x_currents, base_shift=(0.0, 0.0), offse
     errors = half_errors(offsets)
     quad_heating = (core.quad_a_heating, core.quad_b_heating)
     for _ in range(iterations):
+        # each diode pair with its own quad's base currents, all four log nodes charged at once
+        diodes = [(current_1 + quad_p / (core.beta + 1), current_2 + quad_n / (core.beta + 1))
+                  for (current_1, current_2), (quad_p, quad_n) in zip(supplies, quads)]
+        if any(np.any(diode <= 0) for pair in diodes for diode in pair):
+            raise ModelError("a diode carries no current")
+        if step is not None and core.log_capacitance > 0:
+            charged = log_node(np.stack(np.broadcast_arrays(*diodes[0], *diodes[1])), core.log_capacitance, nvt,
+                               core.diode_ohm, step, periodic=frequency is not None)
+            diodes = [(charged[0], charged[1]), (charged[2], charged[3])]
         for half in (0, 1):
-            (current_1, current_2), (quad_p, quad_n), tail = supplies[half], quads[half], tails[half]
+            (quad_p, quad_n), tail, (diode_p, diode_n) = quads[half], tails[half], diodes[half]
             _, _, _, diode_offset, quad_offset, (base_error_p, base_error_n) = errors[half]
-
-            # diode pair with its own quad's base currents
-            diode_p = current_1 + quad_p / (core.beta + 1)
-            diode_n = current_2 + quad_n / (core.beta + 1)
-            if np.any(diode_p <= 0) or np.any(diode_n <= 0):
-                raise ModelError("a diode carries no current")
 
             # self-heating from the last pass's currents; quad A's p side is on coll_p, quad B's on coll_n
             heat = core.diode_heating
@@ -457,7 +522,7 @@ def y_halves(params, vy, offsets=NOMINAL, drive_ohm=None, tone_hz=None):
     return currents
 
 
-def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None):
+def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None, step=None):
     """DC differential output (V) at source voltages vx and vy (V, differential).
 
     base_shift gives base_p - base_n of halves A and B; by default both trim
@@ -466,7 +531,9 @@ def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, ton
     on X. Every array's self-heating acts at its static value. With
     tone_hz, vy is one period of a periodic input along its last axis, and
     the heating of the Y pairs, the diodes, the quads and the followers
-    lags it. X is DC, so the X pair's heating stays static.
+    lags it. X is DC, so the X pair's heating stays static. step (s between
+    samples of vy, set from tone_hz when not given) lets the log nodes'
+    charge act; without either, the output is static.
     """
     vt = params.vt
     source = params.source_ohm if drive_ohm is None else drive_ohm
@@ -486,8 +553,10 @@ def output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, ton
     load_n = load.resistance * (1 + offsets.loads[1])
     # The core's own output conductance shares the signal current with RL.
     shunt = 1 + load.conductance * load.resistance
+    if step is None and tone_hz is not None and vy.ndim and vy.shape[-1] > 1:
+        step = 1 / (tone_hz * vy.shape[-1])
     coll_p, coll_n = core_currents(params.core, vt, y_currents, x_currents, shift, offsets,
-                                   collector_ohm=(load_p / shunt, load_n / shunt), frequency=tone_hz)
+                                   collector_ohm=(load_p / shunt, load_n / shunt), frequency=tone_hz, step=step)
     collector = (load_n * coll_n - load_p * coll_p) / shunt
 
     # followers, whose Vce falls as their base rises
@@ -529,10 +598,17 @@ def response(params, frequency):
 
 
 def sections(params):
-    """Poles and zeros (Hz) before and after the static law: ((input), (rest))."""
+    """Poles and zeros (Hz) before and after the static law: ((input), (rest)).
+
+    The rest carries the zero that cancels the log nodes' small-signal pole
+    (log_zero_hz) when the law charges them.
+    """
+    zero = log_zero_hz(params)
+    extra = [] if zero is None else [zero]
     if params.input_poles_hz or params.input_zeros_hz:
-        return (params.input_poles_hz, params.input_zeros_hz), (params.rest_poles_hz, params.rest_zeros_hz)
-    return ([], []), (params.poles_hz, params.zeros_hz)
+        return ((params.input_poles_hz, params.input_zeros_hz),
+                (params.rest_poles_hz, list(params.rest_zeros_hz) + extra))
+    return ([], []), (params.poles_hz, list(params.zeros_hz) + extra)
 
 
 def imbalance(params, vy, drive_ohm=None, **options):
@@ -666,7 +742,8 @@ def waveform(params, vx, vy, time, **options):
     vy = np.asarray(vy, dtype=float)
     (input_poles, input_zeros), (rest_poles, rest_zeros) = sections(params)
     entry = filtered(input_poles, input_zeros, vy, time)
-    static = np.asarray(output(params, vx, entry, **options), dtype=float)
+    step = float(time[1] - time[0]) if time.size > 1 else None
+    static = np.asarray(output(params, vx, entry, step=step, **options), dtype=float)
     if params.swing_tau and static.ndim == 1 and static.size > 1:
         step = float(time[1] - time[0])
         power = running_mean(imbalance(params, entry, **options) ** 2, step, params.swing_average_s,

@@ -945,3 +945,111 @@ def test_swing_tones_are_read_from_the_last_cycles(tmp_path):
     (tmp_path / "model_tone_1g5.txt").unlink()
     with pytest.raises((model_bench.BenchError, measure.MeasureError, OSError)):
         model_bench.swing_tones(tmp_path)
+
+
+# log nodes
+
+def test_log_node_small_signal_is_one_pole():
+    print("log node, small tone: one pole at tau = C*(nVT/I + r), magnitude and phase")
+    current, capacitance, ohm, frequency, points = 0.6e-3, 400e-15, 2.0, 1e9, 256
+    tau = capacitance * (VT / current + ohm)
+    phase = 2 * np.pi * np.arange(points) / points
+    supply = current * (1 + 1e-4 * np.sin(phase))
+    diode = law.log_node(supply, capacitance, VT, ohm, 1 / (frequency * points), periodic=True)
+    line = law.period_harmonics((diode - current) / (1e-4 * current))[0]
+    expected = 1 / (1 + 2j * np.pi * frequency * tau)
+    assert abs(line / -1j - expected) < 2e-3 * abs(expected)
+
+
+def test_log_node_holds_dc_and_passes_without_charge():
+    print("log node: DC passes whole; no capacitance or no step leaves the supply as it is")
+    supply = np.full(32, 0.5e-3)
+    assert np.allclose(law.log_node(supply, 400e-15, VT, 0.0, 1e-11, periodic=True), supply, rtol=1e-12)
+    ramp = np.linspace(0.3e-3, 0.9e-3, 32)
+    assert np.array_equal(law.log_node(ramp, 0.0, VT, 0.0, 1e-11), ramp)
+    assert np.array_equal(law.log_node(ramp, 400e-15, VT, 0.0, None), ramp)
+    with pytest.raises(law.ModelError):
+        law.log_node(ramp, 400e-15, VT, 0.0, -1e-11)
+    with pytest.raises(law.ModelError):
+        law.log_node(-ramp, 400e-15, VT, 0.0, 1e-11)
+
+
+def test_log_node_step_from_rest_settles_at_its_time_constant():
+    print("log node from rest: a small step settles to 1 - 1/e after tau")
+    current, capacitance, step = 0.6e-3, 400e-15, 0.1e-12
+    tau = capacitance * VT / current
+    time = np.arange(4000) * step
+    supply = np.where(time < 10e-12, current, current * 1.001)
+    diode = law.log_node(supply, capacitance, VT, 0.0, step)
+    at_tau = np.interp(10e-12 + tau, time, diode)
+    assert (at_tau - current) / (current * 0.001) == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert diode[-1] == pytest.approx(current * 1.001, rel=1e-7)
+
+
+def test_log_nodes_keep_the_small_signal_gain_and_add_third_harmonic():
+    print("law with log nodes: the cancelling zero keeps the small-signal gain; full scale at 1 GHz gains H3")
+    params = ideal_params()
+    plain_gain = law.small_signal_gain(params, 0.2, 1e9)
+    plain_thd = law.thd_dbc(params, 0.2, 0.2, 1e9)
+    params.core.log_capacitance = 400e-15
+    assert law.small_signal_gain(params, 0.2, 1e9) == pytest.approx(plain_gain, rel=1e-4)
+    assert law.thd_dbc(params, 0.2, 0.2, 1e9) > plain_thd + 3
+    assert law.log_zero_hz(params) < 0
+    assert law.thd_dbc(params, 0.2, 0.2, 1e6) == pytest.approx(plain_thd_at(params, 1e6), abs=0.05)
+
+
+def plain_thd_at(params, frequency):
+    plain = ideal_params()
+    return law.thd_dbc(plain, 0.2, 0.2, frequency)
+
+
+def test_fit_log_capacitance_recovers_a_node():
+    print("log node capacitance from its voltage for one ampere: C = Im(1/V)/(2 pi f)")
+    frequency = np.array([1e8, 2e8, 3e8])
+    voltage = 1 / (0.025 + 2j * np.pi * frequency * 470e-15)
+    assert fit.fit_log_capacitance(frequency, voltage) == pytest.approx(470e-15, rel=1e-9)
+    assert fit.fit_log_capacitance(frequency, 1 / (0.025 + 2j * np.pi * frequency * 235e-15)) == \
+        pytest.approx(235e-15, rel=1e-9)
+
+
+def test_fit_log_capacitance_refuses_bad_sweeps():
+    print("log node fit: inductive, empty, uneven or garbled sweeps fail")
+    frequency = np.array([1e8, 2e8, 3e8])
+    with pytest.raises(fit.FitError):
+        fit.fit_log_capacitance(frequency, 1 / (0.025 - 2j * np.pi * frequency * 470e-15))
+    with pytest.raises(fit.FitError):
+        fit.fit_log_capacitance([], [])
+    with pytest.raises(fit.FitError):
+        fit.fit_log_capacitance(frequency, np.ones(2, dtype=complex))
+    with pytest.raises(fit.FitError):
+        fit.fit_log_capacitance(frequency, np.array([1.0, np.nan, 1.0], dtype=complex))
+    with pytest.raises(fit.FitError):
+        fit.fit_log_capacitance(frequency, np.zeros(3, dtype=complex))
+
+
+def test_log_capacitance_needs_all_four_probes(tmp_path):
+    print("model bench: the log capacitance is the mean of four probes, and a missing probe fails")
+    frequency = [1e8, 2e8, 3e8]
+    for side, capacitance in zip(model_bench.LOG_NODES, (400e-15, 440e-15, 480e-15, 520e-15)):
+        node = f"xdut.xcore.emit_{side}"
+        rows = [(f, (1 / (0.025 + 2j * np.pi * f * capacitance)).real, (1 / (0.025 + 2j * np.pi * f * capacitance)).imag)
+                for f in frequency]
+        write_table(tmp_path / f"model_log_{side}.txt", ["frequency", f"vr({node})", f"vi({node})"], rows)
+    assert model_bench.log_capacitance(tmp_path) == pytest.approx(460e-15, rel=1e-9)
+    (tmp_path / "model_log_nb.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        model_bench.log_capacitance(tmp_path)
+
+
+def test_swing_thd_reads_the_last_cycles(tmp_path):
+    print("model bench: THD of the 0.5 GHz tone from its last two cycles, third harmonic at -40 dBc")
+    frequency = 0.5e9
+    time = np.arange(0, 8e-9 + 1e-13, 5e-12)
+    settle = np.where(time < 3e-9, 0.3, 0.0)
+    wave = 0.2 * np.sin(2 * np.pi * frequency * time) + 0.002 * np.sin(6 * np.pi * frequency * time)
+    rows = [(t, 1.0 + value / 2 + step, 1.0 - value / 2) for t, value, step in zip(time, wave, settle)]
+    write_table(tmp_path / "model_tone_0g5.txt", ["time", "v(outp)", "v(outn)"], rows)
+    assert model_bench.swing_thd(tmp_path) == pytest.approx(-40.0, abs=0.01)
+    (tmp_path / "model_tone_0g5.txt").write_text("time v(outp)\n1 2\n")
+    with pytest.raises((measure.MeasureError, model_bench.BenchError)):
+        model_bench.swing_thd(tmp_path)

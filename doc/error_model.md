@@ -39,7 +39,7 @@ The DC decks and the AC deck run on a copy of the netlist that signoff hands the
 | model_bias_x.sp | selft=0 | bias alone, iref 45 to 55 µA; X converter alone, collectors held at vcc − 1.7 V, X swept ±300 mV | sink gm/Id; Ix, Rx, n, β of the X pair |
 | model_core.sp | selft=0 | core fed by its own X converter, collectors held at vcc − 0.41 V, Y swept ±300 mV at X = −FS, 0 and +FS; a sink on base_n; a collector swing | Ry, diode and quad ohmic resistance, core β; Rb; the core's output conductance |
 | model_load.sp | selft=0 | load alone, fed by current sinks | RL, follower gain, follower current |
-| model_ac.sp | selft=0 | the same top as model_top.sp | Y response at the outputs and at the Y bases (ycp − ycn), 1 MHz to 30 GHz; full-scale tones at 0.5, 1.5 and 2.5 GHz |
+| model_ac.sp | selft=0 | the same top as model_top.sp, with a silent AC current probe on each log node | Y response at the outputs and at the Y bases (ycp − ycn), 1 MHz to 30 GHz; each log node's admittance at 100 to 300 MHz; full-scale tones at 0.5, 1.5 and 2.5 GHz |
 | model_top.sp | as handed | apace_quad with code 64, cal and strobe low, 50 Ω drive on both sides, 100 fF on each output | cal gate resistance, diode-base shift at code 64, each array's Vce, DC gain over ±FS and its slope over ±10 mV, input noise at 100 MHz |
 | model_heat.sp | kit only | one npn13G2 per array with and without self-heating, emitter current forced to the array's share at +FS X, Vce held at the top's value | k of each array |
 | model_tones.sp | as handed | the same top | THD at 100 and 20 MHz, the transistor reference of the checks |
@@ -55,6 +55,14 @@ The law is split at the Y bases. The drive passes the input section first (sourc
 At full scale the transistors lose bandwidth that no small-signal run shows. With the same AC fit, the transistors' 10 GBd eye at FS/8 agrees with the model to 2 %, while at full scale it is 27 % smaller. A full-scale tone on the top without self-heating droops against the law by 1.2 % at 1.5 GHz and 3.6 % at 2.5 GHz (tt, relative to 0.5 GHz), and the 1.5 GHz and 2.5 GHz droops both fit one pole of about 17.5 ps. The law therefore carries a large-signal pole after the static law, whose time constant is `swing_tau` times the mean square of the Y pair's imbalance (loop current over half the tail, so zero at balance and one with a side off). The mean square is taken through a first-order average of `swing_average_s` (1 ns, ten symbols at 10 GBd). The average is an assumption and is not fitted: on the tt eye record, 0.3 ns and 3 ns gave 40 mV and 52 mV where 1 ns gives 47 mV. In a periodic record the average starts settled, and in `spectrum` the pole acts on every harmonic with the tone's mean square.
 
 The bench fits `swing_tau` by least squares on the two droops. The reference tone cancels the static gain error, and a tone that rises against the law with frequency stops the fit. The 20 and 100 MHz figures change by less than 0.01 dB, because the pole is near 20 ps. With steps of at most 5 ps the tones read each fundamental within 0.07 % of 1 ps steps at tt.
+
+## Log nodes
+
+Each diode array's emitter (the log node, which also holds its half's Y collectors and its quad's bases) carries about 390 fF to AC ground at slow, mostly the quads' and diodes' junctions and the core's wiring. The diode's current charges it as the node follows the diode's Vbe, so the current that reaches the diode is the Y collector current less C·d(n·VT·ln I + r·I)/dt. Because the Vbe is logarithmic, that charge current goes as the slope of the current over the current itself, and it adds a third harmonic that grows with frequency. With X at +FS, the transistors' THD at slow is 2.5 dB worse at 100 MHz than at 20 MHz, and −40.8 dBc at a full-scale 0.5 GHz tone, where a law without this term gave −53.3 dBc.
+
+In the law, `log_node` integrates that equation for each of the four log nodes (trapezoidal steps, four per sample, each solved in closed form with the Wright omega function). A tone runs two periods and keeps the last, and a record in time starts from rest. The same capacitance puts a pole at I/(2π·C·(n·VT + r·I)) near 9 GHz into the small-signal response, which the fitted poles already hold, so the rest of the response carries a zero that cancels it at the balanced diode current (`log_zero_hz`). Only the large-signal part is added, and the small-signal gain at 1 GHz moves by less than 0.01 %.
+
+model_ac.sp measures the capacitance. A 1 A AC current into each log node in turn, with Y quiet, gives the node's admittance at 100, 200 and 300 MHz, and `fit.fit_log_capacitance` takes C as the mean of Im(Y)/ω. The bench uses the mean over the four nodes (`log_capacitance_ff`). Within 100 to 300 MHz, C falls by about 1 % on one node, and by 10 % up to 1 GHz.
 
 ## Results
 
@@ -107,10 +115,10 @@ You load a run's parameters with `model.load(path)`, and every call then takes t
 
 | call | returns |
 |---|---|
-| `output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None)` | DC output with every array's heating at its static value, arrays broadcast; with `tone_hz`, one period of vy along its last axis with the heating lagged |
+| `output(params, vx, vy, base_shift=None, offsets=NOMINAL, drive_ohm=None, tone_hz=None, step=None)` | DC output with every array's heating at its static value, arrays broadcast; with `tone_hz`, one period of vy along its last axis with the heating lagged and the log nodes charged; with `step` alone, a record in time from rest |
 | `gain(params, vx, amplitude)` | large-signal gain from Y between ±amplitude |
 | `offset(params, vx, base_shift, offsets)` | output at Y = 0, the trim's hook: the shift is base_p − base_n in volts, and `params.core.base_ohm` turns a DAC current into it |
-| `thd_dbc(params, vx, amplitude, frequency)` | THD of harmonics 2 to 9 with the self-heating lag and the poles, about 12 ms a call |
+| `thd_dbc(params, vx, amplitude, frequency)` | THD of harmonics 2 to 9 with the self-heating lag, the log nodes and the poles, about 0.3 s a call with the log nodes charged |
 | `small_signal_gain(params, vx, frequency)` | gain from Y for a 1 mV tone, with the heating lag and the poles |
 | `waveform(params, vx, vy, time, tone_hz=None)` | output in time (uniform steps): input section, static law, large-signal pole and the rest of the response |
 | `draw(params, seed)` | the offsets of one die from a fixed seed (`Offsets`, whose `x_degeneration` and `y_degeneration` scale the whole Rx and Ry) |
