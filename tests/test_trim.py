@@ -318,7 +318,8 @@ def test_garbled_comparator_sigma_fails(tmp_path, text):
 # Case files
 
 def test_cases_round_trip(tmp_path):
-    cases = trim.bench_cases(seeds=range(5), directed=((80.0, 0.0), (0.0, -80.0)))
+    # Offsets beyond both codes' ranges at tt (about 57 mV common and 90 mV difference)
+    cases = trim.bench_cases(seeds=range(5), directed=((150.0, 0.0), (0.0, -150.0)))
     path = tmp_path / "cases.txt"
     trim.write_cases(path, cases)
     assert trim.read_cases(path) == cases
