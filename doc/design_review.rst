@@ -22,7 +22,9 @@ are now held by rows. The following are still open:
   signoff/pending.
 
 The eye bench's rows eye_height_error and eye_rlm_error, which hold the model's 10 GBd eye
-against the transistors', run outside CI in ``make eye``; the height row is missed and listed in signoff/pending.
+against the transistors', run outside CI in ``make eye``. The height row is missed, and the
+bench was not rerun after the law began charging its log nodes, so both rows are listed in
+signoff/pending.
 
 First review
 ------------
@@ -493,8 +495,9 @@ and the CI run gives every row at every corner (doc/runs/ci.md).
        applied X, with no second pass, and done rises 725 ns after the reset release. Over
        500 model dies the worst offset at any X is 4.4 mV (slow).
      - ``cal`` bench, rows offset_mismatch, offset_zero_x, offset_negative_x (6 mV, of the
-       project's own) and trim_time; ``logic`` bench; ``make records``. ``make
-       mismatch-cal`` at slow and fast was not run on this build.
+       project's own) and trim_time; ``logic`` bench; ``make records``; ``make
+       mismatch-cal`` at slow and fast (worst of 20 samples 2.90 mV at +FS, 2.48 mV at
+       X = 0 and 2.60 mV at −FS, doc/runs/mismatch_cal.md).
    * - W5
      - After B's trim the second harmonic follows a term that is constant in X (about
        2.5 mV σ), which no offset-only comparator at Y = 0 can see. At a comparator sigma of

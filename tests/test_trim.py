@@ -506,7 +506,7 @@ def test_comparator_sigma_from_the_ci_values(tmp_path):
     print("the committed CI run's comparator row at tt")
     generator = load_generator()
     sigma, count = generator.read_comparator(ROOT / "doc" / "runs" / "ci_values.csv", "tt")
-    assert sigma == pytest.approx(0.8996, abs=1e-4)
+    assert sigma == pytest.approx(0.8327, abs=1e-4)
     assert count == 40
     path = tmp_path / "ci_values.csv"
     path.write_text("configuration,row,where,value,unit,netlist\n"

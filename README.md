@@ -27,30 +27,30 @@ Four blocks are drawn, each by its own klayout.db script under layout/, and each
 | load (Rcm, RL, 8 followers a side, sinks) | signoff/load.toml | 8,595 | 314 | 21 devices, 7 ports | bandwidth into 100 fF ≥ 3 GHz | 3.30 GHz (slow) |
 | cal switch (placed in Y and in X) | signoff/cal_switch.toml | 1,999 | 134 | 18 devices, 8 ports | series gate resistance at vcc − 1.25 V ≤ 200 Ω | 137 Ω (slow) |
 
-Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DACs, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below were to come from the clean-clone CI run of commit ebbebe3 on 2026-12-24 (`.ci/run`). That run had not finished when this page was written: the drawn blocks' configurations had passed (the block table above is theirs), and the cells marked "open" are not yet measured on the twin-half-cell build. doc/runs/ci.md is still the write-up of the single core's run of f6cafd9. Figures given with a make target or a design run name that run.
+Every row of signoff/apace_quad.toml simulates these four extracted blocks, with the wire resistance that their scripts count added (layout/wires.py), and the bias, trim DACs, comparator and level shifters on the schematic. The top level keeps estimated wires only between blocks. The figures below come from the clean-clone CI run of commit ce8fb3f on 2026-12-25 (`.ci/run`, written up in doc/runs/ci.md), which ended with SIGNOFF PASS on the four drawn blocks and SIGNOFF OPEN on signoff/apace_quad.toml, whose one failing row is listed in signoff/pending. Figures given with a make target or a design run name that run.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | open | open | open | extracted, thd bench |
-| −3 dB bandwidth from Y (GHz) | ≥ 2 | open | open | open | extracted, ac_y bench |
-| peaking (dB) | ≤ 1 | open | open | open | extracted, ac_y bench |
-| four-quadrant error (% of 200 mV) | ≤ 10 | open | open | open | extracted, top bench |
-| four-quadrant error at ss, wcs, 95 °C, 3.0 V and at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10, own rows | | open | open, not met | extracted, top bench |
-| grid nonlinearity after trim (% of FS) | ≤ 1 | open | open | open | extracted, grid bench |
-| offset after trim at +FS, worst of 20 samples at tt (mV) | ≤ 6 | open | | | extracted, cal bench |
-| offset after trim at X = 0 and at −FS, worst of 20 samples at tt (mV) | ≤ 6, own rows | open, open | | | extracted, cal bench |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.1 | −51.5 | −46.8 | extracted, thd bench |
+| −3 dB bandwidth from Y (GHz) | ≥ 2 | 3.92 | 4.28 | 3.51 | extracted, ac_y bench |
+| peaking (dB) | ≤ 1 | 0.0326 | 0.180 | 0.0261 | extracted, ac_y bench |
+| four-quadrant error (% of 200 mV) | ≤ 10 | 0.677 | 2.95 | 2.27 | extracted, top bench |
+| four-quadrant error at ss, wcs, 95 °C, 3.0 V and at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10, own rows | | 9.05 | 11.0, not met | extracted, top bench |
+| grid nonlinearity after trim (% of FS) | ≤ 1 | 0.823 | 0.822 | 0.834 | extracted, grid bench |
+| offset after trim at +FS, worst of 20 samples at tt (mV) | ≤ 6 | 2.73 | | | extracted, cal bench |
+| offset after trim at X = 0 and at −FS, worst of 20 samples at tt (mV) | ≤ 6, own rows | 2.88, 3.15 | | | extracted, cal bench |
 | THD after the trim at FS/2 X, worst of 20 samples at tt (dBc) | ≤ −40, own row | −44.3 | | | extracted, thd bench, `make thd-half-x` |
-| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | open | | | extracted, cal bench |
-| common-code trim range (mV) | ≥ 30, own row ≥ 42 | open | open | open | extracted, dac bench |
-| trim time from reset release (ns) | ≤ 1000 | open | open | open | extracted, cal bench |
-| comparator offset sigma, 40 samples (mV) | ≤ 2, own row ≤ 1 | open | | | schematic, comparator bench |
-| power at 3.3 V after the trim (mW) | ≤ 30 | open | | | extracted, power bench |
-| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch, not met | open | open | open | extracted, noise bench |
-| model against transistors on THD at 100 MHz (dB) | ≤ 2 | open | open | open | model and extracted, model bench |
-| model against transistors on THD at 20 MHz (dB) | ≤ 2, own row | open | open | open | model and extracted, model bench |
-| model against transistors on the DC gain from Y (%) | ≤ 2, own row | open | open | open | model and extracted, model bench |
-| controller: route violations, slack at slow and fast with 5% derate (ns) | 0, ≥ 0 | open, open, open | | | flow bench |
-| controller: self-checking bench failures, unknown outputs after reset | 0, 0 | open, open | | | logic bench |
+| Y feedthrough at X = 0, worst of 20 samples at tt (dB) | ≥ 34 | 40.2 | | | extracted, cal bench |
+| common-code trim range (mV) | ≥ 30, own row ≥ 42 | 56.4 | 64.7 | 47.0 | extracted, dac bench |
+| trim time from reset release (ns) | ≤ 1000 | 725 | 725 | 725 | extracted, cal bench |
+| comparator offset sigma, 40 samples (mV) | ≤ 2, own row ≤ 1 | 0.833 | | | schematic, comparator bench |
+| power at 3.3 V after the trim (mW) | ≤ 30 | 27.3 | | | extracted, power bench |
+| input noise at 100 MHz, .noise estimate (nV/√Hz) | ≤ 15, stretch, not met | 17.1 | 18.7 | 15.8 | extracted, noise bench |
+| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 0.504 | 1.53 | 0.211 | model and extracted, model bench |
+| model against transistors on THD at 20 MHz (dB) | ≤ 2, own row | 0.781 | 1.27 | 0.527 | model and extracted, model bench |
+| model against transistors on the DC gain from Y (%) | ≤ 2, own row | 0.383 | 0.428 | 0.337 | model and extracted, model bench |
+| controller: route violations, slack at slow and fast with 5% derate (ns) | 0, ≥ 0 | 0, 0.290, 0.123 | | | flow bench |
+| controller: self-checking bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench |
 
 "Extracted" means the four drawn blocks from their extracted netlists and the other blocks on the schematic. doc/datasheet.md gives every other figure with its source, and the offset and THD against X as curves.
 
@@ -63,7 +63,7 @@ You need the `signoff` command (the project's sign-off, a required tool), ngspic
 | command | what it does | time |
 |---|---|---|
 | `make top` | installs the Python packages, builds the controller, draws and extracts the four drawn blocks, runs the whole circuit at tt (power-up, both trim searches, four quadrant points) and plots the trims and the product to doc/top_tt.png | one transient of about 1.7 µs, several CPU minutes |
-| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | more than the 30 minutes aimed at: the run of ebbebe3 was still running after 75 minutes (see Open items) |
+| `make test` | installs the Python packages, builds the controller and the four layouts from source, runs pytest, then `signoff run` on signoff/apace_core.toml, signoff/xconv.toml, signoff/load.toml, signoff/cal_switch.toml and signoff/apace_quad.toml | 4056 s in the CI run of ce8fb3f, more than the 30 minutes aimed at (see Open items) |
 
 `.ci/run` installs the apt packages and the pip packages, checks that python3 can import the klayout module, and calls `make test`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -92,9 +92,9 @@ The ports of apace_quad_system are given below. apace_quad has the same analog p
 | clk, rst_n | input | vlogic | 50 MHz clock, active-low reset |
 | done | output | vlogic | trim finished |
 
-The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y at tt. RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so the gain moves with the resistor corner and falls with temperature through the converters' re share: the DC gain from Y between ±FS at +FS X is open at −40 °C and open at 95 °C at tt (rows gain_cold and gain_hot, CI run above). A gain-control loop around the block absorbs both.
+The gain is vout = vx·vy/200 mV, so full-scale X gives 0 dB from Y at tt. RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so the gain moves with the resistor corner and falls with temperature through the converters' re share: the DC gain from Y between ±FS at +FS X is 1.07 at −40 °C and 0.897 at 95 °C at tt (rows gain_cold and gain_hot, CI run above). A gain-control loop around the block absorbs both.
 
-The Y common mode may lie anywhere from vcc − 1.35 V to vcc − 1.25 V, centred on vcc − 1.3 V. The lower edge is set by the Y pair's Vce with twice full-scale Y at 3.6 V (open V against 1.6 V at fast, 95 °C), and the upper edge by the cal gates, whose NMOS halves lose gate drive (open Ω against 200 Ω at ss, 95 °C, 3.0 V).
+The Y common mode may lie anywhere from vcc − 1.35 V to vcc − 1.25 V, centred on vcc − 1.3 V. The lower edge is set by the Y pair's Vce with twice full-scale Y at 3.6 V (1.54 V against 1.6 V at fast, −40 °C), and the upper edge by the cal gates, whose NMOS halves lose gate drive (181 Ω against 200 Ω at ss, 95 °C, 3.0 V).
 
 The trim runs once after rst_n rises:
 
@@ -148,14 +148,14 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 | `make records` | the model's two-tone IM3, PAM4 eyes, both trims over 500 seeds with each corner's comparator sigma and at 2 mV, offset and THD against X after the trim, and drift, with their plots (doc/runs/records.md) |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 
-`make thd-half-x` and `make thd-quarter-x` were run on 2026-12-24 on this build. The records (doc/runs/records.md) were written on this build by benches/records.py from model bench fits of the schematic core, and the plots against X were drawn by benches/plot_against_x.py from CI's cal run at tt alone, because the slow and fast inputs of `make against-x` need `make mismatch-cal`. `make mismatch-cal`, `make mismatch-thd`, `make crossings`, `make curves`, `make eye` and `make trim-params` were not rerun on the twin-half-cell core: their committed records and the trim files are those of the single core, and the trim files hold one DAC table, which model/trim.py reads for both codes (it says so when it does). `make flow` was not rerun, because the flow bench in CI runs the same flow.
+`make thd-half-x`, `make thd-quarter-x` and `make mismatch-cal` were run on this build (2026-12-24), and `make trim-params` on 2026-12-25, which wrote both codes' DAC tables and each corner's comparator sigma into model/trim_*.csv. The plots against X were drawn by benches/plot_against_x.py from the CI run's cal samples at tt and from `make mismatch-cal` at slow and fast. The records (doc/runs/records.md) were written by benches/records.py from model bench fits of the schematic core, before the law charged its log nodes and before the trim files held two tables, and were not rerun. `make mismatch-thd`, `make crossings`, `make curves` and `make eye` were not rerun on the twin-half-cell core, so their committed records are those of the single core. `make flow` was not rerun, because the flow bench in CI runs the same flow.
 
 ## Open items
 
 signoff/pending lists what is not met:
 
-- The four-quadrant error at ff, bcs, −40 °C, 3.6 V is open% against the 10% function limit (row function_fast_cold). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts on the single core are recorded in doc/notes/load-gain-at-crossings.md.
-- The model's 10 GBd eye height after the trim misses the transistors' by more than the eye_height_error row allows. The eye bench no longer runs in CI (its one long run does not fit 30 minutes) and runs in `make eye`. One run at tt on this core gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01), on the schematic core (doc/notes/eye-model-too-open.md).
-- CI takes more than the 30 minutes it aims at: the clean-clone run of ebbebe3 was still in its drift bench after 75 minutes, where two mismatch samples' operating points at −40 °C failed every stepping method. The twin half cells lengthen every trimming transient by about 360 ns (two searches), and the cal bench with its 20 samples, the comparator's 40 samples and cal_live's four long runs take most of the CPU.
+- The four-quadrant error at ff, bcs, −40 °C, 3.6 V is 11.0% against the 10% function limit (row function_fast_cold). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts on the single core are recorded in doc/notes/load-gain-at-crossings.md.
+- The model's 10 GBd eye after the trim does not hold the transistors' within the eye rows (eye_height_error, eye_rlm_error). The eye bench runs outside CI in `make eye` (its one long run does not fit 30 minutes). Its last run, at tt on the schematic core with the law before its log nodes, gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01) (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors close theirs (doc/notes/model-log-nodes-eye.md), and `make eye` was not rerun.
+- CI takes 4056 s (the run of ce8fb3f), against the 30 minutes it aims at. The drift bench's temperature sweeps cut the spec check from 4976 s to 3243 s. Most of what is left is the trimming transients of the top on the extracted blocks, in which every 5 µm finger of the tails and followers is its own PSP instance (doc/notes/ci-time-extracted-fingers.md).
 
-Not met but not gating: the input noise is open nV/√Hz at tt against the 15 nV/√Hz stretch row (the twin halves' noise adds in quadrature, W1 in doc/design_review.rst), and the THD at FS/4 after the trim is above −40 dBc on 1 of the 20 samples (stretch row thd_quarter_x, below the guaranteed gain range).
+Not met but not gating: the input noise is 17.1 nV/√Hz at tt against the 15 nV/√Hz stretch row (the twin halves' noise adds in quadrature, W1 in doc/design_review.rst), and the THD at FS/4 after the trim is above −40 dBc on 1 of the 20 samples (stretch row thd_quarter_x, below the guaranteed gain range).

@@ -2,7 +2,7 @@
 
 apace-quad multiplies two differential voltages on a 3.0 to 3.6 V supply. Y carries the signal and X sets the gain, and at full-scale X the gain from Y is 0 dB. The core is split into twin half cells, each with its own Y converter half, diode pair and quad. A trim, run once after reset by the on-chip controller, sets a difference code between the halves at X = 0 and a common code at the X that is applied during the trim, so the output offset and the second harmonic that the log-domain offsets cause stay small at every gain from FS/2 to FS.
 
-Every figure names its source. "Extracted" means a transistor simulation in which the four drawn blocks (the core with its Y converter halves, diode pairs and quads, the X converter, the load and the cal switch) come from their extracted netlists, with the wire resistance that their layout scripts count added, and the bias, trim DACs, comparator and level shifters from their schematics. "Schematic" means a bench that contains no drawn block (comparator, level shifter), or a design run named as such. "Model" means the Python error model in model/, whose parameters the model bench fits from block simulations at the same corner. The clean-clone CI run of commit ebbebe3 on 2026-12-24 (`.ci/run`, which calls `make test`) had not finished when this page was written, so the cells marked "open" are not yet measured on the twin-half-cell build; the drawn blocks' own rows come from that run's finished configurations. doc/runs/ci.md is still the write-up of the single core's run of f6cafd9. Figures given with a make target or a design run name that run. Runs outside CI are make targets, recorded in doc/runs/. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures on transistors come from 20 fixed-seed samples, and those of the model from 500 fixed seeds.
+Every figure names its source. "Extracted" means a transistor simulation in which the four drawn blocks (the core with its Y converter halves, diode pairs and quads, the X converter, the load and the cal switch) come from their extracted netlists, with the wire resistance that their layout scripts count added, and the bias, trim DACs, comparator and level shifters from their schematics. "Schematic" means a bench that contains no drawn block (comparator, level shifter), or a design run named as such. "Model" means the Python error model in model/, whose parameters the model bench fits from block simulations at the same corner. Figures without a make target come from the clean-clone CI run of commit ce8fb3f on 2026-12-25 (`.ci/run`, which calls `make test`), written up in doc/runs/ci.md. Figures given with a make target or a design run name that run. Runs outside CI are make targets, recorded in doc/runs/. The corners are tt (3.3 V, 27 °C, vlogic 1.2 V), slow (ss, wcs resistors and HBTs, 3.0 V, −40 °C, vlogic 1.08 V) and fast (ff, bcs, 3.6 V, 95 °C, vlogic 1.32 V). Mismatch figures on transistors come from 20 fixed-seed samples, and those of the model from 500 fixed seeds.
 
 ## Operating conditions
 
@@ -25,11 +25,11 @@ The Y common-mode window is bounded below by the Y pair's Vce, which follows the
 
 | figure at the window's edges | limit | vcc − 1.35 V | vcc − 1.25 V | source |
 |---|---|---|---|---|
-| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C, up to twice FS Y (V) | ≤ 1.6 | open (fast, 95 °C) | open (slow, −40 °C) | extracted, headroom bench, row vce_max_window |
-| largest forward npn13G2 Vbc at 3.0 V and −40 °C, FS X and Y (V) | ≤ 0.3 | open (slow) | open (slow) | extracted, headroom bench, row saturation_window |
-| cal series gate resistance, worst corner (Ω) | ≤ 200 | open (fast) | open (slow) | extracted, ac_y bench, row cal_switch_resistance_window |
-| cal series gate resistance at ss, wcs, 95 °C, 3.0 V (Ω) | ≤ 200 | open | open | extracted, ac_y bench, row cal_switch_resistance_slow_hot |
-| bandwidth at ss, wcs, 95 °C, 3.0 V (GHz) | ≥ 2 | open | open | extracted, ac_y bench, row bandwidth_slow_hot |
+| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C, up to twice FS Y (V) | ≤ 1.6 | 1.54 (fast, −40 °C) | 1.52 (slow, −40 °C) | extracted, headroom bench, row vce_max_window |
+| largest forward npn13G2 Vbc at 3.0 V and −40 °C, FS X and Y (V) | ≤ 0.3 | 0.211 (slow) | 0.211 (slow) | extracted, headroom bench, row saturation_window |
+| cal series gate resistance, worst corner (Ω) | ≤ 200 | 94.6 (fast) | 137 (slow) | extracted, ac_y bench, row cal_switch_resistance_window |
+| cal series gate resistance at ss, wcs, 95 °C, 3.0 V (Ω) | ≤ 200 | 130 | 181 | extracted, ac_y bench, row cal_switch_resistance_slow_hot |
+| bandwidth at ss, wcs, 95 °C, 3.0 V (GHz) | ≥ 2 | 3.24 | 2.83 | extracted, ac_y bench, row bandwidth_slow_hot |
 
 ## Gain law
 
@@ -41,18 +41,18 @@ where Rx is the X converter's and Ry the whole Y side's emitter-to-emitter resis
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| worst error of the four points (±0.8 FS, ±0.8 FS) and (0, 0), share of 200 mV (%) | open | open | open | extracted, top bench, rows function and function_typical (≤ 10) |
-| model against transistors on the DC gain from Y between ±FS at +FS X (%) | open | open | open | model bench, row model_gain (≤ 2 of the project's own) |
-| the model's gain against the 0 dB law (%) | open | open | open | model bench, row model_gain_law (≤ 10 of the project's own) |
+| worst error of the four points (±0.8 FS, ±0.8 FS) and (0, 0), share of 200 mV (%) | 0.677 | 2.95 | 2.27 | extracted, top bench, rows function and function_typical (≤ 10) |
+| model against transistors on the DC gain from Y between ±FS at +FS X (%) | 0.383 | 0.428 | 0.337 | model bench, row model_gain (≤ 2 of the project's own) |
+| the model's gain against the 0 dB law (%) | 1.51 | 2.34 | 5.22 | model bench, row model_gain_law (≤ 10 of the project's own) |
 
 RL is rppd, as the specification names the loads, and its length is set for a DC gain near 0.976 from Y at +FS X at tt, as the single core had. The tails come from the fixed iref, so the gain moves as 1/R with the resistor corner, and it falls with temperature because the re share of Rx and Ry grows with it. At the slow and fast corners process and temperature act in opposite directions. At the crossings where they act together the top bench runs as rows of its own:
 
 | figure | limit | value | source |
 |---|---|---|---|
-| DC gain from Y between ±FS at +FS X, tt, −40 °C (V/V) | printed | open | extracted, ac_y bench, row gain_cold (stretch) |
-| DC gain from Y between ±FS at +FS X, tt, 95 °C (V/V) | printed | open | extracted, ac_y bench, row gain_hot (stretch) |
-| four-quadrant error at ss, wcs, 95 °C, 3.0 V (%) | ≤ 10 of the project's own | open | extracted, top bench, row function_slow_hot |
-| four-quadrant error at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10 of the project's own | open, not met | extracted, top bench, row function_fast_cold, listed in signoff/pending |
+| DC gain from Y between ±FS at +FS X, tt, −40 °C (V/V) | printed | 1.07 | extracted, ac_y bench, row gain_cold (stretch) |
+| DC gain from Y between ±FS at +FS X, tt, 95 °C (V/V) | printed | 0.897 | extracted, ac_y bench, row gain_hot (stretch) |
+| four-quadrant error at ss, wcs, 95 °C, 3.0 V (%) | ≤ 10 of the project's own | 9.05 | extracted, top bench, row function_slow_hot |
+| four-quadrant error at ff, bcs, −40 °C, 3.6 V (%) | ≤ 10 of the project's own | 11.0, not met | extracted, top bench, row function_fast_cold, listed in signoff/pending |
 
 At ff, bcs, −40 °C the full-scale gain is well above the law, past what the function row allows at the (0.8 FS, 0.8 FS) points. Three attempts to meet it on the single core are recorded in doc/notes/load-gain-at-crossings.md. A gain-control loop around the block absorbs both the resistor corner and the drift. Note that ngspice's AC analysis with the npn13G2's self-heating on gives a small-signal gain from Y about 0.3 dB below the DC and transient gain at low frequency, while with self-heating off the two agree (doc/notes/benches-ac-gain-below-dc.md). The ac_y bench's gain at 1 MHz is therefore not quoted as a gain.
 
@@ -62,13 +62,13 @@ The gain against X (`make curves`, doc/runs/curves.md) and the crossings (`make 
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | open | open | open | extracted, thd bench |
-| grid nonlinearity within 80% FS after the trim (% of FS output) | ≤ 1 | open | open | open | extracted, grid bench |
-| −3 dB bandwidth from Y at +FS X (GHz) | ≥ 2 | open | open | open | extracted, ac_y bench |
-| −3 dB bandwidth at ss, wcs, 95 °C, 3.0 V, Y common mode vcc − 1.25 V (GHz) | ≥ 2 of the project's own | | open | | extracted, ac_y bench, row bandwidth_slow_hot |
-| peaking of the Y response (dB) | ≤ 1 | open | open | open | extracted, ac_y bench |
-| model against transistors on THD at 100 MHz (dB) | ≤ 2 | open | open | open | model bench, row model_thd |
-| model against transistors on THD at 20 MHz (dB) | ≤ 2 of the project's own | open | open | open | model bench, row model_thd_low |
+| THD at 100 MHz after the trim, 400 mVppd Y, +FS X (dBc) | ≤ −40 | −49.1 | −51.5 | −46.8 | extracted, thd bench |
+| grid nonlinearity within 80% FS after the trim (% of FS output) | ≤ 1 | 0.823 | 0.822 | 0.834 | extracted, grid bench |
+| −3 dB bandwidth from Y at +FS X (GHz) | ≥ 2 | 3.92 | 4.28 | 3.51 | extracted, ac_y bench |
+| −3 dB bandwidth at ss, wcs, 95 °C, 3.0 V, Y common mode vcc − 1.25 V (GHz) | ≥ 2 of the project's own | | 2.83 | | extracted, ac_y bench, row bandwidth_slow_hot |
+| peaking of the Y response (dB) | ≤ 1 | 0.0326 | 0.180 | 0.0261 | extracted, ac_y bench |
+| model against transistors on THD at 100 MHz (dB) | ≤ 2 | 0.504 | 1.53 | 0.211 | model bench, row model_thd |
+| model against transistors on THD at 20 MHz (dB) | ≤ 2 of the project's own | 0.781 | 1.27 | 0.527 | model bench, row model_thd_low |
 
 The THD is set by each Y converter half's cubic term at m = 0.5. The ohmic resistances of the diode and quad arrays cancel to first order because Iy equals Ix and each half's diodes carry the same current per instance as the single core's did, and the emitter nets are drawn Kelvin in each half, so the diode-minus-quad wire imbalance is 0.41 Ω in half A and 0.45 Ω in half B (0.62 and 0.67 Ω with high sheet resistance), as counted by layout/core.py. A cap_cmim of 7 × 10 µm across each half's Ry places the zero that holds the bandwidth against the extracted core's wiring (doc/notes/core-twin-bandwidth-extracted.md). The thd bench trims with the logic acting before the tone starts.
 
@@ -82,25 +82,25 @@ The output offset is close to a straight line in X. Each half's trim DAC steers 
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| offset after trim at +FS X (mV) | ≤ 6 | open | open | open | extracted, cal bench |
-| offset after trim at +FS X, 20 samples, worst (rms) (mV) | ≤ 6 | open (open) | | | extracted, cal bench |
-| offset at X = 0 after the trim, 20 samples, worst (rms) (mV) | ≤ 6 of the project's own | open (open) | | | extracted, cal bench, row offset_zero_x |
-| offset at −FS X after the trim, 20 samples, worst (rms) (mV) | ≤ 6 of the project's own | open (open) | | | extracted, cal bench, row offset_negative_x |
-| offset before trim, 20 samples, range (rms) (mV) | reported | open to open (open) | | | extracted, cal bench |
-| offset after trim with 400 mVppd four-level drive on Y during the search (mV) | ≤ 6 | open | open (open at 3.6 V) | open | extracted, cal_live bench |
-| Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | open | open | open | extracted, cal bench |
-| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | open | | | extracted, cal bench |
-| common-code range at +FS X, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | open | open | open | extracted, dac bench |
-| half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | open | open | open | extracted, dac bench |
-| offset at −40 °C after a 27 °C trim, codes held, 20 samples, worst (mV) | ≤ 6 of the project's own | open | | | extracted, drift bench |
-| offset at 95 °C after a 27 °C trim, codes held, 20 samples, worst (mV) | ≤ 6 of the project's own | open | | | extracted, drift bench |
-| comparator offset sigma, 40 samples (mV) | ≤ 2, and ≤ 1 of the project's own | open | | | schematic, comparator bench, rows comparator_offset and comparator_offset_trim |
-| comparator wrong decisions, ±0.3 mV alternating for 40 strobes | 0, of the project's own | open | open | open | schematic, alternating bench |
-| trim time from reset release (ns) | ≤ 1000 | open | open | open | extracted, cal bench |
+| offset after trim at +FS X (mV) | ≤ 6 | 0.307 | 0.372 | 0.247 | extracted, cal bench |
+| offset after trim at +FS X, 20 samples, worst (rms) (mV) | ≤ 6 | 2.73 (1.18) | 2.28 (1.12) | 2.90 (1.28) | extracted, cal bench (slow and fast: `make mismatch-cal`) |
+| offset at X = 0 after the trim, 20 samples, worst (rms) (mV) | ≤ 6 of the project's own | 2.88 (1.39) | 2.03 (1.12) | 2.48 (1.16) | extracted, cal bench, row offset_zero_x |
+| offset at −FS X after the trim, 20 samples, worst (rms) (mV) | ≤ 6 of the project's own | 3.15 (1.64) | 2.60 (1.22) | 1.96 (1.02) | extracted, cal bench, row offset_negative_x |
+| offset before trim, 20 samples, range (rms) (mV) | reported | 0.797 to 33.1 (14.3) | 0.525 to 34.9 (15.2) | 0.941 to 31.2 (13.4) | extracted, cal bench |
+| offset after trim with 400 mVppd four-level drive on Y during the search (mV) | ≤ 6 | 0.198 | 0.232 (0.259 at 3.6 V) | 0.162 | extracted, cal_live bench |
+| Y feedthrough at X = 0 below full-scale gain (dB) | ≥ 34 | 63.4 | 61.4 | 65.3 | extracted, cal bench |
+| Y feedthrough, 20 samples, worst (dB) | ≥ 34 | 40.2 | 39.9 | 39.8 | extracted, cal bench |
+| common-code range at +FS X, smaller of the shifts at codes 0 and 127 (mV) | ≥ 30, and ≥ 42 of the project's own | 56.4 | 64.7 | 47.0 | extracted, dac bench |
+| half-step residual, at the mean step and at the MSB carry (mV) | ≤ 0.6 of the project's own | 0.449 | 0.516 | 0.374 | extracted, dac bench |
+| offset at −40 °C after a 27 °C trim, codes held, 20 samples, worst (mV) | ≤ 6 of the project's own | 1.08 | | | extracted, drift bench |
+| offset at 95 °C after a 27 °C trim, codes held, 20 samples, worst (mV) | ≤ 6 of the project's own | 0.933 | | | extracted, drift bench |
+| comparator offset sigma, 40 samples (mV) | ≤ 2, and ≤ 1 of the project's own | 0.833 | | | schematic, comparator bench, rows comparator_offset and comparator_offset_trim |
+| comparator wrong decisions, ±0.3 mV alternating for 40 strobes | 0, of the project's own | 0 | 0 | 0 | schematic, alternating bench |
+| trim time from reset release (ns) | ≤ 1000 | 725 | 725 | 725 | extracted, cal bench |
 
-The common code's step is about 0.9 mV at the output at +FS at tt, and the difference code's step, which acts on both quads' whole tail currents, is about 1/0.7 times that at every X (estimated from the modulation index, open). While cal is high a unit sink on each half's base_n shifts the common scale by half a step, and while xcal is high a unit on the difference section does the same for the difference scale, so each search's residual lies within half a step of the comparator's offset. The drift bench trims at 27 °C with the sign of the output standing in for the comparator, holds both codes and reads the offset at −40 °C and 95 °C.
+The common code's step is about 0.9 mV at the output at +FS at tt, and the difference code's step, which acts on both quads' whole tail currents, is about 1.4 mV at every X. Over the whole code the difference code reaches −91 to +90 mV at tt, −107 to +106 mV at slow and −74 to +73 mV at fast, against −57 to +56 mV, −66 to +65 mV and −48 to +47 mV for the common code (`make trim-params` of 2026-12-25, extracted, model/trim_*.csv). While cal is high a unit sink on each half's base_n shifts the common scale by half a step, and while xcal is high a unit on the difference section does the same for the difference scale, so each search's residual lies within half a step of the comparator's offset. The drift bench trims at 27 °C with the sign of the output standing in for the comparator, holds both codes and reads the offset at −40 °C and 95 °C.
 
-The offset and feedthrough over the 20 samples at slow and fast (`make mismatch-cal`) were not run on the twin-half-cell core; doc/runs/mismatch_cal.md holds the single core's run.
+The 20 samples at slow and fast come from `make mismatch-cal` of 2026-12-24 (doc/runs/mismatch_cal.md), which also gives the trim time, 725 ns at both corners.
 
 ### Offset and THD against X
 
@@ -108,13 +108,15 @@ With the twin half cells the trim also removes the second harmonic that the log-
 
 | X after the trim | THD, 20 samples at tt, worst (dBc) | samples above −40 dBc | source |
 |---|---|---|---|
-| FS | open (nominal die) | | extracted, thd bench, CI |
+| FS | −49.1 (nominal die) | | extracted, thd bench, CI |
 | FS/2 | −44.3 | 0 of 20 | extracted, thd bench, `make thd-half-x` of 2026-12-24, row thd_half_x (≤ −40 of the project's own), doc/runs/mismatch_thd_half_x.md |
 | FS/4 | −39.4 | 1 of 20 | extracted, thd bench, `make thd-quarter-x` of 2026-12-24, stretch row thd_quarter_x, doc/runs/mismatch_thd_quarter_x.md |
 
 The single core gave −39.8 dBc worst at FS/2 (1 of 20 above −40 dBc, 3 of 20 on its last build) and 11 of 20 above −40 dBc at FS/4.
 
-The plot of the offset against X over the 20 samples (`make against-x`) waits for the CI run's cal samples and is not drawn yet. On the schematic core with 16 followers a side (a design run at tt before the load was cut to 8), the worst of the 20 samples was 3.22 mV at +FS, 3.64 mV at X = 0 and 3.86 mV at −FS.
+The offset after the trim stays within 3.2 mV at every X and corner over the 20 samples. The plot below is drawn by benches/plot_against_x.py (`make against-x`) from the cal samples of the clean-clone CI run of ce8fb3f at tt and of `make mismatch-cal` at slow and fast, all extracted.
+
+![Offset after the trim against X over the 20 samples at tt, slow and fast, extracted](plots/offset_against_x.png)
 
 ![THD after the trim against X over the 20 samples at tt, extracted](plots/thd_against_x.png)
 
@@ -130,7 +132,7 @@ The model draws each die's mismatch per half with the kit's statistics (one 10% 
 | FS/2 | 3.01, 0 | −40.8, 0 | 2.82, 0 | −42.2, 0 | 3.44, 0 | −39.3, 1 |
 | FS | 3.15, 0 | −45.9, 0 | 2.83, 0 | −47.8, 0 | 3.21, 0 | −43.7, 0 |
 
-With a 2 mV comparator sigma the model puts 1 to 3 dies of 500 beyond 6 mV at some X and up to 7 above −40 dBc at FS/2 (fast). The model's worst THD at FS/2 at tt (−40.8 dBc) lies 3.5 dB above the worst of the 20 transistor samples, which is within what 500 draws against 20 allow. The DAC in the model is ideal binary with the kit's sink mismatch, because the trim files in model/ still hold the single core's one-table DAC runs (`make trim-params` was not rerun on this core).
+With a 2 mV comparator sigma the model puts 1 to 3 dies of 500 beyond 6 mV at some X and up to 7 above −40 dBc at FS/2 (fast). The model's worst THD at FS/2 at tt (−40.8 dBc) lies 3.5 dB above the worst of the 20 transistor samples, which is within what 500 draws against 20 allow. These records were run before `make trim-params` wrote both codes' DAC tables and before the law charged its log nodes, so their DAC is ideal binary with the kit's sink mismatch and their THD holds no log-node term. They were not rerun.
 
 ![Offset before and after the trim over 500 seeds at tt, model](plots/trim_histogram.png)
 
@@ -145,7 +147,7 @@ The eye bench runs the whole circuit on transistors after its trim, with the fir
 | inner eye height (mV) | 79.3 | 70.5 | 11.0 %, not met | ≤ 10 % of the project's own (row eye_height_error) |
 | RLM (IEEE 802.3, 120D.3.1.2) | 0.948 | 0.958 | 0.0098 | ≤ 0.01 of the project's own (row eye_rlm_error) |
 
-`make eye` runs the bench at tt, slow and fast on the extracted blocks, and its committed record (doc/runs/eye.md) is still that of the single core. You should take 10 GBd eye heights from the transistors and read the model's eyes as an estimate (doc/notes/eye-model-too-open.md). The height row is listed in signoff/pending.
+`make eye` runs the bench at tt, slow and fast on the extracted blocks, and its committed record (doc/runs/eye.md) is still that of the single core. You should take 10 GBd eye heights from the transistors and read the model's eyes as an estimate (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors' (doc/notes/model-log-nodes-eye.md), and the bench was not rerun, so both eye rows are listed in signoff/pending.
 
 ![PAM4 eye at 10 GBd at tt, model](plots/pam4_eye.png)
 
@@ -153,7 +155,7 @@ The eye bench runs the whole circuit on transistors after its trim, with the fir
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch), not met | open | open | open | extracted, noise bench |
+| input-referred noise at 100 MHz, +FS X (nV/√Hz) | ≤ 15 (stretch), not met | 17.1 | 18.7 | 15.8 | extracted, noise bench |
 | the same at FS/2 on X (nV/√Hz) | printed | 31.1 | | | schematic core, noise bench, design run at tt |
 
 The figure is an estimate from .noise on the analog top with both codes held at 64, because ngspice has no periodic noise analysis and the comparator and controller are idle after the trim. In the twin half cells the halves' Rb, diodes and Y sides are independent, so their noise adds in quadrature rather than cancelling with X as in the single core (13.0 nV/√Hz at tt), and the noise at FS/2 is about twice that at +FS. A Y pair with split collectors was tried and gave more noise, not less (doc/notes/core-y-pair-split-collectors.md).
@@ -162,10 +164,10 @@ The figure is an estimate from .noise on the analog top with both codes held at 
 
 | figure | limit | value | source |
 |---|---|---|---|
-| power from vcc at 3.3 V, tt, after the trim (cal and strobe low, codes held), comparator and bias included (mW) | ≤ 30 | open | extracted, power bench |
-| power from vcc at 3.3 V, tt, during the difference search (cal and xcal high, strobe high in every other 20 ns cycle) (mW) | ≤ 30 of the project's own | open | extracted, power bench |
-| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C, up to twice FS Y, Y common mode vcc − 1.3 V (V) | ≤ 1.6 | open (fast, 95 °C) | extracted, headroom bench |
-| largest forward npn13G2 Vbc at 3.0 V and −40 °C, FS X and Y (V) | ≤ 0.3 | open (slow) | extracted, headroom bench |
+| power from vcc at 3.3 V, tt, after the trim (cal and strobe low, codes held), comparator and bias included (mW) | ≤ 30 | 27.3 | extracted, power bench |
+| power from vcc at 3.3 V, tt, during the difference search (cal and xcal high, strobe high in every other 20 ns cycle) (mW) | ≤ 30 of the project's own | 27.7 | extracted, power bench |
+| largest npn13G2 Vce at 3.6 V, −40 °C and 95 °C, up to twice FS Y, Y common mode vcc − 1.3 V (V) | ≤ 1.6 | 1.52 (slow, −40 °C) | extracted, headroom bench |
+| largest forward npn13G2 Vbc at 3.0 V and −40 °C, FS X and Y (V) | ≤ 0.3 | 0.211 (slow) | extracted, headroom bench |
 
 The two trim DACs draw about 0.92 mA each, which is most of the 4.6 mW that the twin half cells add to the single core's 22.7 mW.
 
@@ -179,15 +181,15 @@ Inside each cal switch each cal line has its own two-stage buffer, matched to th
 
 | figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| cal gate resistance, from the DC drop of the Y base current (Ω) | ≤ 200 of the project's own | open | open | open | extracted, ac_y bench |
-| peak output step at cal exit against the trimmed output (mV) | ≤ 20 of the project's own | open | open | open | extracted, cal bench |
-| the same step at ff, bcs, −40 °C, 3.6 V (mV) | ≤ 20 of the project's own | | | open | extracted, cal bench, row cal_exit_step_fast_cold |
-| time from the fall of cal until the output stays within 1 mV (ns) | ≤ 20 of the project's own | open | open | open | extracted, cal bench |
+| cal gate resistance, from the DC drop of the Y base current (Ω) | ≤ 200 of the project's own | 106 | 108 | 107 | extracted, ac_y bench |
+| peak output step at cal exit against the trimmed output (mV) | ≤ 20 of the project's own | 2.14 | 1.57 | 3.76 | extracted, cal bench |
+| the same step at ff, bcs, −40 °C, 3.6 V (mV) | ≤ 20 of the project's own | | | 3.26 | extracted, cal bench, row cal_exit_step_fast_cold |
+| time from the fall of cal until the output stays within 1 mV (ns) | ≤ 20 of the project's own | 5.56 | 3.98 | 6.46 | extracted, cal bench |
 
 | level shifter figure | limit | worst | where | source |
 |---|---|---|---|---|
-| slowest edge into both trim DACs' common MSB pairs (ns) | ≤ 5 | open | slow, 95 °C, 3.0 V | schematic, level_up bench |
-| output swing (V) | ≥ 2.9 | open at 3.0 V | | schematic, level_up bench |
+| slowest edge into both trim DACs' common MSB pairs (ns) | ≤ 5 | 3.87 | slow, 95 °C, 3.0 V | schematic, level_up bench |
+| output swing (V) | ≥ 2.9 | 3.00 at 3.0 V | | schematic, level_up bench |
 
 ## Layout
 
@@ -229,11 +231,11 @@ The calibration controller (rtl/calibration_logic.sv) runs inside ngspice throug
 
 | figure | limit | value | source |
 |---|---|---|---|
-| failures of the self-checking bench (both searches on the trim model's decisions for 512 seeds and directed offsets beyond each code's range, releases spread over the clock period, and the random-case bench) | 0 | open | logic bench, Icarus |
-| unknown outputs after reset, releases at 48 clock phases | 0 | open | logic bench, Icarus |
-| violations after detailed routing | 0 | open | flow bench |
-| worst setup or hold slack at the slow Liberty corner (1.08 V, 125 °C), 5% derate (ns) | ≥ 0 | open | flow bench |
-| worst setup or hold slack at the fast Liberty corner (1.32 V, −40 °C), 5% derate (ns) | ≥ 0 | open | flow bench |
+| failures of the self-checking bench (both searches on the trim model's decisions for 512 seeds and directed offsets beyond each code's range, releases spread over the clock period, and the random-case bench) | 0 | 0 | logic bench, Icarus |
+| unknown outputs after reset, releases at 48 clock phases | 0 | 0 | logic bench, Icarus |
+| violations after detailed routing | 0 | 0 | flow bench |
+| worst setup or hold slack at the slow Liberty corner (1.08 V, 125 °C), 5% derate (ns) | ≥ 0 | 0.290 | flow bench |
+| worst setup or hold slack at the fast Liberty corner (1.32 V, −40 °C), 5% derate (ns) | ≥ 0 | 0.123 | flow bench |
 
 The flow (flow/run.sh, `make flow`) runs synthesis to the final layout at a 50 MHz clock with CORNERS = slow fast, and then reads each corner's worst slack with only that corner's Liberty loaded and the routed wires extracted. Hold is the binding check at both corners. The flow's own LVS step is not run.
 

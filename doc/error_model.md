@@ -66,48 +66,48 @@ model_ac.sp measures the capacitance. A 1 A AC current into each log node in tur
 
 ## Results
 
-These figures come from the model bench run of `make records` on 2026-12-24 (`signoff sim benches/extra.toml model --corner tt,slow,fast,tt_cold,tt_hot --samples 0 -j 2 --out build/extra/model`), on the extracted core, X converter, load and cal switch with the other blocks on the schematic. Transistor figures are from model_top.sp, model_tones.sp and model_ac.sp, model figures from the law. tt_cold and tt_hot are not CI corners. At tt_hot the model's gain is 10.5 % below the law, past the row's 10 %, where the transistors' own gain is 11.2 % below it and the model follows them within 0.8 %. The run ended with exit status 1 for that figure alone.
+These figures come from the model bench in the clean-clone CI run of ce8fb3f on 2026-12-25 (`.ci/run`, signoff/apace_quad.toml), on the extracted core, X converter, load and cal switch with the other blocks on the schematic. Transistor figures are from model_top.sp, model_tones.sp and model_ac.sp, and model figures from the law. The 0.5 GHz tone is the reference tone of the large-signal fit, read over its last two cycles with self-heating off, and is printed without a row.
 
-| figure | tt | slow | fast | tt_cold | tt_hot |
-|---|---|---|---|---|---|
-| transistor THD at 100 MHz (dBc) | −49.62 | −52.31 | −47.27 | −50.48 | −49.20 |
-| model THD at 100 MHz (dBc) | −49.94 | −53.28 | −47.45 | −50.64 | −49.63 |
-| THD error at 100 MHz (dB), row model_thd, limit 2 | 0.33 | 0.97 | 0.18 | 0.15 | 0.43 |
-| transistor THD at 20 MHz (dBc) | −49.88 | −53.15 | −47.32 | −50.52 | −49.59 |
-| model THD at 20 MHz (dBc) | −49.08 | −51.93 | −46.72 | −49.27 | −49.04 |
-| THD error at 20 MHz (dB), row model_thd_low, limit 2 | 0.80 | 1.22 | 0.59 | 1.25 | 0.55 |
-| transistor DC gain from Y, ±FS | 0.9701 | 0.9999 | 0.9393 | 1.0609 | 0.8878 |
-| model DC gain from Y, ±FS | 0.9766 | 1.0067 | 0.9454 | 1.0673 | 0.8945 |
-| gain error (%), row model_gain, limit 2 | 0.67 | 0.68 | 0.65 | 0.60 | 0.76 |
-| model gain against the 0 dB law (%), row model_gain_law, limit 10 | 2.34 | 0.67 | 5.46 | 6.73 | 10.55 |
-| transistor gain at 1 MHz, DC slope | 0.9833 | 1.0097 | 0.9561 | 1.0751 | 0.8999 |
-| model gain at 1 MHz | 0.9909 | 1.0176 | 0.9634 | 1.0829 | 0.9075 |
-| transistor gain at 1 GHz, AC run with selft=0 | 0.9308 | 0.9806 | 0.8808 | 1.0280 | 0.8408 |
-| model gain at 1 GHz | 0.9343 | 0.9839 | 0.8843 | 1.0308 | 0.8450 |
-| transistor fundamental at 100 MHz (mV) | 187.6 | 193.3 | 181.8 | 205.3 | 171.4 |
-| model fundamental at 100 MHz (mV) | 188.8 | 194.5 | 182.9 | 206.4 | 172.6 |
-| −3 dB bandwidth, AC run with selft=0 (GHz) | 4.72 | 5.07 | 4.27 | 5.43 | 4.08 |
-| −3 dB bandwidth, model (GHz) | 4.73 | 5.08 | 4.27 | 5.44 | 4.09 |
-| large-signal pole at a full-scale 2.5 GHz tone (ps) | 17.6 | 16.9 | 17.5 | 16.5 | 18.1 |
-| model offset sigma at +FS X, code 64, 200 draws (mV) | 11.9 | 12.0 | 11.5 | 11.8 | 12.0 |
-| input noise at 100 MHz, .noise (nV/√Hz) | 13.0 | 14.2 | 12.2 | 12.3 | 14.0 |
-| CPU time of the decks (s) | 184 | 161 | 261 | 179 | 281 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| transistor THD at 100 MHz (dBc) | −48.96 | −51.25 | −46.70 |
+| model THD at 100 MHz (dBc) | −49.46 | −52.78 | −46.91 |
+| THD error at 100 MHz (dB), row model_thd, limit 2 | 0.50 | 1.53 | 0.21 |
+| transistor THD at 20 MHz (dBc) | −50.17 | −53.63 | −47.46 |
+| model THD at 20 MHz (dBc) | −49.39 | −52.36 | −46.94 |
+| THD error at 20 MHz (dB), row model_thd_low, limit 2 | 0.78 | 1.27 | 0.53 |
+| transistor THD of a full-scale 0.5 GHz tone, selft=0 (dBc) | −40.2 | −40.8 | −39.1 |
+| model THD of a full-scale 0.5 GHz tone (dBc) | −42.8 | −45.0 | −40.9 |
+| transistor DC gain from Y, ±FS | 0.9812 | 1.0191 | 0.9446 |
+| model DC gain from Y, ±FS | 0.9849 | 1.0234 | 0.9478 |
+| gain error (%), row model_gain, limit 2 | 0.38 | 0.43 | 0.34 |
+| model gain against the 0 dB law (%), row model_gain_law, limit 10 | 1.51 | 2.34 | 5.22 |
+| transistor gain at 1 MHz, DC slope | 0.9935 | 1.0280 | 0.9606 |
+| model gain at 1 MHz | 0.9983 | 1.0334 | 0.9648 |
+| transistor gain at 1 GHz, AC run with selft=0 | 0.9599 | 1.0254 | 0.8973 |
+| model gain at 1 GHz | 0.9640 | 1.0296 | 0.9013 |
+| transistor fundamental at 100 MHz (mV) | 192.2 | 199.5 | 185.3 |
+| model fundamental at 100 MHz (mV) | 192.9 | 200.4 | 185.9 |
+| −3 dB bandwidth, AC run with selft=0 (GHz) | 3.87 | 4.24 | 3.46 |
+| −3 dB bandwidth, model (GHz) | 3.88 | 4.24 | 3.47 |
+| large-signal pole at a full-scale 2.5 GHz tone (ps) | 21.6 | 21.3 | 20.3 |
+| log node capacitance, mean of four (fF) | 350 | 388 | 321 |
+| model offset sigma at +FS X, codes 64 (mV) | 16.1 | 16.4 | 15.3 |
+| input noise at 100 MHz, .noise (nV/√Hz) | 17.1 | 18.7 | 15.8 |
 
-The CPU times were taken with two corners running at once.
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| Ix (mA) | 2.50 | 2.45 | 2.54 |
+| Rx without re (Ω) | 192.9 | 209.1 | 176.5 |
+| one half's Ry without re (Ω) | 572.3 | 621.9 | 522.7 |
+| emission coefficient n | 1.019 | 1.009 | 1.031 |
+| core β | 808 | 875 | 1010 |
+| diode, quad ohmic resistance per array (Ω) | 5.70, 2.66 | 6.67, 3.16 | 5.14, 2.37 |
+| Rb (Ω) | 17.7 | 15.9 | 18.7 |
+| RL (Ω) | 249.9 | 272.0 | 228.1 |
+| k of the Y pair, diodes, quad A, quad B, X pair, followers (V/W) | −11.4, −11.4, −11.6, −13.2, −12.1, −11.4 | −10.8, −10.8, −11.0, −12.6, −11.5, −10.8 | −12.0, −12.0, −12.2, −13.9, −12.7, −12.0 |
 
 The fitted parameters are written to model_params.json in the run folder. The ohmic resistances are per array, and k is the Vbe change of one instance per watt it dissipates.
-
-| parameter | tt | slow | fast | tt_cold | tt_hot |
-|---|---|---|---|---|---|
-| Ix (mA) | 2.50 | 2.45 | 2.54 | 2.49 | 2.51 |
-| Rx without re (Ω) | 192.9 | 209.1 | 176.5 | 192.0 | 194.5 |
-| Ry without re (Ω) | 299.1 | 329.1 | 271.2 | 298.3 | 301.6 |
-| emission coefficient n | 1.019 | 1.009 | 1.031 | 1.005 | 1.031 |
-| core β | 808 | 875 | 1010 | 1594 | 541 |
-| diode, quad ohmic resistance per array (Ω) | 3.17, 2.76 | 3.70, 3.28 | 2.83, 2.42 | 3.17, 2.77 | 3.21, 2.78 |
-| Rb (Ω) | 17.7 | 15.9 | 18.7 | 14.0 | 21.5 |
-| RL (Ω) | 249.6 | 271.4 | 228.1 | 248.5 | 251.6 |
-| k of the Y pair, diodes, quad A, quad B, X pair, followers (V/W) | −10.0, −11.4, −11.6, −13.3, −12.1, −10.7 | −9.5, −10.8, −11.0, −12.6, −11.6, −10.2 | −10.5, −12.0, −12.2, −13.9, −12.8, −11.3 | −9.8, −11.1, −11.3, −13.1, −11.8, −10.5 | −10.3, −11.8, −12.0, −13.5, −12.5, −11.0 |
 
 ## Use
 
@@ -128,7 +128,7 @@ A draw gives every npn13G2 instance its own 10% Is error and the Y and X tails a
 
 ## Limits
 
-The model reads 0.6 to 1.3 dB more THD than the transistors at 20 MHz, while it is within 0.9 dB at 100 MHz. Between the two tones the transistors' THD moves by less than 0.9 dB and the model's by up to 1.3 dB, so the lagged terms give a little more distortion near the thermal pole than the transistors show. The thermal terms assume one pole an instance, as the kit's model has, and no heat shared between instances. Each array's k is measured at its current at +FS X and zero Y, and the Vce of each side moves only as the table above gives, so the terms are least exact at −FS X and for large Y. at_temperature moves VT alone and keeps every thermal term of its corner. For another temperature at the same process, run the bench there. The input noise is one .noise point of the top and is not spread over a band.
+The model reads 0.5 to 1.3 dB more THD than the transistors at 20 MHz and 0.2 to 1.5 dB less at 100 MHz. From 20 to 100 MHz the transistors' THD rises by 0.8 to 2.4 dB and the model's moves by at most 0.4 dB, so the lagged thermal terms give a little more distortion near the thermal pole than the transistors show, and the log nodes give less of the rise than the transistors do. At a full-scale 0.5 GHz tone the model is 1.8 to 4.2 dB below the transistors' THD: the Y pairs' emitter nodes charge in the same way as the log nodes and are not modelled. The log-node term treats the measured capacitance as fixed, although part of it is diffusion charge that grows with the current, and in time records it closes the model's full-scale 10 GBd eye far more than the transistors close theirs (notes/model-log-nodes-eye.md), so the eye figures of the law are not to be trusted until that is split. The thermal terms assume one pole an instance, as the kit's model has, and no heat shared between instances. Each array's k is measured at its current at +FS X and zero Y, and the Vce of each side moves only as the table above gives, so the terms are least exact at −FS X and for large Y. at_temperature moves VT alone and keeps every thermal term of its corner. For another temperature at the same process, run the bench there. The input noise is one .noise point of the top and is not spread over a band.
 
 The large-signal pole is a describing-function term. It closes the model's eye at full scale and matches the tones' droop, but it acts on the whole record alike, while the transistors close their outer levels more than their inner ones (an RLM of 0.925 against the model's 0.960 at tt). A pole that follows the instantaneous imbalance does lower the RLM, but it gives about 10 dB more third harmonic at 1.5 GHz than the transistors, so the law does not carry one.
 
