@@ -25,7 +25,7 @@ A die is drawn from its seed with numpy's default generator.
 
 The offset sigmas come from the single core's 20 mismatch samples at tt and serve for case coverage only. The error model (doc/error_model.md, doc/runs/records.md) runs the same search through `trim.orthogonal_search`, with the law's output in place of the tables.
 
-The DAC tables come from model/trim_tt.csv, trim_slow.csv and trim_fast.csv, which `make trim-params` writes from the dac_codes bench (common code at +FS) and the dac_codes_difference bench (difference code at X = 0). The committed files were written on the single core and hold one table, which model/trim.py reads for both codes and says so when it does. The difference code's real step is about 1/0.7 times the common one at +FS, so the bench's difference cases are finer than the circuit's, which does not change the decisions that the bench checks.
+The DAC tables come from model/trim_tt.csv, trim_slow.csv and trim_fast.csv, which `make trim-params` writes from the dac_codes bench (common code at +FS) and the dac_codes_difference bench (difference code at X = 0). The committed files were written on 2026-12-25 on the twin-half-cell core, with each corner's comparator sigma from its own 40 samples (0.83, 0.78 and 0.90 mV at tt, slow and fast). At tt the difference code's step is 1.43 mV against the common code's 0.90 mV at +FS, and its range is ±90 mV against ±57 mV. A file that holds one table, as the single core's did, is still read for both codes, and model/trim.py says so when it does.
 
 ## Bench
 
