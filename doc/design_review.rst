@@ -493,7 +493,7 @@ and the CI run gives every row at every corner (doc/runs/ci.md).
      - medium
      - Fixed. The controller sets a difference code at X = 0 and then a common code at the
        applied X, with no second pass, and done rises 725 ns after the reset release. Over
-       500 model dies the worst offset at any X is 4.4 mV (slow).
+       500 model dies the worst offset at any X is 4.1 mV (fast).
      - ``cal`` bench, rows offset_mismatch, offset_zero_x, offset_negative_x (6 mV, of the
        project's own) and trim_time; ``logic`` bench; ``make records``; ``make
        mismatch-cal`` at slow and fast (worst of 20 samples 2.90 mV at +FS, 2.48 mV at
@@ -505,7 +505,7 @@ and the CI run gives every row at every corner (doc/runs/ci.md).
      - high in use
      - Fixed for X from FS/2 to FS, which the datasheet guarantees. Over the 20 samples at
        tt the THD after the trim is −44.3 dBc worst at FS/2 and −39.4 dBc at FS/4 (1 of 20
-       above −40 dBc). The model puts 0 of 500 dies above −40 dBc at FS/2 and 22 at FS/4
+       above −40 dBc). The model puts 0 of 500 dies above −40 dBc at FS/2 and 20 at FS/4
        at tt. The comparator's sigma is held at 1 mV by a row of the project's own.
      - ``make thd-half-x`` (row thd_half_x), ``make thd-quarter-x`` (stretch row
        thd_quarter_x), ``comparator`` bench, row comparator_offset_trim.

@@ -148,7 +148,7 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 | `make records` | the model's two-tone IM3, PAM4 eyes, both trims over 500 seeds with each corner's comparator sigma and at 2 mV, offset and THD against X after the trim, and drift, with their plots (doc/runs/records.md) |
 | `make flow` | the controller through the stock OpenROAD flow, as the flow bench runs it |
 
-`make thd-half-x`, `make thd-quarter-x` and `make mismatch-cal` were run on this build (2026-12-24), and `make trim-params` on 2026-12-25, which wrote both codes' DAC tables and each corner's comparator sigma into model/trim_*.csv. The plots against X were drawn by benches/plot_against_x.py from the CI run's cal samples at tt and from `make mismatch-cal` at slow and fast. The records (doc/runs/records.md) were written by benches/records.py from model bench fits of the schematic core, before the law charged its log nodes and before the trim files held two tables, and were not rerun. `make mismatch-thd`, `make crossings`, `make curves` and `make eye` were not rerun on the twin-half-cell core, so their committed records are those of the single core. `make flow` was not rerun, because the flow bench in CI runs the same flow.
+`make thd-half-x`, `make thd-quarter-x` and `make mismatch-cal` were run on this build (2026-12-24), and `make trim-params` on 2026-12-25, which wrote both codes' DAC tables and each corner's comparator sigma into model/trim_*.csv. The plots against X were drawn by benches/plot_against_x.py from the CI run's cal samples at tt and from `make mismatch-cal` at slow and fast. The records (doc/runs/records.md) were rerun on 2026-12-25 by benches/records.py on the model bench's fits of the extracted blocks, with the log-node term and both codes' DAC tables. `make mismatch-thd`, `make crossings`, `make curves` and `make eye` were not rerun on the twin-half-cell core, so their committed records are those of the single core. `make flow` was not rerun, because the flow bench in CI runs the same flow.
 
 ## Open items
 

@@ -122,23 +122,24 @@ The offset after the trim stays within 3.2 mV at every X and corner over the 20 
 
 ### Trim on the model over 500 seeds
 
-The model draws each die's mismatch per half with the kit's statistics (one 10% Is draw for each npn13G2 instance, sg13_hv threshold by gate area for the tails and every DAC sink, and the sheet, width and length terms of every rppd and rsil resistor), runs the controller's two searches on it, and reads the offset and THD after the trim against X (`benches/records.py` on the model bench's fits of the schematic core at tt, slow and fast, doc/runs/records.md). Each cell gives the worst die of 500 and the count beyond 6 mV or −40 dBc, with each corner's comparator sigma (0.90, 0.82 and 0.98 mV).
+The model draws each die's mismatch per half with the kit's statistics (one 10% Is draw for each npn13G2 instance, sg13_hv threshold by gate area for the tails and every DAC sink, and the sheet, width and length terms of every rppd and rsil resistor), runs the controller's two searches on it, and reads the offset and THD after the trim against X (`benches/records.py` on the model bench's fits of the extracted blocks at tt, slow and fast, with both codes' DAC tables from `make trim-params` and the log-node term, run on 2026-12-25, doc/runs/records.md). Each cell gives the worst die of 500 and the count beyond 6 mV or −40 dBc, with each corner's comparator sigma (0.83, 0.78 and 0.90 mV).
 
 | X after the trim | offset, tt (mV) | THD, tt (dBc) | offset, slow (mV) | THD, slow (dBc) | offset, fast (mV) | THD, fast (dBc) |
 |---|---|---|---|---|---|---|
-| −FS | 3.40, 0 | | 4.42, 0 | | 3.92, 0 | |
-| 0 | 2.81, 0 | | 3.43, 0 | | 3.64, 0 | |
-| FS/4 | 2.92, 0 | −34.9, 22 | 3.13, 0 | −36.2, 8 | 3.54, 0 | −33.8, 54 |
-| FS/2 | 3.01, 0 | −40.8, 0 | 2.82, 0 | −42.2, 0 | 3.44, 0 | −39.3, 1 |
-| FS | 3.15, 0 | −45.9, 0 | 2.83, 0 | −47.8, 0 | 3.21, 0 | −43.7, 0 |
+| −FS | 3.45, 0 | | 3.45, 0 | | 4.08, 0 | |
+| −FS/2 | 3.08, 0 | | 3.04, 0 | | 3.70, 0 | |
+| 0 | 2.85, 0 | | 2.68, 0 | | 3.28, 0 | |
+| FS/4 | 2.71, 0 | −35.0, 20 | 2.60, 0 | −36.3, 7 | 3.06, 0 | −33.9, 59 |
+| FS/2 | 2.65, 0 | −40.7, 0 | 2.51, 0 | −42.2, 0 | 2.84, 0 | −39.2, 1 |
+| FS | 2.64, 0 | −45.4, 0 | 2.84, 0 | −47.4, 0 | 2.80, 0 | −43.3, 0 |
 
-With a 2 mV comparator sigma the model puts 1 to 3 dies of 500 beyond 6 mV at some X and up to 7 above −40 dBc at FS/2 (fast). The model's worst THD at FS/2 at tt (−40.8 dBc) lies 3.5 dB above the worst of the 20 transistor samples, which is within what 500 draws against 20 allow. These records were run before `make trim-params` wrote both codes' DAC tables and before the law charged its log nodes, so their DAC is ideal binary with the kit's sink mismatch and their THD holds no log-node term. They were not rerun.
+With a 2 mV comparator sigma the model puts 1 to 3 dies of 500 beyond 6 mV at some X and up to 9 above −40 dBc at FS/2 (fast). The model's worst THD at FS/2 at tt (−40.7 dBc) lies 3.6 dB above the worst of the 20 transistor samples, which is within what 500 draws against 20 allow. The model's THD at 100 MHz now holds the log-node term, which lowers its error against the transistors at +FS to 0.5 dB at tt (CI run of ce8fb3f).
 
 ![Offset before and after the trim over 500 seeds at tt, model](plots/trim_histogram.png)
 
 ## PAM4 eyes
 
-The model carries the fitted Y response, each array's self-heating, a large-signal pole fitted from full-scale tones, and the input noise of the model bench's .noise point. Its PAM4 eyes at 5, 10 and 20 GBd are in doc/runs/records.md.
+The model carries the fitted Y response, each array's self-heating, the charge of its log nodes, a large-signal pole fitted from full-scale tones, and the input noise of the model bench's .noise point. Its PAM4 eyes at 5, 10 and 20 GBd are in doc/runs/records.md. With the log-node term the model's full-scale 10 GBd eye at tt is 5.9 mV in those records, far below the transistors', so the plot below shows the law's present limit rather than the circuit (doc/notes/model-log-nodes-eye.md).
 
 The eye bench runs the whole circuit on transistors after its trim, with the first 256 symbols of a PRBS9 in PAM4 at 10 GBd, 400 mVppd on Y, 24 ps edges (20 to 80 %) and 100 fF on each output, and reads the model at the same corner with the same drive and codes. It no longer runs in CI, because its one long run does not fit the 30 minutes that CI aims at. One run at tt on the twin-half-cell core (schematic core, model bench's own design configuration, 2026-12-24) gave:
 
