@@ -197,23 +197,25 @@ def dac_step(shift_a, shift_b):
     return step
 
 
+def swing_record(folder, name):
+    """Time, differential output and start of the last SWING_CYCLES of one full-scale tone."""
+    tran = table(folder, name, ["time", "v(outp)", "v(outn)"])
+    return tran["time"], tran["v(outp)"] - tran["v(outn)"], tran["time"][-1] - SWING_CYCLES / SWING_TONES[name]
+
+
 def swing_tones(folder):
     """Transistor fundamental (V) of every full-scale tone, by frequency."""
     found = {}
     for name, frequency in SWING_TONES.items():
-        tran = table(folder, name, ["time", "v(outp)", "v(outn)"])
-        start = tran["time"][-1] - SWING_CYCLES / frequency
-        found[frequency] = measure.amplitude(tran["time"], tran["v(outp)"] - tran["v(outn)"], frequency, start,
-                                             SWING_CYCLES)
+        time, wave, start = swing_record(folder, name)
+        found[frequency] = measure.amplitude(time, wave, frequency, start, SWING_CYCLES)
     return found
 
 
 def swing_thd(folder, name="model_tone_0g5.txt"):
     """Transistor THD (dBc) of one full-scale tone over its last cycles."""
-    frequency = SWING_TONES[name]
-    tran = table(folder, name, ["time", "v(outp)", "v(outn)"])
-    start = tran["time"][-1] - SWING_CYCLES / frequency
-    return measure.thd_dbc(tran["time"], tran["v(outp)"] - tran["v(outn)"], frequency, start, SWING_CYCLES)
+    time, wave, start = swing_record(folder, name)
+    return measure.thd_dbc(time, wave, SWING_TONES[name], start, SWING_CYCLES)
 
 
 def instance_bias(params, follower_current, layout):
@@ -347,8 +349,8 @@ def main(arguments=None):
         model_gain = float(law.gain(params, FULL_SCALE, FULL_SCALE))
         model_thd = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, TONE_HZ))
         model_thd_low = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, TONE_LOW_HZ))
-        model_thd_fast = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, SWING_REFERENCE_HZ))
-        transistor_thd_fast = swing_thd(folder)
+        model_thd_0g5 = float(law.thd_dbc(params, FULL_SCALE, FULL_SCALE, SWING_REFERENCE_HZ))
+        transistor_thd_0g5 = swing_thd(folder)
         model_fundamental = float(np.abs(law.spectrum(params, FULL_SCALE, FULL_SCALE, TONE_HZ)[0]))
         model_gain_1mhz = law.small_signal_gain(params, FULL_SCALE, 1e6)
         model_gain_1ghz = law.small_signal_gain(params, FULL_SCALE, 1e9)
@@ -399,8 +401,8 @@ def main(arguments=None):
         "base_ohm_a": base_ohm["a"],
         "base_ohm_b": base_ohm["b"],
         "log_capacitance_ff": params.core.log_capacitance * 1e15,
-        "model_thd_0g5_dbc": model_thd_fast,
-        "transistor_thd_0g5_dbc": transistor_thd_fast,
+        "model_thd_0g5_dbc": model_thd_0g5,
+        "transistor_thd_0g5_dbc": transistor_thd_0g5,
         "dac_step_uv": params.dac_step * 1e6,
     }
     for name, value in figures.items():

@@ -22,9 +22,9 @@ are now held by rows. The following are still open:
   signoff/pending.
 
 The eye bench's rows eye_height_error and eye_rlm_error, which hold the model's 10 GBd eye
-against the transistors', run outside CI in ``make eye``. The height row is missed, and the
-bench was not rerun after the law began charging its log nodes, so both rows are listed in
-signoff/pending.
+against the transistors', run outside CI in ``make eye``. The height row is missed and listed
+in signoff/pending. The bench was not rerun after the law began charging its log nodes, so
+the RLM row's last figure (met) predates the new law.
 
 First review
 ------------

@@ -745,7 +745,6 @@ def waveform(params, vx, vy, time, **options):
     step = float(time[1] - time[0]) if time.size > 1 else None
     static = np.asarray(output(params, vx, entry, step=step, **options), dtype=float)
     if params.swing_tau and static.ndim == 1 and static.size > 1:
-        step = float(time[1] - time[0])
         power = running_mean(imbalance(params, entry, **options) ** 2, step, params.swing_average_s,
                              periodic=options.get("tone_hz") is not None)
         static = swing_lag(static, step, params.swing_tau * power)

@@ -155,7 +155,7 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 signoff/pending lists what is not met:
 
 - The four-quadrant error at ff, bcs, −40 °C, 3.6 V is 11.0% against the 10% function limit (row function_fast_cold). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts on the single core are recorded in doc/notes/load-gain-at-crossings.md.
-- The model's 10 GBd eye after the trim does not hold the transistors' within the eye rows (eye_height_error, eye_rlm_error). The eye bench runs outside CI in `make eye` (its one long run does not fit 30 minutes). Its last run, at tt on the schematic core with the law before its log nodes, gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01) (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors close theirs (doc/notes/model-log-nodes-eye.md), and `make eye` was not rerun.
+- The model's 10 GBd eye height after the trim misses the transistors' by more than the eye_height_error row allows. The eye bench runs outside CI in `make eye` (its one long run does not fit 30 minutes). Its last run, at tt on the schematic core with the law before its log nodes, gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01) (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors close theirs (doc/notes/model-log-nodes-eye.md), and `make eye` was not rerun.
 - CI takes 4056 s (the run of ce8fb3f), against the 30 minutes it aims at. The drift bench's temperature sweeps cut the spec check from 4976 s to 3243 s. Most of what is left is the trimming transients of the top on the extracted blocks, in which every 5 µm finger of the tails and followers is its own PSP instance (doc/notes/ci-time-extracted-fingers.md).
 
 Not met but not gating: the input noise is 17.1 nV/√Hz at tt against the 15 nV/√Hz stretch row (the twin halves' noise adds in quadrature, W1 in doc/design_review.rst), and the THD at FS/4 after the trim is above −40 dBc on 1 of the 20 samples (stretch row thd_quarter_x, below the guaranteed gain range).

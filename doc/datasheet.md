@@ -148,7 +148,7 @@ The eye bench runs the whole circuit on transistors after its trim, with the fir
 | inner eye height (mV) | 79.3 | 70.5 | 11.0 %, not met | ≤ 10 % of the project's own (row eye_height_error) |
 | RLM (IEEE 802.3, 120D.3.1.2) | 0.948 | 0.958 | 0.0098 | ≤ 0.01 of the project's own (row eye_rlm_error) |
 
-`make eye` runs the bench at tt, slow and fast on the extracted blocks, and its committed record (doc/runs/eye.md) is still that of the single core. You should take 10 GBd eye heights from the transistors and read the model's eyes as an estimate (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors' (doc/notes/model-log-nodes-eye.md), and the bench was not rerun, so both eye rows are listed in signoff/pending.
+`make eye` runs the bench at tt, slow and fast on the extracted blocks, and its committed record (doc/runs/eye.md) is still that of the single core. You should take 10 GBd eye heights from the transistors and read the model's eyes as an estimate (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors' (doc/notes/model-log-nodes-eye.md), and the bench was not rerun. The height row is listed in signoff/pending, and the RLM row's figure above predates the new law.
 
 ![PAM4 eye at 10 GBd at tt, model](plots/pam4_eye.png)
 

@@ -4,4 +4,4 @@ The law now charges each log node with the capacitance that the model bench meas
 
 Likely cause, not yet tested: the term treats the whole measured capacitance as fixed, so the node's time constant C·n·VT/I doubles at the low end of a full-scale step and halves at the high end, while the zero that cancels the small-signal pole is set at the balanced current. Part of the measured capacitance is the quads' and diodes' diffusion charge, which grows with the current, so on the transistors that part keeps a constant time constant and stays linear. Splitting C into a fixed part (junctions and wiring) and a part in proportion to the current, from the probe at two bias currents, is the next step.
 
-Not fixed in this build. The eye rows (eye_height_error, eye_rlm_error) run outside CI in `make eye`, which was not rerun with the new law, and both are listed in signoff/pending.
+Not fixed in this build. The eye rows (eye_height_error, eye_rlm_error) run outside CI in `make eye`, which was not rerun with the new law, so the height row stays listed in signoff/pending as missed and the RLM row keeps its last figure (met, 0.0098), which the new law has not been held to.
