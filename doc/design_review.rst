@@ -257,6 +257,12 @@ Found in the runs outside CI
      - The X pair has 32 instances a side in place of 16, which lowers that term by 1/√2.
      - ``make mismatch`` at slow and fast (doc/runs/mismatch_cal.md), and ``cal`` bench,
        row feedthrough_mismatch, at tt.
+   * - M2
+     - The datasheet gave the schematic core's 10 GBd eye for the drawn circuit, and
+       neither document named the 50 Ω Y source or ruled out a trim at negative X.
+     - medium
+     - Stated in the datasheet and README.
+     - No bench.
 
 Review of the drawn core and the model
 --------------------------------------

@@ -86,8 +86,8 @@ The ports of apace_quad_system are given below. apace_quad has the same analog p
 | vcc, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vlogic | supply | 1.08 to 1.32 V | controller and level-shifter supply |
 | iref | input | 50 µA into the pin | reference current |
-| yp, yn | input | common mode vcc − 1.35 V to vcc − 1.25 V | signal, FS ±200 mV differential, at most twice FS (800 mVppd) |
-| xp, xn | input | common mode vcc − 1.6 V | gain control, FS ±200 mV differential, at +FS during the trim |
+| yp, yn | input | common mode vcc − 1.35 V to vcc − 1.25 V | signal, FS ±200 mV differential, at most twice FS (800 mVppd), from 50 Ω on each pin, which the bandwidth figures assume (a higher source impedance lowers the bandwidth) |
+| xp, xn | input | common mode vcc − 1.6 V | gain control, FS ±200 mV differential, positive (FS/2 to +FS) during the trim |
 | outp, outn | output | common mode vcc − 1.25 V | emitter followers, up to 100 fF each |
 | clk, rst_n | input | vlogic | 50 MHz clock, active-low reset |
 | done | output | vlogic | trim finished |
@@ -99,7 +99,7 @@ The Y common mode may lie anywhere from vcc − 1.35 V to vcc − 1.25 V, centre
 The trim runs once after rst_n rises:
 
 1. Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up. The bias net is charged by iref alone and needs that long to settle (see doc/notes/bias-start-up-slew.md).
-2. Set X to the gain you will use, normally +FS. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
+2. Set X positive, between FS/2 and +FS (normally +FS), also when you will use a negative gain. A trim at negative X fails: the common search runs to code 0 or 127 and leaves an offset of tens of millivolts, while done still rises. Y may carry signal: during the trim the yp series gate opens and both Y bases follow yn, so the differential input is zero.
 3. The reset release passes a two-flop synchroniser. On the third rising edge after it the controller raises cal and xcal (the X cal switch ties both X bases to xn, so X is zero whatever the source holds), waits 2 cycles, and resolves the difference code bits 6 to 0 in 2 cycles each. The difference code moves half A up and half B down, so it nulls the offset at X = 0.
 4. It then lowers xcal, waits 3 cycles for X and the output to settle, and resolves the common code at the applied X. The common code moves both halves together, so its effect is proportional to X and it leaves the offset at X = 0 where the first search put it.
 5. It lowers cal with the last bit and raises done one cycle later, 34 cycles after cal rose and about 725 ns after the release at 50 MHz (cal bench). The codes and the comparator stay still after done.
@@ -155,7 +155,7 @@ doc/datasheet.md gives the gain law, linearity, offset and noise with the source
 signoff/pending lists what is not met:
 
 - The four-quadrant error at ff, bcs, −40 °C, 3.6 V is 11.0% against the 10% function limit (row function_fast_cold). RL is rppd, as the specification names the loads, and the tails come from the fixed iref, so at that crossing the resistor corner and the converters' re share both raise the gain. Three attempts on the single core are recorded in doc/notes/load-gain-at-crossings.md.
-- The model's 10 GBd eye height after the trim misses the transistors' by more than the eye_height_error row allows. The eye bench runs outside CI in `make eye` (its one long run does not fit 30 minutes). Its last run, at tt on the schematic core with the law before its log nodes, gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01) (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors close theirs (doc/notes/model-log-nodes-eye.md), and `make eye` was not rerun.
+- The model's 10 GBd eye height after the trim misses the transistors' by more than the eye_height_error row allows. The eye bench runs outside CI in `make eye` (its one long run does not fit 30 minutes). Its last run, at tt on the schematic core with the law before its log nodes, gave 11.0% on the height (limit 10%) and 0.0098 on RLM (limit 0.01) (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye to 5.9 mV at tt (doc/notes/model-log-nodes-eye.md), and `make eye` has not been run on the drawn twin-half-cell blocks.
 - CI takes 4056 s (the run of ce8fb3f), against the 30 minutes it aims at. The drift bench's temperature sweeps cut the spec check from 4976 s to 3243 s. Most of what is left is the trimming transients of the top on the extracted blocks, in which every 5 µm finger of the tails and followers is its own PSP instance (doc/notes/ci-time-extracted-fingers.md).
 
 Not met but not gating: the input noise is 17.1 nV/√Hz at tt against the 15 nV/√Hz stretch row (the twin halves' noise adds in quadrature, W1 in doc/design_review.rst), and the THD at FS/4 after the trim is above −40 dBc on 1 of the 20 samples (stretch row thd_quarter_x, below the guaranteed gain range).

@@ -13,6 +13,7 @@ Every figure names its source. "Extracted" means a transistor simulation in whic
 | temperature | −40 to 95 °C |
 | iref | 50 µA into the pin |
 | Y input common mode | vcc − 1.35 V to vcc − 1.25 V (centre vcc − 1.3 V) |
+| Y source impedance | 50 Ω on each pin, which the bandwidth figures assume (a higher source impedance lowers the bandwidth) |
 | largest Y input | 800 mVppd (twice FS) |
 | X input common mode | vcc − 1.6 V |
 | full scale (FS), each input | 400 mVppd (±200 mV differential) |
@@ -139,16 +140,18 @@ With a 2 mV comparator sigma the model puts 1 to 3 dies of 500 beyond 6 mV at so
 
 ## PAM4 eyes
 
-The model carries the fitted Y response, each array's self-heating, the charge of its log nodes, a large-signal pole fitted from full-scale tones, and the input noise of the model bench's .noise point. Its PAM4 eyes at 5, 10 and 20 GBd are in doc/runs/records.md. With the log-node term the model's full-scale 10 GBd eye at tt is 5.9 mV in those records, far below the transistors', so the plot below shows the law's present limit rather than the circuit (doc/notes/model-log-nodes-eye.md).
+The model carries the fitted Y response, each array's self-heating, the charge of its log nodes, a large-signal pole fitted from full-scale tones, and the input noise of the model bench's .noise point. Its PAM4 eyes at 5, 10 and 20 GBd are in doc/runs/records.md. With the log-node term the model's full-scale 10 GBd eye at tt is 5.9 mV in those records (doc/notes/model-log-nodes-eye.md).
 
 The eye bench runs the whole circuit on transistors after its trim, with the first 256 symbols of a PRBS9 in PAM4 at 10 GBd, 400 mVppd on Y, 24 ps edges (20 to 80 %) and 100 fF on each output, and reads the model at the same corner with the same drive and codes. It no longer runs in CI, because its one long run does not fit the 30 minutes that CI aims at. One run at tt on the twin-half-cell core (schematic core, model bench's own design configuration, 2026-12-24) gave:
 
-| figure at 10 GBd, tt | transistors | model | error | limit |
+| figure at 10 GBd, tt | transistors, schematic core | model | error | limit |
 |---|---|---|---|---|
 | inner eye height (mV) | 79.3 | 70.5 | 11.0 %, not met | ≤ 10 % of the project's own (row eye_height_error) |
 | RLM (IEEE 802.3, 120D.3.1.2) | 0.948 | 0.958 | 0.0098 | ≤ 0.01 of the project's own (row eye_rlm_error) |
 
-`make eye` runs the bench at tt, slow and fast on the extracted blocks, and its committed record (doc/runs/eye.md) is still that of the single core. You should take 10 GBd eye heights from the transistors and read the model's eyes as an estimate (doc/notes/eye-model-too-open.md). The law now charges its log nodes, which closes its full-scale 10 GBd eye far more than the transistors' (doc/notes/model-log-nodes-eye.md), and the bench was not rerun. The height row is listed in signoff/pending, and the RLM row's figure above predates the new law.
+On the drawn blocks the full-scale 10 GBd eye is far smaller than the schematic core's in this table, and nearly closed at the fast corner. The specification names no baud rate, and the THD and bandwidth rows hold at every corner.
+
+`make eye` runs the bench at tt, slow and fast on the extracted blocks. It has not been run on the drawn twin-half-cell blocks, so its committed record (doc/runs/eye.md) is still that of the single core, and the model's eyes are not yet held against the drawn circuit. The height row is listed in signoff/pending, and the RLM row's figure above predates the law's log nodes.
 
 ![PAM4 eye at 10 GBd at tt, model](plots/pam4_eye.png)
 
@@ -175,6 +178,8 @@ The two trim DACs draw about 0.92 mA each, which is most of the 4.6 mW that the 
 ## Start-up and calibration
 
 Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up, because iref alone charges the bias net. rst_n is asserted asynchronously and released through a two-flop synchroniser, so the search leaves reset on a clock edge whatever the phase of the release. On the third rising clock edge after the release the controller raises cal (Y shorted) and xcal (X tied to zero by the X cal switch), waits 2 cycles and resolves the difference code, bits 6 to 0 in 2 cycles each. It lowers xcal with the last difference bit, waits 3 cycles for X and the output to settle at the applied X, and resolves the common code the same way. It lowers cal with the last common bit and raises done one cycle later, so the output has settled from the cal edge when done rises. Both codes and the comparator stay still after done. Y may carry signal during the trim: the yp series gate opens and both Y bases follow yn.
+
+X must be positive during the trim, between FS/2 and +FS, also when a negative gain is used afterwards. The common search takes a higher code to raise the output, which holds only for positive X. A trim at negative X therefore fails: the search runs to code 0 or 127 and leaves an offset of tens of millivolts, while done still rises.
 
 When an offset lies beyond a code's range, its search ends at code 0 or 127 and the controller still raises done.
 

@@ -128,7 +128,7 @@ A draw gives every npn13G2 instance its own 10% Is error and the Y and X tails a
 
 ## Limits
 
-The model reads 0.5 to 1.3 dB more THD than the transistors at 20 MHz and 0.2 to 1.5 dB less at 100 MHz. From 20 to 100 MHz the transistors' THD rises by 0.8 to 2.4 dB and the model's moves by at most 0.4 dB, so the lagged thermal terms give a little more distortion near the thermal pole than the transistors show, and the log nodes give less of the rise than the transistors do. At a full-scale 0.5 GHz tone the model is 1.8 to 4.2 dB below the transistors' THD: the Y pairs' emitter nodes charge in the same way as the log nodes and are not modelled. The log-node term treats the measured capacitance as fixed, although part of it is diffusion charge that grows with the current, and in time records it closes the model's full-scale 10 GBd eye far more than the transistors close theirs (notes/model-log-nodes-eye.md), so the eye figures of the law are not to be trusted until that is split. The thermal terms assume one pole an instance, as the kit's model has, and no heat shared between instances. Each array's k is measured at its current at +FS X and zero Y, and the Vce of each side moves only as the table above gives, so the terms are least exact at −FS X and for large Y. at_temperature moves VT alone and keeps every thermal term of its corner. For another temperature at the same process, run the bench there. The input noise is one .noise point of the top and is not spread over a band.
+The model reads 0.5 to 1.3 dB more THD than the transistors at 20 MHz and 0.2 to 1.5 dB less at 100 MHz. From 20 to 100 MHz the transistors' THD rises by 0.8 to 2.4 dB and the model's moves by at most 0.4 dB, so the lagged thermal terms give a little more distortion near the thermal pole than the transistors show, and the log nodes give less of the rise than the transistors do. At a full-scale 0.5 GHz tone the model is 1.8 to 4.2 dB below the transistors' THD: the Y pairs' emitter nodes charge in the same way as the log nodes and are not modelled. The log-node term treats the measured capacitance as fixed, although part of it is diffusion charge that grows with the current, and in time records it closes the model's full-scale 10 GBd eye to 5.9 mV at tt (notes/model-log-nodes-eye.md). `make eye` has not been run on the drawn twin-half-cell blocks, so the law's eye figures are not yet held against the drawn circuit. The thermal terms assume one pole an instance, as the kit's model has, and no heat shared between instances. Each array's k is measured at its current at +FS X and zero Y, and the Vce of each side moves only as the table above gives, so the terms are least exact at −FS X and for large Y. at_temperature moves VT alone and keeps every thermal term of its corner. For another temperature at the same process, run the bench there. The input noise is one .noise point of the top and is not spread over a band.
 
 The large-signal pole is a describing-function term. It closes the model's eye at full scale and matches the tones' droop, but it acts on the whole record alike, while the transistors close their outer levels more than their inner ones (an RLM of 0.925 against the model's 0.960 at tt). A pole that follows the instantaneous imbalance does lower the RLM, but it gives about 10 dB more third harmonic at 1.5 GHz than the transistors, so the law does not carry one.
 
