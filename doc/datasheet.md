@@ -149,9 +149,7 @@ The eye bench runs the whole circuit on transistors after its trim, with the fir
 | inner eye height (mV) | 79.3 | 70.5 | 11.0 %, not met | ≤ 10 % of the project's own (row eye_height_error) |
 | RLM (IEEE 802.3, 120D.3.1.2) | 0.948 | 0.958 | 0.0098 | ≤ 0.01 of the project's own (row eye_rlm_error) |
 
-On the drawn blocks the full-scale 10 GBd eye is far smaller than the schematic core's in this table, and nearly closed at the fast corner. The specification names no baud rate, and the THD and bandwidth rows hold at every corner.
-
-`make eye` runs the bench at tt, slow and fast on the extracted blocks. It has not been run on the drawn twin-half-cell blocks, so its committed record (doc/runs/eye.md) is still that of the single core, and the model's eyes are not yet held against the drawn circuit. The height row is listed in signoff/pending, and the RLM row's figure above predates the law's log nodes.
+`make eye` runs the bench at tt, slow and fast on the extracted blocks. It has not been run on the drawn twin-half-cell blocks, so its committed record (doc/runs/eye.md) is still that of the single core, and the model's eyes are not yet held against the drawn circuit. A run of the same deck on the drawn blocks, made outside `make eye` and not recorded here, gave a full-scale 10 GBd eye far smaller than the schematic core's in this table, and nearly closed at the fast corner. The specification names no baud rate, and the THD and bandwidth rows hold at every corner. The height row is listed in signoff/pending, and the RLM row's figure above predates the law's log nodes.
 
 ![PAM4 eye at 10 GBd at tt, model](plots/pam4_eye.png)
 
@@ -179,9 +177,7 @@ The two trim DACs draw about 0.92 mA each, which is most of the 4.6 mW that the 
 
 Hold rst_n low for at least 0.5 µs after vcc, vlogic and iref are up, because iref alone charges the bias net. rst_n is asserted asynchronously and released through a two-flop synchroniser, so the search leaves reset on a clock edge whatever the phase of the release. On the third rising clock edge after the release the controller raises cal (Y shorted) and xcal (X tied to zero by the X cal switch), waits 2 cycles and resolves the difference code, bits 6 to 0 in 2 cycles each. It lowers xcal with the last difference bit, waits 3 cycles for X and the output to settle at the applied X, and resolves the common code the same way. It lowers cal with the last common bit and raises done one cycle later, so the output has settled from the cal edge when done rises. Both codes and the comparator stay still after done. Y may carry signal during the trim: the yp series gate opens and both Y bases follow yn.
 
-X must be positive during the trim, between FS/2 and +FS, also when a negative gain is used afterwards. The common search takes a higher code to raise the output, which holds only for positive X. A trim at negative X therefore fails: the search runs to code 0 or 127 and leaves an offset of tens of millivolts, while done still rises.
-
-When an offset lies beyond a code's range, its search ends at code 0 or 127 and the controller still raises done.
+X must be positive during the trim, between FS/2 and +FS, also when a negative gain is used afterwards. The common search takes a higher code to raise the output, which holds only for positive X, so at negative X it runs to code 0 or 127 and leaves an offset of tens of millivolts. A search also ends at code 0 or 127 when an offset lies beyond its code's range. In both cases the controller still raises done.
 
 Inside each cal switch each cal line has its own two-stage buffer, matched to the other, so both lines switch with equal edges and the gate that closes does so before the other opens. A shunt copy on yp balances the charge that the switching gates inject into yp and yn. The X cal switch is a second instance of the same drawn block, with its own level shifter. The comparator releases its strobe on the clock edge that lowers cal, and 1 pF filter capacitors at its gates take the charge that its input pair draws then (doc/notes/comparator-release-kickback.md).
 
